@@ -1,0 +1,38 @@
+* pulse.sp    Photodiode pulse into sorfeed, transient and transimpedance
+* ----------------------------------------------------------------------------
+.include ../circuits/sorfeed.sp
+
+.param vdd=2.5
+
+* ---- Supply and bias --------------------------------------------------------
+vcc    vcc   0     {vdd}
+iref   vcc   iref  200u
+vpd    pd    0     0
+
+* ---- Photodiode and double bond wire ------------------------------------
+* 200 uA for 200 ps between the 50 % points, 30 ps edges, starting at 100 ps
+ipd    0     pdn   dc 0  ac 1  pulse(0 200u 100p 30p 30p 170p 10n)
+cpd    pdn   0     100f
+lbond  pdn   in    0.5n
+
+* ---- Device under test and load ---------------------------------------------
+xdut   vcc   0     in   out  iref  pd   sorfeed
+cbout  out   load  1u
+rload  load  0     50
+
+* ---- Bond pads ---------------------------------------------------------------
+cpin   in    0     30f
+cpout  out   0     30f
+cpref  iref  0     30f
+cppd   pd    0     30f
+cpvcc  vcc   0     30f
+
+.control
+tran 0.5p 600p
+wrdata pulse.dat v(load)
+ac dec 40 10meg 56.3g
+let ztrans = v(load)
+wrdata ztrans.dat ztrans
+.endc
+
+.end

@@ -1,0 +1,52 @@
+* ----------------------------------------------------------------------------
+* sorfeed_amp.sp    Kukielka dual-feedback amplifier core
+* ----------------------------------------------------------------------------
+* Resistances below are at the typical corner, end resistance included
+* (rsil 7 ohm/sq + 4.5 ohm*um/w per end, rppd 260 ohm/sq + 35 ohm*um/w per end).
+
+.subckt sorfeed_amp vcca in out e2 n1 gnd
+
+* ---- Input stage -----------------------------------------------------------
+* Nx 6 keeps Q1 at or below 2.5 mA an emitter at fast_hot, where Rc1 passes
+* up to 14 mA.
+xq1   q1c  in   e1   gnd  npn13G2  Nx=6
+* Collector drop of Q1. A diode holds Vce(Q1) near Vbe + Ve2 - Ve1 at any
+* current, where a resistor would pass the supply step on to Q1.
+xq1d  n1   n1   q1c  gnd  npn13G2  Nx=6
+* 1.7 ohm, kept low so that Gm1 gives the global loop enough gain for S11
+xre1  e1   gnd  gnd  rsil      w=10u  l=1.2u
+* 3.0 pF puts the emitter zero near 30 GHz and lifts the slow corners' edge
+xcpk  e1   gnd  cap_cmim  w=45u  l=45u
+* 80 ohm, sets Q1 at 3 to 12 mA from the 0.36 to 0.86 V left above n1; w 12u
+* for 1.2 mA/um
+xrc1  vcca n1   gnd  rppd      w=12u  l=3.4u
+
+* ---- Resistive Darlington ------------------------------------------------
+xq2a  q2ac n1   b2   gnd  npn13G2  Nx=1
+* 490 ohm holds a saturated Q2a below 3.5 mA during start-up
+xrd2a vcca q2ac gnd  rppd      w=3u   l=5.4u
+* 685 ohm, Q2a at about 1.3 mA
+xr2a  b2   e2   gnd  rppd      w=2u   l=5u
+* Nx 6, 12 mA from the servo, 2 mA an emitter
+xq2b  out  b2   e2   gnd  npn13G2  Nx=6
+* 7.4 ohm in rsil, the material of the servo reference, so the output stage
+* current does not follow rsil's 3100 ppm/K; w 20u for the contact current
+xre2  e2   gnd  gnd  rsil      w=20u  l=20u
+
+* ---- Local and global feedback ---------------------------------------------
+* 555 ohm, local shunt feedback, sets Zout and most of the gain
+xrf2  out  n1   gnd  rppd      w=2u   l=4u
+* 127 ohm collector load, centres OUT near 1.3 V so that Vce(Q2b) stays
+* near 1.43 V at fast_cold and Vbc below 0 at slow_cold; w 12u for 14 mA
+xrcc  vcca out  gnd  rppd      w=12u  l=5.6u
+* 191 ohm, global shunt-series loop, sets Zin near 50 ohm
+xrf1  in   f1   gnd  rppd      w=2u   l=1.2u
+* Cf1, 37 pF in five plates of 70 um (MIM.g allows 75 um), corner at
+* 22 MHz with Rf1. It blocks DC because IN sits near 0.9 V and e2 near 0.09 V.
+xcf1a f1   e2   cap_cmim  w=70u  l=70u
+xcf1b f1   e2   cap_cmim  w=70u  l=70u
+xcf1c f1   e2   cap_cmim  w=70u  l=70u
+xcf1d f1   e2   cap_cmim  w=70u  l=70u
+xcf1e f1   e2   cap_cmim  w=70u  l=70u
+
+.ends sorfeed_amp
