@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from sorfeed import MeasurementError  # noqa: E402
 from sorfeed.loop import (  # noqa: E402
     break_pin,
+    dc_phase,
     insert_lines,
     loop_gain,
     low_frequency_gain,
@@ -25,14 +26,16 @@ from sorfeed.post import report, run_folder  # noqa: E402
 from sorfeed.wrdata import read_wrdata  # noqa: E402
 
 # ---- Breaks ----------------------------------------------------------------
-# Each loop is cut at one resistor pin, on the side that returns the signal.
+# Each loop is cut at the pin of the device that returns the signal: the
+# feedback resistors, RB into IN, and the helper's emitter into the mirror
+# line, where the follower's low output impedance keeps the break well posed.
 
 LOOPS = [
     # name      subcircuit      instance  pin
     ("global",  "sorfeed_amp",  "xrf1",   1),
     ("local",   "sorfeed_amp",  "xrf2",   2),
-    ("servo",   "sorfeed_bias", "xrb",    1),
-    ("helper",  "sorfeed_bias", "xrhelp", 1),
+    ("servo",   "sorfeed_bias", "xrb",    2),
+    ("helper",  "sorfeed_bias", "xqh",    3),
 ]
 
 PATHS = {"sorfeed_amp": "xdut.xamp", "sorfeed_bias": "xdut.xbias"}
@@ -125,6 +128,7 @@ def figures():
         margins.append(margin)
         found.append((f"pm_{name}_deg", margin))
         found.append((f"gain_{name}_1khz", low_frequency_gain(freq, gain)))
+        found.append((f"phase_{name}_1khz_deg", dc_phase(freq, gain)))
     return [("pm_min_deg", min(margins)), *found]
 
 

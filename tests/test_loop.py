@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from sorfeed import MeasurementError
-from sorfeed.loop import break_pin, crossings, insert_lines, loop_gain, phase_margin
+from sorfeed.loop import break_pin, crossings, dc_phase, insert_lines, loop_gain, phase_margin
 
 FREQ = np.geomspace(1e3, 1e11, 1601)
 
@@ -56,9 +56,16 @@ def test_no_crossing_gives_180():
     assert phase_margin(FREQ, two_pole(0.5, 1e6, 1e8)) == 180.0
 
 
-def test_positive_feedback_refused():
-    with pytest.raises(MeasurementError):
-        phase_margin(FREQ, -two_pole(100, 1e6, 1e8))
+def test_open_loop_rhp_pole_margin_is_nyquist_distance():
+    # T = -K/(1 - s/p) / (1 + s/q): starts at -180, crosses near K p at a lag
+    # of about 90 + atan(f/q), so the distance from -1 is 90 - atan(f/q)
+    s = 1j * FREQ
+    gain = -2000 / (1 - s / 5e4) / (1 + s / 4e8)
+    at = crossings(FREQ, gain)[0]
+    expected = 90 - np.degrees(np.arctan(at / 4e8))
+    assert phase_margin(FREQ, gain) == pytest.approx(expected, abs=1.0)
+    # at 1 kHz the right-half-plane pole adds atan(1e3/5e4) to -180
+    assert dc_phase(FREQ, gain) == pytest.approx(-180 + np.degrees(np.arctan(1e3 / 5e4)), abs=0.05)
 
 
 @pytest.mark.parametrize("bad", ["nan", "short", "backwards"])

@@ -59,21 +59,26 @@ def crossings(freq, gain):
 def phase_margin(freq, gain):
     """Least phase margin in degrees over every unity-gain crossing.
 
-    The phase of T is unwrapped from the lowest frequency, where a negative
-    feedback loop sits near 0 degrees, and the margin is 180 degrees less the
-    phase lag at each crossing. A loop whose gain never reaches 1 has no
-    crossing and returns 180.
+    The margin at a crossing is the angle between T and -1 there, 180 less
+    the phase lag folded into -180 to 180 degrees. A loop whose gain never
+    reaches 1 has no crossing and returns 180. A loop that starts near -180
+    degrees (an open loop with a right-half-plane pole) is judged the same
+    way, which is the Nyquist distance from -1; dc_phase tells such a loop.
     """
     freq, gain = _checked(freq, gain)
-    if abs(gain[0]) > 1 and abs(np.angle(gain[0], deg=True)) > 90:
-        raise MeasurementError(
-            f"loop gain starts at {np.angle(gain[0], deg=True):.0f} degrees, so the loop is positive feedback or the break is reversed")
     phase = np.degrees(np.unwrap(np.angle(gain)))
     margins = []
     for at in crossings(freq, gain):
-        lag = -np.interp(np.log10(at), np.log10(freq), phase)
-        margins.append(180.0 - lag)
+        angle = np.interp(np.log10(at), np.log10(freq), phase)
+        folded = (angle + 180.0) % 360.0 - 180.0
+        margins.append(180.0 - abs(folded))
     return float(min(margins, default=180.0))
+
+
+def dc_phase(freq, gain):
+    """Phase of T at the lowest frequency, in degrees."""
+    freq, gain = _checked(freq, gain)
+    return float(np.angle(gain[0], deg=True))
 
 
 def low_frequency_gain(freq, gain):

@@ -1,0 +1,77 @@
+* op.sp    Operating point of sorfeed, active then powered down
+* ----------------------------------------------------------------------------
+.include ../circuits/sorfeed.sp
+
+.param vdd=2.5
+
+* ---- Supplies ----------------------------------------------------------------
+* One supply per copy, and one for the IREF sources, so that each current
+* can be read. The ramp keeps the HBT self-heating from stalling at zero
+* current. PD rises at 4 us.
+vcca   vcca  0     pwl(0 0 100n {vdd})
+vccb   vccb  0     pwl(0 0 100n {vdd})
+vccc   vccc  0     pwl(0 0 100n {vdd})
+vref   vref  0     pwl(0 0 100n {vdd})
+vpd    pd    0     pwl(0 0 4u 0 4.01u {vdd})
+
+* ---- Copies --------------------------------------------------------------------
+* a: dark photodiode, b: 20 uA of DC photocurrent into IN, c: IREF pin open
+irefa  vref  irefa 200u
+irefb  vref  irefb 200u
+iphoto 0     inb   20u
+
+xa     vcca  0     ina   outa  irefa  pd  sorfeed
+xb     vccb  0     inb   outb  irefb  pd  sorfeed
+xc     vccc  0     inc   outc  irefc  pd  sorfeed
+
+* ---- Loads and bond pads ---------------------------------------------------
+* 100 pF coupling, because a 1 uF block would still be charging through Rcc
+* at the end of the run
+cboa   outa  loada 100p
+rloa   loada 0     50
+cbob   outb  loadb 100p
+rlob   loadb 0     50
+cboc   outc  loadc 100p
+rloc   loadc 0     50
+cpina  ina   0     30f
+cpinb  inb   0     30f
+cpinc  inc   0     30f
+cpoua  outa  0     30f
+cpoub  outb  0     30f
+cpouc  outc  0     30f
+cpra   irefa 0     30f
+cprb   irefb 0     30f
+cprc   irefc 0     30f
+cppd   pd    0     30f
+
+* ---- Saved vectors ---------------------------------------------------------
+.save
++ v(xa.xamp.q1c) v(ina) v(xa.xamp.e1) v(xa.n1)
++ v(xa.xamp.q2ac) v(xa.xamp.b2) v(outa) v(xa.e2)
++ v(xa.xbias.rc) v(xa.xbias.line) v(xa.xbias.ref) v(xa.xbias.hc)
++ v(irefa) v(xa.xbias.oc) v(xa.xbias.mc) v(xa.xbias.vbias)
++ v(xb.xamp.q1c) v(inb) v(xb.xamp.e1) v(xb.n1)
++ v(xb.xamp.q2ac) v(xb.xamp.b2) v(outb) v(xb.e2)
++ v(xb.xbias.rc) v(xb.xbias.line) v(xb.xbias.ref) v(xb.xbias.hc)
++ v(irefb) v(xb.xbias.oc) v(xb.xbias.mc) v(xb.xbias.vbias)
++ v(xc.xamp.q1c) v(inc) v(xc.xamp.e1) v(xc.n1)
++ v(xc.xamp.q2ac) v(xc.xamp.b2) v(outc) v(xc.e2)
++ v(xc.xbias.rc) v(xc.xbias.line) v(xc.xbias.ref) v(xc.xbias.hc)
++ v(irefc) v(xc.xbias.oc) v(xc.xbias.mc) v(xc.xbias.vbias)
++ @q.xa.xamp.xq1.qnpn13g2[ie] @q.xa.xamp.xq1d.qnpn13g2[ie] @q.xa.xamp.xq2a.qnpn13g2[ie] @q.xa.xamp.xq2b.qnpn13g2[ie]
++ @q.xa.xbias.xqref.qnpn13g2[ie] @q.xa.xbias.xqh.qnpn13g2[ie] @q.xa.xbias.xqout.qnpn13g2[ie] @q.xa.xbias.xqm.qnpn13g2[ie]
++ @q.xa.xbias.xqs.qnpn13g2[ie] @q.xb.xamp.xq1.qnpn13g2[ie] @q.xb.xamp.xq1d.qnpn13g2[ie] @q.xb.xamp.xq2a.qnpn13g2[ie]
++ @q.xb.xamp.xq2b.qnpn13g2[ie] @q.xb.xbias.xqref.qnpn13g2[ie] @q.xb.xbias.xqh.qnpn13g2[ie] @q.xb.xbias.xqout.qnpn13g2[ie]
++ @q.xb.xbias.xqm.qnpn13g2[ie] @q.xb.xbias.xqs.qnpn13g2[ie] @q.xc.xamp.xq1.qnpn13g2[ie] @q.xc.xamp.xq1d.qnpn13g2[ie]
++ @q.xc.xamp.xq2a.qnpn13g2[ie] @q.xc.xamp.xq2b.qnpn13g2[ie] @q.xc.xbias.xqref.qnpn13g2[ie] @q.xc.xbias.xqh.qnpn13g2[ie]
++ @q.xc.xbias.xqout.qnpn13g2[ie] @q.xc.xbias.xqm.qnpn13g2[ie] @q.xc.xbias.xqs.qnpn13g2[ie] i(vcca)
++ i(vref)
+
+.control
+tran 2n 6u
+set wr_vecnames
+set wr_singlescale
+wrdata op.dat all
+.endc
+
+.end

@@ -1,0 +1,44 @@
+* startup.sp    Supply ramp and PD cycle of sorfeed
+* ----------------------------------------------------------------------------
+.include ../circuits/sorfeed.sp
+
+.param vdd=2.5
+
+* ---- Supply, IREF and PD -----------------------------------------------------
+* VCC ramps in 1 us with IREF already applied. PD is high from 5 to 8 us.
+vcca   vcca  0     pwl(0 0 1u {vdd})
+irefa  vcca  irefa 200u
+vpd    pd    0     pwl(0 0 5u 0 5.01u {vdd} 8u {vdd} 8.01u 0)
+
+* ---- Device under test, photodiode and load --------------------------------
+xa     vcca  0     ina   outa  irefa  pd  sorfeed
+cpd    pdn   0     100f
+lbond  pdn   ina   0.5n
+* 100 pF coupling, so that OUT reaches its level within the run
+cboa   outa  loada 100p
+rloa   loada 0     50
+
+* ---- Bond pads ---------------------------------------------------------------
+cpina  ina   0     30f
+cpoua  outa  0     30f
+cpra   irefa 0     30f
+cppd   pd    0     30f
+
+* ---- Saved vectors ---------------------------------------------------------
+.save
++ v(xa.xamp.q1c) v(ina) v(xa.xamp.e1) v(xa.n1)
++ v(xa.xamp.q2ac) v(xa.xamp.b2) v(outa) v(xa.e2)
++ v(xa.xbias.rc) v(xa.xbias.line) v(xa.xbias.ref) v(xa.xbias.hc)
++ v(irefa) v(xa.xbias.oc) v(xa.xbias.mc) v(xa.xbias.vbias)
++ @q.xa.xamp.xq1.qnpn13g2[ie] @q.xa.xamp.xq1d.qnpn13g2[ie] @q.xa.xamp.xq2a.qnpn13g2[ie] @q.xa.xamp.xq2b.qnpn13g2[ie]
++ @q.xa.xbias.xqref.qnpn13g2[ie] @q.xa.xbias.xqh.qnpn13g2[ie] @q.xa.xbias.xqout.qnpn13g2[ie] @q.xa.xbias.xqm.qnpn13g2[ie]
++ @q.xa.xbias.xqs.qnpn13g2[ie] i(vcca)
+
+.control
+tran 1n 12u
+set wr_vecnames
+set wr_singlescale
+wrdata startup.dat all
+.endc
+
+.end
