@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 BENCHES := sparam pulse op noise loop startup
 
-.PHONY: all install benches $(BENCHES) pytest signoff test crossings clean
+.PHONY: all install benches $(BENCHES) pytest signoff test plots crossings clean
 
 all: test
 
@@ -39,6 +39,11 @@ signoff:
 	@cat signoff/pending
 
 test: pytest signoff
+
+# ---- Datasheet plots, from the last sign-off run ----------------------------
+
+plots:
+	$(PYTHON) doc/plots.py
 
 # ---- Crossings outside CI ------------------------------------------------------
 # Slow and cold, fast and hot at low supply: recorded in doc/crossings.rst.

@@ -7,12 +7,13 @@
 * ---- Supplies ----------------------------------------------------------------
 * One supply per copy, and one for the IREF sources, so that each current
 * can be read. The ramp keeps the HBT self-heating from stalling at zero
-* current. PD rises at 4 us.
+* current. PD rises at 4 us with a 100 ns edge, because a sharper one
+* stalls the HBT models at slow_hot.
 vcca   vcca  0     pwl(0 0 100n {vdd})
 vccb   vccb  0     pwl(0 0 100n {vdd})
 vccc   vccc  0     pwl(0 0 100n {vdd})
 vref   vref  0     pwl(0 0 100n {vdd})
-vpd    pd    0     pwl(0 0 4u 0 4.01u {vdd})
+vpd    pd    0     pwl(0 0 4u 0 4.1u {vdd})
 
 * ---- Copies --------------------------------------------------------------------
 * a: dark photodiode, b: 20 uA of DC photocurrent into IN, c: IREF pin open

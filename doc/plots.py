@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plots.py    Datasheet plots from a sign-off run folder
+# ----------------------------------------------------------------------------
+# Writes doc/img/sparam.png and doc/img/pulse.png from the S-parameter and
+# pulse runs that the last `signoff run signoff/sorfeed.toml` left in build/.
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from sorfeed import read_network, read_waveform  # noqa: E402
+
+RUNS    = ROOT / "build" / "signoff" / "sorfeed" / "spec"
+OUT     = ROOT / "doc" / "img"
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+
+
+def sparam():
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    for corner in CORNERS:
+        network = read_network(RUNS / "sparam" / corner / "sparam.s2p")
+        freq = network.f / 1e9
+        axes[0].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 1, 0])), label=corner)
+        axes[1].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 0, 0])), label=f"S11 {corner}")
+        axes[1].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 1, 1])), "--", label=f"S22 {corner}")
+    axes[0].set(xlabel="frequency (GHz)", ylabel="S21 (dB)", ylim=(0, 25), title="Gain, schematic")
+    axes[1].set(xlabel="frequency (GHz)", ylabel="dB", ylim=(-40, 0), title="S11 (solid), S22 (dashed)")
+    axes[0].legend(fontsize=7)
+    for axis in axes:
+        axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "sparam.png")
+
+
+def pulse():
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=90)
+    for corner in CORNERS:
+        time, vout = read_waveform(RUNS / "pulse" / corner / "pulse.dat")
+        axis.plot(time * 1e12, (vout - vout[0]) * 1e3, label=corner)
+    axis.set(xlabel="time (ps)", ylabel="output at 50 ohm (mV)", title="200 uA photodiode pulse, schematic")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "pulse.png")
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    sparam()
+    pulse()
