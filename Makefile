@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 BENCHES := sparam pulse op noise loop startup
 
-.PHONY: all install benches $(BENCHES) pytest signoff test plots crossings clean
+.PHONY: all install benches $(BENCHES) pytest signoff test plots compare crossings clean
 
 all: test
 
@@ -44,6 +44,14 @@ test: pytest signoff
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# ---- Darlington against one output transistor -----------------------------
+
+compare:
+	@for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+	    signoff sim compare/single.toml sparam --corner $$corner --samples 0 || exit 1; \
+	    signoff sim compare/single.toml pulse --corner $$corner --samples 0 || exit 1; \
+	done
 
 # ---- Crossings outside CI ------------------------------------------------------
 # Slow and cold, fast and hot at low supply: recorded in doc/crossings.rst.

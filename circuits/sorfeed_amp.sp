@@ -36,8 +36,8 @@ xre2  e2   gnd  gnd  rsil      w=20u  l=20u
 * ---- Local and global feedback ---------------------------------------------
 * 555 ohm, local shunt feedback, sets Zout and most of the gain
 xrf2  out  n1   gnd  rppd      w=2u   l=4u
-* 127 ohm collector load, centres OUT near 1.3 V so that Vce(Q2b) stays
-* near 1.43 V at fast_cold and Vbc below 0 at slow_cold; w 12u for 14 mA
+* 127 ohm collector load, puts OUT near 1.15 V at tt so that Vce(Q2b) stays
+* near 1.3 V at fast_cold and 2.625 V, where OUT sits highest; w 12u for 14 mA
 xrcc  vcca out  gnd  rppd      w=12u  l=5.6u
 * 191 ohm, global shunt-series loop, sets Zin near 50 ohm
 xrf1  in   f1   gnd  rppd      w=2u   l=1.2u

@@ -37,8 +37,8 @@ and S2.
        charges and the Darlington saturates, with about 7 mA in Q2a.
      - serious
      - Rd2a of 490 ohm. The n1 clamp is released with the header (S1).
-     - startup bench, row startup_emitter_current; op bench, row
-       missing_iref_current.
+     - startup bench, row startup_emitter_current (still open: 3.99 mA at
+       fast_cold while Cf1 charges); op bench, row missing_iref_current.
    * - R4
      - 20 uA of DC photocurrent through RB moves the output stage by 20 %
        and can cut off the beta helper. IN cannot be AC-coupled.
@@ -96,7 +96,8 @@ and S2.
      - The header and every clamp are driven by PD alone, so the n1 clamp
        is released as the header turns on.
      - startup bench records every Vce through the ramp and both PD edges,
-       row startup_vce (1.5 V).
+       row startup_vce (1.5 V). Still open: while Cf1 charges, Q1 reaches
+       1.92 V, Q2b 1.70 V and the reference HBT 1.64 V.
    * - S2
      - Removing the wire-load estimates once a layout exists leaves the
        loop bench, which must cut internal nets, with no wiring at all.

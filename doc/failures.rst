@@ -44,3 +44,65 @@ to 5.4 um (490 ohm).
 A first scratch servo drove VBIAS down when e2 rose. With Q1 off, n1 rose,
 the Darlington saturated and e2 rose further, so the loop latched with Q2b
 saturated and S21 at -28 dB. The servo must raise VBIAS when e2 rises.
+
+6. Servo error followed the resistor tolerance
+==============================================
+
+A plain mirror with a resistor load set VBIAS from an absolute rppd value
+and the supply, so the output-stage current moved by 10 %. The sense
+current is now compared with a copy of IREF at a high-impedance node (x),
+which makes the DC loop gain independent of any absolute resistor.
+
+7. Servo crossing on the RB-Cf1 pole
+=====================================
+
+Cf1 seen through its Miller effect puts the pole of RB and Cf1 near 1 MHz,
+inside the servo loop, and a dominant pole at VBIAS would need nanofarads.
+A lag network at x (7.8 kohm and 10 pF) lowers the mid-band gain so that the
+loop crosses at 2 to 4 MHz on that pole, with 66 degrees or more of margin.
+
+8. Bias devices over BVCEO with IREF missing
+============================================
+
+With IREF open, Q1 turned off, Q2b reached 4.1 mA an emitter and the off
+bias HBTs saw 1.85 to 2.6 V. A divider now holds VBIAS at a safe default, a
+weak keeper turns the VBIAS source off, and cascodes gated from the IREF pin
+shut the sense collectors. The worst case is now 3.27 mA an emitter and
+1.49 V at fast_cold.
+
+9. IREF held VCCA up in power-down
+==================================
+
+IREF kept flowing through the beta helper into VCCA, which stayed near
+0.4 V with PD high. A clamp on the IREF pin now takes the current.
+
+10. Coupling capacitor held OUT low in the op bench
+===================================================
+
+A 1 uF DC block on OUT charged through Rcc with a 127 us time constant, so
+OUT was still at 0.55 V after 4 us, Q2b sat in saturation and the supply
+power read 60.5 mW. The op and start-up benches use 100 pF, which settles
+within the run.
+
+11. HBT models stalled on sharp PD edges
+========================================
+
+A 10 ns PD edge stopped the transient at slow_hot with "timestep too small"
+in Q1 and Q1d. PD is a static pin, so the benches use 100 ns edges.
+
+12. Loop cut on the wrong side
+==============================
+
+The first cut of the servo loop was at the VBIAS end of RB. RB carries the
+signal forward into IN, so the cut reversed the loop and the return ratio
+came out near -0.5. The cut is now at the IN end of RB, on the side that
+returns the signal, and gives a DC loop gain of 2840 at tt.
+
+13. Start-up with Q1 off
+========================
+
+After the supply ramp and after PD is released, IN must charge Cf1 through
+RB (about 100 ns), and Q1 stays off meanwhile. The Darlington saturates,
+with Q2b at up to 3.99 mA an emitter at fast_cold. Q1 sees up to 1.92 V
+with no current and Q2b up to 1.70 V. This is not fixed yet. Precharging IN or shortening the
+RB-Cf1 time constant would remove both.

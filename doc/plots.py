@@ -26,12 +26,12 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
 def sparam():
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
         network = read_network(RUNS / "sparam" / corner / "sparam.s2p")
-        freq = network.f / 1e9
-        axes[0].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 1, 0])), label=corner)
-        axes[1].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 0, 0])), label=f"S11 {corner}")
-        axes[1].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 1, 1])), "--", label=f"S22 {corner}")
+        freq, color = network.f / 1e9, f"C{index}"
+        axes[0].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 1, 0])), color=color, label=corner)
+        axes[1].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 0, 0])), color=color)
+        axes[1].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 1, 1])), "--", color=color)
     axes[0].set(xlabel="frequency (GHz)", ylabel="S21 (dB)", ylim=(0, 25), title="Gain, schematic")
     axes[1].set(xlabel="frequency (GHz)", ylabel="dB", ylim=(-40, 0), title="S11 (solid), S22 (dashed)")
     axes[0].legend(fontsize=7)

@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* sorfeed_amp_single.sp    Core variant with one output transistor
+* ----------------------------------------------------------------------------
+* The core of sorfeed_amp.sp with Q2a, R2a, Rd2a and Q1d taken out, kept only
+* to answer whether the Darlington pays off. n1 drops to one Vbe above e2, so
+* Rc1 is lengthened for the wider headroom and Rcc shortened to keep OUT near
+* 1.3 V. The feedback network is unchanged.
+
+.subckt sorfeed_amp vcca in out e2 n1 gnd
+
+* ---- Input stage -----------------------------------------------------------
+xq1   n1   in   e1   gnd  npn13G2  Nx=6
+* 1.7 ohm, kept low so that Gm1 gives the global loop enough gain for S11
+xre1  e1   gnd  gnd  rsil      w=10u  l=1.2u
+* 3.0 pF puts the emitter zero near 30 GHz and lifts the slow corners' edge
+xcpk  e1   gnd  cap_cmim  w=45u  l=45u
+* 266 ohm across the 1.4 V left above n1
+xrc1  vcca n1   gnd  rppd      w=12u  l=12u
+
+* ---- Output transistor ---------------------------------------------------
+* Nx 6, 12 mA from the servo, 2 mA an emitter
+xq2b  out  n1   e2   gnd  npn13G2  Nx=6
+* 7.4 ohm in rsil, the material of the servo reference, so the output stage
+* current does not follow rsil's 3100 ppm/K; w 20u for the contact current
+xre2  e2   gnd  gnd  rsil      w=20u  l=20u
+
+* ---- Local and global feedback ---------------------------------------------
+* 555 ohm, local shunt feedback, sets Zout and most of the gain
+xrf2  out  n1   gnd  rppd      w=2u   l=4u
+* 97 ohm, OUT near 1.3 V at tt
+xrcc  vcca out  gnd  rppd      w=12u  l=4.2u
+* 191 ohm, global shunt-series loop, sets Zin near 50 ohm
+xrf1  in   f1   gnd  rppd      w=2u   l=1.2u
+* Cf1, 37 pF in five plates of 70 um (MIM.g allows 75 um), corner at
+* 22 MHz with Rf1. It blocks DC because IN sits near 0.9 V and e2 near 0.09 V.
+xcf1a f1   e2   cap_cmim  w=70u  l=70u
+xcf1b f1   e2   cap_cmim  w=70u  l=70u
+xcf1c f1   e2   cap_cmim  w=70u  l=70u
+xcf1d f1   e2   cap_cmim  w=70u  l=70u
+xcf1e f1   e2   cap_cmim  w=70u  l=70u
+
+.ends sorfeed_amp
