@@ -87,8 +87,9 @@ figure 2 the pulse at every corner (``make plots`` after the sign-off run).
 
 The servo holds Q2b between 11.9 and 12.2 mA over every corner and both
 supply ends, and 20 uA of DC photocurrent into IN moves it by at most
-0.14 %. Every emitter carries at most 2.03 mA. The operating point is
-summarised below.
+0.14 %. Every emitter carries at most 2.03 mA. Under mismatch the servo's
+offset spreads Q2b from 10.2 to 15.1 mA over 20 samples at tt, which misses
+its row (section 8). The operating point is summarised below.
 
 ==================================================  ==================  ======================
 Figure                                              Limit               Worst case
@@ -207,11 +208,32 @@ input capacitance of the 12 mA output device, which keeps the second pole of
 the global loop high. The Darlington therefore still pays off, in damping
 and bandwidth rather than in gain.
 
-7. Limitations
+7. Testbenches
+==============
+
+Each testbench is a plain ngspice deck in benches/, run by the sign-off
+configuration at every corner. The netlist that each one simulates is given
+below. All of them include circuits/sorfeed.sp, so the wire-load estimates
+are in every run.
+
+=========  ==============================================================  =========
+Bench      Content                                                         Netlist
+=========  ==============================================================  =========
+sparam     .sp from 10 MHz to 56 GHz, 50 ohm ports with DC blocks          schematic
+pulse      photodiode pulse transient and Vout/Ipd from 10 MHz             schematic
+op         three copies (dark, 20 uA photocurrent, IREF open), then PD     schematic
+noise      .noise at 2 GHz, noisy and silent 50 ohm source                 schematic
+loop       double injection at a cut in each of the four loops             schematic
+startup    1 us supply ramp and a PD cycle with 100 ns edges               schematic
+=========  ==============================================================  =========
+
+8. Limitations
 ==============
 
 No layout exists yet, so every figure is a schematic figure with estimated
-wire loads, and extraction is expected to cost bandwidth and match. S11 at
+wire loads, and extraction is expected to cost bandwidth and match. The
+servo offset under mismatch (10.2 to 15.1 mA in Q2b) must be reduced before
+the bias currents can be called matched. S11 at
 slow_cold (-10.1 dB) and the rise time at slow_cold (43 ps) have little
 margin for it. Extraction will carry capacitance only, so the inductance of
 the wiring is not modelled. The Verilog-A model and the planted faults are

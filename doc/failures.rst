@@ -106,3 +106,15 @@ RB (about 100 ns), and Q1 stays off meanwhile. The Darlington saturates,
 with Q2b at up to 3.99 mA an emitter at fast_cold. Q1 sees up to 1.92 V
 with no current and Q2b up to 1.70 V. This is not fixed yet. Precharging IN or shortening the
 RB-Cf1 time constant would remove both.
+
+14. Servo offset under mismatch
+===============================
+
+In 20 fixed-seed mismatch samples at tt the output-stage current spreads
+from 10.2 to 15.1 mA, against 12.0 mA nominal, and one sample puts 2.51 mA
+in an emitter of Q2b. The servo compares e2 with a reference drop of only
+90 mV, so the spread needs an offset near 20 mV in the comparison. Which of
+the sense pair (Qout and Qm, Nx 1 at 20 uA), the PMOS mirror above it and
+the reference copies causes it has not been traced yet, and it is not fixed.
+A larger drop across Re2 and Rref would reduce the effect of any offset. S21 at 1 GHz
+still lies between 19.3 and 20.6 dB in the same samples.

@@ -58,7 +58,8 @@ slow_cold, slow_hot, fast_cold and fast_hot.
 | Noise figure at 2 GHz (stretch) | at most 6 dB | 4.2 dB | 5.4 dB, slow_cold |
 
 In 20 fixed-seed mismatch samples at tt, S21 at 1 GHz lies between 19.3 and
-20.6 dB and the supply power between 46.6 and 53.9 mW. The rows still
+20.6 dB and the supply power between 46.6 and 53.9 mW, but the output-stage
+current spreads from 10.2 to 15.1 mA, which misses its own row. The rows still
 missed, and the parts not built yet, are listed in signoff/pending. The
 datasheet is doc/datasheet.rst.
 
