@@ -12,12 +12,15 @@ xrs    iref  rc    gnd   rppd          w=1u    l=11.27u
 * Nx 10, 20 uA an emitter; the sense, copy and sink devices run at the same
 * density so that e2 settles at the reference drop
 xqref  rc    line  ref   gnd  npn13G2  Nx=10
-* Rref, 312 ohm in four rsil strips at the l/w of Re2 scaled down tenfold, so
-* that Rref/Re2 keeps its end-resistance share; 320 uA puts 13.5 mA in Re2
-xrref1 ref   rr1   gnd   rsil          w=2u    l=21u
-xrref2 rr1   rr2   gnd   rsil          w=2u    l=21u
-xrref3 rr2   rr3   gnd   rsil          w=2u    l=21u
-xrref4 rr3   gnd   gnd   rsil          w=2u    l=21u
+* Rref, 449 ohm in six equal rsil strips, so
+* that Rref/Re2 holds over process and temperature; 220 uA (Qref and Qm) puts
+* 13.5 mA in Re2
+xrref1 ref   rr1   gnd   rsil          w=2u    l=20.2u
+xrref2 rr1   rr2   gnd   rsil          w=2u    l=20.2u
+xrref3 rr2   rr3   gnd   rsil          w=2u    l=20.2u
+xrref4 rr3   rr4   gnd   rsil          w=2u    l=20.2u
+xrref5 rr4   rr5   gnd   rsil          w=2u    l=20.2u
+xrref6 rr5   gnd   gnd   rsil          w=2u    l=20.2u
 
 * ---- Beta helper -----------------------------------------------------------
 xqh    hc    iref  line  gnd  npn13G2  Nx=1
@@ -59,8 +62,10 @@ xcz2   z     vcca  cap_cmim            w=58u   l=58u
 * W/L 20 sources up to 160 uA with Vsg near 1.2 V
 xmsrc  vbias x     vcca  vcca  sg13_hv_pmos  w=20u  l=1u    ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 * Nx 5, fixed 100 uA sink copied from IREF; it vanishes with IREF, leaving
-* VBIAS on the divider alone
-xqs    vbias line  ref   gnd  npn13G2  Nx=5
+* VBIAS on the divider alone. Its emitter has its own 1 kohm, because its
+* current mismatch moved the reference drop by up to 19 % when it shared Rref.
+xqs    vbias line  qse   gnd  npn13G2  Nx=5
+xrqs   qse   gnd   gnd   rppd          w=1u    l=3.7u
 * Divider and bleed, 0.349 VCCA from 1.8 kohm. It holds VBIAS where the
 * Darlington stays below 3.5 mA an emitter and 1.5 V when IREF is missing,
 * and bleeds over 280 uA, far above 20 uA of photocurrent.

@@ -54,23 +54,23 @@ Figure                                      Limit            tt        Worst cor
 ==========================================  ===============  ========  ======================
 S21 at 1 GHz                                at least 15 dB   20.0 dB   16.5 dB, slow_hot
 -3 dB bandwidth above 1 GHz                 at least 10 GHz  31.2 GHz  25.1 GHz, slow_hot
-Largest S11, 0.1 to 6 GHz                   at most -10 dB   -16.3 dB  -10.1 dB, slow_cold
+Largest S11, 0.1 to 6 GHz                   at most -10 dB   -16.3 dB  -10.2 dB, slow_cold
 Largest S22, 0.1 to 6 GHz                   at most -10 dB   -15.3 dB  -12.8 dB, slow_hot
 S11 at 100 MHz                              at most -11 dB   -17.9 dB  -11.3 dB, slow_cold
 Least mu, 10 MHz to 50 GHz                  above 1          1.47      1.40, fast_cold
-Group-delay variation, 0.5 to 8 GHz         at most 15 ps    6.1 ps    7.7 ps, slow_cold
+Group-delay variation, 0.5 to 8 GHz         at most 15 ps    6.1 ps    7.4 ps, slow_cold
 Noise figure at 2 GHz                       at most 6 dB     4.2 dB    5.4 dB, slow_cold
-Pulse overshoot                             at most 10 %     0.4 %     1.8 %, fast_hot
-Pulse rise time, 10 to 90 %                 at most 50 ps    26.7 ps   43.0 ps, slow_cold
-Vout/Ipd at 1 GHz                                            553 ohm
+Pulse overshoot                             at most 10 %     0.4 %     1.7 %, fast_hot
+Pulse rise time, 10 to 90 %                 at most 50 ps    26.7 ps   42.9 ps, slow_cold
+Vout/Ipd at 1 GHz                                            566 ohm
 Vout/Ipd peaking above 1 GHz                at most 1 dB     1.6 dB    3.9 dB, fast_hot
-Supply power, IREF included                 at most 80 mW    49.7 mW
-Least loop phase margin                     at least 45 deg  74 deg    66 deg, fast_hot
+Supply power, IREF included                 at most 80 mW    49.6 mW
+Least loop phase margin                     at least 45 deg  74 deg    66.5 deg, fast_hot
 ==========================================  ===============  ========  ======================
 
 The group delay and the noise figure are stretch goals. In 20 fixed-seed
 mismatch samples at tt, S21 at 1 GHz lies between 19.3 and 20.6 dB and the
-supply power between 46.6 and 53.9 mW. Figure 1 shows the S-parameters and
+supply power between 47.5 and 50.7 mW. Figure 1 shows the S-parameters and
 figure 2 the pulse at every corner (``make plots`` after the sign-off run).
 
 .. figure:: img/sparam.png
@@ -85,21 +85,21 @@ figure 2 the pulse at every corner (``make plots`` after the sign-off run).
 4. Operating point
 ==================
 
-The servo holds Q2b between 11.9 and 12.2 mA over every corner and both
+The servo holds Q2b between 11.8 and 12.1 mA over every corner and both
 supply ends, and 20 uA of DC photocurrent into IN moves it by at most
-0.14 %. Every emitter carries at most 2.03 mA. Under mismatch the servo's
-offset spreads Q2b from 10.2 to 15.1 mA over 20 samples at tt, which misses
-its row (section 8). The operating point is summarised below.
+0.11 %. Every emitter carries at most 2.02 mA. Under mismatch Q2b spreads
+from 10.84 to 12.62 mA over 20 samples at tt, and one sample misses its
+11 mA row. The operating point is summarised below.
 
 ==================================================  ==================  ======================
 Figure                                              Limit               Worst case
 ==================================================  ==================  ======================
-Vce of every HBT at 2.625 V                         at most 1.5 V       1.30 V, fast_cold
-Vce of every HBT at 2.375 V                         at most 1.4 V       1.15 V, slow_cold
+Vce of every HBT at 2.625 V                         at most 1.5 V       1.31 V, fast_cold
+Vce of every HBT at 2.375 V                         at most 1.4 V       1.14 V, slow_cold
 Vbc of every HBT, active                            at most -0.1 V      +0.47 V, slow_cold (missed)
-Current per emitter, active                         at most 2.5 mA      2.03 mA, slow_hot
-Q2b current                                         11 to 13 mA         11.9 to 12.2 mA
-Shift of Q2b with 20 uA photocurrent                at most 5 %         0.14 %, fast_hot
+Current per emitter, active                         at most 2.5 mA      2.02 mA, slow_hot
+Q2b current                                         11 to 13 mA         11.8 to 12.1 mA
+Shift of Q2b with 20 uA photocurrent                at most 5 %         0.11 %, fast_hot
 Supply current with PD high                         at most 10 uA       0.09 uA, fast_hot
 Current per emitter with IREF open                  at most 3.5 mA      3.27 mA, fast_cold
 Vce with IREF open                                  at most 1.5 V       1.49 V, fast_cold
@@ -115,7 +115,7 @@ sit below their cascodes with Vbc near +0.2 V at 20 uA.
 
 Each loop is cut at one device pin and measured by double injection, a
 voltage run and a current run combined into the return ratio. The servo has
-a DC loop gain of 1020 to 4370 and crosses at 2 to 4 MHz on the pole of RB
+a DC loop gain of 990 to 1960 and crosses at 2 to 4 MHz on the pole of RB
 and Cf1. The beta-helper loop has a return ratio near -2200 at low
 frequency, which stays the same at three different cuts, and its phase rises
 towards -90 degrees above 50 kHz. Its margin is taken as the distance from
@@ -125,10 +125,10 @@ corner, which shows that the closed loop is stable.
 ================  ==============  ==============
 Loop              Least margin    Corner
 ================  ==============  ==============
-global (Rf1)      114 deg         tt
+global (Rf1)      99 deg          fast_hot
 local (Rf2)       no crossing     every corner
-bias servo        66 deg          fast_hot
-beta helper       78 deg          tt
+bias servo        66.5 deg        fast_hot
+beta helper       77 deg          fast_cold
 ================  ==============  ==============
 
 PD drives the header and every clamp directly, so the n1 clamp is released
@@ -152,7 +152,7 @@ pins n1 at Vbe2a + Vbe2b + Ve2 (1.76 to 2.0 V), so Rc1 is left with 0.36 to
 0.86 V and Q1 takes up that swing while the servo holds the output stage.
 A collector resistor on Q1 would leave Vce above 1.5 V at the low supply, so
 Q1d, a diode-connected npn13G2, is its collector drop and holds Vce(Q1) near
-Vbe + Ve2 - Ve1 (1.0 V). Rcc is sized so that Vce(Q2b) stays at 1.30 V at
+Vbe + Ve2 - Ve1 (1.0 V). Rcc is sized so that Vce(Q2b) stays at 1.31 V at
 fast_cold and 2.625 V, where OUT sits highest. Rd2a takes the rest of the
 supply above Q2a. Rf1 carries no DC: Cf1 (37 pF) blocks it, because IN sits
 near 0.9 V and e2 near 0.1 V.
@@ -169,7 +169,7 @@ Resistor   Value at tt  Material  Reason
 =========  ===========  ========  ==========================================
 Re1        1.7 ohm      rsil      too low for rppd
 Re2        7.4 ohm      rsil      its ratio to Rref sets the output current
-Rref       312 ohm      rsil      tracks Re2 at 3100 ppm/K
+Rref       449 ohm      rsil      tracks Re2 at 3100 ppm/K
 Rc1        80 ohm       rppd      12 um wide for 14 mA at 1.2 mA/um
 Rcc        127 ohm      rppd      12 um wide for 14 mA
 Rf1        191 ohm      rppd      feedback, 170 ppm/K
@@ -177,6 +177,12 @@ Rf2        555 ohm      rppd      feedback, 170 ppm/K
 R2a        685 ohm      rppd      bias of Q2a
 Rd2a       490 ohm      rppd      start-up current limit of Q2a
 RB         2 kohm       rppd      40 times the 50 ohm input
+Rs         3 kohm       rppd      keeps Vce of the reference HBT low
+Rch, Rcl   11.7, 15.6k  rppd      hold the helper collector at 0.57 VCCA
+Rh         54.7 kohm    rppd      helper current, about 15 uA
+Rz         7.8 kohm     rppd      servo lag network with 10 pF
+Rup, Rdn   5.2, 2.8k    rppd      VBIAS default and bleed above 280 uA
+Rqs        1 kohm       rppd      degenerates the VBIAS sink, ratio uncritical
 =========  ===========  ========  ==========================================
 
 6.3 Peaking capacitor
@@ -232,8 +238,8 @@ startup    1 us supply ramp and a PD cycle with 100 ns edges               schem
 
 No layout exists yet, so every figure is a schematic figure with estimated
 wire loads, and extraction is expected to cost bandwidth and match. The
-servo offset under mismatch (10.2 to 15.1 mA in Q2b) must be reduced before
-the bias currents can be called matched. S11 at
+spread of the output-stage current under mismatch (10.84 to 12.62 mA) is
+still slightly wider than its row. S11 at
 slow_cold (-10.1 dB) and the rise time at slow_cold (43 ps) have little
 margin for it. Extraction will carry capacitance only, so the inductance of
 the wiring is not modelled. The Verilog-A model and the planted faults are

@@ -110,11 +110,11 @@ RB-Cf1 time constant would remove both.
 14. Servo offset under mismatch
 ===============================
 
-In 20 fixed-seed mismatch samples at tt the output-stage current spreads
-from 10.2 to 15.1 mA, against 12.0 mA nominal, and one sample puts 2.51 mA
-in an emitter of Q2b. The servo compares e2 with a reference drop of only
-90 mV, so the spread needs an offset near 20 mV in the comparison. Which of
-the sense pair (Qout and Qm, Nx 1 at 20 uA), the PMOS mirror above it and
-the reference copies causes it has not been traced yet, and it is not fixed.
-A larger drop across Re2 and Rref would reduce the effect of any offset. S21 at 1 GHz
-still lies between 19.3 and 20.6 dB in the same samples.
+In 20 fixed-seed mismatch samples at tt the output-stage current first
+spread from 10.2 to 15.1 mA against 12.0 mA nominal. In the worst sample
+the Qs sink carried 154 uA instead of 100 uA, and because its emitter shared
+Rref with the reference HBT, the reference drop rose by 19 %. Qs now has its
+own 1 kohm emitter resistor and Rref (449 ohm in six strips) carries only
+the reference and copy currents. The spread is now 10.84 to 12.62 mA, and
+one sample still falls below the 11 mA row. A larger reference drop or
+larger sense devices would narrow it further.

@@ -46,20 +46,21 @@ slow_cold, slow_hot, fast_cold and fast_hot.
 |--------|---------------|----|--------------|
 | S21 at 1 GHz | at least 15 dB | 20.0 dB | 16.5 dB, slow_hot |
 | -3 dB bandwidth | at least 10 GHz | 31.2 GHz | 25.1 GHz, slow_hot |
-| S11, 0.1 to 6 GHz | at most -10 dB | -16.3 dB | -10.1 dB, slow_cold |
+| S11, 0.1 to 6 GHz | at most -10 dB | -16.3 dB | -10.2 dB, slow_cold |
 | S22, 0.1 to 6 GHz | at most -10 dB | -15.3 dB | -12.8 dB, slow_hot |
 | mu, 10 MHz to 50 GHz | above 1 | 1.47 | 1.40, fast_cold |
-| Pulse overshoot | at most 10 % | 0.4 % | 1.8 %, fast_hot |
-| Pulse rise time, 10 to 90 % | at most 50 ps | 26.7 ps | 43.0 ps, slow_cold |
-| Vce of every HBT at 2.625 V | at most 1.5 V | 1.14 V | 1.30 V, fast_cold |
-| Supply power | at most 80 mW | 49.7 mW | |
-| Loop phase margin | at least 45 deg | 74 deg | 66 deg, fast_hot |
-| Group-delay variation, 0.5 to 8 GHz (stretch) | at most 15 ps | 6.1 ps | 7.7 ps, slow_cold |
+| Pulse overshoot | at most 10 % | 0.4 % | 1.7 %, fast_hot |
+| Pulse rise time, 10 to 90 % | at most 50 ps | 26.7 ps | 42.9 ps, slow_cold |
+| Vce of every HBT at 2.625 V | at most 1.5 V | 1.14 V | 1.31 V, fast_cold |
+| Supply power | at most 80 mW | 49.6 mW | |
+| Loop phase margin | at least 45 deg | 74 deg | 66.5 deg, fast_hot |
+| Group-delay variation, 0.5 to 8 GHz (stretch) | at most 15 ps | 6.1 ps | 7.4 ps, slow_cold |
 | Noise figure at 2 GHz (stretch) | at most 6 dB | 4.2 dB | 5.4 dB, slow_cold |
 
 In 20 fixed-seed mismatch samples at tt, S21 at 1 GHz lies between 19.3 and
-20.6 dB and the supply power between 46.6 and 53.9 mW, but the output-stage
-current spreads from 10.2 to 15.1 mA, which misses its own row. The rows still
+20.6 dB and the supply power between 47.5 and 50.7 mW. The output-stage
+current spreads from 10.84 to 12.62 mA, and one sample misses its own
+11 mA row. The rows still
 missed, and the parts not built yet, are listed in signoff/pending. The
 datasheet is doc/datasheet.rst.
 
