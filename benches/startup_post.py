@@ -17,6 +17,7 @@ from sorfeed.operating import (  # noqa: E402
     collector_emitter,
     emitter_current,
     read_named,
+    vector,
     window,
     worst,
 )
@@ -41,7 +42,7 @@ COPY = ("xa", {"in": "ina", "out": "outa", "iref": "irefa"})
 def settled(table, devices):
     ramp, release = window(table, *AFTER_RAMP), window(table, *AFTER_PD)
     for hbt in devices:
-        current = np.abs(table[hbt.current.lower()])
+        current = np.abs(vector(table, hbt.current))
         first, last = average(table, hbt.current, ramp), average(table, hbt.current, release)
         if abs(abs(first) - abs(last)) > AGREE * abs(last) + FLOOR:
             return 0
@@ -54,7 +55,7 @@ def settled(table, devices):
 def settling_time(table, devices):
     """Time after PD is released until Q2b stays within 1 % of its final current."""
     q2b = next(hbt for hbt in devices if hbt.name == "q2b")
-    time, current = table["time"], np.abs(table[q2b.current.lower()])
+    time, current = table["time"], np.abs(vector(table, q2b.current))
     final = abs(average(table, q2b.current, window(table, *AFTER_PD)))
     outside = np.nonzero((time >= RELEASE) & (np.abs(current - final) > 0.01 * final))[0]
     return float(time[outside[-1]] - RELEASE) if outside.size else 0.0

@@ -76,6 +76,24 @@ shut the sense collectors. The worst case is now 3.27 mA an emitter and
 IREF kept flowing through the beta helper into VCCA, which stayed near
 0.4 V with PD high. A clamp on the IREF pin now takes the current.
 
+9a. VBIAS source too weak
+=========================
+
+Msrc at a small width could not beat the Qs sink, so the servo railed. It
+was widened to 20u/1u.
+
+9b. Sense HBT near saturation
+=============================
+
+With Mp1 and Mp2 at W/L 1, Qout had only 0.24 V across it at slow_hot. The
+mirror was raised to W/L 4, which lowers its Vsg.
+
+9c. VCCA slow to fall in power-down
+===================================
+
+The OUT coupling capacitor discharged through Rcc into a 1 um VCCA clamp,
+so VCCA fell slowly after PD rose. The clamp was widened to 10 um.
+
 10. Coupling capacitor held OUT low in the op bench
 ===================================================
 
