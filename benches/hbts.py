@@ -19,7 +19,7 @@ DEVICES = [
     ("qh",   "xbias.hc",   "{iref}",     "xbias.line", "xbias.xqh",   1),
     ("qout", "xbias.oc",   "xbias.line", "e2",         "xbias.xqout", 1),
     ("qm",   "xbias.mc",   "xbias.line", "xbias.ref",  "xbias.xqm",   1),
-    ("qs",   "xbias.vbias", "xbias.line", "xbias.ref", "xbias.xqs",   5),
+    ("qs",   "vbias",      "xbias.line", "xbias.qse",  "xbias.xqs",   5),
 ]
 
 

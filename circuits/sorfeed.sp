@@ -7,8 +7,8 @@
 .subckt sorfeed vcc gnd in out iref pd
 
 * ---- Blocks ----------------------------------------------------------------
-xamp   vcca in  out e2 n1 gnd            sorfeed_amp
-xbias  vcc  vcca gnd in e2 n1 iref pd    sorfeed_bias
+xamp   vcca in  out e2 n1 gnd vbias      sorfeed_amp
+xbias  vcc  vcca gnd vbias e2 n1 iref pd sorfeed_bias
 
 * ---- Wire-load estimates --------------------------------------------------
 * Lumped estimates of the routing on each top-level net, kept in every
@@ -20,5 +20,6 @@ cwout  out  gnd  15f
 cwe2   e2   gnd  20f
 cwn1   n1   gnd  8f
 cwvcca vcca gnd  40f
+cwvb   vbias gnd 5f
 
 .ends sorfeed

@@ -4,7 +4,7 @@
 * Resistances below are at the typical corner, end resistance included
 * (rsil 7 ohm/sq + 4.5 ohm*um/w per end, rppd 260 ohm/sq + 35 ohm*um/w per end).
 
-.subckt sorfeed_amp vcca in out e2 n1 gnd
+.subckt sorfeed_amp vcca in out e2 n1 gnd vbias
 
 * ---- Input stage -----------------------------------------------------------
 * Nx 6 keeps Q1 at or below 2.5 mA an emitter at fast_hot, where Rc1 passes
@@ -35,10 +35,17 @@ xre2  e2   gnd  gnd  rsil      w=20u  l=20u
 
 * ---- Local and global feedback ---------------------------------------------
 * 555 ohm, local shunt feedback, sets Zout and most of the gain
-xrf2  out  n1   gnd  rppd      w=2u   l=4u
-* 127 ohm collector load, puts OUT near 1.15 V at tt so that Vce(Q2b) stays
-* near 1.3 V at fast_cold and 2.625 V, where OUT sits highest; w 12u for 14 mA
-xrcc  vcca out  gnd  rppd      w=12u  l=5.6u
+xrf2  f2   n1   gnd  rppd      w=2u   l=4u
+* Cf2, 22 pF in three 70 um plates, corner at 13 MHz with Rf2. It keeps
+* Rf2's DC out of Rc1, so that Q1 takes the whole Rc1 current at slow_cold.
+* Bottom plates on OUT, the low-impedance end.
+xcf2a f2   out  cap_cmim  w=70u  l=70u
+xcf2b f2   out  cap_cmim  w=70u  l=70u
+xcf2c f2   out  cap_cmim  w=70u  l=70u
+* 110 ohm collector load. With Rf2 AC-coupled OUT follows VCCA less Rcc x
+* 12 mA, so this puts Vce(Q2b) near 1.35 V at fast_cold and 2.625 V, where
+* OUT sits highest; w 12u for 14 mA
+xrcc  vcca out  gnd  rppd      w=12u  l=4.8u
 * 191 ohm, global shunt-series loop, sets Zin near 50 ohm
 xrf1  in   f1   gnd  rppd      w=2u   l=1.2u
 * Cf1, 37 pF in five plates of 70 um (MIM.g allows 75 um), corner at
@@ -48,5 +55,10 @@ xcf1b f1   e2   cap_cmim  w=70u  l=70u
 xcf1c f1   e2   cap_cmim  w=70u  l=70u
 xcf1d f1   e2   cap_cmim  w=70u  l=70u
 xcf1e f1   e2   cap_cmim  w=70u  l=70u
+
+* ---- Base feed -------------------------------------------------------------
+* RB, 2 kohm, 40 times the 50 ohm input. It sits beside Q1 so that IN stays
+* inside this block and only VBIAS crosses to the bias block.
+xrb   vbias in   gnd  rppd      w=2u   l=15.1u
 
 .ends sorfeed_amp

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * Resistances and capacitances below are at the typical corner.
 
-.subckt sorfeed_bias vcc vcca gnd in e2 n1 iref pd
+.subckt sorfeed_bias vcc vcca gnd vbias e2 n1 iref pd
 
 * ---- Reference mirror ------------------------------------------------------
 * 3 kohm drops 0.6 V at 200 uA so that Vce(Qref) stays below 1.35 V while
@@ -71,8 +71,6 @@ xrqs   qse   gnd   gnd   rppd          w=1u    l=3.7u
 * and bleeds over 280 uA, far above 20 uA of photocurrent.
 xrup   vcca  vbias gnd   rppd          w=2u    l=39.9u
 xrdn   vbias gnd   gnd   rppd          w=2u    l=21.27u
-* RB, 2 kohm, 40 times the 50 ohm input
-xrb    vbias in    gnd   rppd          w=2u    l=15.1u
 
 * ---- Power-down ------------------------------------------------------------
 * Header, 7.2 mm in eight instances of 90 fingers, 15 to 22 mV at 16 to 25 mA
