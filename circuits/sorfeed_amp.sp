@@ -27,8 +27,10 @@ xq2a  q2ac n1   b2   gnd  npn13G2  Nx=1
 xrd2a vcca q2ac gnd  rppd      w=3u   l=5.4u
 * 685 ohm, Q2a at about 1.3 mA
 xr2a  b2   e2   gnd  rppd      w=2u   l=5u
-* Nx 6, 12 mA from the servo, 2 mA an emitter
-xq2b  out  b2   e2   gnd  npn13G2  Nx=6
+* Nx 8, 12 mA from the servo, 1.5 mA an emitter. Saturated through Rcc
+* with IREF missing or during start-up it carries up to 23 mA, which Nx 8
+* keeps below 3.5 mA an emitter.
+xq2b  out  b2   e2   gnd  npn13G2  Nx=8
 * 7.4 ohm in rsil, the material of the servo reference, so the output stage
 * current does not follow rsil's 3100 ppm/K; w 20u for the contact current
 xre2  e2   gnd  gnd  rsil      w=20u  l=20u
