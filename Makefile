@@ -54,12 +54,19 @@ compare:
 	done
 
 # ---- Crossings outside CI ------------------------------------------------------
-# Slow and cold, fast and hot at low supply: recorded in doc/crossings.rst.
+# Passives against transistors and the other supply ends, recorded in
+# doc/crossings.rst. A missed row is printed and the loop goes on.
+
+CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot fast_hot_low slow_cold_high
 
 crossings:
-	signoff sim signoff/sorfeed.toml sparam --corner slow_cold --samples 0
-	signoff sim signoff/sorfeed.toml sparam --corner fast_hot --samples 0 --at vdd=2.375
-	signoff sim signoff/sorfeed.toml pulse --corner fast_hot --samples 0 --at vdd=2.375
+	@mkdir -p build
+	@for corner in $(CROSSINGS); do \
+	    for bench in sparam pulse op; do \
+	        signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	            || echo "crossings: $$bench at $$corner exited $$?"; \
+	    done; \
+	done 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build .pytest_cache

@@ -6,7 +6,7 @@
 * Rc1 is lengthened for the wider headroom and Rcc shortened to keep OUT near
 * 1.3 V. The feedback network is unchanged.
 
-.subckt sorfeed_amp vcca in out e2 n1 gnd
+.subckt sorfeed_amp vcca in out e2 n1 gnd vbias
 
 * ---- Input stage -----------------------------------------------------------
 xq1   n1   in   e1   gnd  npn13G2  Nx=6
@@ -38,5 +38,8 @@ xcf1b f1   e2   cap_cmim  w=70u  l=70u
 xcf1c f1   e2   cap_cmim  w=70u  l=70u
 xcf1d f1   e2   cap_cmim  w=70u  l=70u
 xcf1e f1   e2   cap_cmim  w=70u  l=70u
+
+* ---- Base feed -------------------------------------------------------------
+xrb   vbias in   gnd  rppd      w=2u   l=15.1u
 
 .ends sorfeed_amp
