@@ -22,8 +22,10 @@ xcpk  e1   gnd  cap_cmim  w=45u  l=45u
 xrc1  vcca n1   gnd  rppd      w=12u  l=3.4u
 
 * ---- Resistive Darlington ------------------------------------------------
-xq2a  q2ac n1   b2   gnd  npn13G2  Nx=1
-* 490 ohm holds a saturated Q2a below 3.5 mA during start-up
+* Nx 2, because Rc1 feeds its base hard while Q1 is off after start-up or
+* PD release, and 5 mA then flows in its emitter
+xq2a  q2ac n1   b2   gnd  npn13G2  Nx=2
+* 490 ohm limits the collector share of a saturated Q2a during start-up
 xrd2a vcca q2ac gnd  rppd      w=3u   l=5.4u
 * 685 ohm, Q2a at about 1.3 mA
 xr2a  b2   e2   gnd  rppd      w=2u   l=5u
