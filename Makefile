@@ -7,9 +7,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-BENCHES := sparam pulse op noise loop startup
+BENCHES := sparam pulse op noise loop startup step
 
-.PHONY: all install benches $(BENCHES) pytest signoff test plots compare crossings clean
+.PHONY: all install benches $(BENCHES) layout pytest signoff test plots compare crossings clean
 
 all: test
 
@@ -20,10 +20,18 @@ install:
 
 # ---- Benches at one corner --------------------------------------------------
 
-benches: $(BENCHES)
+# Every bench runs even where an earlier one misses a row; the target fails
+# only where a simulation could not run.
+benches:
+	$(PYTHON) benches/run_all.py --corner $(CORNER) $(BENCHES)
 
 $(BENCHES):
 	signoff sim signoff/sorfeed.toml $@ --corner $(CORNER) --samples 0
+
+# ---- Layout -------------------------------------------------------------------
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sorfeed_layout.py
 
 # ---- Tests and sign-off -----------------------------------------------------
 

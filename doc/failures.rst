@@ -119,11 +119,13 @@ returns the signal, and gives a DC loop gain of 2840 at tt.
 13. Start-up with Q1 off
 ========================
 
-After the supply ramp and after PD is released, IN must charge Cf1 through
-RB (about 100 ns), and Q1 stays off meanwhile. The Darlington saturates,
-with Q2b at up to 3.99 mA an emitter at fast_cold. Q1 sees up to 1.92 V
-with no current and Q2b up to 1.70 V. This is not fixed yet. Precharging IN or shortening the
-RB-Cf1 time constant would remove both.
+After the supply ramp and after PD is released, Q1 stays off until IN has
+charged Cf1 through RB and the servo has brought VBIAS up. The Darlington
+saturates meanwhile. In the first cut Q2b stayed above 1.2 times its final
+current for 0.52 to 0.78 us, not the 100 ns that the RB-Cf1 time constant
+alone suggests, because the servo's lag network sets the recovery. Q1 sees
+up to 1.92 V with no current and Q2b up to 1.70 V. This is not fixed yet
+(attempt 1 in entry 17).
 
 14. Servo offset under mismatch
 ===============================
@@ -136,3 +138,46 @@ own 1 kohm emitter resistor and Rref (449 ohm in six strips) carries only
 the reference and copy currents. The spread is now 10.84 to 12.62 mA, and
 one sample still falls below the 11 mA row. A larger reference drop or
 larger sense devices would narrow it further.
+
+15. Rf2 took Q1's current at slow_cold
+======================================
+
+At slow_cold and 2.375 V only 0.33 V was left across Rc1, and Rf2 carried
+1.9 mA of Rc1's 4 mA as DC from n1 to OUT, so Q1 ran at 2.06 mA. The global
+loop gain fell, S11 reached -10.2 dB and the pulse rise 42.9 ps. A shorter
+Rc1 does not help, because gm1 x Rc1 is set by the voltage across Rc1. Rf2
+is now AC-coupled through Cf2 (22 pF in three 70 um plates, 13 MHz with
+Rf2), so Q1 takes the whole Rc1 current (3.8 mA at slow_cold, 2.375 V).
+
+16. OUT lost its DC lift with Rf2 AC-coupled
+============================================
+
+Without Rf2's DC, OUT follows VCCA less Rcc x 12 mA, and with Rcc at 127 ohm
+it fell to 0.70 V at slow_cold and 2.375 V, with Q2b at Vbc +0.38 V. Rcc was
+shortened to 110 ohm, which puts Vce of Q2b at 1.36 V at fast_cold and
+2.625 V. OUT now spans 0.9 to 1.44 V over corners and supply, against a
+window of about 0.35 V between Vbc of Q2b at -0.1 V and Vce at 1.4 V, so Q2b
+still sits near Vbc +0.1 V at the slow corners at 2.375 V (listed with the
+vbc_max row).
+
+17. Saturated Darlington with IREF missing
+==========================================
+
+With Rcc at 110 ohm and IREF open, Q2b saturated through Rcc at 22.9 mA, or
+3.8 mA an emitter at fast_cold and 2.625 V. Raising the VBIAS divider to
+0.375 VCCA, so that Q1 would hold n1 down, turned the Darlington off at
+fast_hot and left 2.36 V across Q2b, because the window between a
+saturated and an off Darlington is only tens of millivolts of VBIAS. The
+divider was restored to 0.349 VCCA and Q2b raised to Nx 8, which keeps its
+saturated current at 2.9 mA an emitter. The same change is attempt 1 on the
+start-up emitter current of entry 13. Q2a, fed through Rc1 with Q1 off and
+no longer unloaded by Rf2's DC, then reached 4.6 mA in one emitter after PD
+release at fast_hot and was raised to Nx 2 (2.7 mA).
+
+18. op bench stalled at fast_cold
+=================================
+
+With Rf2 AC-coupled the op bench's 100 ns supply ramp stopped with
+"timestep too small" in Q2a at fast_cold and 2.625 V. The ramp is now 1 us,
+which the start-up bench already used.
+

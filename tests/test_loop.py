@@ -9,7 +9,18 @@ import numpy as np
 import pytest
 
 from sorfeed import MeasurementError
-from sorfeed.loop import break_pin, crossings, dc_phase, insert_lines, loop_gain, phase_margin
+from sorfeed.loop import (
+    check_feedback_sign,
+    crossings,
+    gain_margin_db,
+    insert_lines,
+    loop_gain,
+    margins,
+    min_return_difference,
+    phase_margin,
+    value_at,
+)
+from sorfeed.netlist import cut_pin, find_device, read_subcircuits, subcircuit
 
 FREQ = np.geomspace(1e3, 1e11, 1601)
 
@@ -52,20 +63,110 @@ def test_least_margin_of_several_crossings():
     assert margin < 30
 
 
-def test_no_crossing_gives_180():
-    assert phase_margin(FREQ, two_pole(0.5, 1e6, 1e8)) == 180.0
+def test_no_crossing_gives_no_margin():
+    assert phase_margin(FREQ, two_pole(0.5, 1e6, 1e8)) is None
+    found = margins(FREQ, two_pole(0.5, 1e6, 1e8))
+    assert found.crossing_hz is None and found.phase_margin_deg is None
 
 
-def test_open_loop_rhp_pole_margin_is_nyquist_distance():
-    # T = -K/(1 - s/p) / (1 + s/q): starts at -180, crosses near K p at a lag
-    # of about 90 + atan(f/q), so the distance from -1 is 90 - atan(f/q)
+# ---- Loops that have no phase margin ---------------------------------------
+
+def latching():
+    # positive feedback: T = -100 at low frequency, and 1 + T = 0 has a root
+    # in the right half plane, so the loop latches
+    return -two_pole(100, 1e6, 1e8)
+
+
+def open_loop_rhp_pole():
+    # T = -K/(1 - s/p) / (1 + s/q) is closed-loop stable (one counter-clockwise
+    # encirclement of -1 for its one right-half-plane pole), yet it starts
+    # at -180 degrees, where a margin read at the crossing means nothing
     s = 1j * FREQ
-    gain = -2000 / (1 - s / 5e4) / (1 + s / 4e8)
-    at = crossings(FREQ, gain)[0]
-    expected = 90 - np.degrees(np.arctan(at / 4e8))
-    assert phase_margin(FREQ, gain) == pytest.approx(expected, abs=1.0)
-    # at 1 kHz the right-half-plane pole adds atan(1e3/5e4) to -180
-    assert dc_phase(FREQ, gain) == pytest.approx(-180 + np.degrees(np.arctan(1e3 / 5e4)), abs=0.05)
+    return -2000 / (1 - s / 5e4) / (1 + s / 4e8)
+
+
+@pytest.mark.parametrize("loop", [latching, open_loop_rhp_pole])
+def test_loop_without_margin_raises(loop):
+    gain = loop()
+    assert crossings(FREQ, gain)
+    with pytest.raises(MeasurementError, match="not a negative-feedback loop"):
+        check_feedback_sign(FREQ, gain)
+    with pytest.raises(MeasurementError, match="not a negative-feedback loop"):
+        phase_margin(FREQ, gain)
+    with pytest.raises(MeasurementError, match="not a negative-feedback loop"):
+        margins(FREQ, gain)
+
+
+def test_small_loop_of_any_phase_passes_the_sign_check():
+    # |T| below 1 at 1 kHz: its phase there is no verdict
+    check_feedback_sign(FREQ, np.full(FREQ.size, -0.5 + 0j))
+    check_feedback_sign(FREQ, -two_pole(0.9, 1e6, 1e8))
+
+
+def test_sign_check_at_the_edge_of_90_degrees():
+    s = 1j * FREQ
+    # an integrator's -90 degrees passes, a lag of 100 degrees at 1 kHz fails
+    check_feedback_sign(FREQ, 1e6 / s)
+    with pytest.raises(MeasurementError):
+        check_feedback_sign(FREQ, 1e6 / s * np.exp(-1j * np.radians(10)))
+
+
+# ---- Known answers for the new figures ----------------------------------------
+
+def three_pole(gain, pole=1e7):
+    return gain / (1 + 1j * FREQ / pole) ** 3
+
+
+@pytest.mark.parametrize("gain, expected", [(4, 6.0206), (2, 12.0412), (16, -6.0206)])
+def test_three_pole_gain_margin(gain, expected):
+    # phase -180 where each pole lags 60 degrees, f = sqrt(3) p, |T| = K/8
+    assert gain_margin_db(FREQ, three_pole(gain)) == pytest.approx(expected, abs=0.02)
+
+
+def test_three_pole_phase_margin():
+    x = np.sqrt(4 ** (2 / 3) - 1)
+    assert phase_margin(FREQ, three_pole(4)) == pytest.approx(180 - 3 * np.degrees(np.arctan(x)), abs=0.2)
+
+
+def test_three_pole_return_difference_against_dense_grid():
+    dense = np.geomspace(1e3, 1e11, 2_000_001)
+    expected = np.min(np.abs(1 + 4 / (1 + 1j * dense / 1e7) ** 3))
+    assert min_return_difference(FREQ, three_pole(4)) == pytest.approx(expected, abs=2e-3)
+    assert min_return_difference(FREQ, three_pole(8)) < 0.05
+
+
+@pytest.mark.parametrize("level, least, margin", [(0.5, 0.5, 6.0206), (0.25, 0.75, 12.0412)])
+def test_delay_loop(level, least, margin):
+    # T = K exp(-j f/f0) circles the origin at radius K, no unity crossing
+    gain = level * np.exp(-1j * FREQ / 1e8)
+    found = margins(FREQ, gain)
+    assert found.min_return_difference == pytest.approx(least, abs=1e-3)
+    assert found.gain_margin_db == pytest.approx(margin, abs=0.01)
+    assert found.crossing_hz is None and found.phase_margin_deg is None
+
+
+@pytest.mark.parametrize("level, least, margin", [(0.5, 1.5, None), (-0.5, 0.5, 6.0206)])
+def test_constant_loop_sign(level, least, margin):
+    gain = np.full(FREQ.size, level + 0j)
+    assert min_return_difference(FREQ, gain) == pytest.approx(least, abs=1e-12)
+    if margin is None:
+        assert gain_margin_db(FREQ, gain) is None
+    else:
+        assert gain_margin_db(FREQ, gain) == pytest.approx(margin, abs=1e-3)
+
+
+def test_figures_of_a_two_pole_loop():
+    found = margins(FREQ, two_pole(100, 1e6, 1e8))
+    assert found.gain_low == pytest.approx(100, rel=1e-3)
+    assert found.phase_low_deg == pytest.approx(-np.degrees(np.arctan(1e-3)), abs=0.01)
+    assert found.crossing_hz == pytest.approx(7.86e7, rel=0.02)
+    # two poles never reach -180 degrees
+    assert found.gain_margin_db is None
+
+
+def test_value_at_outside_sweep():
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        value_at(FREQ[10:], two_pole(100, 1e6, 1e8)[10:], 1e3)
 
 
 @pytest.mark.parametrize("bad", ["nan", "short", "backwards"])
@@ -100,7 +201,7 @@ def test_double_injection_length_mismatch():
         loop_gain(np.ones(3), np.ones(4))
 
 
-# ---- Netlist break ---------------------------------------------------------
+# ---- Injection sources -----------------------------------------------------
 
 NETLIST = """\
 .subckt other a b
@@ -113,24 +214,15 @@ xrf1 in f1 gnd rppd w=2u l=1.2u
 """
 
 
-def test_break_pin_cuts_only_the_named_subcircuit():
-    text, node, cut = break_pin(NETLIST, "sorfeed_amp", "xrf1", 1)
-    assert (node, cut) == ("in", "in_loopcut")
-    assert "xrf1 in_loopcut f1 gnd rppd w=2u l=1.2u" in text
-    assert "xrf1 a b gnd rppd w=2u l=1u" in text
-    assert "xq1 q1c in e1 gnd npn13G2 Nx=6" in text
-
-
-@pytest.mark.parametrize("subckt, instance, pin", [("sorfeed_amp", "xrf9", 1), ("nothing", "xrf1", 1), ("sorfeed_amp", "xrf1", 4)])
-def test_break_pin_refuses_what_is_not_there(subckt, instance, pin):
-    with pytest.raises(MeasurementError):
-        break_pin(NETLIST, subckt, instance, pin)
-
-
 def test_insert_lines_lands_inside_the_subcircuit():
     text = insert_lines(NETLIST, "sorfeed_amp", ["vloopinj in in_loopcut dc 0"])
     body = text.split(".subckt sorfeed_amp")[1].split(".ends sorfeed_amp")[0]
     assert "vloopinj in in_loopcut dc 0" in body
+
+
+def test_insert_lines_refuses_a_missing_subcircuit():
+    with pytest.raises(MeasurementError):
+        insert_lines(NETLIST, "sorfeed_bias", ["vloopinj in in_loopcut dc 0"])
 
 
 # ---- Known loop in ngspice ---------------------------------------------------
@@ -151,8 +243,11 @@ ry    y     yout  200
 xret  yout  x     gnd  link
 .ends loop
 .subckt link p q gnd
-rlink p q 1e-3
+xlink p q gnd ohm
 .ends link
+.subckt ohm a b g
+r1 a b 1e-3
+.ends ohm
 xloop x 0 loop
 .control
 ac dec 40 1k 10g
@@ -167,7 +262,9 @@ def test_known_loop_through_ngspice(tmp_path):
     from sorfeed.wrdata import read_wrdata
 
     # The loop is cut inside the link, at the pin that returns the signal.
-    netlist, node, cut = break_pin(KNOWN, "link", "rlink", 2)
+    device = find_device(subcircuit(read_subcircuits(KNOWN), "link"), "ohm", ("q", "p"), ordered=False)
+    netlist, cut = cut_pin(KNOWN, device, "q")
+    node = "q"
     results = {}
     for run, (voltage, current) in {"voltage": (1, 0), "current": (0, 1)}.items():
         text = insert_lines(netlist, "link", [f"vloopinj {node} {cut} dc 0 ac {voltage}", f"iloopinj 0 {node} dc 0 ac {current}"])

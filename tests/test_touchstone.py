@@ -30,6 +30,7 @@ GARBLED = {
     "bad_unit.s2p":       "unknown option",
     "y_params.s2p":       "Y-parameters",
     "zero_ohm.s2p":       "reference resistance",
+    "ref_75_ohm.s2p":     "reference resistance 75 ohm, expected 50",
     "negative_mag.s2p":   "negative magnitude",
     "backwards.s2p":      "does not increase",
     "repeated.s2p":       "does not increase",
@@ -144,3 +145,21 @@ def test_binary_file_refused(tmp_path):
 
 def test_error_is_a_value_error():
     assert issubclass(MeasurementError, ValueError)
+
+
+# ---- Reference impedance ---------------------------------------------------
+
+def test_copy_at_75_ohm_refused(tmp_path):
+    text = (CASES / "amp.s2p").read_text().replace("# Hz S RI R 50", "# Hz S RI R 75")
+    path = tmp_path / "sparam.s2p"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match="reference resistance 75 ohm"):
+        read_network(path)
+
+
+@pytest.mark.parametrize("option", ["# Hz S RI R 50.000", "# Hz S RI R 5e1", "# Hz S RI"])
+def test_50_ohm_however_written(tmp_path, option):
+    text = (CASES / "amp.s2p").read_text().replace("# Hz S RI R 50", option)
+    path = tmp_path / "sparam.s2p"
+    path.write_text(text)
+    assert np.allclose(read_network(path).z0, 50)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -33,6 +34,21 @@ def loop_gain(voltage_ratio, current_ratio):
 
 # ---- Margins ---------------------------------------------------------------
 
+LOW_FREQUENCY = 1e3
+
+
+@dataclass(frozen=True)
+class Margins:
+    """Figures of one loop. None marks a crossing that the sweep never met."""
+
+    gain_low: float
+    phase_low_deg: float
+    crossing_hz: object
+    phase_margin_deg: object
+    gain_margin_db: object
+    min_return_difference: float
+
+
 def _checked(freq, gain):
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -43,6 +59,28 @@ def _checked(freq, gain):
     if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
         raise MeasurementError("frequencies do not increase from above 0")
     return freq, gain
+
+
+def value_at(freq, gain, at):
+    """T at one frequency inside the sweep, interpolated in log frequency."""
+    freq, gain = _checked(freq, gain)
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasurementError(f"{at:g} Hz lies outside the sweep, {freq[0]:g} to {freq[-1]:g} Hz")
+    where = np.log10(freq)
+    return complex(np.interp(np.log10(at), where, gain.real), np.interp(np.log10(at), where, gain.imag))
+
+
+def check_feedback_sign(freq, gain, at=LOW_FREQUENCY):
+    """Raise where |T| exceeds 1 at low frequency with its phase over 90
+    degrees from 0. Such a loop latches (positive feedback), has an open-loop
+    right-half-plane pole, or shows a model artifact, and no phase margin
+    describes it."""
+    low = value_at(freq, gain, at)
+    phase = np.angle(low, deg=True)
+    if abs(low) > 1 and abs(phase) > 90:
+        raise MeasurementError(
+            f"|T| = {abs(low):.4g} at {at:g} Hz with a phase of {phase:.1f} degrees: "
+            "not a negative-feedback loop, so it has no phase margin")
 
 
 def crossings(freq, gain):
@@ -57,71 +95,84 @@ def crossings(freq, gain):
 
 
 def phase_margin(freq, gain):
-    """Least phase margin in degrees over every unity-gain crossing.
+    """Least phase margin in degrees over every unity-gain crossing, or None
+    when |T| never reaches 1.
 
     The margin at a crossing is the angle between T and -1 there, 180 less
-    the phase lag folded into -180 to 180 degrees. A loop whose gain never
-    reaches 1 has no crossing and returns 180. A loop that starts near -180
-    degrees (an open loop with a right-half-plane pole) is judged the same
-    way, which is the Nyquist distance from -1; dc_phase tells such a loop.
+    the phase lag folded into -180 to 180 degrees. A loop that fails
+    check_feedback_sign raises instead.
     """
     freq, gain = _checked(freq, gain)
+    check_feedback_sign(freq, gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     margins = []
     for at in crossings(freq, gain):
         angle = np.interp(np.log10(at), np.log10(freq), phase)
         folded = (angle + 180.0) % 360.0 - 180.0
         margins.append(180.0 - abs(folded))
-    return float(min(margins, default=180.0))
+    return float(min(margins)) if margins else None
 
 
-def dc_phase(freq, gain):
-    """Phase of T at the lowest frequency, in degrees."""
+def gain_margin_db(freq, gain):
+    """Least gain margin in dB, -20 log10 |T| wherever T crosses the negative
+    real axis, or None when it never does within the sweep."""
     freq, gain = _checked(freq, gain)
-    return float(np.angle(gain[0], deg=True))
-
-
-def low_frequency_gain(freq, gain):
-    """|T| at the lowest frequency of the sweep."""
-    freq, gain = _checked(freq, gain)
-    return float(abs(gain[0]))
-
-
-# ---- Netlist break ---------------------------------------------------------
-
-def break_pin(netlist, subckt, instance, pin):
-    """Cut one pin of one instance off its net and return (netlist, node, cut).
-
-    The pin moves to a new node named after the old one, which the caller
-    joins back through the injection sources inside the same subcircuit.
-    """
-    lines = netlist.split("\n")
-    inside, done = False, None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if not words:
+    where = np.log10(freq)
+    level = np.log10(np.abs(gain))
+    margins = []
+    for k in range(freq.size - 1):
+        first, second = gain[k].imag, gain[k + 1].imag
+        if first == 0:
+            if gain[k].real < 0:
+                margins.append(-20 * level[k])
             continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == subckt.lower()
-        elif head == ".ends":
-            inside = False
-        elif inside and head == instance.lower():
-            if done is not None:
-                raise MeasurementError(f"{instance} stands twice in {subckt}")
-            # pins run up to the subcircuit or model name, the last word without '='
-            name_at = max(k for k, word in enumerate(words) if "=" not in word)
-            if not 1 <= pin < name_at:
-                raise MeasurementError(f"{instance} in {subckt} has no pin {pin}")
-            node = words[pin]
-            cut = f"{node}_loopcut"
-            words[pin] = cut
-            lines[index] = " ".join(words)
-            done = (node, cut)
-    if done is None:
-        raise MeasurementError(f"no instance {instance} in subcircuit {subckt}")
-    return "\n".join(lines), done[0], done[1]
+        if second == 0 or (first > 0) == (second > 0):
+            continue
+        fraction = first / (first - second)
+        if gain[k].real + fraction * (gain[k + 1].real - gain[k].real) >= 0:
+            continue
+        margins.append(-20 * (level[k] + fraction * (level[k + 1] - level[k])))
+    if gain[-1].imag == 0 and gain[-1].real < 0:
+        margins.append(-20 * level[-1])
+    return float(min(margins)) if margins else None
 
+
+def min_return_difference(freq, gain):
+    """Least |1 + T| over the sweep, the distance of T from -1.
+
+    The least sample is refined by a parabola in log frequency through it
+    and its neighbours, because the sweep steps past the true minimum.
+    """
+    freq, gain = _checked(freq, gain)
+    distance = np.abs(1 + gain)
+    k = int(np.argmin(distance))
+    least = float(distance[k])
+    if 0 < k < freq.size - 1:
+        x = np.log10(freq[k - 1:k + 2])
+        y = distance[k - 1:k + 2]
+        a, b, c = np.polyfit(x - x[1], y, 2)
+        if a > 0:
+            least = float(min(least, max(c - b * b / (4 * a), 0.0)))
+    return least
+
+
+def margins(freq, gain, at=LOW_FREQUENCY):
+    """Every figure of one loop; raises on a loop that check_feedback_sign refuses."""
+    freq, gain = _checked(freq, gain)
+    low = value_at(freq, gain, at)
+    margin = phase_margin(freq, gain)
+    found = crossings(freq, gain)
+    return Margins(
+        gain_low=float(abs(low)),
+        phase_low_deg=float(np.angle(low, deg=True)),
+        crossing_hz=found[-1] if found else None,
+        phase_margin_deg=margin,
+        gain_margin_db=gain_margin_db(freq, gain),
+        min_return_difference=min_return_difference(freq, gain),
+    )
+
+
+# ---- Injection sources -----------------------------------------------------
 
 def insert_lines(netlist, subckt, extra):
     """Add lines just before the .ends of one subcircuit."""

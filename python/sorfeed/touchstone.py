@@ -23,6 +23,7 @@ UNIT_SCALE = {
 PARAMETERS = ("S", "Y", "Z", "H", "G")
 FORMATS    = ("MA", "DB", "RI")
 PORT_COUNT = re.compile(r"\.s(\d+)p$", re.IGNORECASE)
+REFERENCE  = 50.0
 
 # freq plus four complex pairs
 COLUMNS = 9
@@ -65,6 +66,10 @@ def _option(line, where):
         raise MeasurementError(f"{where}: {parameter}-parameters, expected S")
     if resistance <= 0:
         raise MeasurementError(f"{where}: reference resistance {resistance:g} ohm")
+    # Every figure is taken against 50 ohm ports, so another reference is
+    # refused rather than measured as if it were 50 ohm.
+    if resistance != REFERENCE:
+        raise MeasurementError(f"{where}: reference resistance {resistance:g} ohm, expected {REFERENCE:g}")
     return UNIT_SCALE[unit], form, resistance
 
 

@@ -131,6 +131,7 @@ def garbled_cases():
         "bad_unit.s2p":       touchstone("# THz S RI R 50", lines, "garbled"),
         "y_params.s2p":       touchstone("# Hz Y RI R 50", lines, "garbled"),
         "zero_ohm.s2p":       touchstone("# Hz S RI R 0", lines, "garbled"),
+        "ref_75_ohm.s2p":     touchstone("# Hz S RI R 75", lines, "garbled"),
         "negative_mag.s2p":   touchstone("# Hz S MA R 50", negative, "garbled"),
         "backwards.s2p":      touchstone(option, [lines[1], lines[0]] + lines[2:], "garbled"),
         "repeated.s2p":       touchstone(option, lines[:3] + [lines[2]] + lines[3:], "garbled"),

@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------------
+# test_netlist.py    Subcircuit reader and the loop bench's cuts by nets
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from sorfeed import MeasurementError
+from sorfeed.netlist import (
+    cut_pin,
+    find_device,
+    instance_of,
+    read_subcircuits,
+    set_parameter,
+    subcircuit,
+)
+
+ROOT      = Path(__file__).resolve().parent.parent
+CASES     = ROOT / "tests" / "cases"
+EXTRACTED = (CASES / "extracted_sorfeed.spice").read_text()
+SCHEMATIC = "\n".join((ROOT / "circuits" / name).read_text() for name in ("sorfeed_amp.sp", "sorfeed_bias.sp"))
+
+spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+# ---- Reader ----------------------------------------------------------------
+
+def test_reader_joins_continuations_and_skips_other_elements():
+    cells = read_subcircuits(EXTRACTED)
+    amp = subcircuit(cells, "sorfeed_amp")
+    assert amp.ports == ("vcca", "in", "out", "e2", "n1", "gnd", "vbias")
+    first = amp.instances[0]
+    assert (first.name, first.pins, first.model) == ("x0", ("q1c", "in", "e1", "gnd"), "npn13g2")
+    assert first.params == {"nx": "6", "le": "0.96u", "we": "0.12u"}
+    assert (first.first, first.last) == (8, 9)
+    # capacitors of the wiring are no instances
+    assert all(instance.name.startswith("x") for instance in amp.instances)
+
+
+def test_reader_refuses_broken_structure():
+    with pytest.raises(MeasurementError, match="no .ends"):
+        read_subcircuits(".subckt a x y\nxr x y gnd rppd\n")
+    with pytest.raises(MeasurementError, match="defined twice"):
+        read_subcircuits(".subckt a x\n.ends\n.subckt a x\n.ends\n")
+    with pytest.raises(MeasurementError, match="no subcircuit nothing"):
+        subcircuit(read_subcircuits(EXTRACTED), "nothing")
+
+
+def test_parameter_set_and_replaced():
+    cells = read_subcircuits(EXTRACTED)
+    qref = find_device(subcircuit(cells, "sorfeed_bias"), "npn13G2", ("rc", "line", "ref"), ordered=True)
+    text = set_parameter(EXTRACTED, qref, "selft", "0")
+    again = find_device(subcircuit(read_subcircuits(text), "sorfeed_bias"), "npn13G2", ("rc", "line", "ref"), ordered=True)
+    assert again.params == {"nx": "10", "selft": "0"}
+    text = set_parameter(text, again, "SELFT", "1")
+    assert "selft=1" in text and "selft=0" not in text
+
+
+# ---- Devices by nets -------------------------------------------------------
+
+@pytest.mark.parametrize("nets", [("in", "f1"), ("f1", "in")])
+def test_resistor_found_with_either_end_first(nets):
+    amp = subcircuit(read_subcircuits(EXTRACTED), "sorfeed_amp")
+    assert find_device(amp, "rppd", nets, ordered=False).name == "x15"
+
+
+def test_hbt_pins_compared_in_order():
+    bias = subcircuit(read_subcircuits(EXTRACTED), "sorfeed_bias")
+    assert find_device(bias, "npn13g2", ("hc", "iref", "line"), ordered=True).name == "x8"
+    with pytest.raises(MeasurementError, match="no npn13g2 on line, iref, hc"):
+        find_device(bias, "npn13g2", ("line", "iref", "hc"), ordered=True)
+
+
+def test_missing_and_doubled_devices_fail():
+    amp = subcircuit(read_subcircuits(EXTRACTED), "sorfeed_amp")
+    with pytest.raises(MeasurementError, match="no rppd on in, e2 in sorfeed_amp"):
+        find_device(amp, "rppd", ("in", "e2"), ordered=False)
+    doubled = EXTRACTED.replace("X21 in vbias", "X22 f1 in gnd rppd w=2u l=1.2u\nX21 in vbias")
+    amp = subcircuit(read_subcircuits(doubled), "sorfeed_amp")
+    with pytest.raises(MeasurementError, match="2 devices rppd on in, f1 in sorfeed_amp: x15, x22"):
+        find_device(amp, "rppd", ("in", "f1"), ordered=False)
+
+
+def test_cut_moves_only_the_named_pin():
+    amp = subcircuit(read_subcircuits(EXTRACTED), "sorfeed_amp")
+    device = find_device(amp, "rppd", ("f2", "n1"), ordered=False)
+    text, cut = cut_pin(EXTRACTED, device, "n1")
+    assert cut == "n1_loopcut"
+    assert "x10 n1_loopcut f2 gnd rppd w=2u l=4u" in text.split("\n")
+    assert "X4 n1 vcca gnd rppd w=12u l=3.4u" in text.split("\n")
+    with pytest.raises(MeasurementError, match="0 pins on out"):
+        cut_pin(EXTRACTED, device, "out")
+
+
+def test_one_block_instance_in_the_top():
+    top = subcircuit(read_subcircuits((ROOT / "circuits" / "sorfeed.sp").read_text()), "sorfeed")
+    assert instance_of(top, "sorfeed_amp").name == "xamp"
+    with pytest.raises(MeasurementError, match="0 instances"):
+        instance_of(top, "rppd")
+
+
+# ---- The loop bench's cuts -------------------------------------------------
+
+@pytest.mark.parametrize("cells", [SCHEMATIC, EXTRACTED], ids=["schematic", "extracted"])
+@pytest.mark.parametrize("loop", bench.LOOPS, ids=[loop[0] for loop in bench.LOOPS])
+def test_every_loop_cut_once(cells, loop):
+    name, block, model, nets, at = loop
+    netlist, node, cut = bench.prepare(cells, *loop)
+    assert (node, cut) == (at, f"{at}_loopcut")
+    changed = subcircuit(read_subcircuits(netlist), block)
+    moved = [instance for instance in changed.instances if cut in instance.pins]
+    assert len(moved) == 1
+    assert moved[0].model == model
+    assert sorted(pin if pin != cut else at for pin in moved[0].pins[:len(nets)]) == sorted(nets)
+    # every other instance keeps its line
+    assert len(changed.instances) == len(subcircuit(read_subcircuits(cells), block).instances)
+
+
+@pytest.mark.parametrize("cells", [SCHEMATIC, EXTRACTED], ids=["schematic", "extracted"])
+def test_helper_loop_alone_runs_qref_cool(cells):
+    for name, *loop in bench.LOOPS:
+        netlist, _, _ = bench.prepare(cells, name, *loop)
+        bias = subcircuit(read_subcircuits(netlist), "sorfeed_bias")
+        cooled = [instance.pins[:3] for instance in bias.instances if instance.params.get("selft") == "0"]
+        assert cooled == ([("rc", "line", "ref")] if name == "helper" else [])
+
+
+def test_cut_not_found_names_the_loop_nets():
+    broken = EXTRACTED.replace("X21 in vbias", "X21 in vbias_moved")
+    with pytest.raises(MeasurementError, match="no rppd on vbias, in in sorfeed_amp"):
+        bench.prepare(broken, *bench.LOOPS[2])
+
+
+def test_top_from_the_cells_when_they_hold_it():
+    wired = (ROOT / "circuits" / "sorfeed_wired.sp").read_text()
+    include, tops = bench.top_level(SCHEMATIC + "\n" + wired)
+    assert include == "" and "sorfeed" in tops
+    include, tops = bench.top_level(SCHEMATIC)
+    assert include == f".include {ROOT / 'circuits' / 'sorfeed.sp'}" and "sorfeed" in tops
