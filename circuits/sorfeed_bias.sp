@@ -73,15 +73,17 @@ xrup   vcca  vbias gnd   rppd          w=2u    l=39.9u
 xrdn   vbias gnd   gnd   rppd          w=2u    l=21.27u
 
 * ---- Power-down ------------------------------------------------------------
-* Header, 7.2 mm in eight instances of 90 fingers, 15 to 22 mV at 16 to 25 mA
-xhd1   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=90 as=174p  ad=171p  ps=954.8u pd=934.2u
-xhd2   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=90 as=174p  ad=171p  ps=954.8u pd=934.2u
-xhd3   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=90 as=174p  ad=171p  ps=954.8u pd=934.2u
-xhd4   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=90 as=174p  ad=171p  ps=954.8u pd=934.2u
-xhd5   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=90 as=174p  ad=171p  ps=954.8u pd=934.2u
-xhd6   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=90 as=174p  ad=171p  ps=954.8u pd=934.2u
-xhd7   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=90 as=174p  ad=171p  ps=954.8u pd=934.2u
-xhd8   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=90 as=174p  ad=171p  ps=954.8u pd=934.2u
+* Header, 7.2 mm in eight instances of six 150 um fingers, 15 to 22 mV at
+* 16 to 25 mA. PD is static, so the long gate fingers cost nothing, and few
+* fingers keep the extracted netlist small for the transient benches.
+xhd1   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd2   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd3   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd4   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd5   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd6   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd7   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd8   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
 * VCCA clamp, 10 um. The output coupling capacitor discharges through Rcc
 * into it, so it sets how fast VCCA falls after PD rises.
 xcla   vcca  pd    gnd   gnd   sg13_hv_nmos  w=10u  l=0.45u ng=2  as=3.4p  ad=1.9p  ps=21.36u pd=10.76u
