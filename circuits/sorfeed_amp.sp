@@ -40,25 +40,23 @@ xre2  e2   gnd  gnd  rsil      w=20u  l=20u
 * ---- Local and global feedback ---------------------------------------------
 * 555 ohm, local shunt feedback, sets Zout and most of the gain
 xrf2  f2   n1   gnd  rppd      w=2u   l=4u
-* Cf2, 22 pF in three 70 um plates, corner at 13 MHz with Rf2. It keeps
+* Cf2, 7.4 pF in one 70 um plate, corner at 39 MHz with Rf2. It keeps
 * Rf2's DC out of Rc1, so that Q1 takes the whole Rc1 current at slow_cold.
-* Bottom plates on OUT, the low-impedance end.
+* Its bottom plate loads OUT with about 40 fF, which is why it is no larger.
 xcf2a f2   out  cap_cmim  w=70u  l=70u
-xcf2b f2   out  cap_cmim  w=70u  l=70u
-xcf2c f2   out  cap_cmim  w=70u  l=70u
 * 110 ohm collector load. With Rf2 AC-coupled OUT follows VCCA less Rcc x
 * 12 mA, so this puts Vce(Q2b) near 1.35 V at fast_cold and 2.625 V, where
 * OUT sits highest; w 12u for 14 mA
 xrcc  vcca out  gnd  rppd      w=12u  l=4.8u
 * 191 ohm, global shunt-series loop, sets Zin near 50 ohm
 xrf1  in   f1   gnd  rppd      w=2u   l=1.2u
-* Cf1, 37 pF in five plates of 70 um (MIM.g allows 75 um), corner at
-* 22 MHz with Rf1. It blocks DC because IN sits near 0.9 V and e2 near 0.09 V.
+* Cf1, 22 pF in three plates of 70 um (MIM.g allows 75 um), corner at
+* 38 MHz with Rf1. It blocks DC because IN sits near 0.9 V and e2 near 0.1 V.
+* Each bottom plate puts about 40 fF on e2, which lifts the pulse overshoot
+* at the fast corners, so Cf1 is held to what S11 at 100 MHz needs.
 xcf1a f1   e2   cap_cmim  w=70u  l=70u
 xcf1b f1   e2   cap_cmim  w=70u  l=70u
 xcf1c f1   e2   cap_cmim  w=70u  l=70u
-xcf1d f1   e2   cap_cmim  w=70u  l=70u
-xcf1e f1   e2   cap_cmim  w=70u  l=70u
 
 * ---- Base feed -------------------------------------------------------------
 * RB, 2 kohm, 40 times the 50 ohm input. It sits beside Q1 so that IN stays
