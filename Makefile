@@ -46,7 +46,7 @@ signoff:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest signoff
+test: pytest layout signoff
 
 # ---- Datasheet plots, from the last sign-off run ----------------------------
 

@@ -6,7 +6,8 @@ The plan was checked before design work against the requirements alone, by
 hand calculation from the kit's model cards. The table below keeps each
 failing case that was shown, its severity, the fix taken, and the testbench
 or sign-off row that covers it. A second reading of the plan added cases S1
-and S2.
+and S2. Cases R11 to R16 were measured on the first complete schematic, and
+L1 to L5 come from the reading of the layout and sign-off plan.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +103,110 @@ and S2.
      - Removing the wire-load estimates once a layout exists leaves the
        loop bench, which must cut internal nets, with no wiring at all.
      - moderate
-     - The estimates stay in circuits/sorfeed.sp for every schematic run
-       and are left out of the layout's own netlists.
-     - loop, op and noise benches include the top level with its estimates.
+     - Superseded by L5. The estimates now live in circuits/sorfeed_wired.sp
+       and every bench of CI simulates the extraction, which holds the
+       wiring.
+     - See L5.
+   * - R11
+     - At slow_cold and 2.375 V only 0.33 V is left across Rc1 and Rf2
+       carries 1.9 mA of its 4 mA as DC to OUT, so Q1 runs at 2.06 mA.
+       S11 reaches -10.2 dB and the pulse rise 42.9 ps (43.7 ps at a
+       crossing), with no margin left for extraction.
+     - serious
+     - Rf2 is AC-coupled through Cf2, so Q1 takes the whole Rc1 current.
+       Rcc is shortened to 110 ohm to re-centre OUT, Q2b goes to Nx 8 and
+       Q2a to Nx 2 for their saturated currents, and Cf1 and Cf2 are held
+       to three plates and one for the substrate capacitance they add.
+     - sparam and pulse benches at every corner on the extraction, rows
+       s11_max, s22_max, s21_1ghz, bandwidth, rise and overshoot;
+       ``make crossings`` (doc/crossings.rst).
+   * - R12
+     - The device table of the op and start-up benches gave QS's emitter
+       as node ref after QS got its own emitter resistor, so its Vce and
+       Vbc were read across the wrong nodes.
+     - moderate
+     - The table is read from the circuit files, with each block's ports
+       mapped to the top level.
+     - pytest tests/test_hbts.py (every node of the table is saved by op
+       and startup) and tests/test_netlist.py.
+   * - R13
+     - The Touchstone reader measured a file against its own reference
+       impedance, so a 75 ohm file moved S11 by 1.9 dB.
+     - moderate
+     - A reference impedance other than 50 ohm is refused.
+     - pytest tests/test_touchstone.py, case ref_75_ohm.s2p.
+   * - R14
+     - The beta-helper return ratio of -4584 at 1 kHz was an AC artifact
+       of the HBT self-heating model, and phase_margin returned 93 and
+       87 degrees for a latching loop and for a loop with an open-loop
+       right-half-plane pole. A loop that never reached unity read 180
+       degrees.
+     - serious
+     - The helper is measured with self-heating off in Qref. A loop with
+       |T| above 1 at 1 kHz and a phase more than 90 degrees from 0 fails
+       the bench. The least |1 + T| and the gain margin are printed beside
+       each margin, and a loop with no crossing is reported as such. Each
+       loop is cut by the nets on its device's pins, so the cuts hold on
+       the extraction.
+     - loop bench, rows loop_phase_margin and servo_loop_gain; pytest
+       tests/test_loop.py (latching loop, open-loop RHP pole, known gain
+       margins).
+   * - R15
+     - A 10 % IREF step overshoots the Q2b current by 21 to 38 % of the
+       step, and a 50 mV VCC step moves it by 5 % for 0.3 us, which no
+       bench recorded.
+     - moderate
+     - The step bench records both.
+     - step bench, rows step_overshoot and step_settle (the overshoot row
+       is open, signoff/pending).
+   * - R16
+     - After PD release and the supply ramp Q2b stays above 1.2 times its
+       final current for 0.52 to 0.78 us, where the documents said
+       100 ns. ``make benches`` stopped at the first bench that missed a
+       row, so later benches never ran.
+     - minor
+     - The text is corrected. ``make benches`` runs every bench, prints
+       every figure and miss, and fails only where a simulation could not
+       run.
+     - startup bench (settle_us); pytest tests/test_run_all.py.
+   * - L1
+     - The servo compares e2 with the drop across Rref, each against its
+       own block's ground, so 4 mV of shared ground moves Q2b by 4 %,
+       which a capacitance-only extraction cannot show.
+     - serious
+     - Rref returns on its own wire to a Kelvin ground pin fed from Re2's
+       ground terminal, and Qout senses e2 at Re2's top terminal.
+     - Layout script (Kelvin wiring), bias cell listed with joined gnd
+       pieces in both configurations; the datasheet gives the budget and
+       the drawn resistances.
+   * - L2
+     - Both leaves can pass DRC and LVS while the top that abuts them
+       shorts or opens a shared net.
+     - serious
+     - The analog configuration lists the top cell sorfeed, and the
+       layout fault is planted at the common edge.
+     - ``signoff run signoff/sorfeed_layout.toml`` (DRC and LVS of the
+       top), fault fault_layout.
+   * - L3
+     - Extraction could push the slow-corner rise past 50 ps, and IN had
+       to cross to the bias block for RB.
+     - moderate
+     - The rise was brought to 30 ps or less on the schematic before
+       drawing, and RB moved into the amplifier block.
+     - pulse bench at every corner on the extraction, and at the crossings
+       on the first extraction (doc/crossings.rst).
+   * - L4
+     - A circuit fault that changes a connection, or a size that the
+       layout does not follow, moves no row or fails for another reason.
+     - moderate
+     - The circuit fault is a value slip that the layout script carries,
+       and its build is ``make layout`` followed by ``signoff extract``.
+     - fault fault_sparam, caught by the s11_max row.
+   * - L5
+     - Removing the wire-load estimates from the top leaves schematic-only
+       runs with no wiring.
+     - moderate
+     - The estimates live in circuits/sorfeed_wired.sp, which the
+       comparison configuration lists as the cell sorfeed.
+     - ``make compare``; the datasheet's bench table names each bench's
+       netlist.

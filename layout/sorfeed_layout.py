@@ -1,0 +1,893 @@
+# ----------------------------------------------------------------------------
+# sorfeed_layout.py    Layout of the sorfeed blocks and top cell
+# ----------------------------------------------------------------------------
+# Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#         klayout -zz -r layout/sorfeed_layout.py
+# Importing the file draws nothing; main() runs only as a script.
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS_DIR = ROOT / "build" / "gds"
+
+# ----------------------------------------------------------------------------
+# Common edge between sorfeed_amp and sorfeed_bias
+# ----------------------------------------------------------------------------
+# The bias block sits to the RIGHT of the amplifier. Both cells share y = 0
+# and the top cell places sorfeed_bias with its x = 0 on the amplifier's
+# right edge. Each pin is a metal strip of EDGE_PIN_DEPTH into its own cell,
+# centred on y with the given width, so the two halves touch at the edge.
+# Every other shape stays EDGE_CLEARANCE away from the edge (TM2.bR).
+
+EDGE_SIDE       = "right"
+EDGE_PIN_DEPTH  = 3.0
+EDGE_CLEARANCE  = 5.0
+
+EDGE_PINS = {
+    # pin          net      y (um)  layer        width (um)
+    "gnd":        ("gnd",    87.0,  "TopMetal1", 14.0),
+    "gnd_kelvin": ("gnd",   104.0,  "TopMetal1",  4.0),
+    "e2":         ("e2",    124.0,  "Metal3",     2.0),
+    "n1":         ("n1",    160.0,  "Metal3",     2.0),
+    "vbias":      ("vbias", 180.0,  "Metal4",     2.0),
+    "vcca":       ("vcca",  203.0,  "TopMetal1", 14.0),
+}
+
+# ----------------------------------------------------------------------------
+# Layers and via rules
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":       1,
+    "GatPoly":     5,
+    "Cont":        6,
+    "Metal1":      8,
+    "Metal2":     10,
+    "Via1":       19,
+    "Via2":       29,
+    "Metal3":     30,
+    "MIM":        36,
+    "Via3":       49,
+    "Metal4":     50,
+    "Via4":       66,
+    "Metal5":     67,
+    "TopVia1":   125,
+    "TopMetal1": 126,
+    "Vmim":      129,
+    "TopVia2":   133,
+    "TopMetal2": 134,
+}
+DRAWING = 0
+PIN     = 2
+TEXT    = 25
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# cut between METALS[i] and METALS[i + 1]: name, size, space, lower and upper
+# enclosure (um). Via1 to Via4 use the array spacing of V1.b1 and the endcap
+# enclosure on every side, so any array and any wire direction is legal.
+VIAS = [
+    ("Via1",    0.19, 0.29, 0.05, 0.05),
+    ("Via2",    0.19, 0.29, 0.05, 0.05),
+    ("Via3",    0.19, 0.29, 0.05, 0.05),
+    ("Via4",    0.19, 0.29, 0.05, 0.05),
+    ("TopVia1", 0.42, 0.42, 0.10, 0.42),
+    ("TopVia2", 0.90, 1.06, 0.50, 0.50),
+]
+
+GRID = 0.005
+
+# High-corner sheet resistance (ohm/sq) and resistance of one cut (ohm), from
+# the extraction rules of the kit's Magic technology
+SHEET = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103,
+         "Metal5": 0.103, "TopMetal1": 0.021, "TopMetal2": 0.015}
+CUT = {"Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0, "TopVia2": 2.2}
+
+# ----------------------------------------------------------------------------
+# Netlist reader
+# ----------------------------------------------------------------------------
+
+class Device:
+    """One instance line of a subcircuit: name, nets, model and parameters."""
+
+    def __init__(self, name, nets, model, params):
+        self.name = name
+        self.nets = nets
+        self.model = model
+        self.params = params
+
+    def __repr__(self):
+        return "Device(%s %s %s %s)" % (self.name, self.nets, self.model, self.params)
+
+
+class Subckt:
+    """A subcircuit's ports and its devices in file order."""
+
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+        self.devices = {}
+
+
+def read_subckt(path, name):
+    """Read subcircuit NAME of a SPICE file into a Subckt."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split(";")[0].rstrip()
+        if not text.strip() or text.lstrip().startswith("*"):
+            continue
+        if text.lstrip().startswith("+") and lines:
+            lines[-1] += " " + text.lstrip()[1:]
+        else:
+            lines.append(text.strip())
+
+    subckt = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and words[1] == name:
+            subckt = Subckt(name, [w for w in words[2:] if "=" not in w])
+        elif head == ".ends" and subckt is not None:
+            return subckt
+        elif subckt is not None and head.startswith("x"):
+            params = {}
+            plain = []
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    params[key] = value
+                else:
+                    plain.append(word)
+            subckt.devices[words[0]] = Device(words[0], plain[:-1], plain[-1], params)
+    raise ValueError("subcircuit %s not found in %s" % (name, path))
+
+
+def spice_number(text):
+    """A SPICE value such as '2u' or '1.2k' as a float."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ValueError("not a SPICE number: %r" % text)
+    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
+
+# ----------------------------------------------------------------------------
+# PCells and their terminals
+# ----------------------------------------------------------------------------
+
+# model: PCell, parameters taken from the netlist, terminal names in net order
+PCELLS = {
+    "npn13G2":      ("npn13G2", ["Nx"],            ["c", "b", "e", "bn"]),
+    "rsil":         ("rsil",    ["w", "l"],        ["a", "b", "bn"]),
+    "rppd":         ("rppd",    ["w", "l"],        ["a", "b", "bn"]),
+    "cap_cmim":     ("cmim",    ["w", "l"],        ["top", "bottom"]),
+    "sg13_hv_nmos": ("nmosHV",  ["w", "l", "ng"],  ["d", "g", "s", "b"]),
+    "sg13_hv_pmos": ("pmosHV",  ["w", "l", "ng"],  ["d", "g", "s", "b"]),
+}
+
+
+def layer(layout, name, purpose=DRAWING):
+    """Layer index of a named IHP layer and purpose."""
+    return layout.layer(LAYERS[name], purpose)
+
+
+def pcell(layout, model, params):
+    """One SG13_dev PCell variant; IHP PCells are made one at a time."""
+    cell = layout.create_cell(model, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError("SG13_dev has no PCell %s" % model)
+    return cell
+
+
+def device_pcell(layout, device):
+    """The PCell variant for a netlist device, sized from its parameters."""
+    pcell_name, keys, _ = PCELLS[device.model]
+    given = {key.lower(): value for key, value in device.params.items()}
+    params = {}
+    for key in keys:
+        value = given.get(key.lower())
+        if value is None and key in ("Nx", "ng"):
+            continue
+        if value is None:
+            raise ValueError("%s (%s) gives no %s" % (device.name, device.model, key))
+        params[key] = int(value) if key in ("Nx", "ng") else value
+    return pcell(layout, pcell_name, params)
+
+
+def _shapes(layout, cell, name, purpose):
+    """Boxes of one layer in a cell, in um, own coordinates."""
+    index = layout.find_layer(LAYERS[name], purpose)
+    if index is None:
+        return []
+    boxes = []
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if not shape.is_text():
+            boxes.append(shape.dbbox().transformed(shapes.dtrans()))
+        shapes.next()
+    return boxes
+
+
+def pcell_terminals(layout, cell, model):
+    """Terminal name -> list of (metal, DBox) of a PCell, own coordinates."""
+    if model == "npn13G2":
+        bars = sorted(_shapes(layout, cell, "Metal1", PIN), key=lambda b: b.center().y)
+        return {"b": [("Metal1", bars[0])], "c": [("Metal1", bars[-1])],
+                "e": [("Metal2", b) for b in _shapes(layout, cell, "Metal2", PIN)]}
+    if model in ("rsil", "rppd"):
+        ends = sorted(_shapes(layout, cell, "Metal1", PIN), key=lambda b: b.center().y)
+        return {"a": [("Metal1", ends[0])], "b": [("Metal1", ends[-1])]}
+    if model == "cap_cmim":
+        return {"top": [("TopMetal1", b) for b in _shapes(layout, cell, "TopMetal1", DRAWING)],
+                "bottom": [("Metal5", b) for b in _shapes(layout, cell, "Metal5", DRAWING)]}
+    if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+        strips = sorted(_shapes(layout, cell, "Metal1", DRAWING), key=lambda b: b.center().x)
+        gates = sorted(_shapes(layout, cell, "GatPoly", DRAWING), key=lambda b: b.center().x)
+        return {"s": [("Metal1", b) for b in strips[0::2]],
+                "d": [("Metal1", b) for b in strips[1::2]],
+                "g": [("GatPoly", b) for b in gates]}
+    if model in ("ptap1", "ntap1"):
+        pins = sorted(_shapes(layout, cell, "Metal1", PIN), key=lambda b: -b.area())
+        return {"tap": [("Metal1", pins[0])]}
+    raise KeyError(model)
+
+
+class Placed:
+    """A placed PCell instance with its terminals in the parent's um."""
+
+    def __init__(self, device, instance, terminals):
+        self.device = device
+        self.instance = instance
+        self.terminals = terminals
+
+    @property
+    def bbox(self):
+        """Bounding box of the instance in um."""
+        return self.instance.dbbox()
+
+    def pin(self, terminal, index=0):
+        """(metal, DBox) of one terminal; index picks among fingers or plates."""
+        return self.terminals[terminal][index]
+
+    def box(self, terminal, index=0):
+        """DBox of one terminal."""
+        return self.terminals[terminal][index][1]
+
+    def net(self, terminal):
+        """Net on a terminal, from the netlist."""
+        names = PCELLS[self.device.model][2]
+        return self.device.nets[names.index(terminal)]
+
+    def on(self, net):
+        """DBox of this device's terminal on a net."""
+        return self.box(self.terminal_of(net))
+
+    def terminal_of(self, net):
+        """First terminal of this device on a net."""
+        names = PCELLS[self.device.model][2]
+        for name, value in zip(names, self.device.nets):
+            if value == net and name in self.terminals:
+                return name
+        raise KeyError("%s has no pin on %s" % (self.device.name, net))
+
+
+def place(cell, device, x, y, rotation=0, mirror=False, model=None, params=None):
+    """Place a device's PCell with its bounding box's lower left at (x, y) um."""
+    layout = cell.layout()
+    if device is None:
+        kind = model
+        master = pcell(layout, model, params or {})
+    else:
+        kind = device.model
+        master = device_pcell(layout, device)
+    turn = db.DCplxTrans(1.0, rotation, mirror, 0.0, 0.0)
+    box = master.dbbox().transformed(turn)
+    trans = db.DCplxTrans(1.0, rotation, mirror, snap(x - box.left), snap(y - box.bottom))
+    instance = cell.insert(db.DCellInstArray(master.cell_index(), trans))
+    terminals = {}
+    for name, pins in pcell_terminals(layout, master, kind).items():
+        terminals[name] = [(metal, b.transformed(trans)) for metal, b in pins]
+    return Placed(device, instance, terminals)
+
+
+def place_oriented(cell, device, x, y, low_net):
+    """Place a two-ended device upright or turned so its low_net end is at the bottom."""
+    placed = place(cell, device, x, y)
+    if placed.on(low_net).center().y > placed.bbox.center().y:
+        placed.instance.delete()
+        placed = place(cell, device, x, y, rotation=180)
+    return placed
+
+
+def substrate_tie(cell, x, y, width=2.0, height=2.0):
+    """A ptap1 substrate tie with its lower left at (x, y) um."""
+    return place(cell, None, x, y, model="ptap1",
+                 params={"w": "%gu" % width, "l": "%gu" % height})
+
+# ----------------------------------------------------------------------------
+# Wires, vias, labels
+# ----------------------------------------------------------------------------
+
+def snap(value):
+    """Round a coordinate in um to the 5 nm grid."""
+    return round(value / GRID) * GRID
+
+
+def dbox(x1, y1, x2, y2):
+    """A grid-snapped DBox from two corners in um."""
+    return db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+
+def rect(cell, metal, box, purpose=DRAWING):
+    """Draw one rectangle on a layer."""
+    cell.shapes(layer(cell.layout(), metal, purpose)).insert(
+        dbox(box.left, box.bottom, box.right, box.top))
+    return box
+
+
+def wire(cell, metal, points, width):
+    """Manhattan wire through points (um) of a width, drawn as boxes."""
+    half = width / 2.0
+    boxes = []
+    for (x1, y1), (x2, y2) in zip(points[:-1], points[1:]):
+        if abs(x1 - x2) > 1e-9 and abs(y1 - y2) > 1e-9:
+            raise ValueError("wire segment is not Manhattan: %s" % ((x1, y1, x2, y2),))
+        boxes.append(rect(cell, metal, dbox(min(x1, x2) - half, min(y1, y2) - half,
+                                             max(x1, x2) + half, max(y1, y2) + half)))
+    return boxes
+
+
+def wire_ohms(length, width, metal):
+    """High-corner resistance of a straight wire."""
+    return length / width * SHEET[metal]
+
+
+def wire_length(points, width=0.0):
+    """Drawn length of a wire in um, end to end along its centre line."""
+    return width + sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(points[:-1], points[1:]))
+
+
+def via_stack(cell, box, bottom, top):
+    """Metal on every level from bottom to top over box, with via arrays; returns its ohms."""
+    low, high = METALS.index(bottom), METALS.index(top)
+    if low > high:
+        low, high = high, low
+    for level in range(low, high + 1):
+        rect(cell, METALS[level], box)
+    ohms = 0.0
+    for level in range(low, high):
+        name, size, space, enc_low, enc_high = VIAS[level]
+        enclosure = max(enc_low, enc_high)
+        ohms += CUT[name] / cuts(cell, name, box, size, space, enclosure)
+    return ohms
+
+
+def cuts(cell, name, box, size, space, enclosure):
+    """Fill box, less the enclosure, with a centred array of square cuts."""
+    width = box.width() - 2 * enclosure
+    height = box.height() - 2 * enclosure
+    columns = int(math.floor((width + space) / (size + space) + 1e-9))
+    rows = int(math.floor((height + space) / (size + space) + 1e-9))
+    if columns < 1 or rows < 1:
+        raise ValueError("%s does not fit in %s" % (name, box))
+    pitch = size + space
+    x0 = snap(box.center().x - (columns * pitch - space) / 2.0)
+    y0 = snap(box.center().y - (rows * pitch - space) / 2.0)
+    shapes = cell.shapes(layer(cell.layout(), name))
+    for column in range(columns):
+        for row in range(rows):
+            x = x0 + column * pitch
+            y = y0 + row * pitch
+            shapes.insert(dbox(x, y, x + size, y + size))
+    return columns * rows
+
+
+def label(cell, net, metal, box):
+    """Port label: pin rectangle and text on the metal's pin and text purposes."""
+    layout = cell.layout()
+    rect(cell, metal, box, PIN)
+    centre = box.center()
+    text = db.DText(net, db.DTrans(snap(centre.x), snap(centre.y)))
+    cell.shapes(layer(layout, metal, TEXT)).insert(text)
+    cell.shapes(layer(layout, metal, PIN)).insert(text)
+
+
+def edge_pin(cell, pin, edge_x, inside):
+    """Draw an EDGE_PINS strip at edge_x, reaching into the cell, labelled."""
+    net, y, metal, width = EDGE_PINS[pin]
+    x_inner = edge_x - EDGE_PIN_DEPTH if inside == "left" else edge_x + EDGE_PIN_DEPTH
+    box = dbox(edge_x, y - width / 2.0, x_inner, y + width / 2.0)
+    rect(cell, metal, box)
+    label(cell, net, metal, box)
+    return box
+
+
+def new_layout():
+    """An empty layout in the sg13g2 technology."""
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout
+
+
+def write_gds(layout, cell, path):
+    """Write one cell and its subcells to a GDS file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.select_cell(cell.cell_index())
+    layout.write(str(path), options)
+    return path
+
+
+def pad(cell, metal, terminal_box, y1, y2, x1=None, x2=None):
+    """Metal from a terminal bar out to a pad spanning y1..y2 (x defaults to the bar)."""
+    left = terminal_box.left if x1 is None else x1
+    right = terminal_box.right if x2 is None else x2
+    low = min(y1, terminal_box.bottom)
+    high = max(y2, terminal_box.top)
+    rect(cell, metal, dbox(left, low, right, high))
+    return dbox(left, y1, right, y2)
+
+
+def report_line(text):
+    """Print one line of the drawn-figure report."""
+    print("sorfeed_layout: " + text)
+    sys.stdout.flush()
+
+# ----------------------------------------------------------------------------
+# Amplifier block
+# ----------------------------------------------------------------------------
+
+CF1_Y        =   2.0
+CF1_ROW      =   3
+CF2_Y        = 220.0
+CF2_X        =  16.0
+CAP_GAP      =   2.0
+OUT_WIDTH    =   4.0
+IN_WIDTH     =   2.0
+N1_WIDTH     =   0.6
+
+
+def rail_span(pin):
+    """Bottom and top (um) of an edge pin's strip."""
+    _, y, _, width = EDGE_PINS[pin]
+    return y - width / 2.0, y + width / 2.0
+
+
+def cap_row(cell, devices, x, y, top_net_metal="TopMetal1"):
+    """Plates in a row, bottom plates merged in Metal5, top plates bridged."""
+    plates = []
+    if not devices:
+        return plates
+    for device in devices:
+        plate = place(cell, device, x, y)
+        plates.append(plate)
+        x = plate.bbox.right + CAP_GAP
+    first, last = plates[0].box("bottom"), plates[-1].box("bottom")
+    rect(cell, "Metal5", dbox(first.left, first.bottom, last.right, last.top))
+    for left, right in zip(plates[:-1], plates[1:]):
+        a, b = left.box("top"), right.box("top")
+        middle = a.center().y
+        rect(cell, top_net_metal, dbox(a.right - 1.0, middle - 5.0, b.left + 1.0, middle + 5.0))
+    return plates
+
+
+def clear_of(y, height, blocked):
+    """Lowest y at or above y where a stack of a height misses every blocked band."""
+    for low, high in sorted(blocked):
+        if y < high and y + height > low:
+            y = high
+    return y
+
+
+def vcca_riser(cell, terminal_box, vcca_bottom, blocked, width=None):
+    """Stack to TopMetal1 on a resistor's top bar, clear of crossing lines, then up to VCCA."""
+    width = width or terminal_box.width()
+    x1 = terminal_box.center().x - width / 2.0
+    y = clear_of(terminal_box.top, 3.0, blocked)
+    stack = pad(cell, "Metal1", terminal_box, y, y + 3.0, x1, x1 + width)
+    via_stack(cell, stack, "Metal1", "TopMetal1")
+    rect(cell, "TopMetal1", dbox(stack.left, stack.bottom, stack.right, vcca_bottom + 1.0))
+
+
+def draw_amp(layout, netlist=None, edge=None):
+    """Draw cell sorfeed_amp from circuits/sorfeed_amp.sp; return the cell and its figures."""
+    amp = netlist or read_subckt(ROOT / "circuits" / "sorfeed_amp.sp", "sorfeed_amp")
+    dev = amp.devices
+
+    # The common edge follows the devices: a trial drawing with the edge far
+    # away gives the rightmost shape, and the edge goes EDGE_CLEARANCE beyond it.
+    if edge is None:
+        _, trial = draw_amp(new_layout(), amp, 1000.0)
+        edge = math.ceil(trial["extent"] + EDGE_CLEARANCE)
+    cell = layout.create_cell("sorfeed_amp")
+    figures = {}
+
+    def draw(metal, x1, y1, x2, y2):
+        rect(cell, metal, dbox(x1, y1, x2, y2))
+
+    def via1(box, enclosure):
+        cuts(cell, "Via1", box, 0.19, 0.29, enclosure)
+
+    gnd_bottom, gnd_top = rail_span("gnd")
+    vcca_bottom, vcca_top = rail_span("vcca")
+    band = gnd_top + 2.0
+    blocked = [(low - 1.0, high + 1.0) for low, high in (rail_span("n1"), rail_span("vbias"))]
+
+    # ---- Rails -------------------------------------------------------------
+    draw("TopMetal1", 16.0, gnd_bottom, edge - EDGE_PIN_DEPTH, gnd_top)
+    draw("TopMetal1", 20.0, vcca_bottom, edge - EDGE_PIN_DEPTH, vcca_top)
+
+    def rail_stack(x1, x2, top=gnd_top - 1.0):
+        return dbox(x1, gnd_bottom + 1.0, x2, top)
+
+    # ---- Cf1 plates below the signal path ----------------------------------
+    cf1_names = [n for n in sorted(dev) if n.startswith("xcf1")]
+    cf1 = cap_row(cell, [dev[n] for n in cf1_names[:CF1_ROW]], CF1_Y, CF1_Y)
+    cf1_top = cf1[0].bbox.top
+    plate_height = dev_size(layout, dev[cf1_names[0]])[1]
+    lower = cap_row(cell, [dev[n] for n in cf1_names[CF1_ROW:]], CF1_Y, CF1_Y - CAP_GAP - plate_height)
+    for above, below in zip(cf1, lower):
+        a, b = above.box("top"), below.box("top")
+        draw("TopMetal1", a.center().x - 5.0, b.top - 1.0, a.center().x + 5.0, a.bottom + 1.0)
+        a, b = above.box("bottom"), below.box("bottom")
+        draw("Metal5", max(a.left, b.left), b.top - 1.0, min(a.right, b.right), a.bottom + 1.0)
+
+    # ---- Q1, Re1 and Cpk ---------------------------------------------------
+    # Re1 sits on the ground rail and right under Q1's emitter, because the
+    # extraction carries no wiring resistance and any would add to its 1.7 ohm.
+    re1 = place_oriented(cell, dev["xre1"], 22.0, band, "gnd")
+    rail = rail_stack(re1.on("gnd").left, re1.on("gnd").right, re1.on("gnd").bottom)
+    pad(cell, "Metal1", re1.on("gnd"), rail.bottom, rail.top)
+    via_stack(cell, rail, "Metal1", "TopMetal1")
+
+    q1 = place(cell, dev["xq1"], 20.0, re1.bbox.top + 1.0)
+    e1_bar = q1.box("e")
+    e1_end = re1.on("e1")
+    e1_pad = pad(cell, "Metal1", e1_end, e1_end.bottom, e1_end.top + 0.4)
+    e1_cuts = dbox(max(e1_bar.left, e1_pad.left), e1_pad.bottom,
+                   min(e1_bar.right, e1_pad.right), e1_pad.top)
+    draw("Metal2", e1_cuts.left, e1_cuts.bottom, e1_cuts.right, e1_bar.top)
+    via1(e1_cuts, 0.06)
+
+    cpk = place(cell, dev["xcpk"], q1.bbox.right + 4.0, band)
+    cpk_bottom = cpk.box("bottom")
+    draw("Metal5", cpk_bottom.left, rail.bottom, cpk_bottom.right, cpk_bottom.top)
+    via_stack(cell, rail_stack(cpk_bottom.left, cpk_bottom.right), "Metal5", "TopMetal1")
+    e1_stack = dbox(cpk_bottom.left - 3.6, e1_bar.bottom - 0.3,
+                    cpk_bottom.left - 0.6, e1_bar.bottom + 8.0)
+    draw("Metal2", e1_bar.right - 0.5, e1_bar.bottom, e1_stack.right, e1_bar.top)
+    figures["e1_stack"] = via_stack(cell, e1_stack, "Metal2", "TopMetal1")
+    draw("TopMetal1", e1_stack.left, e1_stack.bottom, cpk.box("top").left + 2.0, e1_stack.top)
+
+    # ---- IN, RB and Rf1 ----------------------------------------------------
+    base = q1.box("b")
+    in_y = base.center().y
+    rf1 = place_oriented(cell, dev["xrf1"], 9.0, in_y - 1.0 - dev_size(layout, dev["xrf1"])[1], "f1")
+    rb = place_oriented(cell, dev["xrb"], 4.0, in_y - 0.6, "in")
+    in_points = [(IN_WIDTH / 2.0, in_y), (base.left + 0.3 - IN_WIDTH / 2.0, in_y)]
+    wire(cell, "Metal1", in_points, IN_WIDTH)
+    pad(cell, "Metal1", rb.on("in"), in_y - 0.5, in_y + 0.5)
+    pad(cell, "Metal1", rf1.on("in"), in_y - 0.5, in_y + 0.5)
+    in_pin = dbox(0.0, in_y - IN_WIDTH / 2.0, 2.0, in_y + IN_WIDTH / 2.0)
+    label(cell, "in", "Metal1", in_pin)
+    figures["in_wire"] = (wire_length(in_points, IN_WIDTH), IN_WIDTH, "Metal1")
+
+    f1_end = rf1.on("f1")
+    f1_width = max(2.4, f1_end.width() + 0.4)
+    f1_stack = pad(cell, "Metal1", f1_end, f1_end.bottom - 2.0, f1_end.bottom,
+                   f1_end.left - 0.2, f1_end.left - 0.2 + f1_width)
+    via_stack(cell, f1_stack, "Metal1", "TopMetal1")
+    draw("TopMetal1", f1_stack.left, cf1[0].box("top").top - 2.0, f1_stack.right, f1_stack.top)
+
+    vbias_bottom, vbias_top = rail_span("vbias")
+    vb = pad(cell, "Metal1", rb.on("vbias"), vbias_bottom - 0.4, vbias_top + 0.4)
+    via_stack(cell, vb, "Metal1", "Metal4")
+    draw("Metal4", vb.left, vbias_bottom, edge - EDGE_PIN_DEPTH, vbias_top)
+
+    # ---- Q1d and Rc1 above Q1 ----------------------------------------------
+    q1d = place(cell, dev["xq1d"], q1.bbox.left, q1.bbox.top + 1.5)
+    collector = q1.box("c")
+    strap = dbox(collector.left + 0.6, collector.bottom, collector.right - 0.6, q1d.box("e").top)
+    draw("Metal2", strap.left, collector.bottom + 0.05, strap.right, strap.top)
+    via1(dbox(strap.left, collector.bottom, strap.right, collector.top), 0.05)
+    diode = q1d.box("b")
+    n1_pad = pad(cell, "Metal1", q1d.box("c"), q1d.bbox.top, q1d.bbox.top + 3.0, diode.left - 1.6)
+    draw("Metal1", diode.left - 1.6, diode.bottom, diode.left + 0.2, diode.top)
+    draw("Metal1", diode.left - 1.6, diode.bottom, diode.left - 0.6, n1_pad.top)
+    rc1 = place_oriented(cell, dev["xrc1"], n1_pad.center().x - dev_width(layout, dev["xrc1"]) / 2.0,
+                         n1_pad.top - 0.4, "n1")
+    pad(cell, "Metal1", rc1.on("n1"), n1_pad.bottom, rc1.on("n1").top)
+    vcca_riser(cell, rc1.on("vcca"), vcca_bottom, blocked)
+    n1_stack = dbox(n1_pad.right - 2.0, n1_pad.bottom, n1_pad.right, n1_pad.top)
+    via_stack(cell, n1_stack, "Metal1", "Metal3")
+    n1_y = n1_stack.center().y
+
+    # ---- Re2 and Q2b -------------------------------------------------------
+    rf2_x = cpk.bbox.right + 4.0
+    q2a_x = rf2_x + dev_width(layout, dev["xrf2"]) + 1.5
+    r2a_x = q2a_x + dev_width(layout, dev["xq2a"]) + 2.0
+    re2 = place_oriented(cell, dev["xre2"], r2a_x + dev_width(layout, dev["xr2a"]) + 4.0, band, "gnd")
+    ground = re2.on("gnd")
+    rail = rail_stack(ground.left, ground.right, ground.bottom)
+    pad(cell, "Metal1", ground, rail.bottom, rail.top)
+    figures["re2_ground_stack"] = via_stack(cell, rail, "Metal1", "TopMetal1")
+    # Kelvin ground: the tap leaves Re2's ground bar in Metal1 and climbs on a
+    # stack of its own above the rail, so Re2's current through the rail
+    # stack stays out of the servo's reference.
+    kelvin_bottom, kelvin_top = rail_span("gnd_kelvin")
+    kelvin_width = kelvin_top - kelvin_bottom
+    tap_y = max(gnd_top + 2.0, ground.bottom - 0.5)
+    tap = dbox(ground.right + 2.0, tap_y, ground.right + 4.0 + kelvin_width, kelvin_top)
+    draw("Metal1", ground.right - 0.5, ground.bottom, tap.right, ground.top)
+    figures["kelvin_stack"] = via_stack(cell, tap, "Metal1", "TopMetal1")
+    kelvin_x = tap.center().x
+    kelvin_y = (kelvin_bottom + kelvin_top) / 2.0
+    kelvin_points = [(kelvin_x, tap.bottom + kelvin_width / 2.0), (kelvin_x, kelvin_y),
+                     (edge - EDGE_PIN_DEPTH, kelvin_y)]
+    wire(cell, "TopMetal1", kelvin_points, kelvin_width)
+    figures["kelvin_wire"] = (wire_length(kelvin_points, kelvin_width), kelvin_width, "TopMetal1")
+
+    sense = re2.on("e2")
+    e2_pad = pad(cell, "Metal1", sense, sense.top, sense.top + 2.0)
+    via_stack(cell, e2_pad, "Metal1", "Metal5")
+    q2b_x = sense.center().x - dev_width(layout, dev["xq2b"]) / 2.0
+    q2b = place(cell, dev["xq2b"], q2b_x, e2_pad.top + 2.2)
+    emitter = q2b.box("e")
+    draw("Metal2", emitter.left + 0.2, e2_pad.bottom, emitter.right - 0.2, emitter.top)
+    figures["e2_strap"] = (emitter.bottom - e2_pad.center().y, emitter.width() - 0.4, "Metal2")
+    e2_y = EDGE_PINS["e2"][1]
+    e2_points = [(e2_pad.right, e2_pad.center().y), (e2_pad.right + 4.0, e2_pad.center().y),
+                 (e2_pad.right + 4.0, e2_y), (edge - EDGE_PIN_DEPTH, e2_y)]
+    wire(cell, "Metal3", e2_points, EDGE_PINS["e2"][3])
+    figures["e2_wire"] = (wire_length(e2_points, EDGE_PINS["e2"][3]), EDGE_PINS["e2"][3], "Metal3")
+    riser_x = e2_pad.right + 10.0
+    draw("Metal5", e2_pad.right - 1.0, e2_pad.bottom, riser_x + 4.0, e2_pad.top)
+    draw("Metal5", riser_x, cf1_top - 1.0, riser_x + 4.0, e2_pad.top)
+    figures["e2_cf1"] = (riser_x + 2.0 - e2_pad.center().x + e2_pad.top - cf1_top, 4.0, "Metal5")
+
+    # ---- Rcc and OUT -------------------------------------------------------
+    out_pad = pad(cell, "Metal1", q2b.box("c"), q2b.bbox.top, q2b.bbox.top + 3.0)
+    rcc = place_oriented(cell, dev["xrcc"], out_pad.center().x - dev_width(layout, dev["xrcc"]) / 2.0,
+                         out_pad.top - 0.4, "out")
+    pad(cell, "Metal1", rcc.on("out"), out_pad.bottom, rcc.on("out").top)
+    vcca_riser(cell, rcc.on("vcca"), vcca_bottom, blocked)
+    figures["out_stack"] = via_stack(cell, out_pad, "Metal1", "TopMetal2")
+    out_x = out_pad.center().x - OUT_WIDTH / 2.0
+    out_stack = dbox(out_x, out_pad.bottom, out_x + OUT_WIDTH, out_pad.top)
+
+    # Cf2 is centred between the f2 riser and OUT, so each lands straight on a plate
+    cf2_devices = [dev[n] for n in sorted(dev) if n.startswith("xcf2")]
+    row = len(cf2_devices) * (dev_width(layout, cf2_devices[0]) + CAP_GAP) - CAP_GAP
+    middle = (rf2_x + out_stack.center().x) / 2.0
+    cf2_x = min(max(middle - row / 2.0, CF2_X), edge - EDGE_CLEARANCE - row)
+    cf2 = cap_row(cell, cf2_devices, cf2_x, CF2_Y)
+    top_y = cf2[0].bbox.top + 2.0
+    out_points = [(out_stack.center().x, out_stack.bottom), (out_stack.center().x, top_y - OUT_WIDTH / 2.0)]
+    wire(cell, "TopMetal2", out_points, OUT_WIDTH)
+    joint = dbox(out_stack.left - 0.5, CF2_Y - 7.0, out_stack.right + 0.5, CF2_Y - 3.0)
+    via_stack(cell, joint, "Metal5", "TopMetal2")
+    sheet = min((p.box("bottom") for p in cf2), key=lambda b: abs(b.center().x - joint.center().x))
+    x1 = min(max(joint.left, sheet.left), sheet.right - joint.width())
+    draw("Metal5", min(x1, joint.left), joint.bottom,
+         max(x1 + joint.width(), joint.right), joint.top)
+    draw("Metal5", x1, joint.bottom, x1 + joint.width(), CF2_Y + 1.0)
+    out_pin = dbox(out_stack.left, top_y - 2.0, out_stack.right, top_y)
+    label(cell, "out", "TopMetal2", out_pin)
+    figures["out_wire"] = (wire_length(out_points, OUT_WIDTH), OUT_WIDTH, "TopMetal2")
+
+    # ---- Q2a, Rd2a, R2a, Rf2 -----------------------------------------------
+    q2a = place(cell, dev["xq2a"], q2a_x, n1_y + 6.0)
+    base2a = q2a.box("b")
+    n1_link = pad(cell, "Metal1", base2a, n1_y - 1.0, n1_y + 1.0)
+    via_stack(cell, n1_link, "Metal1", "Metal3")
+    draw("Metal3", n1_stack.left, n1_y - N1_WIDTH / 2.0, n1_link.right, n1_y + N1_WIDTH / 2.0)
+
+    up = pad(cell, "Metal1", q2a.box("c"), q2a.bbox.top, q2a.bbox.top + 2.0)
+    rd2a = place_oriented(cell, dev["xrd2a"], up.center().x - dev_width(layout, dev["xrd2a"]) / 2.0,
+                          up.top - 0.4, "q2ac")
+    pad(cell, "Metal1", rd2a.on("q2ac"), up.bottom, rd2a.on("q2ac").top)
+    vcca_riser(cell, rd2a.on("vcca"), vcca_bottom, blocked)
+
+    b2 = q2a.box("e")
+    base2b = q2b.box("b")
+    r2a = place_oriented(cell, dev["xr2a"], r2a_x, e2_pad.bottom, "e2")
+    b2_end = r2a.on("b2")
+    b2_x = b2_end.center().x
+    draw("Metal2", b2.left, b2.bottom, b2_x + 1.0, b2.top)
+    draw("Metal2", b2_x - 1.0, min(b2_end.bottom, b2.bottom),
+         b2_x + 1.0, max(b2_end.top + 0.5, b2.top))
+    via1(dbox(b2_x - 1.0, b2_end.bottom, b2_x + 1.0, b2_end.top + 0.5), 0.05)
+    pad(cell, "Metal1", b2_end, b2_end.bottom, b2_end.top + 0.5, b2_x - 1.0, b2_x + 1.0)
+    b2_y = base2b.center().y
+    wire(cell, "Metal1", [(b2_x, b2_end.top + 0.25), (b2_x, b2_y), (base2b.left + 0.05, b2_y)], 0.5)
+    e2_end = r2a.on("e2")
+    draw("Metal1", e2_end.left, e2_end.bottom, e2_pad.left + 0.5, e2_end.top)
+
+    rf2 = place_oriented(cell, dev["xrf2"], rf2_x, n1_y + 2.0, "n1")
+    link = pad(cell, "Metal1", rf2.on("n1"), n1_y - 1.0, n1_y + 1.0)
+    via_stack(cell, link, "Metal1", "Metal3")
+    draw("Metal3", n1_link.left, n1_y - N1_WIDTH / 2.0, link.right, n1_y + N1_WIDTH / 2.0)
+    f2_end = rf2.on("f2")
+    f2_stack = pad(cell, "Metal1", f2_end, f2_end.top, f2_end.top + 2.0)
+    via_stack(cell, f2_stack, "Metal1", "Metal5")
+    plate = min((p.box("top") for p in cf2), key=lambda b: abs(b.center().x - f2_stack.center().x))
+    f2_x = min(max(f2_stack.left, plate.left + 1.0), plate.right - 3.4)
+    f2_pad = dbox(f2_x, vcca_top + 2.0, f2_x + 2.4, vcca_top + 4.4)
+    draw("Metal5", f2_stack.left, f2_stack.bottom, f2_stack.right, f2_pad.top)
+    draw("Metal5", min(f2_stack.left, f2_pad.left), f2_pad.bottom,
+         max(f2_stack.right, f2_pad.right), f2_pad.top)
+    via_stack(cell, f2_pad, "Metal5", "TopMetal1")
+    draw("TopMetal1", f2_pad.left, f2_pad.bottom, f2_pad.right, plate.bottom + 2.0)
+
+    # ---- n1 and the remaining edge pins ------------------------------------
+    n1_edge = EDGE_PINS["n1"][1]
+    n1_x = rf2.bbox.left - 2.0
+    n1_points = [(n1_x, n1_y), (n1_x, n1_edge), (edge - EDGE_PIN_DEPTH, n1_edge)]
+    wire(cell, "Metal3", n1_points, N1_WIDTH)
+    figures["n1_wire"] = (wire_length(n1_points, N1_WIDTH), N1_WIDTH, "Metal3")
+
+    # ---- Substrate tie -----------------------------------------------------
+    tie = substrate_tie(cell, cpk.bbox.right + 6.0, gnd_bottom + 8.0, 3.0, 3.0)
+    via_stack(cell, tie.box("tap"), "Metal1", "TopMetal1")
+
+    # ---- Edge pins and ports -----------------------------------------------
+    for pin in EDGE_PINS:
+        edge_pin(cell, pin, edge, "left")
+    label(cell, "gnd", "TopMetal1", dbox(16.0, gnd_bottom, 20.0, gnd_top))
+    label(cell, "vcca", "TopMetal1", dbox(20.0, vcca_bottom, 24.0, vcca_top))
+
+    figures["edge_x"] = edge
+    figures["extent"] = max([riser_x + 4.0] + [instance.dbbox().right for instance in cell.each_inst()])
+    figures["cpk"] = (cpk.box("top").width(), cpk.box("top").height())
+    figures["cpk_mim"] = tuple(spice_number(dev["xcpk"].params[key]) * 1e6 for key in ("w", "l"))
+    return cell, figures
+
+
+def dev_size(layout, device):
+    """Width and height (um) of a device's PCell, unrotated."""
+    box = device_pcell(layout, device).dbbox()
+    return box.width(), box.height()
+
+
+def dev_width(layout, device):
+    """Width (um) of a device's PCell, unrotated."""
+    return dev_size(layout, device)[0]
+
+# ----------------------------------------------------------------------------
+# Top cell
+# ----------------------------------------------------------------------------
+
+TOP_PORTS = ["vcc", "gnd", "in", "out", "iref", "pd"]
+
+
+def bias_block(layout):
+    """The sorfeed_bias cell: drawn by layout/bias_cell.py, else read from its GDS, else None."""
+    script = ROOT / "layout" / "bias_cell.py"
+    if script.exists():
+        sys.path.insert(0, str(script.parent))
+        import bias_cell
+        if hasattr(bias_cell, "draw_bias"):
+            result = bias_cell.draw_bias(layout)
+            cell = result[0] if isinstance(result, tuple) else result
+            return cell if cell is not None else layout.cell("sorfeed_bias")
+    gds = GDS_DIR / "sorfeed_bias.gds"
+    if gds.exists():
+        other = db.Layout()
+        other.read(str(gds))
+        source = other.cell("sorfeed_bias")
+        if source is None:
+            raise RuntimeError("%s holds no cell sorfeed_bias" % gds)
+        cell = layout.create_cell("sorfeed_bias")
+        cell.copy_tree(source)
+        return cell
+    return None
+
+
+def port_labels(cell):
+    """Net name -> (metal, DBox of its pin shape) for every labelled pin in a cell."""
+    layout = cell.layout()
+    found = {}
+    for metal in METALS:
+        texts = layout.find_layer(LAYERS[metal], TEXT)
+        pins = layout.find_layer(LAYERS[metal], PIN)
+        if texts is None or pins is None:
+            continue
+        for shape in cell.shapes(texts).each():
+            if not shape.is_text():
+                continue
+            point = shape.dtext.trans.disp
+            for pin in cell.shapes(pins).each():
+                if not pin.is_text() and pin.dbbox().contains(db.DPoint(point.x, point.y)):
+                    found.setdefault(shape.dtext.string, (metal, pin.dbbox()))
+                    break
+    return found
+
+
+def draw_top(layout, amp, bias, edge):
+    """Cell sorfeed: the amplifier at the origin, the bias block abutted at x = edge on its right."""
+    top = layout.create_cell("sorfeed")
+    placements = [(amp, db.DCplxTrans(0.0, 0.0))]
+    top.insert(db.DCellInstArray(amp.cell_index(), placements[0][1]))
+    if bias is not None:
+        placements.append((bias, db.DCplxTrans(edge, 0.0)))
+        top.insert(db.DCellInstArray(bias.cell_index(), placements[1][1]))
+    for port in TOP_PORTS:
+        for child, trans in placements:
+            pins = port_labels(child)
+            if port in pins:
+                metal, box = pins[port]
+                label(top, port, metal, box.transformed(trans))
+                break
+        else:
+            report_line("top port %s has no label yet" % port)
+    return top
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+def area(cell):
+    """Bounding-box width, height and area of a cell in um."""
+    box = cell.dbbox()
+    return box.width(), box.height(), box.width() * box.height()
+
+
+# Currents for the ground budget: the top of the servo's Q2b range, Rref's
+# reference current and Qout's sense current
+RE2_CURRENT   = 13e-3
+RREF_CURRENT  = 0.22e-3
+SENSE_CURRENT = 20e-6
+
+WIRES = [
+    # figure        printed as
+    ("in_wire",     "IN, pin to Q1 base"),
+    ("out_wire",    "OUT, Q2b collector to pin"),
+    ("e2_strap",    "e2, Q2b emitter to Re2"),
+    ("e2_cf1",      "e2, Re2 to the Cf1 bottom plates"),
+    ("e2_wire",     "e2 sense, Re2 top to edge pin"),
+    ("kelvin_wire", "Kelvin ground, Re2 ground to pin"),
+    ("n1_wire",     "n1, Darlington to edge pin"),
+]
+
+
+def main():
+    """Draw both blocks and the top cell into build/gds and print the drawn figures."""
+    layout = new_layout()
+    amp, figures = draw_amp(layout)
+    write_gds(layout, amp, GDS_DIR / "sorfeed_amp.gds")
+    report_line("%-34s %.1f x %.1f um, %.0f um2, common edge at x = %.1f um"
+                % (("sorfeed_amp",) + area(amp) + (figures["edge_x"],)))
+    for name, text in WIRES:
+        length, width, metal = figures[name]
+        report_line("%-34s %6.1f um long, %4.1f um wide, %s" % (text, length, width, metal))
+    for text, ohms, amperes in (
+            ("Re2 ground stack, Re2 current only", figures["re2_ground_stack"], RE2_CURRENT),
+            ("Kelvin ground, stack and wire", figures["kelvin_stack"] + wire_ohms(*figures["kelvin_wire"]),
+             RREF_CURRENT),
+            ("e2 sense wire", wire_ohms(*figures["e2_wire"]), SENSE_CURRENT)):
+        report_line("%-34s %6.1f mohm, %.3f mV at %g mA" % (text, ohms * 1e3, ohms * amperes * 1e3, amperes * 1e3))
+    report_line("%-34s %.2f x %.2f um MIM, top plate %.2f x %.2f um"
+                % (("Cpk",) + figures["cpk_mim"] + figures["cpk"]))
+
+    bias = bias_block(layout)
+    if bias is None:
+        report_line("sorfeed_bias is not drawn yet; the top cell holds the amplifier alone")
+    else:
+        write_gds(layout, bias, GDS_DIR / "sorfeed_bias.gds")
+        report_line("%-34s %.1f x %.1f um, %.0f um2" % (("sorfeed_bias",) + area(bias)))
+    top = draw_top(layout, amp, bias, figures["edge_x"])
+    write_gds(layout, top, GDS_DIR / "sorfeed.gds")
+    report_line("%-34s %.1f x %.1f um, %.0f um2" % (("sorfeed",) + area(top)))
+
+
+if __name__ == "__main__":
+    main()
