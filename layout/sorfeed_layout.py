@@ -4,8 +4,10 @@
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #         klayout -zz -r layout/sorfeed_layout.py
 # Importing the file draws nothing; main() runs only as a script.
+# SORFEED_GDS_DIR moves the output from build/gds.
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -13,7 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS_DIR = ROOT / "build" / "gds"
+GDS_DIR = Path(os.environ.get("SORFEED_GDS_DIR", ROOT / "build" / "gds"))
 
 # ----------------------------------------------------------------------------
 # Common edge between sorfeed_amp and sorfeed_bias
@@ -24,7 +26,6 @@ GDS_DIR = ROOT / "build" / "gds"
 # centred on y with the given width, so the two halves touch at the edge.
 # Every other shape stays EDGE_CLEARANCE away from the edge (TM2.bR).
 
-EDGE_SIDE       = "right"
 EDGE_PIN_DEPTH  = 3.0
 EDGE_CLEARANCE  = 5.0
 
@@ -43,24 +44,26 @@ EDGE_PINS = {
 # ----------------------------------------------------------------------------
 
 LAYERS = {
-    "Activ":       1,
-    "GatPoly":     5,
-    "Cont":        6,
-    "Metal1":      8,
-    "Metal2":     10,
-    "Via1":       19,
-    "Via2":       29,
-    "Metal3":     30,
-    "MIM":        36,
-    "Via3":       49,
-    "Metal4":     50,
-    "Via4":       66,
-    "Metal5":     67,
-    "TopVia1":   125,
-    "TopMetal1": 126,
-    "Vmim":      129,
-    "TopVia2":   133,
-    "TopMetal2": 134,
+    "Activ":         1,
+    "GatPoly":       5,
+    "Cont":          6,
+    "Metal1":        8,
+    "Metal2":       10,
+    "Via1":         19,
+    "Via2":         29,
+    "Metal3":       30,
+    "NWell":        31,
+    "MIM":          36,
+    "ThickGateOx":  44,
+    "Via3":         49,
+    "Metal4":       50,
+    "Via4":         66,
+    "Metal5":       67,
+    "TopVia1":     125,
+    "TopMetal1":   126,
+    "Vmim":        129,
+    "TopVia2":     133,
+    "TopMetal2":   134,
 }
 DRAWING = 0
 PIN     = 2
@@ -251,10 +254,6 @@ class Placed:
         """Bounding box of the instance in um."""
         return self.instance.dbbox()
 
-    def pin(self, terminal, index=0):
-        """(metal, DBox) of one terminal; index picks among fingers or plates."""
-        return self.terminals[terminal][index]
-
     def box(self, terminal, index=0):
         """DBox of one terminal."""
         return self.terminals[terminal][index][1]
@@ -267,6 +266,14 @@ class Placed:
     def on(self, net):
         """DBox of this device's terminal on a net."""
         return self.box(self.terminal_of(net))
+
+    def extent(self, name):
+        """Bounding box (um) of one drawing layer of the instance."""
+        master = self.instance.cell
+        box = db.DBox()
+        for part in _shapes(master.layout(), master, name, DRAWING):
+            box += part
+        return box.transformed(self.instance.dcplx_trans)
 
     def terminal_of(self, net):
         """First terminal of this device on a net."""
@@ -305,10 +312,9 @@ def place_oriented(cell, device, x, y, low_net):
     return placed
 
 
-def substrate_tie(cell, x, y, width=2.0, height=2.0):
-    """A ptap1 substrate tie with its lower left at (x, y) um."""
-    return place(cell, None, x, y, model="ptap1",
-                 params={"w": "%gu" % width, "l": "%gu" % height})
+def tie(cell, model, x, y, width, height):
+    """A ptap1 or ntap1 tie of width by height um with its lower left at (x, y) um."""
+    return place(cell, None, x, y, model=model, params={"w": "%gu" % width, "l": "%gu" % height})
 
 # ----------------------------------------------------------------------------
 # Wires, vias, labels
@@ -329,6 +335,11 @@ def rect(cell, metal, box, purpose=DRAWING):
     cell.shapes(layer(cell.layout(), metal, purpose)).insert(
         dbox(box.left, box.bottom, box.right, box.top))
     return box
+
+
+def draw(cell, metal, x1, y1, x2, y2):
+    """Draw a grid-snapped rectangle from two corners in um; returns it."""
+    return rect(cell, metal, dbox(x1, y1, x2, y2))
 
 
 def wire(cell, metal, points, width):
@@ -355,17 +366,19 @@ def wire_length(points, width=0.0):
 
 def via_stack(cell, box, bottom, top):
     """Metal on every level from bottom to top over box, with via arrays; returns its ohms."""
+    box = dbox(box.left, box.bottom, box.right, box.top)
     low, high = METALS.index(bottom), METALS.index(top)
     if low > high:
         low, high = high, low
     for level in range(low, high + 1):
         rect(cell, METALS[level], box)
-    ohms = 0.0
-    for level in range(low, high):
-        name, size, space, enc_low, enc_high = VIAS[level]
-        enclosure = max(enc_low, enc_high)
-        ohms += CUT[name] / cuts(cell, name, box, size, space, enclosure)
-    return ohms
+    return sum(CUT[VIAS[level][0]] / via_array(cell, level, box) for level in range(low, high))
+
+
+def via_array(cell, level, box):
+    """Cuts between METALS[level] and the level above over box; returns their count."""
+    name, size, space, enc_low, enc_high = VIAS[level]
+    return cuts(cell, name, box, size, space, max(enc_low, enc_high))
 
 
 def cuts(cell, name, box, size, space, enclosure):
@@ -511,9 +524,6 @@ def draw_amp(layout, netlist=None, edge=None):
     cell = layout.create_cell("sorfeed_amp")
     figures = {}
 
-    def draw(metal, x1, y1, x2, y2):
-        rect(cell, metal, dbox(x1, y1, x2, y2))
-
     def via1(box, enclosure):
         cuts(cell, "Via1", box, 0.19, 0.29, enclosure)
 
@@ -523,8 +533,8 @@ def draw_amp(layout, netlist=None, edge=None):
     blocked = [(low - 1.0, high + 1.0) for low, high in (rail_span("n1"), rail_span("vbias"))]
 
     # ---- Rails -------------------------------------------------------------
-    draw("TopMetal1", 16.0, gnd_bottom, edge - EDGE_PIN_DEPTH, gnd_top)
-    draw("TopMetal1", 20.0, vcca_bottom, edge - EDGE_PIN_DEPTH, vcca_top)
+    draw(cell, "TopMetal1", 16.0, gnd_bottom, edge - EDGE_PIN_DEPTH, gnd_top)
+    draw(cell, "TopMetal1", 20.0, vcca_bottom, edge - EDGE_PIN_DEPTH, vcca_top)
 
     def rail_stack(x1, x2, top=gnd_top - 1.0):
         return dbox(x1, gnd_bottom + 1.0, x2, top)
@@ -537,9 +547,9 @@ def draw_amp(layout, netlist=None, edge=None):
     lower = cap_row(cell, [dev[n] for n in cf1_names[CF1_ROW:]], CF1_Y, CF1_Y - CAP_GAP - plate_height)
     for above, below in zip(cf1, lower):
         a, b = above.box("top"), below.box("top")
-        draw("TopMetal1", a.center().x - 5.0, b.top - 1.0, a.center().x + 5.0, a.bottom + 1.0)
+        draw(cell, "TopMetal1", a.center().x - 5.0, b.top - 1.0, a.center().x + 5.0, a.bottom + 1.0)
         a, b = above.box("bottom"), below.box("bottom")
-        draw("Metal5", max(a.left, b.left), b.top - 1.0, min(a.right, b.right), a.bottom + 1.0)
+        draw(cell, "Metal5", max(a.left, b.left), b.top - 1.0, min(a.right, b.right), a.bottom + 1.0)
 
     # ---- Q1, Re1 and Cpk ---------------------------------------------------
     # Re1 sits on the ground rail and right under Q1's emitter, because the
@@ -555,18 +565,18 @@ def draw_amp(layout, netlist=None, edge=None):
     e1_pad = pad(cell, "Metal1", e1_end, e1_end.bottom, e1_end.top + 0.4)
     e1_cuts = dbox(max(e1_bar.left, e1_pad.left), e1_pad.bottom,
                    min(e1_bar.right, e1_pad.right), e1_pad.top)
-    draw("Metal2", e1_cuts.left, e1_cuts.bottom, e1_cuts.right, e1_bar.top)
+    draw(cell, "Metal2", e1_cuts.left, e1_cuts.bottom, e1_cuts.right, e1_bar.top)
     via1(e1_cuts, 0.06)
 
     cpk = place(cell, dev["xcpk"], q1.bbox.right + 4.0, band)
     cpk_bottom = cpk.box("bottom")
-    draw("Metal5", cpk_bottom.left, rail.bottom, cpk_bottom.right, cpk_bottom.top)
+    draw(cell, "Metal5", cpk_bottom.left, rail.bottom, cpk_bottom.right, cpk_bottom.top)
     via_stack(cell, rail_stack(cpk_bottom.left, cpk_bottom.right), "Metal5", "TopMetal1")
     e1_stack = dbox(cpk_bottom.left - 3.6, e1_bar.bottom - 0.3,
                     cpk_bottom.left - 0.6, e1_bar.bottom + 8.0)
-    draw("Metal2", e1_bar.right - 0.5, e1_bar.bottom, e1_stack.right, e1_bar.top)
+    draw(cell, "Metal2", e1_bar.right - 0.5, e1_bar.bottom, e1_stack.right, e1_bar.top)
     figures["e1_stack"] = via_stack(cell, e1_stack, "Metal2", "TopMetal1")
-    draw("TopMetal1", e1_stack.left, e1_stack.bottom, cpk.box("top").left + 2.0, e1_stack.top)
+    draw(cell, "TopMetal1", e1_stack.left, e1_stack.bottom, cpk.box("top").left + 2.0, e1_stack.top)
 
     # ---- IN, RB and Rf1 ----------------------------------------------------
     base = q1.box("b")
@@ -586,23 +596,23 @@ def draw_amp(layout, netlist=None, edge=None):
     f1_stack = pad(cell, "Metal1", f1_end, f1_end.bottom - 2.0, f1_end.bottom,
                    f1_end.left - 0.2, f1_end.left - 0.2 + f1_width)
     via_stack(cell, f1_stack, "Metal1", "TopMetal1")
-    draw("TopMetal1", f1_stack.left, cf1[0].box("top").top - 2.0, f1_stack.right, f1_stack.top)
+    draw(cell, "TopMetal1", f1_stack.left, cf1[0].box("top").top - 2.0, f1_stack.right, f1_stack.top)
 
     vbias_bottom, vbias_top = rail_span("vbias")
     vb = pad(cell, "Metal1", rb.on("vbias"), vbias_bottom - 0.4, vbias_top + 0.4)
     via_stack(cell, vb, "Metal1", "Metal4")
-    draw("Metal4", vb.left, vbias_bottom, edge - EDGE_PIN_DEPTH, vbias_top)
+    draw(cell, "Metal4", vb.left, vbias_bottom, edge - EDGE_PIN_DEPTH, vbias_top)
 
     # ---- Q1d and Rc1 above Q1 ----------------------------------------------
     q1d = place(cell, dev["xq1d"], q1.bbox.left, q1.bbox.top + 1.5)
     collector = q1.box("c")
     strap = dbox(collector.left + 0.6, collector.bottom, collector.right - 0.6, q1d.box("e").top)
-    draw("Metal2", strap.left, collector.bottom + 0.05, strap.right, strap.top)
+    draw(cell, "Metal2", strap.left, collector.bottom + 0.05, strap.right, strap.top)
     via1(dbox(strap.left, collector.bottom, strap.right, collector.top), 0.05)
     diode = q1d.box("b")
     n1_pad = pad(cell, "Metal1", q1d.box("c"), q1d.bbox.top, q1d.bbox.top + 3.0, diode.left - 1.6)
-    draw("Metal1", diode.left - 1.6, diode.bottom, diode.left + 0.2, diode.top)
-    draw("Metal1", diode.left - 1.6, diode.bottom, diode.left - 0.6, n1_pad.top)
+    draw(cell, "Metal1", diode.left - 1.6, diode.bottom, diode.left + 0.2, diode.top)
+    draw(cell, "Metal1", diode.left - 1.6, diode.bottom, diode.left - 0.6, n1_pad.top)
     rc1 = place_oriented(cell, dev["xrc1"], n1_pad.center().x - dev_width(layout, dev["xrc1"]) / 2.0,
                          n1_pad.top - 0.4, "n1")
     pad(cell, "Metal1", rc1.on("n1"), n1_pad.bottom, rc1.on("n1").top)
@@ -627,7 +637,7 @@ def draw_amp(layout, netlist=None, edge=None):
     kelvin_width = kelvin_top - kelvin_bottom
     tap_y = max(gnd_top + 2.0, ground.bottom - 0.5)
     tap = dbox(ground.right + 2.0, tap_y, ground.right + 4.0 + kelvin_width, kelvin_top)
-    draw("Metal1", ground.right - 0.5, ground.bottom, tap.right, ground.top)
+    draw(cell, "Metal1", ground.right - 0.5, ground.bottom, tap.right, ground.top)
     figures["kelvin_stack"] = via_stack(cell, tap, "Metal1", "TopMetal1")
     kelvin_x = tap.center().x
     kelvin_y = (kelvin_bottom + kelvin_top) / 2.0
@@ -642,7 +652,7 @@ def draw_amp(layout, netlist=None, edge=None):
     q2b_x = sense.center().x - dev_width(layout, dev["xq2b"]) / 2.0
     q2b = place(cell, dev["xq2b"], q2b_x, e2_pad.top + 2.2)
     emitter = q2b.box("e")
-    draw("Metal2", emitter.left + 0.2, e2_pad.bottom, emitter.right - 0.2, emitter.top)
+    draw(cell, "Metal2", emitter.left + 0.2, e2_pad.bottom, emitter.right - 0.2, emitter.top)
     figures["e2_strap"] = (emitter.bottom - e2_pad.center().y, emitter.width() - 0.4, "Metal2")
     e2_y = EDGE_PINS["e2"][1]
     e2_points = [(e2_pad.right, e2_pad.center().y), (e2_pad.right + 4.0, e2_pad.center().y),
@@ -650,8 +660,8 @@ def draw_amp(layout, netlist=None, edge=None):
     wire(cell, "Metal3", e2_points, EDGE_PINS["e2"][3])
     figures["e2_wire"] = (wire_length(e2_points, EDGE_PINS["e2"][3]), EDGE_PINS["e2"][3], "Metal3")
     riser_x = e2_pad.right + 10.0
-    draw("Metal5", e2_pad.right - 1.0, e2_pad.bottom, riser_x + 4.0, e2_pad.top)
-    draw("Metal5", riser_x, cf1_top - 1.0, riser_x + 4.0, e2_pad.top)
+    draw(cell, "Metal5", e2_pad.right - 1.0, e2_pad.bottom, riser_x + 4.0, e2_pad.top)
+    draw(cell, "Metal5", riser_x, cf1_top - 1.0, riser_x + 4.0, e2_pad.top)
     figures["e2_cf1"] = (riser_x + 2.0 - e2_pad.center().x + e2_pad.top - cf1_top, 4.0, "Metal5")
 
     # ---- Rcc and OUT -------------------------------------------------------
@@ -677,9 +687,9 @@ def draw_amp(layout, netlist=None, edge=None):
     via_stack(cell, joint, "Metal5", "TopMetal2")
     sheet = min((p.box("bottom") for p in cf2), key=lambda b: abs(b.center().x - joint.center().x))
     x1 = min(max(joint.left, sheet.left), sheet.right - joint.width())
-    draw("Metal5", min(x1, joint.left), joint.bottom,
+    draw(cell, "Metal5", min(x1, joint.left), joint.bottom,
          max(x1 + joint.width(), joint.right), joint.top)
-    draw("Metal5", x1, joint.bottom, x1 + joint.width(), CF2_Y + 1.0)
+    draw(cell, "Metal5", x1, joint.bottom, x1 + joint.width(), CF2_Y + 1.0)
     out_pin = dbox(out_stack.left, top_y - 2.0, out_stack.right, top_y)
     label(cell, "out", "TopMetal2", out_pin)
     figures["out_wire"] = (wire_length(out_points, OUT_WIDTH), OUT_WIDTH, "TopMetal2")
@@ -689,7 +699,7 @@ def draw_amp(layout, netlist=None, edge=None):
     base2a = q2a.box("b")
     n1_link = pad(cell, "Metal1", base2a, n1_y - 1.0, n1_y + 1.0)
     via_stack(cell, n1_link, "Metal1", "Metal3")
-    draw("Metal3", n1_stack.left, n1_y - N1_WIDTH / 2.0, n1_link.right, n1_y + N1_WIDTH / 2.0)
+    draw(cell, "Metal3", n1_stack.left, n1_y - N1_WIDTH / 2.0, n1_link.right, n1_y + N1_WIDTH / 2.0)
 
     up = pad(cell, "Metal1", q2a.box("c"), q2a.bbox.top, q2a.bbox.top + 2.0)
     rd2a = place_oriented(cell, dev["xrd2a"], up.center().x - dev_width(layout, dev["xrd2a"]) / 2.0,
@@ -702,31 +712,31 @@ def draw_amp(layout, netlist=None, edge=None):
     r2a = place_oriented(cell, dev["xr2a"], r2a_x, e2_pad.bottom, "e2")
     b2_end = r2a.on("b2")
     b2_x = b2_end.center().x
-    draw("Metal2", b2.left, b2.bottom, b2_x + 1.0, b2.top)
-    draw("Metal2", b2_x - 1.0, min(b2_end.bottom, b2.bottom),
+    draw(cell, "Metal2", b2.left, b2.bottom, b2_x + 1.0, b2.top)
+    draw(cell, "Metal2", b2_x - 1.0, min(b2_end.bottom, b2.bottom),
          b2_x + 1.0, max(b2_end.top + 0.5, b2.top))
     via1(dbox(b2_x - 1.0, b2_end.bottom, b2_x + 1.0, b2_end.top + 0.5), 0.05)
     pad(cell, "Metal1", b2_end, b2_end.bottom, b2_end.top + 0.5, b2_x - 1.0, b2_x + 1.0)
     b2_y = base2b.center().y
     wire(cell, "Metal1", [(b2_x, b2_end.top + 0.25), (b2_x, b2_y), (base2b.left + 0.05, b2_y)], 0.5)
     e2_end = r2a.on("e2")
-    draw("Metal1", e2_end.left, e2_end.bottom, e2_pad.left + 0.5, e2_end.top)
+    draw(cell, "Metal1", e2_end.left, e2_end.bottom, e2_pad.left + 0.5, e2_end.top)
 
     rf2 = place_oriented(cell, dev["xrf2"], rf2_x, n1_y + 2.0, "n1")
     link = pad(cell, "Metal1", rf2.on("n1"), n1_y - 1.0, n1_y + 1.0)
     via_stack(cell, link, "Metal1", "Metal3")
-    draw("Metal3", n1_link.left, n1_y - N1_WIDTH / 2.0, link.right, n1_y + N1_WIDTH / 2.0)
+    draw(cell, "Metal3", n1_link.left, n1_y - N1_WIDTH / 2.0, link.right, n1_y + N1_WIDTH / 2.0)
     f2_end = rf2.on("f2")
     f2_stack = pad(cell, "Metal1", f2_end, f2_end.top, f2_end.top + 2.0)
     via_stack(cell, f2_stack, "Metal1", "Metal5")
     plate = min((p.box("top") for p in cf2), key=lambda b: abs(b.center().x - f2_stack.center().x))
     f2_x = min(max(f2_stack.left, plate.left + 1.0), plate.right - 3.4)
     f2_pad = dbox(f2_x, vcca_top + 2.0, f2_x + 2.4, vcca_top + 4.4)
-    draw("Metal5", f2_stack.left, f2_stack.bottom, f2_stack.right, f2_pad.top)
-    draw("Metal5", min(f2_stack.left, f2_pad.left), f2_pad.bottom,
+    draw(cell, "Metal5", f2_stack.left, f2_stack.bottom, f2_stack.right, f2_pad.top)
+    draw(cell, "Metal5", min(f2_stack.left, f2_pad.left), f2_pad.bottom,
          max(f2_stack.right, f2_pad.right), f2_pad.top)
     via_stack(cell, f2_pad, "Metal5", "TopMetal1")
-    draw("TopMetal1", f2_pad.left, f2_pad.bottom, f2_pad.right, plate.bottom + 2.0)
+    draw(cell, "TopMetal1", f2_pad.left, f2_pad.bottom, f2_pad.right, plate.bottom + 2.0)
 
     # ---- n1 and the remaining edge pins ------------------------------------
     n1_edge = EDGE_PINS["n1"][1]
@@ -736,8 +746,8 @@ def draw_amp(layout, netlist=None, edge=None):
     figures["n1_wire"] = (wire_length(n1_points, N1_WIDTH), N1_WIDTH, "Metal3")
 
     # ---- Substrate tie -----------------------------------------------------
-    tie = substrate_tie(cell, cpk.bbox.right + 6.0, gnd_bottom + 8.0, 3.0, 3.0)
-    via_stack(cell, tie.box("tap"), "Metal1", "TopMetal1")
+    tie_cell = tie(cell, "ptap1", cpk.bbox.right + 6.0, gnd_bottom + 8.0, 3.0, 3.0)
+    via_stack(cell, tie_cell.box("tap"), "Metal1", "TopMetal1")
 
     # ---- Edge pins and ports -----------------------------------------------
     for pin in EDGE_PINS:
@@ -763,33 +773,407 @@ def dev_width(layout, device):
     return dev_size(layout, device)[0]
 
 # ----------------------------------------------------------------------------
+# Bias block
+# ----------------------------------------------------------------------------
+
+# Source and drain straps of the header run across the fingers in bands, so
+# that no finger carries its current in Metal1 for more than one band.
+HEADER_GAP   =   1.0
+BAND         =   9.0
+BAND_GAP     =   1.7
+RAIL_WIDTH   =   8.0
+
+COLUMN       =  36.0
+CAPS         = 152.0
+HEADER       = 226.0
+HEADER_TOP   = 192.5
+TOP          = 212.0
+
+TRUNK_ORDER  = ["e2", "n1", "vbias", "gnd", "iref", "pd", "line", "sc", "x",
+                "vcca", "hc", "rc", "oc", "mc", "qse", "z"]
+TRUNK_WIDTHS = {"e2": 2.0, "gnd": 1.5, "vcca": 1.5}
+
+# smallest square pad that a via stack up to these levels needs
+TOP_PAD      = {"TopMetal1": 1.3, "TopMetal2": 2.0}
+
+
+class Trunks:
+    """Vertical Metal3 trunks, one a net, fed by Metal2 stubs from the east."""
+
+    def __init__(self, cell, order, x0, pitch, widths):
+        self.cell = cell
+        self.x = {}
+        self.width = {}
+        x = x0
+        for net in order:
+            width = widths.get(net, 0.6)
+            self.x[net] = x + width / 2
+            self.width[net] = width
+            x += width + pitch
+        self.spans = {net: [] for net in order}
+
+    def tap(self, net, x, y):
+        """Metal2 stub at y from x west to the net's trunk."""
+        self.spans[net].append(y)
+        trunk = self.x[net]
+        draw(self.cell, "Metal2", trunk - 0.2, y - 0.2, x, y + 0.2)
+        via_array(self.cell, 1, db.DBox(trunk - 0.2, y - 0.2, trunk + 0.2, y + 0.2))
+
+    def reach(self, net, y):
+        self.spans[net].append(y)
+
+    def draw(self):
+        for net, ys in self.spans.items():
+            if ys:
+                half = self.width[net] / 2
+                draw(self.cell, "Metal3", self.x[net] - half, min(ys) - 0.2,
+                     self.x[net] + half, max(ys) + 0.2)
+
+
+def via_pad(cell, x, y, bottom, top, size=0.29):
+    """Square via stack centred on (x, y) um; returns its box."""
+    half = max(size, TOP_PAD.get(top, 0.0)) / 2
+    box = dbox(x - half, y - half, x + half, y + half)
+    via_stack(cell, box, bottom, top)
+    return box
+
+
+def gate_bar(cell, device):
+    """Poly bar joining every gate above the active, contacted under a Metal1 bar that is returned."""
+    active = device.extent("Activ")
+    gates = [box for _, box in device.terminals["g"]]
+    left, right = gates[0].left, gates[-1].right
+    inner, outer = active.top + 0.25, active.top + 0.55
+    for gate in gates:
+        draw(cell, "GatPoly", gate.left, active.top, gate.right, inner)
+    draw(cell, "GatPoly", left, inner, right, outer)
+    cuts(cell, "Cont", db.DBox(left + 0.07, inner + 0.07, right - 0.07, outer - 0.07), 0.16, 0.20, 0.0)
+    metal = draw(cell, "Metal1", left + 0.02, inner + 0.02, right - 0.02, outer - 0.02)
+    oxide = device.extent("ThickGateOx")
+    draw(cell, "ThickGateOx", oxide.left, oxide.bottom, oxide.right, max(oxide.top, outer + 0.34))
+    return metal
+
+
+def mos_taps(cell, trunks, device):
+    """Source and drain vias below the active, gate bar above, stubs west; returns the active."""
+    active = device.extent("Activ")
+    for terminal, y in (("s", active.bottom - 0.5), ("d", active.bottom - 1.15)):
+        centres = []
+        for _, stripe in device.terminals[terminal]:
+            centre = stripe.center().x
+            draw(cell, "Metal1", centre - 0.08, y - 0.145, centre + 0.08, stripe.top)
+            via_pad(cell, centre, y, "Metal1", "Metal2")
+            centres.append(centre)
+        draw(cell, "Metal2", centres[0], y - 0.2, centres[-1], y + 0.2)
+        trunks.tap(device.net(terminal), centres[0], y)
+    bar = gate_bar(cell, device)
+    via_pad(cell, bar.left + 0.2, bar.center().y, "Metal1", "Metal2")
+    trunks.tap(device.net("g"), bar.left + 0.2, bar.center().y)
+    return active
+
+
+def resistor_taps(cell, trunks, device):
+    """Stubs from a horizontal resistor: west end at its centre line, east
+    end on a Metal1 riser so that the two stubs do not meet."""
+    west, east = sorted(("a", "b"), key=lambda end: device.box(end).center().x)
+    west_box, east_box = device.box(west), device.box(east)
+    via_pad(cell, west_box.center().x, west_box.center().y, "Metal1", "Metal2")
+    trunks.tap(device.net(west), west_box.center().x, west_box.center().y)
+    x = east_box.center().x
+    rise = device.bbox.top + 0.45
+    wire(cell, "Metal1", [(x, east_box.center().y), (x, rise)], 0.26)
+    via_pad(cell, x, rise, "Metal1", "Metal2")
+    trunks.tap(device.net(east), x, rise)
+
+
+def draw_header(cell, dev, names, x, top):
+    """Header PMOS row in one NWell, fingers upright and NWell ties between
+    the devices. Bands across the fingers alternate between a VCCA rail on
+    the left and a VCC rail on the right; gates go to a PD trunk."""
+    if any(dev[name].nets != dev[names[0]].nets for name in names):
+        raise RuntimeError("header devices differ in their nets")
+    y = top - 1.2 - dev_size(cell.layout(), dev[names[0]])[1]
+
+    # Devices and ties, left to right
+    placed = []
+    ties = []
+    left = x
+    for name in names:
+        if placed:
+            active = placed[-1].extent("Activ")
+            well_tie = tie(cell, "ntap1", left, active.bottom + 1.0, 1.0, round(active.height() - 2.5, 2))
+            ties.append(well_tie.extent("Metal1"))
+            left = well_tie.bbox.right + HEADER_GAP
+        placed.append(place(cell, dev[name], left, y))
+        left = placed[-1].bbox.right + HEADER_GAP
+
+    first, last = placed[0], placed[-1]
+    active = first.extent("Activ")
+    bottom = first.bbox.bottom - 1.0
+    vcca_rail = dbox(x - 4.0 - RAIL_WIDTH, bottom, x - 4.0, top)
+    vcc_rail = dbox(last.bbox.right + 2.0, bottom, last.bbox.right + 2.0 + RAIL_WIDTH, top)
+    trunk = draw(cell, "Metal2", x - 2.2, bottom + 1.0, x - 1.6, top)
+
+    # Strap bands, drain and source in turn
+    low = active.bottom + 0.3
+    length = active.top - 0.3 - low
+    count = max(2, 2 * round((length + BAND_GAP) / (2 * (BAND + BAND_GAP))))
+    height = (length - (count - 1) * BAND_GAP) / count
+    for number in range(count):
+        y1 = snap(low + number * (height + BAND_GAP))
+        y2 = snap(low + number * (height + BAND_GAP) + height)
+        source = number % 2 == 1
+        for device in placed:
+            for _, stripe in device.terminals["s" if source else "d"]:
+                centre = stripe.center().x
+                draw(cell, "Metal1", centre - 0.105, y1, centre + 0.105, y2)
+                via_array(cell, 0, db.DBox(centre - 0.145, y1, centre + 0.145, y2))
+        if source:
+            for tie_box in ties:
+                reach = (max(y1, tie_box.bottom), min(y2, tie_box.top))
+                if reach[1] - reach[0] > 0.5:
+                    via_array(cell, 0, db.DBox(tie_box.left, reach[0], tie_box.right, reach[1]))
+        band = dbox(active.left, y1, last.extent("Activ").right, y2)
+        via_stack(cell, band, "Metal2", "TopMetal1")
+        if source:
+            draw(cell, "TopMetal1", band.left, y1, vcc_rail.right, y2)
+        else:
+            draw(cell, "TopMetal1", vcca_rail.left, y1, band.right, y2)
+
+    # Gate bars to the PD trunk
+    bars = [gate_bar(cell, device) for device in placed]
+    draw(cell, "Metal1", trunk.left, bars[0].bottom, bars[-1].right, bars[0].top)
+    via_array(cell, 0, db.DBox(trunk.left, bars[0].bottom - 0.05, trunk.right, bars[0].top + 0.05))
+
+    draw(cell, "NWell", x, first.bbox.bottom, last.bbox.right, first.bbox.top)
+    rect(cell, "TopMetal1", vcca_rail)
+    rect(cell, "TopMetal1", vcc_rail)
+    return {"vcca": vcca_rail, "vcc": vcc_rail, "pd": trunk}
+
+
+def draw_bias(layout):
+    """Draw cell sorfeed_bias from circuits/sorfeed_bias.sp; return the cell."""
+    dev = read_subckt(ROOT / "circuits" / "sorfeed_bias.sp", "sorfeed_bias").devices
+    cell = layout.create_cell("sorfeed_bias")
+    trunks = Trunks(cell, TRUNK_ORDER, EDGE_CLEARANCE + 1.0, 0.9, TRUNK_WIDTHS)
+
+    def tie_to(net, model, x, y, width, height):
+        placed = tie(cell, model, x, y, width, height)
+        tap = placed.box("tap")
+        via_pad(cell, tap.left + 0.3, tap.center().y, "Metal1", "Metal2")
+        trunks.tap(net, tap.left + 0.3, tap.center().y)
+        return placed
+
+    # ---- Substrate ties ----------------------------------------------------
+    for y in (1.0, 39.5, 63.5, 143.5):
+        tie_to("gnd", "ptap1", COLUMN, y, 60.0, 1.0)
+
+    # ---- Resistors and clamps, one a row -----------------------------------
+    y = 4.0
+    for name in ["xrh", "xrcl", "xrch", "xrup", "xrz", "xrdn", "xrs", "xrqs"]:
+        device = place(cell, dev[name], COLUMN, y, 90)
+        resistor_taps(cell, trunks, device)
+        y = device.bbox.top + 1.6
+
+    y = 42.5
+    for name in ["xcla", "xcln", "xclb", "xcli"]:
+        device = place(cell, dev[name], COLUMN, y)
+        mos_taps(cell, trunks, device)
+        y = device.bbox.top + 2.2
+
+    # ---- Rref strips, Kelvin return from the last --------------------------
+    strips = []
+    x = COLUMN
+    for index in range(6, 0, -1):
+        strips.append(place(cell, dev["xrref%d" % index], x, 78.5))
+        x = strips[-1].bbox.right + 0.8
+    # the chain alternates between the low and the high ends
+    for index, (left, right) in enumerate(zip(strips[:-1], strips[1:])):
+        end = "a" if index % 2 == 0 else "b"
+        joint = left.box(end)
+        draw(cell, "Metal1", joint.left, joint.bottom, right.box(end).right, joint.top)
+    kelvin_pin = strips[0].box("b")
+    kelvin = dbox(kelvin_pin.right - 4.0, kelvin_pin.bottom, kelvin_pin.right, kelvin_pin.top + 6.2)
+    draw(cell, "Metal1", kelvin_pin.left, kelvin_pin.bottom, kelvin_pin.right, kelvin.top)
+    via_stack(cell, kelvin, "Metal1", "TopMetal1")
+    kelvin_bottom, kelvin_top = rail_span("gnd_kelvin")
+    draw(cell, "TopMetal1", 0.0, kelvin_bottom, kelvin.right, kelvin_top)
+    ref_pin = strips[-1].box("b")
+
+    # ---- HBT row, bases on the line bus ------------------------------------
+    row = {}
+    x = COLUMN
+    for name in ["xqout", "xqm", "xqref", "xqs", "xqh"]:
+        row[name] = place(cell, dev[name], x, 112.5)
+        x = row[name].bbox.right + 1.5
+    y_line = 108.8
+    y_iref = 106.6
+    y_emitter = {"qse": 111.0, "line": y_line}
+    collector_y = 121.4
+    for name in ["xqout", "xqm", "xqref", "xqs", "xqh"]:
+        device = row[name]
+        base, collector, emitter = device.box("b"), device.box("c"), device.box("e")
+        if device.net("b") == "line":
+            xb = base.center().x
+            draw(cell, "Metal1", xb - 0.25, y_line - 0.25, xb + 0.25, base.top)
+            via_pad(cell, xb, y_line, "Metal1", "Metal2")
+        else:
+            xb = base.left + 0.3
+            draw(cell, "Metal1", xb - 0.2, y_iref - 0.2, xb + 0.2, base.top)
+            via_pad(cell, xb, y_iref, "Metal1", "Metal2")
+            trunks.tap(device.net("b"), xb, y_iref)
+        xc = collector.center().x
+        draw(cell, "Metal1", xc - 0.2, collector.bottom, xc + 0.2, collector_y + 0.2)
+        via_pad(cell, xc, collector_y, "Metal1", "Metal2")
+        trunks.tap(device.net("c"), xc, collector_y)
+        collector_y += 0.8
+        xe = emitter.center().x
+        net = device.net("e")
+        if net == "e2":
+            trunks.tap("e2", emitter.left + 0.2, emitter.center().y)
+        elif net in y_emitter:
+            via_stack(cell, dbox(xe - 0.3, emitter.bottom, xe + 0.3, emitter.top), "Metal2", "Metal3")
+            draw(cell, "Metal3", xe - 0.3, y_emitter[net] - 0.3, xe + 0.3, emitter.top)
+            via_pad(cell, xe, y_emitter[net], "Metal2", "Metal3", 0.4)
+            if net == "qse":
+                trunks.tap("qse", xe, y_emitter[net])
+            else:
+                line_east = xe
+    draw(cell, "Metal2", COLUMN, y_line - 0.2, line_east, y_line + 0.2)
+    trunks.tap("line", COLUMN, y_line)
+
+    # Qm and Qref emitters to the top of Rref
+    qm, qref = row["xqm"].box("e"), row["xqref"].box("e")
+    draw(cell, "Metal2", qm.left, qm.bottom, qref.right, qm.top)
+    ref_pad = db.DBox(ref_pin.left, ref_pin.bottom, ref_pin.left + 4.0, ref_pin.top + 4.2)
+    xr = ref_pad.center().x
+    via_stack(cell, dbox(xr - 1.5, qm.bottom, xr + 1.5, qm.top), "Metal2", "Metal3")
+    draw(cell, "Metal1", ref_pin.left, ref_pin.bottom, ref_pin.right, ref_pad.top)
+    via_stack(cell, ref_pad, "Metal1", "Metal3")
+    draw(cell, "Metal3", xr - 1.5, ref_pad.bottom, xr + 1.5, qm.top)
+
+    # ---- Cascodes ----------------------------------------------------------
+    y = 127.5
+    for name in ["xmco", "xmcm"]:
+        device = place(cell, dev[name], COLUMN + 4.0, y)
+        mos_taps(cell, trunks, device)
+        y = device.bbox.top + 2.4
+
+    # ---- PMOS mirror, keeper and VBIAS source in one VCCA well -------------
+    well_bottom = 148.0
+    y = tie_to("vcca", "ntap1", COLUMN + 2.0, well_bottom + 1.0, 44.0, 1.0).bbox.top + 2.0
+    well_right = COLUMN
+    for name in ["xmk", "xmp1", "xmp2", "xmsrc"]:
+        device = place(cell, dev[name], COLUMN + 2.0, y)
+        active = mos_taps(cell, trunks, device)
+        if active.height() > 12.0:
+            side = tie(cell, "ntap1", device.bbox.right + 1.0, active.bottom + 1.0,
+                       1.0, round(active.height() - 2.0, 2))
+            x_tap = side.box("tap").center().x
+            via_pad(cell, x_tap, active.bottom + 2.0, "Metal1", "Metal2")
+            trunks.tap("vcca", x_tap, active.bottom + 2.0)
+            well_right = max(well_right, side.bbox.right)
+        well_right = max(well_right, device.bbox.right)
+        y = device.bbox.top + 2.3
+    last_tie = tie_to("vcca", "ntap1", COLUMN + 2.0, y - 1.0, 8.0, 1.0)
+    draw(cell, "NWell", COLUMN + 1.0, well_bottom, max(well_right, last_tie.bbox.right) + 0.5,
+         last_tie.bbox.top)
+
+    # ---- Servo capacitors on a shared VCCA plate ---------------------------
+    cpin = place(cell, dev["xcpin"], CAPS, 20.0)
+    cz2 = place(cell, dev["xcz2"], CAPS, cpin.bbox.top + 3.0)
+    cz1 = place(cell, dev["xcz1"], CAPS, cz2.bbox.top + 3.0)
+    if cz1.bbox.top > TOP - 16.0:
+        raise RuntimeError("the capacitor column reaches the VCCA bar")
+    plate = cz1.box("bottom")
+    draw(cell, "Metal5", plate.left, cz2.box("bottom").bottom, plate.right, TOP - 3.0)
+    via_stack(cell, dbox(plate.left + 1.0, TOP - 15.0, plate.right - 1.0, TOP - 3.0), "Metal5", "TopMetal1")
+    top1, top2 = cz1.box("top"), cz2.box("top")
+    y_z = (top2.top + top1.bottom) / 2
+    z_pad = via_pad(cell, trunks.x["z"], y_z, "Metal3", "TopMetal2")
+    bridge = db.DBox(top1.left + 4.0, top2.top - 8.0, top1.left + 12.0, top1.bottom + 8.0)
+    rect(cell, "TopMetal2", bridge)
+    for plate in (top1, top2):
+        via_array(cell, 5, bridge & plate)
+    draw(cell, "TopMetal2", z_pad.left, y_z - 1.0, bridge.left + 1.0, y_z + 1.0)
+    trunks.reach("z", y_z)
+
+    # ---- IREF capacitor and pin --------------------------------------------
+    iref_plate = cpin.box("top")
+    y_i = iref_plate.center().y
+    i_pad = via_pad(cell, trunks.x["iref"], y_i, "Metal3", "TopMetal1")
+    draw(cell, "TopMetal1", i_pad.left, y_i - 1.0, iref_plate.left + 1.0, y_i + 1.0)
+    trunks.reach("iref", y_i)
+    pin = draw(cell, "TopMetal1", iref_plate.center().x - 2.0, 0.0, iref_plate.center().x + 2.0,
+               iref_plate.bottom + 1.0)
+    label(cell, "iref", "TopMetal1", dbox(pin.left, 0.0, pin.right, 2.0))
+
+    ground_plate = cpin.box("bottom")
+    y_g = ground_plate.top - 3.0
+    g_pad = via_pad(cell, trunks.x["gnd"], y_g, "Metal3", "Metal5", 0.6)
+    draw(cell, "Metal5", g_pad.left, y_g - 0.6, ground_plate.left + 1.0, y_g + 0.6)
+    trunks.reach("gnd", y_g)
+
+    # ---- Header, PD trunk down to the PD pin -------------------------------
+    header = sorted(name for name in dev if name.startswith("xhd"))
+    rails = draw_header(cell, dev, header, max(HEADER, cz1.bbox.right + 15.0), HEADER_TOP)
+    pd_trunk = rails["pd"]
+    y_pd = 0.6
+    draw(cell, "Metal2", pd_trunk.left, 1.0, pd_trunk.right, pd_trunk.top)
+    draw(cell, "Metal3", trunks.x["pd"] - 0.3, y_pd - 0.3, pd_trunk.right, y_pd + 0.3)
+    via_pad(cell, pd_trunk.center().x, 1.2, "Metal2", "Metal3", 0.6)
+    draw(cell, "Metal2", pd_trunk.left, 0.9, pd_trunk.right, 1.5)
+    draw(cell, "Metal3", pd_trunk.left, y_pd - 0.3, pd_trunk.right, 1.5)
+    trunks.reach("pd", y_pd)
+    label(cell, "pd", "Metal3", dbox(pd_trunk.left - 4.0, y_pd - 0.3, pd_trunk.left - 2.0, y_pd + 0.3))
+    vcc = rails["vcc"]
+    label(cell, "vcc", "TopMetal1", dbox(vcc.left, vcc.top - 10.0, vcc.right, vcc.top))
+
+    # ---- VCCA bar to the common edge, doubled in TopMetal2 -----------------
+    vcca_bottom, vcca_top = rail_span("vcca")
+    vcca_rail = rails["vcca"]
+    bar = db.DBox(0.0, vcca_bottom, vcca_rail.right, vcca_top)
+    rect(cell, "TopMetal1", bar)
+    draw(cell, "TopMetal1", vcca_rail.left, vcca_rail.bottom, vcca_rail.right, bar.top)
+    double = db.DBox(EDGE_CLEARANCE, bar.bottom, bar.right, bar.top)
+    # Split into two TopMetal2 arms, because TopMetal2 wider than 30 um needs slits
+    draw(cell, "TopMetal2", double.left, double.top - 28.0, double.right, double.top)
+    draw(cell, "TopMetal2", double.left, 148.0, double.right, 176.0)
+    draw(cell, "TopMetal2", double.left, 148.0, double.left + 14.0, double.top)
+    via_array(cell, 5, double)
+    draw(cell, "TopMetal2", vcca_rail.left, vcca_rail.bottom, vcca_rail.right, bar.top)
+    via_array(cell, 5, vcca_rail)
+    rect(cell, "TopMetal2", vcc)
+    via_array(cell, 5, vcc)
+    via_pad(cell, trunks.x["vcca"], EDGE_PINS["vcca"][1], "Metal3", "TopMetal1")
+    trunks.reach("vcca", EDGE_PINS["vcca"][1])
+
+    # ---- Ground bar and signal pins at the common edge ---------------------
+    gnd_bottom, gnd_top = rail_span("gnd")
+    g_pad = via_pad(cell, trunks.x["gnd"], EDGE_PINS["gnd"][1], "Metal3", "TopMetal1")
+    draw(cell, "TopMetal1", 0.0, gnd_bottom, g_pad.right, gnd_top)
+    trunks.reach("gnd", EDGE_PINS["gnd"][1])
+
+    for pin in ("e2", "n1"):
+        low, high = rail_span(pin)
+        draw(cell, "Metal3", 0.0, low, trunks.x[pin], high)
+        trunks.reach(pin, EDGE_PINS[pin][1])
+    low, high = rail_span("vbias")
+    x_vbias = trunks.x["vbias"]
+    draw(cell, "Metal4", 0.0, low, x_vbias + 0.3, high)
+    via_pad(cell, x_vbias, EDGE_PINS["vbias"][1], "Metal3", "Metal4", 0.6)
+    trunks.reach("vbias", EDGE_PINS["vbias"][1])
+    for pin in EDGE_PINS:
+        edge_pin(cell, pin, 0.0, "right")
+
+    trunks.draw()
+    return cell
+
+# ----------------------------------------------------------------------------
 # Top cell
 # ----------------------------------------------------------------------------
 
 TOP_PORTS = ["vcc", "gnd", "in", "out", "iref", "pd"]
-
-
-def bias_block(layout):
-    """The sorfeed_bias cell: drawn by layout/bias_cell.py, else read from its GDS, else None."""
-    script = ROOT / "layout" / "bias_cell.py"
-    if script.exists():
-        sys.path.insert(0, str(script.parent))
-        import bias_cell
-        if hasattr(bias_cell, "draw_bias"):
-            result = bias_cell.draw_bias(layout)
-            cell = result[0] if isinstance(result, tuple) else result
-            return cell if cell is not None else layout.cell("sorfeed_bias")
-    gds = GDS_DIR / "sorfeed_bias.gds"
-    if gds.exists():
-        other = db.Layout()
-        other.read(str(gds))
-        source = other.cell("sorfeed_bias")
-        if source is None:
-            raise RuntimeError("%s holds no cell sorfeed_bias" % gds)
-        cell = layout.create_cell("sorfeed_bias")
-        cell.copy_tree(source)
-        return cell
-    return None
 
 
 def port_labels(cell):
@@ -815,11 +1199,9 @@ def port_labels(cell):
 def draw_top(layout, amp, bias, edge):
     """Cell sorfeed: the amplifier at the origin, the bias block abutted at x = edge on its right."""
     top = layout.create_cell("sorfeed")
-    placements = [(amp, db.DCplxTrans(0.0, 0.0))]
-    top.insert(db.DCellInstArray(amp.cell_index(), placements[0][1]))
-    if bias is not None:
-        placements.append((bias, db.DCplxTrans(edge, 0.0)))
-        top.insert(db.DCellInstArray(bias.cell_index(), placements[1][1]))
+    placements = [(amp, db.DCplxTrans(0.0, 0.0)), (bias, db.DCplxTrans(edge, 0.0))]
+    for child, trans in placements:
+        top.insert(db.DCellInstArray(child.cell_index(), trans))
     for port in TOP_PORTS:
         for child, trans in placements:
             pins = port_labels(child)
@@ -828,7 +1210,7 @@ def draw_top(layout, amp, bias, edge):
                 label(top, port, metal, box.transformed(trans))
                 break
         else:
-            report_line("top port %s has no label yet" % port)
+            raise RuntimeError("no block labels the top port %s" % port)
     return top
 
 # ----------------------------------------------------------------------------
@@ -860,7 +1242,7 @@ WIRES = [
 
 
 def main():
-    """Draw both blocks and the top cell into build/gds and print the drawn figures."""
+    """Draw both blocks and the top cell into GDS_DIR and print the drawn figures."""
     layout = new_layout()
     amp, figures = draw_amp(layout)
     write_gds(layout, amp, GDS_DIR / "sorfeed_amp.gds")
@@ -878,12 +1260,9 @@ def main():
     report_line("%-34s %.2f x %.2f um MIM, top plate %.2f x %.2f um"
                 % (("Cpk",) + figures["cpk_mim"] + figures["cpk"]))
 
-    bias = bias_block(layout)
-    if bias is None:
-        report_line("sorfeed_bias is not drawn yet; the top cell holds the amplifier alone")
-    else:
-        write_gds(layout, bias, GDS_DIR / "sorfeed_bias.gds")
-        report_line("%-34s %.1f x %.1f um, %.0f um2" % (("sorfeed_bias",) + area(bias)))
+    bias = draw_bias(layout)
+    write_gds(layout, bias, GDS_DIR / "sorfeed_bias.gds")
+    report_line("%-34s %.1f x %.1f um, %.0f um2" % (("sorfeed_bias",) + area(bias)))
     top = draw_top(layout, amp, bias, figures["edge_x"])
     write_gds(layout, top, GDS_DIR / "sorfeed.gds")
     report_line("%-34s %.1f x %.1f um, %.0f um2" % (("sorfeed",) + area(top)))
