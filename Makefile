@@ -52,6 +52,7 @@ test: pytest layout signoff
 
 plots:
 	$(PYTHON) doc/plots.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/layout_png.py
 
 # ---- Darlington against one output transistor -----------------------------
 

@@ -48,10 +48,12 @@ xcf2a f2   out  cap_cmim  w=70u  l=70u
 * 12 mA, so this puts Vce(Q2b) near 1.35 V at fast_cold and 2.625 V, where
 * OUT sits highest; w 12u for 14 mA
 xrcc  vcca out  gnd  rppd      w=12u  l=4.8u
-* 191 ohm, global shunt-series loop, sets Zin near 50 ohm
-xrf1  in   f1   gnd  rppd      w=2u   l=1.2u
+* 230 ohm, global shunt-series loop, sets Zin near 50 ohm. Taken above the
+* best match at slow_cold so that Vout/Ipd peaks by at most 1 dB at the fast
+* corners, where the bond wire resonates with the input near 22 GHz.
+xrf1  in   f1   gnd  rppd      w=2u   l=1.5u
 * Cf1, 22 pF in three plates of 70 um (MIM.g allows 75 um), corner at
-* 38 MHz with Rf1. It blocks DC because IN sits near 0.9 V and e2 near 0.1 V.
+* 31 MHz with Rf1. It blocks DC because IN sits near 0.9 V and e2 near 0.1 V.
 * Each bottom plate puts about 40 fF on e2, which lifts the pulse overshoot
 * at the fast corners, so Cf1 is held to what S11 at 100 MHz needs.
 xcf1a f1   e2   cap_cmim  w=70u  l=70u

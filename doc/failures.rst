@@ -181,3 +181,52 @@ With Rf2 AC-coupled the op bench's 100 ns supply ramp stopped with
 "timestep too small" in Q2a at fast_cold and 2.625 V. The ramp is now 1 us,
 which the start-up bench already used.
 
+
+19. Substrate capacitance of the MIM plates
+===========================================
+
+On the first extraction the three Cf2 plates put about 140 fF on OUT with
+their bottom plates, and S22 at slow_hot rose to -9.9 dB against -12.1 dB
+on the schematic. The five Cf1 plates put 248 fF on e2, which raised the
+pulse overshoot at fast_hot by about 2 %. Turning Cf2 over does not help,
+because f2 follows OUT through the plate. Cf2 is now one plate (7.4 pF,
+39 MHz with Rf2) and Cf1 three (22 pF), which S11 at 100 MHz allows.
+
+20. Header fingers in the extracted netlist
+===========================================
+
+The header was drawn as eight PCells of 90 fingers. The extraction holds
+every finger as a device, and with 720 HV PMOS a pulse run on the
+extraction was still going after 10 minutes. PD is static, so the header
+now uses six 150 um fingers an instance, and the pulse run takes 24 s.
+
+21. Loop bench with the top listed beside its blocks
+====================================================
+
+Listing the wired top together with its two blocks as the loop bench's
+cells gave a netlist that defines each block twice, and the bench stopped.
+The schematic-only runs list the top alone.
+
+22. Servo step overshoot
+========================
+
+The step bench's IREF step overshot the Q2b current by 41 % of the step at
+fast_hot (row limit 25 %). Attempt 1 enlarged Cz from 10 to 16 pF, which
+moved the servo's zero down but left 40.6 %. The cause is a forward path:
+Qs copies IREF, so a step of IREF moves the VBIAS sink current at once, and
+VBIAS jumps before the servo acts. Attempt 2 filtered the base of Qs with
+50 kohm and 8.4 pF to ground, which gave 21 % but stopped the op bench at
+the PD edge with "timestep too small" in Q1d. Attempt 3 returns the filter
+capacitor to VCCA, which gives 9.6 to 19.2 % over the corners, schematic.
+
+23. Vout/Ipd peaking at the fast corners
+========================================
+
+With the photodiode and bond wire at IN, Vout/Ipd peaked by 2.6 dB at
+fast_hot on the extraction (row limit 1 dB), where the 0.5 nH wire
+resonates with the 100 fF photodiode near 22 GHz. On the schematic a
+smaller Cpk (2.0 and 1.3 pF) changed the peaking by less than 0.7 dB
+(attempt 1). A larger Rf1 lowers the loop gain at the fast corners and
+damps the resonance: at 243 ohm the peaking fell to 0.4 dB but S11 at
+slow_cold rose to -10.5 dB (attempt 2), and at 295 ohm S11 missed its row
+(attempt 3). Rf1 is now 230 ohm.

@@ -32,7 +32,7 @@ def sparam():
         axes[0].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 1, 0])), color=color, label=corner)
         axes[1].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 0, 0])), color=color)
         axes[1].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 1, 1])), "--", color=color)
-    axes[0].set(xlabel="frequency (GHz)", ylabel="S21 (dB)", ylim=(0, 25), title="Gain, schematic")
+    axes[0].set(xlabel="frequency (GHz)", ylabel="S21 (dB)", ylim=(0, 25), title="Gain, extracted layout")
     axes[1].set(xlabel="frequency (GHz)", ylabel="dB", ylim=(-40, 0), title="S11 (solid), S22 (dashed)")
     axes[0].legend(fontsize=7)
     for axis in axes:
@@ -46,7 +46,7 @@ def pulse():
     for corner in CORNERS:
         time, vout = read_waveform(RUNS / "pulse" / corner / "pulse.dat")
         axis.plot(time * 1e12, (vout - vout[0]) * 1e3, label=corner)
-    axis.set(xlabel="time (ps)", ylabel="output at 50 ohm (mV)", title="200 uA photodiode pulse, schematic")
+    axis.set(xlabel="time (ps)", ylabel="output at 50 ohm (mV)", title="200 uA photodiode pulse, extracted layout")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()

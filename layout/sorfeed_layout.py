@@ -1000,7 +1000,7 @@ def draw_bias(layout):
     draw(cell, "TopMetal1", 0.0, kelvin_bottom, kelvin.right, kelvin_top)
     ref_pin = strips[-1].box("b")
 
-    # ---- HBT row, bases on the line bus ------------------------------------
+    # ---- HBT row, bases on the line bus, Qs on its filter ------------------
     row = {}
     x = COLUMN
     for name in ["xqout", "xqm", "xqref", "xqs", "xqh"]:
@@ -1008,6 +1008,7 @@ def draw_bias(layout):
         x = row[name].bbox.right + 1.5
     y_line = 108.8
     y_iref = 106.6
+    y_lineq = 111.0
     y_emitter = {"qse": 111.0, "line": y_line}
     collector_y = 121.4
     for name in ["xqout", "xqm", "xqref", "xqs", "xqh"]:
@@ -1017,6 +1018,12 @@ def draw_bias(layout):
             xb = base.center().x
             draw(cell, "Metal1", xb - 0.25, y_line - 0.25, xb + 0.25, base.top)
             via_pad(cell, xb, y_line, "Metal1", "Metal2")
+        elif device.net("b") == "lineq":
+            # east end of the bar, clear of the qse stub that leaves the emitter westward
+            xb = base.right - 0.3
+            draw(cell, "Metal1", xb - 0.2, y_lineq - 0.2, xb + 0.2, base.top)
+            via_pad(cell, xb, y_lineq, "Metal1", "Metal2")
+            lineq_west = xb
         else:
             xb = base.left + 0.3
             draw(cell, "Metal1", xb - 0.2, y_iref - 0.2, xb + 0.2, base.top)
@@ -1097,6 +1104,34 @@ def draw_bias(layout):
         via_array(cell, 5, bridge & plate)
     draw(cell, "TopMetal2", z_pad.left, y_z - 1.0, bridge.left + 1.0, y_z + 1.0)
     trunks.reach("z", y_z)
+
+    # ---- Sink base filter, Rqsf beside the row, Cqsf above the VCCA bar ----
+    # Rqsf stands upright with its line end on the line bus and its lineq end
+    # under the bar; a Metal3 riser beside it brings Qs's base up to the same
+    # joint, which feeds Cqsf's top plate in TopMetal1 above the bar.
+    x_riser = max(device.bbox.right for device in row.values()) + 1.5
+    rqsf = place_oriented(cell, dev["xrqsf"], x_riser + 1.5, 0.0, "line")
+    lift = y_line - rqsf.on("line").center().y
+    rqsf.instance.delete()
+    rqsf = place_oriented(cell, dev["xrqsf"], x_riser + 1.5, lift, "line")
+    line_end, lineq_end = rqsf.on("line"), rqsf.on("lineq")
+    via_pad(cell, line_end.center().x, y_line, "Metal1", "Metal2")
+    draw(cell, "Metal2", line_east, y_line - 0.2, line_end.center().x, y_line + 0.2)
+
+    cqsf = place(cell, dev["xcqsf"], CAPS, TOP + 1.0)
+    lineq_plate = cqsf.box("top")
+    joint = dbox(x_riser - 0.65, lineq_plate.bottom + 1.0, lineq_end.right + 0.2, lineq_plate.bottom + 4.0)
+    draw(cell, "Metal2", lineq_west, y_lineq - 0.2, x_riser, y_lineq + 0.2)
+    via_pad(cell, x_riser, y_lineq, "Metal2", "Metal3")
+    draw(cell, "Metal3", x_riser - 0.3, y_lineq - 0.3, x_riser + 0.3, joint.top)
+    draw(cell, "Metal1", lineq_end.left, lineq_end.bottom, lineq_end.right, joint.top)
+    via_stack(cell, joint, "Metal1", "TopMetal1")
+    draw(cell, "TopMetal1", joint.left, joint.bottom, lineq_plate.left + 2.0, joint.top)
+    # Metal5 strap onto the Cz plate, whose stack already reaches the bar;
+    # 20 um keeps the joined Metal5 under the slit width
+    vcca_plate, cz_plate = cqsf.box("bottom"), cz1.box("bottom")
+    strap = max(vcca_plate.left, cz_plate.left) + 4.0
+    draw(cell, "Metal5", strap, cz_plate.top, strap + 20.0, vcca_plate.bottom + 1.0)
 
     # ---- IREF capacitor and pin --------------------------------------------
     iref_plate = cpin.box("top")

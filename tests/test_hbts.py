@@ -27,7 +27,7 @@ def test_every_hbt_of_the_blocks_is_listed():
 
 def test_sink_has_its_own_emitter_net():
     table = {name: row for name, *row in hbts.DEVICES}
-    assert table["qs"][:3] == ["vbias", "xbias.line", "xbias.qse"]
+    assert table["qs"][:3] == ["vbias", "xbias.lineq", "xbias.qse"]
     assert table["qref"][2] == "xbias.ref"
     assert table["q1"][1] == "{in}"
     assert table["q2b"][:3] == ["{out}", "xamp.b2", "e2"]
