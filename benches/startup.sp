@@ -6,10 +6,10 @@
 
 * ---- Supply, IREF and PD -----------------------------------------------------
 * VCC ramps in 1 us with IREF already applied. PD is high from 5 to 8 us,
-* with 100 ns edges, because sharper ones stall the HBT models at slow_hot.
+* with 200 ns edges, because sharper ones stall the HBT models at slow_hot.
 vcca   vcca  0     pwl(0 0 1u {vdd})
 irefa  vcca  irefa 200u
-vpd    pd    0     pwl(0 0 5u 0 5.1u {vdd} 8u {vdd} 8.1u 0)
+vpd    pd    0     pwl(0 0 5u 0 5.2u {vdd} 8u {vdd} 8.2u 0)
 
 * ---- Device under test, photodiode and load --------------------------------
 xa     vcca  0     ina   outa  irefa  pd  sorfeed

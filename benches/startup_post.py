@@ -28,7 +28,7 @@ from sorfeed.post import report, run_folder  # noqa: E402
 WHOLE        = (0.0, 12.0e-6)
 AFTER_RAMP   = (4.8e-6, 5.0e-6)
 AFTER_PD     = (11.8e-6, 12.0e-6)
-RELEASE      = 8.1e-6
+RELEASE      = 8.2e-6
 
 # A bias current is settled when both windows agree within 2 % and 0.5 uA
 # and neither moves by more than 1 % within itself.

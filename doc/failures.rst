@@ -230,3 +230,11 @@ smaller Cpk (2.0 and 1.3 pF) changed the peaking by less than 0.7 dB
 damps the resonance: at 243 ohm the peaking fell to 0.4 dB but S11 at
 slow_cold rose to -10.5 dB (attempt 2), and at 295 ohm S11 missed its row
 (attempt 3). Rf1 is now 230 ohm.
+
+24. Start-up bench stalled on the extraction
+============================================
+
+With the filter on the sink's base, the start-up bench on the extraction
+stopped at the PD release edge at slow_hot and 2.625 V with "timestep too
+small" in Q2b. The PD edges of the bench are now 200 ns, and every corner
+runs.
