@@ -12,15 +12,14 @@ xamp   vcca in  out e2 n1 gnd vbias      sorfeed_amp
 xbias  vcc  vcca gnd vbias e2 n1 iref pd sorfeed_bias
 
 * ---- Wire-load estimates --------------------------------------------------
-* Lumped estimates of the routing on each top-level net. The extraction
-* holds that wiring, so the estimates stay out of sorfeed.sp. IN and OUT carry
-* about 100 um of 2 um Metal2 to their pads, e2 the common return of Re2,
-* Cf1 and the servo sense, n1 the short run from Rc1 to the Darlington.
-cwin   in   gnd  15f
-cwout  out  gnd  15f
-cwe2   e2   gnd  20f
-cwn1   n1   gnd  8f
-cwvcca vcca gnd  40f
-cwvb   vbias gnd 5f
+* Each net's total capacitance in the extraction of the drawn top cell, MIM
+* bottom plates included, lumped to ground. The extraction holds that wiring,
+* so the estimates stay out of sorfeed.sp.
+cwin   in    gnd  6f
+cwout  out   gnd  85f
+cwe2   e2    gnd  190f
+cwn1   n1    gnd  52f
+cwvcca vcca  gnd  1.5p
+cwvb   vbias gnd  87f
 
 .ends sorfeed
