@@ -7,13 +7,13 @@
 * ---- Supplies ----------------------------------------------------------------
 * One supply per copy, and one for the IREF sources, so that each current
 * can be read. The 1 us ramp keeps the HBT self-heating from stalling at zero
-* current. PD rises at 4 us with a 100 ns edge, because a sharper one
-* stalls the HBT models at slow_hot.
+* current. PD rises at 4 us with a 500 ns edge, because sharper ones stall
+* the HBT models at slow_hot and fast_hot.
 vcca   vcca  0     pwl(0 0 1u {vdd})
 vccb   vccb  0     pwl(0 0 1u {vdd})
 vccc   vccc  0     pwl(0 0 1u {vdd})
 vref   vref  0     pwl(0 0 1u {vdd})
-vpd    pd    0     pwl(0 0 4u 0 4.1u {vdd})
+vpd    pd    0     pwl(0 0 4u 0 4.5u {vdd})
 
 * ---- Copies --------------------------------------------------------------------
 * a: dark photodiode, b: 20 uA of DC photocurrent into IN, c: IREF pin open

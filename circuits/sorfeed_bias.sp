@@ -65,12 +65,12 @@ xmsrc  vbias x     vcca  vcca  sg13_hv_pmos  w=20u  l=1u    ng=1  as=6.8p  ad=6.
 * VBIAS on the divider alone. Its emitter has its own 1 kohm, because its
 * current mismatch moved the reference drop by up to 19 % when it shared Rref.
 xqs    vbias lineq qse   gnd  npn13G2  Nx=5
-* 50 kohm and 8.4 pF to VCCA, 0.42 us. A step of IREF reached VBIAS at once
-* through the sink and overshot the Q2b current by 41 % at fast_hot before
-* the servo caught it; filtered, the servo leads. Returned to VCCA, because a
-* ground return stalled the op bench at the PD edge.
+* 50 kohm and 8.4 pF, 0.42 us. A step of IREF reached VBIAS at once through
+* the sink and overshot the Q2b current by 41 % at fast_hot before the servo
+* caught it; filtered, the servo leads. The capacitor returns to ground,
+* because returned to VCCA it passed a supply step straight to the sink.
 xrqsf  line  lineq gnd   rppd          w=0.5u  l=96u
-xcqsf  lineq vcca  cap_cmim            w=74u   l=74u
+xcqsf  lineq gnd   cap_cmim            w=74u   l=74u
 xrqs   qse   gnd   gnd   rppd          w=1u    l=3.7u
 * Divider and bleed, 0.349 VCCA from 1.8 kohm. It holds VBIAS where the
 * Darlington stays below 3.5 mA an emitter and 1.5 V when IREF is missing,

@@ -21,10 +21,40 @@ capacitor. A servo in the bias block compares e2 with IREF x Rref and drives
 the base of Q1 through RB, so that the output stage carries 12 mA at every
 corner.
 
-Every figure in this datasheet comes from the schematic with the wire-load
-estimates of circuits/sorfeed.sp and a 30 fF pad estimate on every pin. No
-layout exists yet, so no figure is extracted. Unless a section says
-otherwise, the run is ``signoff run signoff/sorfeed.toml`` of 2026-12-23.
+Both blocks are drawn by one klayout.db script (section 6), and every figure
+of sections 3 to 5 comes from their capacitance-only extraction unless it is
+marked otherwise. Unless a section names another run, the run is
+``signoff run signoff/sorfeed.toml`` of 2026-12-23. The operating-point
+figures come from the same extracted netlists, which at DC equal the
+schematic.
+
+1.1 Slow-corner margin
+----------------------
+
+In the first schematic Rf2 carried DC from n1 to OUT. At slow_cold and
+2.375 V only 0.33 V was left across Rc1, Rf2 took 1.9 mA of Rc1's 4 mA, and
+Q1 ran at 2.06 mA. The global loop gain fell, so S11 reached -10.2 dB and
+the pulse rise 42.9 ps, which left nothing for extraction. The gain of the
+first stage is set by the voltage across Rc1, not by its value, so a
+shorter Rc1 did not help. The changes below were taken instead.
+
+=====================  ==========================================================
+Change                 Reason
+=====================  ==========================================================
+Rf2 AC-coupled (Cf2)   Q1 takes the whole Rc1 current: 3.8 mA at slow_cold, 2.375 V
+Rcc 127 to 110 ohm     re-centres OUT, which lost Rf2's DC lift
+Q2b Nx 6 to 8          its saturated current with IREF open stays below 3.5 mA
+Q2a Nx 1 to 2          Rc1 feeds its base hard while Q1 is off after PD release
+Cf1 five to three      each plate puts about 40 fF on e2, which lifted the overshoot
+plates, Cf2 one plate  Cf2's plate loads OUT, which cost 2 dB of S22 with three
+Rf1 191 to 230 ohm     damps the bond-wire resonance at the fast corners
+=====================  ==========================================================
+
+The cost is power and area. Q1 now runs at 3.8 to 10 mA instead of 2 to
+10 mA, so supply power at tt rose from 49.6 to 54.9 mW, and to 68.9 mW at
+fast_hot and 2.625 V, above the 65 mW that the plan budgeted there (the
+locked limit of 80 mW holds at tt). Cf2 adds one 70 um MIM plate
+(4,900 um2), and Cf1 gives back two.
 
 2. Ports
 ========
@@ -36,8 +66,8 @@ Port    Direction  Level                                Function
 ======  =========  ===================================  ======================================
 VCC     supply     2.375 to 2.625 V                     single supply
 GND     supply     0 V                                  ground and substrate
-IN      input      0.88 V DC at tt, 0 to 20 uA DC in    50 ohm RF input from the photodiode
-OUT     output     1.14 V DC at tt                      50 ohm RF output, AC-coupled load
+IN      input      0.91 V DC at tt, 0 to 20 uA DC in    50 ohm RF input from the photodiode
+OUT     output     1.17 V DC at tt                      50 ohm RF output, AC-coupled load
 IREF    input      200 uA into the pin, 1.4 to 1.7 V    bench reference current
 PD      input      static, 0 or VCC                     high powers the amplifier down
 ======  =========  ===================================  ======================================
@@ -47,117 +77,218 @@ PD      input      static, 0 or VCC                     high powers the amplifie
 
 The figures below hold at the five corners (tt at 2.5 V and 27 C, slow and
 fast process with wcs or bcs passives and HBTs, at 2.375 or 2.625 V and -20
-or 85 C). The locked limits are those of the specification.
+or 85 C), on the extracted blocks. The limits are those of the
+specification, and the last three rows are the project's own.
 
 ==========================================  ===============  ========  ======================
 Figure                                      Limit            tt        Worst corner
 ==========================================  ===============  ========  ======================
-S21 at 1 GHz                                at least 15 dB   20.0 dB   16.5 dB, slow_hot
--3 dB bandwidth above 1 GHz                 at least 10 GHz  31.2 GHz  25.1 GHz, slow_hot
-Largest S11, 0.1 to 6 GHz                   at most -10 dB   -16.3 dB  -10.2 dB, slow_cold
-Largest S22, 0.1 to 6 GHz                   at most -10 dB   -15.3 dB  -12.8 dB, slow_hot
-S11 at 100 MHz                              at most -11 dB   -17.9 dB  -11.3 dB, slow_cold
-Least mu, 10 MHz to 50 GHz                  above 1          1.47      1.40, fast_cold
-Group-delay variation, 0.5 to 8 GHz         at most 15 ps    6.1 ps    7.4 ps, slow_cold
-Noise figure at 2 GHz                       at most 6 dB     4.2 dB    5.4 dB, slow_cold
-Pulse overshoot                             at most 10 %     0.4 %     1.7 %, fast_hot
-Pulse rise time, 10 to 90 %                 at most 50 ps    26.7 ps   42.9 ps, slow_cold
-Vout/Ipd at 1 GHz                                            566 ohm
-Vout/Ipd peaking above 1 GHz                at most 1 dB     1.6 dB    3.9 dB, fast_hot
-Supply power, IREF included                 at most 80 mW    49.6 mW
-Least loop phase margin                     at least 45 deg  74 deg    66.5 deg, fast_hot
+S21 at 1 GHz                                at least 15 dB   21.6 dB   18.9 dB, slow_hot
+-3 dB bandwidth above 1 GHz                 at least 10 GHz  23.7 GHz  20.0 GHz, slow_hot
+Largest S11, 0.1 to 6 GHz                   at most -10 dB   -16.0 dB  -11.3 dB, slow_cold
+Largest S22, 0.1 to 6 GHz                   at most -10 dB   -14.6 dB  -12.3 dB, slow_hot
+Least mu, 10 MHz to 50 GHz                  above 1          1.18      1.14, fast_cold
+Group-delay variation, 0.5 to 8 GHz         at most 15 ps    9.2 ps    15.0 ps, fast_hot
+Noise figure at 2 GHz                       at most 6 dB     3.7 dB    4.3 dB, slow_hot
+Pulse overshoot                             at most 10 %     0.7 %     0.8 %, fast_cold
+Pulse rise time, 10 to 90 %                 at most 50 ps    28.5 ps   34.4 ps, slow_cold
+Supply power, IREF included                 at most 80 mW    54.9 mW
+Least loop phase margin                     at least 45 deg  76.6 deg  74.8 deg, fast_cold
+S11 at 100 MHz                              at most -11 dB   -17.1 dB  -12.9 dB, slow_cold
+Vout/Ipd peaking above 1 GHz                at most 1 dB     0 dB      0.93 dB, fast_hot
+Vout/Ipd at 1 GHz                                            620 ohm
 ==========================================  ===============  ========  ======================
 
-The group delay and the noise figure are stretch goals. In 20 fixed-seed
-mismatch samples at tt, S21 at 1 GHz lies between 19.3 and 20.6 dB and the
-supply power between 47.5 and 50.7 mW. Figure 1 shows the S-parameters and
-figure 2 the pulse at every corner (``make plots`` after the sign-off run).
+The group delay and the noise figure are stretch goals, and the group
+delay misses its goal by 0.03 ps at fast_hot. In 20 fixed-seed mismatch
+samples at tt, S21 at 1 GHz lies between 20.7 and 22.2 dB and the supply
+power between 53.9 and 57.0 mW. Figure 1 shows the S-parameters and figure
+2 the pulse at every corner (``make plots`` after the sign-off run).
 
 .. figure:: img/sparam.png
 
-   Figure 1. S21, S11 and S22 at the five corners, schematic.
+   Figure 1. S21, S11 and S22 at the five corners, extracted layout.
 
 .. figure:: img/pulse.png
 
    Figure 2. Output at 50 ohm for the 200 uA, 200 ps photodiode pulse,
-   schematic.
+   extracted layout.
 
 4. Operating point
 ==================
 
-The servo holds Q2b between 11.8 and 12.1 mA over every corner and both
+The servo holds Q2b between 11.84 and 12.15 mA over every corner and both
 supply ends, and 20 uA of DC photocurrent into IN moves it by at most
-0.11 %. Every emitter carries at most 2.02 mA. Under mismatch Q2b spreads
-from 10.84 to 12.62 mA over 20 samples at tt, and one sample misses its
-11 mA row. The operating point is summarised below.
+0.09 %. Every emitter carries at most 2.02 mA. Under mismatch Q2b spreads
+from 11.53 to 12.98 mA over 20 samples at tt. The operating point is
+summarised below.
 
 ==================================================  ==================  ======================
 Figure                                              Limit               Worst case
 ==================================================  ==================  ======================
-Vce of every HBT at 2.625 V                         at most 1.5 V       1.31 V, fast_cold
-Vce of every HBT at 2.375 V                         at most 1.4 V       1.14 V, slow_cold
+Vce of every HBT at 2.625 V                         at most 1.5 V       1.36 V, fast_cold
+Vce of every HBT at 2.375 V                         at most 1.4 V       1.12 V, fast_cold
 Vbc of every HBT, active                            at most -0.1 V      +0.47 V, slow_cold (missed)
-Current per emitter, active                         at most 2.5 mA      2.02 mA, slow_hot
-Q2b current                                         11 to 13 mA         11.8 to 12.1 mA
-Shift of Q2b with 20 uA photocurrent                at most 5 %         0.11 %, fast_hot
-Supply current with PD high                         at most 10 uA       0.09 uA, fast_hot
-Current per emitter with IREF open                  at most 3.5 mA      3.27 mA, fast_cold
-Vce with IREF open                                  at most 1.5 V       1.49 V, fast_cold
+Current per emitter, active                         at most 2.5 mA      2.02 mA, fast_hot
+Q2b current                                         11 to 13 mA         11.84 to 12.15 mA
+Shift of Q2b with 20 uA photocurrent                at most 5 %         0.09 %, fast_hot
+Supply current with PD high                         at most 10 uA       0.08 uA, fast_hot
+Current per emitter with IREF open                  at most 3.5 mA      2.98 mA, fast_cold
+Vce with IREF open                                  at most 1.5 V       1.48 V, fast_cold
 ==================================================  ==================  ======================
 
-The Vbc row is missed in two places. Q2a runs in soft saturation because
-Rd2a (490 ohm) is kept large for start-up and drops more than VCCA - n1
-leaves at slow_cold. The beta helper and the sense pair of the bias block
-sit below their cascodes with Vbc near +0.2 V at 20 uA.
+The Vbc row is missed in three places. The beta helper Qh and the sense
+pair sit below their cascodes with Vbc up to +0.47 V at 20 uA. Q2a runs in
+soft saturation at the slow corners, because Rd2a (490 ohm, kept for
+start-up) drops more than VCCA - n1 leaves. With Rf2 AC-coupled, OUT
+follows VCCA less Rcc x 12 mA, and the window between Vbc of Q2b at
+-0.1 V and Vce at 1.4 V is narrower than the 0.5 V that OUT spans over
+corners and supply, so Q2b reaches Vbc +0.12 V at the slow corners at
+2.375 V.
 
 5. Loops, start-up and power-down
 =================================
 
-Each loop is cut at one device pin and measured by double injection, a
-voltage run and a current run combined into the return ratio. The servo has
-a DC loop gain of 990 to 1960 and crosses at 2 to 4 MHz on the pole of RB
-and Cf1. The beta-helper loop has a return ratio near -2200 at low
-frequency, which stays the same at three different cuts, and its phase rises
-towards -90 degrees above 50 kHz. Its margin is taken as the distance from
--1 at the crossing (78 degrees at tt). The start-up bench settles at every
-corner, which shows that the closed loop is stable.
+Each loop is cut at the pin of one device, found by the nets on its pins
+so that the cut holds on the extraction, and measured by double injection.
+The beta-helper loop is measured with self-heating off in the reference
+HBT, because the self-heating model gives that device a negative output
+conductance in AC below about 30 MHz, which reads as a false
+right-half-plane pole. The bench fails on a loop whose gain exceeds 1 at
+1 kHz with a phase more than 90 degrees from 0. The least margins are
+listed below.
 
-================  ==============  ==============
-Loop              Least margin    Corner
-================  ==============  ==============
-global (Rf1)      99 deg          fast_hot
-local (Rf2)       no crossing     every corner
-bias servo        66.5 deg        fast_hot
-beta helper       77 deg          fast_cold
-================  ==============  ==============
+================  ============  =============  ===============  ==============
+Loop              Gain, 1 kHz   Crossing       Least margin     Gain margin
+================  ============  =============  ===============  ==============
+global (Rf1)      below 0.01    4.0 to 7.3 GHz 94 deg, fast_hot 15.1 dB
+local (Rf2)       below 0.01    none           no crossing      36.6 dB
+bias servo        2015 to 4209  4.5 to 7.1 MHz 76 deg, fast_hot 26.6 dB
+beta helper       3254 to 4915  72 to 153 MHz  75 deg, fast_cold
+================  ============  =============  ===============  ==============
+
+A step of IREF by plus and minus 10 % moves the Q2b current by its 10 %
+with an overshoot of 9.6 to 19.2 % of the step (fast_hot worst), and it
+settles within 1 % in 0.66 us or less. A 50 mV VCC step moves it by about
+4 % for a few hundred nanoseconds. The filter on the base of the VBIAS sink
+(50 kohm, 8.4 pF) keeps a step of IREF from reaching VBIAS ahead of the
+servo, which had given 41 %.
 
 PD drives the header and every clamp directly, so the n1 clamp is released
 as the header turns on. After the supply ramp and after PD is released
-every bias current settles within 1.2 us. While Cf1 charges through RB for
-about 100 ns, Q1 is off and the Darlington saturates. Q2b then reaches
-3.99 mA an emitter at fast_cold. Q1 sees up to 1.92 V collector to emitter
-with no current, Q2b up to 1.70 V, and the reference HBT 1.64 V early in
-the supply ramp. These figures miss their own rows and are listed in
-signoff/pending.
+every bias current settles, within 1.1 to 1.4 us. Q1 stays off until IN has
+charged Cf1 through RB and the servo has brought VBIAS up, and the
+Darlington saturates meanwhile. At fast_hot Q2b stays above 1.2 times its
+final current for 0.69 us after the ramp and 0.60 us after PD release. The
+peak current per emitter is 3.19 mA (fast_cold). Devices with no current
+follow the rising supply, Q1 after PD release and Q2b and the reference HBT
+during the ramp, and reach up to 2.00 V collector to emitter (slow_hot),
+which misses the 1.5 V row and is listed in signoff/pending.
 
-6. Carrying the design to npn13G2
+6. Layout
+=========
+
+One klayout.db script, layout/sorfeed_layout.py, draws both blocks from the
+kit's PCells and reads every device, its nets and its sizes from the circuit
+files (``make layout``). The amplifier runs left to right from the IN pin to
+Q2b, with Re1 and Cpk under Q1's emitter, RB beside Q1 and Cf1 below the
+signal path with its bottom plates on e2. The bias block abuts it on the
+right. Its five HBTs sit in one row in one orientation and the six Rref
+strips side by side, and the header fingers sit by the VCC pin. The shared
+nets (VCCA, VBIAS, e2, n1, GND and the Kelvin ground) are pins on the common
+edge, so the top cell adds no wire. ``signoff run signoff/sorfeed_layout.toml``
+of 2026-12-23 ends SIGNOFF PASS, with zero DRC errors, an LVS match of both
+blocks and the top, and S21 at 1 GHz of 18.9 to 24.1 dB on the whole
+extraction. Figure 3 shows the top cell.
+
+.. figure:: img/layout.png
+
+   Figure 3. Top cell sorfeed, amplifier on the left, bias block on the
+   right (``make plots``).
+
+The drawn sizes, printed by ``make layout``, are listed below.
+
+=====================  ========================  ===========
+Cell                   Size                      Area
+=====================  ========================  ===========
+sorfeed_amp            225.0 x 291.2 um          65,520 um2
+sorfeed_bias           312.7 x 288.2 um          90,126 um2
+sorfeed                537.7 x 293.2 um          157,660 um2
+=====================  ========================  ===========
+
+6.1 Servo ground
+----------------
+
+The servo forces the voltage across Re2 to the 100 mV across Rref, so every
+millivolt between their grounds moves the output-stage current by 1 %. Rref
+therefore returns on its own wire to a Kelvin pin fed from Re2's ground
+terminal, and Qout senses e2 at Re2's top terminal. Re2's own ground stack
+(71 mohm, 0.93 mV at 13 mA) lies outside the comparison. What remains in it
+is listed below, as hand estimates from the drawn geometry and the kit's
+sheet and via resistances. It is 0.3 mV in all, against a budget of 1 mV.
+
+=====================================  ==============  ==============
+Path                                   Resistance      Drop
+=====================================  ==============  ==============
+Kelvin wire and stack, amplifier side  0.88 ohm        0.19 mV at 0.22 mA
+e2 sense wire to Qout                  5.1 ohm         0.10 mV at 20 uA
+Kelvin return in the bias block        about 0.6 ohm   0.13 mV at 0.22 mA
+=====================================  ==============  ==============
+
+The wire between the Rref strips and the reference HBTs (about 1.1 ohm) is
+in series with Rref and raises the output-stage current by about 0.25 %.
+
+6.2 Wire inductance
+-------------------
+
+The extraction carries capacitance only, so no bench includes the
+inductance of the wiring. The partial self-inductance of the main signal
+wires, from their drawn length and width with the formula for a straight
+rectangular bar, is listed below. The bench's double bond wire at IN is
+0.5 nH.
+
+===============================  ===============  ===========
+Wire                             Drawn            Inductance
+===============================  ===============  ===========
+IN, pin to Q1 base               22.7 x 2 um M1   16 pH
+OUT, Q2b collector to pin        167 x 4 um TM2   146 pH
+e2, Q2b emitter to Re2           5.7 x 14 um M2   1 pH
+e2, Re2 to the Cf1 plates        67.6 x 4 um M5   53 pH
+===============================  ===============  ===========
+
+The OUT wire is the largest: 146 pH is 5.5 ohm at 6 GHz in series with the
+50 ohm load, small beside the 2.3 dB of S22 margin but not simulated.
+
+6.3 Extracted capacitance
+-------------------------
+
+The extraction adds 537 fF of wiring and plate capacitance in the
+amplifier and 2.24 pF in the bias block. On the signal nets of the top it
+puts about 6 fF on IN, 85 fF on OUT, 190 fF on e2 and 52 fF on n1,
+including the bottom plates of the MIM capacitors. Against the schematic
+with its first wire-load estimates, extraction cost about 20 % of
+bandwidth at tt and 2 dB of S22 at slow_hot. circuits/sorfeed_wired.sp
+now carries these figures for runs that stay on the schematic.
+
+7. Carrying the design to npn13G2
 =================================
 
-6.1 Breakdown and collector drops
+7.1 Breakdown and collector drops
 ---------------------------------
 
 The published amplifier runs from 5 V with HBTs that stand it. npn13G2 has a
 BVCEO of 1.6 V typical and 1.4 V minimum, on a 2.5 V supply. The Darlington
-pins n1 at Vbe2a + Vbe2b + Ve2 (1.76 to 2.0 V), so Rc1 is left with 0.36 to
+pins n1 at Vbe2a + Vbe2b + Ve2 (1.78 to 2.03 V), so Rc1 is left with 0.33 to
 0.86 V and Q1 takes up that swing while the servo holds the output stage.
 A collector resistor on Q1 would leave Vce above 1.5 V at the low supply, so
 Q1d, a diode-connected npn13G2, is its collector drop and holds Vce(Q1) near
-Vbe + Ve2 - Ve1 (1.0 V). Rcc is sized so that Vce(Q2b) stays at 1.31 V at
+Vbe + Ve2 - Ve1 (1.0 V). Rcc is sized so that Vce(Q2b) stays at 1.36 V at
 fast_cold and 2.625 V, where OUT sits highest. Rd2a takes the rest of the
-supply above Q2a. Rf1 carries no DC: Cf1 (37 pF) blocks it, because IN sits
-near 0.9 V and e2 near 0.1 V.
+supply above Q2a. Rf1 and Rf2 carry no DC: Cf1 (22 pF) blocks it because IN
+sits near 0.9 V and e2 near 0.1 V, and Cf2 (7.4 pF) so that Rf2 leaves
+Rc1's current to Q1.
 
-6.2 rsil against rppd
+7.2 rsil against rppd
 ---------------------
 
 Low resistors are rsil, because rppd would need a fraction of a square.
@@ -171,8 +302,8 @@ Re1        1.7 ohm      rsil      too low for rppd
 Re2        7.4 ohm      rsil      its ratio to Rref sets the output current
 Rref       449 ohm      rsil      tracks Re2 at 3100 ppm/K
 Rc1        80 ohm       rppd      12 um wide for 14 mA at 1.2 mA/um
-Rcc        127 ohm      rppd      12 um wide for 14 mA
-Rf1        191 ohm      rppd      feedback, 170 ppm/K
+Rcc        110 ohm      rppd      12 um wide for 14 mA
+Rf1        230 ohm      rppd      feedback, 170 ppm/K
 Rf2        555 ohm      rppd      feedback, 170 ppm/K
 R2a        685 ohm      rppd      bias of Q2a
 Rd2a       490 ohm      rppd      start-up current limit of Q2a
@@ -183,64 +314,79 @@ Rh         54.7 kohm    rppd      helper current, about 15 uA
 Rz         7.8 kohm     rppd      servo lag network with 10 pF
 Rup, Rdn   5.2, 2.8k    rppd      VBIAS default and bleed above 280 uA
 Rqs        1 kohm       rppd      degenerates the VBIAS sink, ratio uncritical
+Rqsf       50 kohm      rppd      filters the sink's base with 8.4 pF
 =========  ===========  ========  ==========================================
 
-6.3 Peaking capacitor
+7.3 Peaking capacitor
 ---------------------
 
 In the published design the peaking capacitor corrects a loop that the
 slow HBTs leave over-damped. At this fT the closed-loop poles sit far above
-the band, and the pulse overshoots by at most 1.8 %, so Cpk only lifts the
-edge of the slow corners, where the two poles lie furthest apart. Re1 is
-1.7 ohm, so Cpk must be large to act at all: 3.0 pF (cap_cmim, 45 um square)
-puts the emitter zero near 30 GHz, above the 25 GHz bandwidth of the slowest
-corner, so that it adds no peaking at the fast corners. Its bottom plate sits
-on e1, a node of 1.7 ohm, so its parasitic capacitance to the substrate
-(a small fraction of its value) has no effect on the response.
+the band, and the pulse overshoots by at most 0.8 % on the extraction, so
+Cpk only lifts the edge of the slow corners. Re1 is 1.7 ohm, so Cpk must be
+large to act at all: 3.0 pF puts the emitter zero near 30 GHz. It is drawn
+as one cap_cmim of 45 x 45 um (top plate 44.1 x 44.1 um). Its bottom plate
+sits on e1, a node of 1.7 ohm, where the plate's substrate capacitance
+(16 fF on e1 in the extraction) has no effect on the response. On the
+schematic a Cpk of 2.0 or 1.3 pF changed the transimpedance peaking by less
+than 0.7 dB, so the damping is set by Rf1 instead.
 
-6.4 Whether the Darlington still pays off
+7.4 Whether the Darlington still pays off
 -----------------------------------------
 
 The published design uses the Darlington for its transconductance, which at
 fT near 40 GHz is short. npn13G2 has an fT near 400 GHz at 2 mA an emitter,
-so the comparison was run with one output transistor and the same feedback
-network (``make compare``, compare/sorfeed_amp_single.sp with the bias
-block, schematic). The single transistor gives 2.5 to 3.3 dB more gain,
-because n1 drops by one Vbe and Rc1 gains headroom. It loses a third of the
-bandwidth (16.8 GHz at slow_cold against 25.8 GHz), its pulse overshoots
-7.4 % at tt and 11.5 % at fast_hot against 0.4 % and 1.8 %, which misses
-the 10 % limit, and its group-delay variation reaches 17.5 ps at slow_cold. Q2a isolates n1 from the
-input capacitance of the 12 mA output device, which keeps the second pole of
-the global loop high. The Darlington therefore still pays off, in damping
-and bandwidth rather than in gain.
+so a variant with one output transistor and the same feedback network was
+run (``make compare`` of 2026-12-23, compare/sorfeed_amp_single.sp with the
+bias block and the top with its wire-load estimates, schematic). It gives
+21 to 26 dB at 1 GHz, 1.7 to 4.3 dB more than the extracted Darlington,
+because n1 drops by one Vbe and Rc1 gains headroom. Its bandwidth at the
+slow corners is 16.9 to 17.2 GHz against 20.0 to 20.1 GHz, and its pulse
+overshoots 7.8 % at tt and 11.8 % at fast_hot, which misses the 10 % limit,
+against 0.8 % or less. Q2a isolates n1 from the input capacitance of the
+12 mA output device, which keeps the second pole of the global loop high.
+The Darlington therefore still pays off, in damping and bandwidth rather
+than in gain. That comparison ran before Rf1 was raised to 230 ohm and
+before the wire-load estimates were taken from the extraction.
 
-7. Testbenches
+8. Crossings
+============
+
+``make crossings`` runs the sparam, pulse and op benches at the crossings
+outside the five sign-off corners (passives against transistors, and each
+process at its other supply end), on the extraction. doc/crossings.rst
+records every figure. The worst rise is 33.5 ps and the worst overshoot
+2.4 %, and every locked row holds there.
+
+9. Testbenches
 ==============
 
 Each testbench is a plain ngspice deck in benches/, run by the sign-off
 configuration at every corner. The netlist that each one simulates is given
-below. All of them include circuits/sorfeed.sp, so the wire-load estimates
-are in every run.
+below.
 
-=========  ==============================================================  =========
+=========  ==============================================================  ==========
 Bench      Content                                                         Netlist
-=========  ==============================================================  =========
-sparam     .sp from 10 MHz to 56 GHz, 50 ohm ports with DC blocks          schematic
-pulse      photodiode pulse transient and Vout/Ipd from 10 MHz             schematic
-op         three copies (dark, 20 uA photocurrent, IREF open), then PD     schematic
-noise      .noise at 2 GHz, noisy and silent 50 ohm source                 schematic
-loop       double injection at a cut in each of the four loops             schematic
-startup    1 us supply ramp and a PD cycle with 100 ns edges               schematic
-=========  ==============================================================  =========
+=========  ==============================================================  ==========
+sparam     .sp from 10 MHz to 56 GHz, 50 ohm ports with DC blocks          extracted
+pulse      photodiode pulse transient and Vout/Ipd from 10 MHz             extracted
+op         three copies (dark, 20 uA photocurrent, IREF open), then PD     extracted
+noise      .noise at 2 GHz, noisy and silent 50 ohm source                 extracted
+loop       double injection at a cut in each of the four loops             extracted
+startup    1 us supply ramp and a PD cycle with 200 ns edges               extracted
+step       IREF steps of plus and minus 10 % and a 50 mV VCC step          extracted
+=========  ==============================================================  ==========
 
-8. Limitations
-==============
+The Darlington comparison (``make compare``) stays on the schematic and
+lists circuits/sorfeed_wired.sp as the cell sorfeed. ``make benches
+CORNER=tt`` runs every bench at one corner, prints every figure and miss,
+and fails only where a simulation could not run.
 
-No layout exists yet, so every figure is a schematic figure with estimated
-wire loads, and extraction is expected to cost bandwidth and match. The
-spread of the output-stage current under mismatch (10.84 to 12.62 mA) is
-still slightly wider than its row. S11 at
-slow_cold (-10.1 dB) and the rise time at slow_cold (43 ps) have little
-margin for it. Extraction will carry capacitance only, so the inductance of
-the wiring is not modelled. The Verilog-A model and the planted faults are
-not built yet. signoff/pending lists every open item.
+10. Limitations
+===============
+
+The extraction carries capacitance only, so the resistance of the wiring,
+the servo ground budget of section 6.1 and the wire inductance of section
+6.2 are hand estimates. Vbc of several HBTs and the peak Vce through
+start-up miss their own rows (sections 4 and 5). The Verilog-A model and
+its planted fault are not built yet. signoff/pending lists every open item.

@@ -238,3 +238,13 @@ With the filter on the sink's base, the start-up bench on the extraction
 stopped at the PD release edge at slow_hot and 2.625 V with "timestep too
 small" in Q2b. The PD edges of the bench are now 200 ns, and every corner
 runs.
+
+25. Sink filter returned to VCCA
+================================
+
+With the filter capacitor of entry 22 returned to VCCA, the step bench's
+50 mV VCC step moved the Q2b current by 15.6 % at fast_hot, against 3.7 %
+without the filter, because the capacitor carried the step straight to the
+sink's base. It now returns to ground, and the op bench's PD edge is
+500 ns, at which the stall of entry 22 does not occur. The VCC step then
+moves the current by 3.2 to 3.8 %, schematic.

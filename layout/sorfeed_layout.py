@@ -1127,11 +1127,12 @@ def draw_bias(layout):
     draw(cell, "Metal1", lineq_end.left, lineq_end.bottom, lineq_end.right, joint.top)
     via_stack(cell, joint, "Metal1", "TopMetal1")
     draw(cell, "TopMetal1", joint.left, joint.bottom, lineq_plate.left + 2.0, joint.top)
-    # Metal5 strap onto the Cz plate, whose stack already reaches the bar;
-    # 20 um keeps the joined Metal5 under the slit width
-    vcca_plate, cz_plate = cqsf.box("bottom"), cz1.box("bottom")
-    strap = max(vcca_plate.left, cz_plate.left) + 4.0
-    draw(cell, "Metal5", strap, cz_plate.top, strap + 20.0, vcca_plate.bottom + 1.0)
+    # Metal5 from the ground trunk onto Cqsf's bottom plate
+    sink_plate = cqsf.box("bottom")
+    y_q = sink_plate.top - 3.0
+    q_pad = via_pad(cell, trunks.x["gnd"], y_q, "Metal3", "Metal5", 0.6)
+    draw(cell, "Metal5", q_pad.left, y_q - 0.6, sink_plate.left + 1.0, y_q + 0.6)
+    trunks.reach("gnd", y_q)
 
     # ---- IREF capacitor and pin --------------------------------------------
     iref_plate = cpin.box("top")
