@@ -41,7 +41,7 @@ shorter Rc1 did not help. The changes below were taken instead.
 =====================  ==========================================================
 Change                 Reason
 =====================  ==========================================================
-Rf2 AC-coupled (Cf2)   Q1 takes the whole Rc1 current: 3.8 mA at slow_cold, 2.375 V
+Rf2 AC-coupled (Cf2)   Q1 takes the whole Rc1 current: 4.6 mA at slow_cold, 2.375 V
 Rcc 127 to 110 ohm     re-centres OUT, which lost Rf2's DC lift
 Q2b Nx 6 to 8          its saturated current with IREF open stays below 3.5 mA
 Q2a Nx 1 to 2          Rc1 feeds its base hard while Q1 is off after PD release
@@ -50,8 +50,8 @@ plates, Cf2 one plate  Cf2's plate loads OUT, which cost 2 dB of S22 with three
 Rf1 191 to 230 ohm     damps the bond-wire resonance at the fast corners
 =====================  ==========================================================
 
-The cost is power and area. Q1 now runs at 3.8 to 10 mA instead of 2 to
-10 mA, so supply power at tt rose from 49.6 to 54.9 mW, and to 68.9 mW at
+The cost is power and area. Q1 now runs at 4.6 to 12.1 mA instead of 2.1
+to 10.4 mA, so supply power at tt rose from 49.6 to 54.9 mW, and to 68.9 mW at
 fast_hot and 2.625 V, above the 65 mW that the plan budgeted there (the
 locked limit of 80 mW holds at tt). Cf2 adds one 70 um MIM plate
 (4,900 um2), and Cf1 gives back two.
@@ -85,22 +85,22 @@ Figure                                      Limit            tt        Worst cor
 ==========================================  ===============  ========  ======================
 S21 at 1 GHz                                at least 15 dB   21.6 dB   18.9 dB, slow_hot
 -3 dB bandwidth above 1 GHz                 at least 10 GHz  23.7 GHz  20.0 GHz, slow_hot
-Largest S11, 0.1 to 6 GHz                   at most -10 dB   -16.0 dB  -11.3 dB, slow_cold
+Largest S11, 0.1 to 6 GHz                   at most -10 dB   -16.0 dB  -11.2 dB, slow_cold
 Largest S22, 0.1 to 6 GHz                   at most -10 dB   -14.6 dB  -12.3 dB, slow_hot
 Least mu, 10 MHz to 50 GHz                  above 1          1.18      1.14, fast_cold
-Group-delay variation, 0.5 to 8 GHz         at most 15 ps    9.2 ps    15.0 ps, fast_hot
+Group-delay variation, 0.5 to 8 GHz         at most 15 ps    9.1 ps    14.99 ps, fast_hot
 Noise figure at 2 GHz                       at most 6 dB     3.7 dB    4.3 dB, slow_hot
-Pulse overshoot                             at most 10 %     0.7 %     0.8 %, fast_cold
-Pulse rise time, 10 to 90 %                 at most 50 ps    28.5 ps   34.4 ps, slow_cold
+Pulse overshoot                             at most 10 %     0.7 %     0.9 %, fast_cold
+Pulse rise time, 10 to 90 %                 at most 50 ps    28.5 ps   34.5 ps, slow_cold
 Supply power, IREF included                 at most 80 mW    54.9 mW
 Least loop phase margin                     at least 45 deg  76.6 deg  74.8 deg, fast_cold
-S11 at 100 MHz                              at most -11 dB   -17.1 dB  -12.9 dB, slow_cold
+S11 at 100 MHz                              at most -11 dB   -17.0 dB  -12.8 dB, slow_cold
 Vout/Ipd peaking above 1 GHz                at most 1 dB     0 dB      0.93 dB, fast_hot
-Vout/Ipd at 1 GHz                                            620 ohm
+Vout/Ipd at 1 GHz                                            683 ohm
 ==========================================  ===============  ========  ======================
 
 The group delay and the noise figure are stretch goals, and the group
-delay misses its goal by 0.03 ps at fast_hot. In 20 fixed-seed mismatch
+delay meets its goal by 0.01 ps at fast_hot. In 20 fixed-seed mismatch
 samples at tt, S21 at 1 GHz lies between 20.7 and 22.2 dB and the supply
 power between 53.9 and 57.0 mW. Figure 1 shows the S-parameters and figure
 2 the pulse at every corner (``make plots`` after the sign-off run).
@@ -120,7 +120,7 @@ power between 53.9 and 57.0 mW. Figure 1 shows the S-parameters and figure
 The servo holds Q2b between 11.84 and 12.15 mA over every corner and both
 supply ends, and 20 uA of DC photocurrent into IN moves it by at most
 0.09 %. Every emitter carries at most 2.02 mA. Under mismatch Q2b spreads
-from 11.53 to 12.98 mA over 20 samples at tt. The operating point is
+from 11.53 to 12.99 mA over 20 samples at tt. The operating point is
 summarised below.
 
 ==================================================  ==================  ======================
@@ -161,29 +161,28 @@ listed below.
 ================  ============  =============  ===============  ==============
 Loop              Gain, 1 kHz   Crossing       Least margin     Gain margin
 ================  ============  =============  ===============  ==============
-global (Rf1)      below 0.01    4.0 to 7.3 GHz 94 deg, fast_hot 15.1 dB
+global (Rf1)      below 0.01    4.0 to 7.2 GHz 94 deg, fast_hot 15.0 dB
 local (Rf2)       below 0.01    none           no crossing      36.6 dB
-bias servo        2015 to 4209  4.5 to 7.1 MHz 76 deg, fast_hot 26.6 dB
+bias servo        2015 to 4209  4.4 to 7.1 MHz 76 deg, fast_hot 26.4 dB
 beta helper       3254 to 4915  72 to 153 MHz  75 deg, fast_cold
 ================  ============  =============  ===============  ==============
 
 A step of IREF by plus and minus 10 % moves the Q2b current by its 10 %
-with an overshoot of 9.6 to 19.2 % of the step (fast_hot worst), and it
-settles within 1 % in 0.66 us or less. A 50 mV VCC step moves it by about
-4 % for a few hundred nanoseconds. The filter on the base of the VBIAS sink
+with an overshoot of 9.8 to 21.0 % of the step (fast_hot worst), and it
+settles within 1 % in 0.27 us or less. A 50 mV VCC step moves it by 3.2 to
+4.0 % for less than 0.3 us. The filter on the base of the VBIAS sink
 (50 kohm, 8.4 pF) keeps a step of IREF from reaching VBIAS ahead of the
 servo, which had given 41 %.
 
 PD drives the header and every clamp directly, so the n1 clamp is released
 as the header turns on. After the supply ramp and after PD is released
-every bias current settles, within 1.1 to 1.4 us. Q1 stays off until IN has
+every bias current settles, within 1.45 to 1.85 us. Q1 stays off until IN has
 charged Cf1 through RB and the servo has brought VBIAS up, and the
 Darlington saturates meanwhile. At fast_hot Q2b stays above 1.2 times its
-final current for 0.69 us after the ramp and 0.60 us after PD release. The
-peak current per emitter is 3.19 mA (fast_cold). Devices with no current
-follow the rising supply, Q1 after PD release and Q2b and the reference HBT
-during the ramp, and reach up to 2.00 V collector to emitter (slow_hot),
-which misses the 1.5 V row and is listed in signoff/pending.
+final current for 0.56 us after the ramp and 0.35 us after PD release. The
+peak current per emitter is 3.19 mA (fast_cold). Q1, with no current after
+PD release, follows n1 and reaches up to 1.93 V collector to emitter
+(slow_hot), which misses the 1.5 V row and is listed in signoff/pending.
 
 6. Layout
 =========
@@ -278,8 +277,8 @@ now carries these figures for runs that stay on the schematic.
 
 The published amplifier runs from 5 V with HBTs that stand it. npn13G2 has a
 BVCEO of 1.6 V typical and 1.4 V minimum, on a 2.5 V supply. The Darlington
-pins n1 at Vbe2a + Vbe2b + Ve2 (1.78 to 2.03 V), so Rc1 is left with 0.33 to
-0.86 V and Q1 takes up that swing while the servo holds the output stage.
+pins n1 at Vbe2a + Vbe2b + Ve2 (1.73 to 1.96 V), so Rc1 is left with 0.40 to
+0.87 V and Q1 takes up that swing while the servo holds the output stage.
 A collector resistor on Q1 would leave Vce above 1.5 V at the low supply, so
 Q1d, a diode-connected npn13G2, is its collector drop and holds Vce(Q1) near
 Vbe + Ve2 - Ve1 (1.0 V). Rcc is sized so that Vce(Q2b) stays at 1.36 V at
