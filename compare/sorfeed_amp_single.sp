@@ -29,15 +29,12 @@ xre2  e2   gnd  gnd  rsil      w=20u  l=20u
 xrf2  out  n1   gnd  rppd      w=2u   l=4u
 * 97 ohm, OUT near 1.3 V at tt
 xrcc  vcca out  gnd  rppd      w=12u  l=4.2u
-* 191 ohm, global shunt-series loop, sets Zin near 50 ohm
-xrf1  in   f1   gnd  rppd      w=2u   l=1.2u
-* Cf1, 37 pF in five plates of 70 um (MIM.g allows 75 um), corner at
-* 22 MHz with Rf1. It blocks DC because IN sits near 0.9 V and e2 near 0.09 V.
+* 230 ohm, global shunt-series loop, as in sorfeed_amp.sp
+xrf1  in   f1   gnd  rppd      w=2u   l=1.5u
+* Cf1, 22 pF in three plates of 70 um, as in sorfeed_amp.sp
 xcf1a f1   e2   cap_cmim  w=70u  l=70u
 xcf1b f1   e2   cap_cmim  w=70u  l=70u
 xcf1c f1   e2   cap_cmim  w=70u  l=70u
-xcf1d f1   e2   cap_cmim  w=70u  l=70u
-xcf1e f1   e2   cap_cmim  w=70u  l=70u
 
 * ---- Base feed -------------------------------------------------------------
 xrb   vbias in   gnd  rppd      w=2u   l=15.1u

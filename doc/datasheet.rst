@@ -261,13 +261,15 @@ The OUT wire is the largest: 146 pH is 5.5 ohm at 6 GHz in series with the
 6.3 Extracted capacitance
 -------------------------
 
-The extraction adds 537 fF of wiring and plate capacitance in the
-amplifier and 2.24 pF in the bias block. On the signal nets of the top it
-puts about 6 fF on IN, 85 fF on OUT, 190 fF on e2 and 52 fF on n1,
-including the bottom plates of the MIM capacitors. Against the schematic
-with its first wire-load estimates, extraction cost about 20 % of
-bandwidth at tt and 2 dB of S22 at slow_hot. circuits/sorfeed_wired.sp
-now carries these figures for runs that stay on the schematic.
+The extraction adds 539 fF of wiring and plate capacitance in the
+amplifier and 2.28 pF in the bias block (pex figures of the analog run). On
+the signal nets of the top it puts about 6 fF on IN, 85 fF on OUT, 190 fF
+on e2 and 52 fF on n1, including the bottom plates of the MIM capacitors.
+The first extraction, with five Cf1 and three Cf2 plates, gave S22 of
+-9.9 dB at slow_hot and a tt bandwidth of 21 GHz against 31.6 GHz on the
+schematic, which is why Cf1 and Cf2 were cut down (doc/failures.rst, entry
+19). circuits/sorfeed_wired.sp now carries the figures above for runs that
+stay on the schematic.
 
 7. Carrying the design to npn13G2
 =================================
@@ -335,18 +337,18 @@ than 0.7 dB, so the damping is set by Rf1 instead.
 
 The published design uses the Darlington for its transconductance, which at
 fT near 40 GHz is short. npn13G2 has an fT near 400 GHz at 2 mA an emitter,
-so a variant with one output transistor and the same feedback network was
-run (``make compare`` of 2026-12-23, compare/sorfeed_amp_single.sp with the
-bias block and the top with its wire-load estimates, schematic). It gives
-21 to 26 dB at 1 GHz, 1.7 to 4.3 dB more than the extracted Darlington,
-because n1 drops by one Vbe and Rc1 gains headroom. Its bandwidth at the
-slow corners is 16.9 to 17.2 GHz against 20.0 to 20.1 GHz, and its pulse
-overshoots 7.8 % at tt and 11.8 % at fast_hot, which misses the 10 % limit,
-against 0.8 % or less. Q2a isolates n1 from the input capacitance of the
-12 mA output device, which keeps the second pole of the global loop high.
-The Darlington therefore still pays off, in damping and bandwidth rather
-than in gain. That comparison ran before Rf1 was raised to 230 ohm and
-before the wire-load estimates were taken from the extraction.
+so a variant with one output transistor and the same Rf1 and Cf1 was run
+(``make compare`` of 2026-12-23, compare/sorfeed_amp_single.sp with the
+bias block and the top with its wire-load estimates from the extraction,
+schematic). It gives 21.6 to 26.4 dB at 1 GHz, 2.1 to 3.2 dB more than the
+extracted Darlington, because n1 drops by one Vbe and Rc1 gains headroom.
+Its bandwidth is 12.4 to 18.8 GHz against 20.0 to 27.5 GHz, which at
+slow_cold leaves little over the 10 GHz row for its own extraction. Its
+pulse overshoots 4.8 % at tt and 8.4 % at fast_hot against 0.9 % or less.
+Its group-delay variation reaches 17.6 ps at slow_cold. Q2a isolates n1
+from the input capacitance of the 12 mA output device, which keeps the
+second pole of the global loop high. The Darlington therefore still pays
+off, in damping and bandwidth rather than in gain.
 
 8. Crossings
 ============
@@ -354,8 +356,10 @@ before the wire-load estimates were taken from the extraction.
 ``make crossings`` runs the sparam, pulse and op benches at the crossings
 outside the five sign-off corners (passives against transistors, and each
 process at its other supply end), on the extraction. doc/crossings.rst
-records every figure. The worst rise is 33.5 ps and the worst overshoot
-2.4 %, and every locked row holds there.
+records every figure. Every locked row holds there, with the worst rise at
+37.8 ps (ss_bcs_cold) and the worst overshoot at 3.9 % (ff_wcs_hot). The
+peaking of Vout/Ipd reaches 1.12 dB at ff_wcs_hot, over its own 1 dB row,
+and is listed in signoff/pending.
 
 9. Testbenches
 ==============
