@@ -115,8 +115,9 @@ L1 to L5 come from the reading of the layout and sign-off plan.
      - serious
      - Rf2 is AC-coupled through Cf2, so Q1 takes the whole Rc1 current.
        Rcc is shortened to 110 ohm to re-centre OUT, Q2b goes to Nx 8 and
-       Q2a to Nx 2 for their saturated currents, and Cf1 and Cf2 are held
-       to three plates and one for the substrate capacitance they add.
+       Q2a to Nx 2 for their saturated currents, Cf1 and Cf2 are held to
+       three plates and one for the substrate capacitance they add, and
+       Rf1 is raised to 230 ohm to damp the bond-wire resonance.
      - sparam and pulse benches at every corner on the extraction, rows
        s11_max, s22_max, s21_1ghz, bandwidth, rise and overshoot;
        ``make crossings`` (doc/crossings.rst).
@@ -156,9 +157,10 @@ L1 to L5 come from the reading of the layout and sign-off plan.
        step, and a 50 mV VCC step moves it by 5 % for 0.3 us, which no
        bench recorded.
      - moderate
-     - The step bench records both.
-     - step bench, rows step_overshoot and step_settle (the overshoot row
-       is open, signoff/pending).
+     - The step bench records both. The VBIAS sink, which copies IREF,
+       gets a 50 kohm and 8.4 pF filter on its base, so a step of IREF no
+       longer reaches VBIAS ahead of the servo.
+     - step bench, rows step_overshoot (25 %) and step_settle (2 us).
    * - R16
      - After PD release and the supply ramp Q2b stays above 1.2 times its
        final current for 0.52 to 0.78 us, where the documents said
