@@ -31,6 +31,7 @@ $(BENCHES):
 # ---- Layout -------------------------------------------------------------------
 
 layout:
+	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sorfeed_layout.py
 
 # ---- Tests and sign-off -----------------------------------------------------
