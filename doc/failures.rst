@@ -106,7 +106,9 @@ within the run.
 ========================================
 
 A 10 ns PD edge stopped the transient at slow_hot with "timestep too small"
-in Q1 and Q1d. PD is a static pin, so the benches use 100 ns edges.
+in Q1 and Q1d. PD is a static pin, so the benches use slow edges: 100 ns at
+first, now 200 ns in the start-up bench and 500 ns in the op bench (entries
+24 and 25).
 
 12. Loop cut on the wrong side
 ==============================
