@@ -6,6 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 
 BENCHES := sparam pulse op noise loop startup step
 
@@ -58,25 +59,23 @@ plots:
 # ---- Darlington against one output transistor -----------------------------
 
 compare:
-	@for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
-	    signoff sim compare/single.toml sparam --corner $$corner --samples 0 || exit 1; \
-	    signoff sim compare/single.toml pulse --corner $$corner --samples 0 || exit 1; \
-	done
+	@status=0; for corner in $(CORNERS); do \
+	    $(PYTHON) benches/run_all.py --config compare/single.toml --corner $$corner sparam pulse || status=1; \
+	done; exit $$status
 
 # ---- Crossings outside CI ------------------------------------------------------
 # Passives against transistors and the other supply ends, recorded in
-# doc/crossings.rst. A missed row is printed and the loop goes on.
+# doc/crossings.rst. Like the benches target, these run on past a missed row
+# and fail only where a simulation could not run.
 
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot fast_hot_low slow_cold_high
 
 crossings:
 	@mkdir -p build
-	@for corner in $(CROSSINGS); do \
-	    for bench in sparam pulse op; do \
-	        signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-	            || echo "crossings: $$bench at $$corner exited $$?"; \
-	    done; \
-	done 2>&1 | tee build/crossings.log
+	@{ status=0; for corner in $(CROSSINGS); do \
+	    $(PYTHON) benches/run_all.py --config crossings/crossings.toml --corner $$corner sparam pulse op || status=1; \
+	done; echo $$status > build/crossings.status; } 2>&1 | tee build/crossings.log; \
+	exit $$(cat build/crossings.status)
 
 clean:
 	rm -rf build .pytest_cache

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .errors import MeasurementError
 
@@ -156,7 +156,5 @@ def cut_pin(text, instance, net, suffix="_loopcut"):
 
 def set_parameter(text, instance, key, value):
     """Give instance the parameter key=value, replacing any it had."""
-    params = dict(instance.params)
-    params[key.lower()] = value
-    words = [instance.name, *instance.pins, instance.model, *(f"{k}={v}" for k, v in params.items())]
-    return _rewrite(text, instance, words)
+    changed = replace(instance, params={**instance.params, key.lower(): value})
+    return _rewrite(text, instance, _words(changed))
