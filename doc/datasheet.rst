@@ -143,7 +143,7 @@ soft saturation at the slow corners, because Rd2a (490 ohm, kept for
 start-up) drops more than VCCA - n1 leaves. With Rf2 AC-coupled, OUT
 follows VCCA less Rcc x 12 mA, and the window between Vbc of Q2b at
 -0.1 V and Vce at 1.4 V is narrower than the 0.5 V that OUT spans over
-corners and supply, so Q2b reaches Vbc +0.12 V at the slow corners at
+corners and supply, so Q2b reaches Vbc +0.13 V at the slow corners at
 2.375 V.
 
 5. Loops, start-up and power-down
@@ -329,8 +329,10 @@ large to act at all: 3.0 pF puts the emitter zero near 30 GHz. It is drawn
 as one cap_cmim of 45 x 45 um (top plate 44.1 x 44.1 um). Its bottom plate
 sits on e1, a node of 1.7 ohm, where the plate's substrate capacitance
 (16 fF on e1 in the extraction) has no effect on the response. On the
-schematic a Cpk of 2.0 or 1.3 pF changed the transimpedance peaking by less
-than 0.7 dB, so the damping is set by Rf1 instead.
+schematic, in single what-if pulse runs at the ff_wcs_hot crossing on
+2026-12-23 (before the layout), a Cpk of 2.0 or 1.3 pF changed the
+transimpedance peaking by less than 0.7 dB, so the damping is set by Rf1
+instead.
 
 7.4 Whether the Darlington still pays off
 -----------------------------------------

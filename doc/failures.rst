@@ -250,3 +250,15 @@ without the filter, because the capacitor carried the step straight to the
 sink's base. It now returns to ground, and the op bench's PD edge is
 500 ns, at which the stall of entry 22 does not occur. The VCC step then
 moves the current by 3.2 to 3.8 %, schematic.
+
+26. Vce of Q1 after PD release
+==============================
+
+Q1 carries no current after PD release until IN has charged Cf1 and the
+servo has recovered, so its collector follows n1 and reaches 1.93 V at
+slow_hot and 2.625 V (extracted). Attempt 1, on a scratch copy of the
+schematic only: a 52 kohm bleeder from Q1's collector to ground keeps Q1d
+conducting, which held Q1 at 1.63 V in the start-up bench at fast_cold but
+not under the 1.5 V row, and Q2b still reached 1.65 V in the supply ramp.
+It was not taken into the design, and the row stays open.
+
