@@ -51,8 +51,8 @@ Rf1 191 to 230 ohm     damps the bond-wire resonance at the fast corners
 =====================  ==========================================================
 
 The cost is power and area. Q1 now runs at 4.6 to 12.1 mA instead of 2.1
-to 10.4 mA, so supply power at tt rose from 49.6 to 54.9 mW, and to 68.9 mW at
-fast_hot and 2.625 V, above the 65 mW that the plan budgeted there (the
+to 10.4 mA, so supply power at tt rose from 49.6 mW (first schematic) to
+54.9 mW, and to 68.9 mW at fast_hot and 2.625 V, above the 65 mW that the plan budgeted there (the
 locked limit of 80 mW holds at tt). Cf2 adds one 70 um MIM plate
 (4,900 um2), and Cf1 gives back two.
 
@@ -328,7 +328,7 @@ Cpk only lifts the edge of the slow corners. Re1 is 1.7 ohm, so Cpk must be
 large to act at all: 3.0 pF puts the emitter zero near 30 GHz. It is drawn
 as one cap_cmim of 45 x 45 um (top plate 44.1 x 44.1 um). Its bottom plate
 sits on e1, a node of 1.7 ohm, where the plate's substrate capacitance
-(16 fF on e1 in the extraction) has no effect on the response. On the
+(18 fF on e1 in the extraction) has no effect on the response. On the
 schematic, in single what-if pulse runs at the ff_wcs_hot crossing on
 2026-12-23 (before the layout), a Cpk of 2.0 or 1.3 pF changed the
 transimpedance peaking by less than 0.7 dB, so the damping is set by Rf1
