@@ -10,7 +10,7 @@ CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 
 BENCHES := sparam pulse op noise loop startup step
 
-.PHONY: all install benches $(BENCHES) layout pytest signoff test plots compare crossings clean
+.PHONY: all install benches $(BENCHES) model_bench layout model pytest signoff test plots compare crossings clean
 
 all: test
 
@@ -23,17 +23,27 @@ install:
 
 # Every bench runs even where an earlier one misses a row; the target fails
 # only where a simulation could not run.
-benches:
-	$(PYTHON) benches/run_all.py --corner $(CORNER) $(BENCHES)
+benches: model
+	$(PYTHON) benches/run_all.py --corner $(CORNER)
 
-$(BENCHES):
+$(BENCHES): model
 	signoff sim signoff/sorfeed.toml $@ --corner $(CORNER) --samples 0
+
+# The model bench by itself; `make model` compiles the model
+model_bench: model
+	signoff sim signoff/sorfeed.toml model --corner $(CORNER) --samples 0
 
 # ---- Layout -------------------------------------------------------------------
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sorfeed_layout.py
+
+# ---- Verilog-A model ------------------------------------------------------
+
+model:
+	mkdir -p build/model
+	openvaf model/sorfeed.va -o build/model/sorfeed.osdi
 
 # ---- Tests and sign-off -----------------------------------------------------
 
@@ -48,7 +58,7 @@ signoff:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest layout signoff
+test: pytest layout model signoff
 
 # ---- Datasheet plots, from the last sign-off run ----------------------------
 

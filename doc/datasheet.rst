@@ -22,8 +22,9 @@ the base of Q1 through RB, so that the output stage carries 12 mA at every
 corner.
 
 Both blocks are drawn by one klayout.db script (section 6), and every figure
-of sections 3 to 5 comes from their capacitance-only extraction unless it is
-marked otherwise. Unless a section names another run, the run is
+of sections 3 to 5 and 8 comes from their capacitance-only extraction unless
+it is marked otherwise. Section 8 also gives the figures of the two-pole
+Verilog-A model, marked as the model's. Unless a section names another run, the run is
 ``signoff run signoff/sorfeed.toml`` of 2026-12-23. The operating-point
 figures come from the same extracted netlists, which at DC equal the
 schematic.
@@ -78,7 +79,7 @@ PD      input      static, 0 or VCC                     high powers the amplifie
 The figures below hold at the five corners (tt at 2.5 V and 27 C, slow and
 fast process with wcs or bcs passives and HBTs, at 2.375 or 2.625 V and -20
 or 85 C), on the extracted blocks. The limits are those of the
-specification, and the last three rows are the project's own.
+specification, and the last five rows are the project's own.
 
 ==========================================  ===============  ========  ======================
 Figure                                      Limit            tt        Worst corner
@@ -94,9 +95,12 @@ Pulse overshoot                             at most 10 %     0.7 %     0.9 %, fa
 Pulse rise time, 10 to 90 %                 at most 50 ps    28.5 ps   34.5 ps, slow_cold
 Supply power, IREF included                 at most 80 mW    54.9 mW
 Least loop phase margin                     at least 45 deg  76.6 deg  74.8 deg, fast_cold
+Model bandwidth against the transistors     at most 15 %     3.8 %     6.1 %, fast_hot
 S11 at 100 MHz                              at most -11 dB   -17.0 dB  -12.8 dB, slow_cold
 Vout/Ipd peaking above 1 GHz                at most 1 dB     0 dB      0.93 dB, fast_hot
 Vout/Ipd at 1 GHz                                            683 ohm
+Model bandwidth error, own target           at most 7 %      3.8 %     6.1 %, fast_hot
+Model S21 peaking                           at most 1 dB     0.21 dB   0.41 dB, fast_hot
 ==========================================  ===============  ========  ======================
 
 The group delay and the noise figure are stretch goals, and the group
@@ -352,7 +356,205 @@ from the input capacitance of the 12 mA output device, which keeps the
 second pole of the global loop high. The Darlington therefore still pays
 off, in damping and bandwidth rather than in gain.
 
-8. Crossings
+8. Two-pole model
+=================
+
+model/sorfeed.va is a two-port in the closed-loop form of the report's
+section 3.4, equations (12) to (14): S21 = s21 / D(s),
+S11 = Gamma_in N1(s) / D(s) and S22 = Gamma_out N2(s) / D(s), where D, N1
+and N2 are each a pair of real or conjugate roots and S12 is zero. Each
+port is a 50 ohm source of its outgoing wave, and four internal nodes carry
+the response of 1/D(s) to the two incident waves, built from ddt alone. The
+model therefore presents its input and output impedance to any source and
+load, in AC and in transient. ``make model`` compiles it with OpenVAF into
+build/model/sorfeed.osdi, which signoff/sorfeed.toml loads for every bench.
+Its parameters are the poles, the low-frequency S21, Rin, Rout and the
+zeros of one corner, which the model bench writes into its run folder
+(model.card).
+
+8.1 Pole and zero equations
+---------------------------
+
+The pole script, python/sorfeed/poles.py, writes the report's equations with
+its symbols. As printed they keep only Cpi and leave Rc1 out of the load of
+Q1, so the script adds Cmu with its Miller factor, Ccs, the pads and the
+wiring, Rc1, and the follower Q2a, and takes every g_m as a terminal value,
+so that it carries the emitter resistance re. The output stage is split at
+the local loop: the node n1 with Rf2 returned to ground, and the path
+through the Darlington to OUT, which equation (11) closes with the local
+loop gain. The global loop then closes the input pole and the local pair.
+The equations are listed below, with R_L' = Rcc // RL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 62 24
+
+   * - Quantity
+     - Expression
+     - Report
+   * - G_m1, G_m2
+     - g_m / (1 + g_m R_e), with g_meff of the Darlington for Q2
+     - section 3.1, (17)
+   * - R_in2, R_K1
+     - (Rf2 + R_L') / (1 + G_m2 R_L'), and Rc1 // R_in2 as the load of Q1
+     - (3), (6)
+   * - A_I, beta_I
+     - R_i G_m1 R_K1 G_m2 with R_i = (Rf1 + Re2) // RB // r_in1, and
+       Re2 / (Rf1 + Re2)
+     - (3)
+   * - R_in, T
+     - R_i / (1 + A_I beta_I), and A_I beta_I / (1 + (1 + A_I beta_I) R_in / Rs)
+     - (6), (5)
+   * - A_V, S21(0)
+     - G_m1 R_K1 (G_m2 - 1/Rf2)(Rf2 // R_L'), and 2 R_in / (R_in + Rs) A_V
+     - (1), (2), (12)
+   * - R_out
+     - ((Rf2 + R_K) / (1 + G_m2 R_K)) // Rcc, with R_K = Rc1 // R_K2
+     - (7), (8)
+   * - omega_p1
+     - 1 / [C_pi1 / (1 + g_m1 Re1) (R_1 + r_b1) + (C_in + C_mu1 (1 + G_m1 (R_K1 + 1/g_m1))) R_1],
+       R_1 = Rs // R_i, where 1/g_m1 is the drop of Q1d
+     - (9)
+   * - omega_a
+     - (1/Rc1 + 1/Rf2) / (C_n1 + 2 C_cs1 + C_mu1 + C_mu2a), n1 with its wiring
+     - (10)
+   * - omega_b2, omega_q
+     - 1/tau_b2 and 1/(tau_b2 + tau_out): the base node of Q2b driven by
+       1/g_m2a, and OUT at R_L' // Rf2 with C_out, C_cs2 and C_mu2
+     - (10)
+   * - T_2, P_L1, P_L2
+     - local loop gain (1/R_in2 - 1/Rf2) / (1/Rc1 + 1/Rf2), and its closed
+       poles from omega_a and omega_q
+     - (11)
+   * - omega_k
+     - 1 / (Re1 Cpk), where Cpk lifts G_m1 by 1 + g_m1 Re1
+     - section 4
+   * - D(s)
+     - (1 + s/omega_b2)(1 + s/omega_p1)(1 - s/P_L1)(1 - s/P_L2)(1 + s/((1 + g_m1 Re1) omega_k))
+       + T (1 + s/omega_q)(1 + s/omega_k)
+     - (11)
+   * - zeros
+     - roots of D with -Rs for S11 and with -RL for S22
+     - (13), (14)
+
+The global loop samples the emitter current of Q2b, which follows b2 but
+not OUT, so its loop gain carries (1 + s/omega_q)/(1 + s/omega_b2) where
+the forward path carries the whole local pair, and S21 keeps the zeros at
+omega_b2 and omega_k. With one local pole, no Cpk and omega_b2 equal to
+omega_q, D(s) is equation (11) again. D has five roots, of which two real
+ones lie close to the zeros at omega_b2 and omega_k and nearly cancel with
+them. The two-pole form keeps the pair of roots that, moved radially to
+the -3 dB frequency of the whole response, follows that response best in
+dB up to twice that frequency. At every corner this is D's complex pair.
+Of each set of zeros it keeps the real or conjugate pair that best follows
+the full order from 0.1 to 10 GHz.
+
+8.2 Inputs at each corner
+-------------------------
+
+The model bench (benches/model.py, a command bench that lists both blocks)
+takes every input from the extracted netlists and the corner's models.
+
+* The operating point of the amplifier comes from the sparam bench's own
+  circuit with its ports replaced by 50 ohm resistors.
+* A lone copy of Q1, Q2a and Q2b is biased at its terminal voltages, and
+  its Y-parameters give g_m and g_pi at 1 GHz, above the thermal corner,
+  and C_pi, C_mu, C_cs and r_b at 10 GHz.
+* Each resistor of the equations and Cpk is simulated alone, with the
+  netlist's own parameters.
+* The node capacitances are the sums of the extraction's capacitors on IN,
+  on n1 with the collector of Q1, on b2 and on OUT, plus the 30 fF pads on
+  IN and OUT.
+
+The inputs of each corner are kept in amplifier.json in the run folder. The
+bench then simulates the compiled model and the transistors with the sparam
+bench's own sweep and ports, and runs the open-loop circuit of the
+transistors, with the Rf1 and Cf1 branch returned to ground at IN and a copy
+of it from e2 to ground.
+
+8.3 Poles against the transistors
+---------------------------------
+
+The table below gives the model bench within ``signoff run
+signoff/sorfeed.toml`` of 2026-12-23, on the extraction. The model's error
+is at most 6.1 % (fast_hot), within both the 15 % row and the model's own
+7 % target. Without the extracted capacitances, that is with the pads
+alone, the same equations predict 37 to 42 % more bandwidth than the
+transistors give, which is why the model reads the wiring from the
+netlist. Figure 4 shows the model against the transistors.
+
+===========  ===========  ========  ======  ==============  ===========  ===========  =============
+Corner       Transistors  Model     Error   Model, no wire  Open loop,   Open loop,   Model poles,
+             (GHz)        (GHz)                             transistors  model        f0 and Q
+===========  ===========  ========  ======  ==============  ===========  ===========  =============
+tt           23.66        22.74     3.8 %   33.0            15.81        15.77        20.5, 0.80
+slow_cold    20.11        19.86     1.2 %   28.4            14.71        14.89        18.8, 0.75
+slow_hot     19.97        19.08     4.5 %   27.3            14.01        13.84        17.8, 0.77
+fast_cold    27.33        26.83     1.8 %   38.9            17.51        17.75        23.3, 0.84
+fast_hot     27.45        25.77     6.1 %   38.1            16.84        16.55        22.2, 0.85
+===========  ===========  ========  ======  ==============  ===========  ===========  =============
+
+The open-loop bandwidths, in GHz, agree within 2.1 % at every corner. The
+model's open-loop poles are listed below beside a three-pole fit of the
+open-loop AC run from 1 to 25 GHz. The fit and the model split the same
+roll-off differently, into a low real pole and a pair against a real pole
+near 25 GHz and a low-Q pair, because Cpk's doublet sits in the same band
+and a three-pole fit of it is not unique.
+
+===========  ===========  =============  ===========  =============  ===========
+Corner       Input pole   Local pair,    Fit, real    Fit, pair,     Fit error
+             (GHz)        f0 (GHz), Q    pole (GHz)   f0 (GHz), Q
+===========  ===========  =============  ===========  =============  ===========
+tt           24.7         28.1, 0.55     16.4         25.8, 0.75     2.9 %
+slow_cold    25.2         25.9, 0.55     15.1         23.5, 0.76     3.8 %
+slow_hot     24.0         23.6, 0.54     13.6         22.2, 0.79     4.9 %
+fast_cold    25.5         33.3, 0.56     19.0         29.8, 0.72     3.2 %
+fast_hot     24.3         30.2, 0.55     17.5         28.1, 0.75     3.0 %
+===========  ===========  =============  ===========  =============  ===========
+
+The model's two-pole form peaks by at most 0.41 dB (fast_hot) against its
+own 1 dB row, while the transistors' S21 never rises above its 1 GHz value,
+because the zeros at omega_b2 and omega_k that flatten the full response
+are folded into the pair. The planted fault fault_model writes Rf1 4 um wide instead
+of 2 um, which halves it. The layout script draws the wider strip, the
+build compiles the model, and the model's peaking of 1.1 to 1.6 dB at tt,
+fast_cold and fast_hot is caught by that row, while the model still tracks
+the patched transistors' bandwidth within 1.3 to 3.0 % (runs on a scratch
+copy of the patched project, 2026-12-23).
+
+.. figure:: img/model.png
+
+   Figure 4. S21 and S11 of the model (dashed) against the extracted
+   transistors (solid) at the five corners.
+
+8.4 S11 and S22
+---------------
+
+The predicted return losses are compared below with the transistors at 1
+and 6 GHz, in dB, from the same run. At 1 GHz they agree within 0.7 dB,
+except S11 at the fast corners, where both lie below -24 dB. At 6 GHz they
+agree within 2.9 dB. The largest
+difference at 6 GHz is S22 at tt (-11.7 against -14.6 dB), where the zeros
+from -RL put the rise of S22 lower than the output node gives it. Below
+1 GHz the model holds no Cf1, Cf2 or servo, so it does not follow the
+transistors' return loss there (figure 4).
+
+===========  ============  ============  ============  ============
+Corner       S11, 1 GHz    S11, 6 GHz    S22, 1 GHz    S22, 6 GHz
+             model / sim   model / sim   model / sim   model / sim
+===========  ============  ============  ============  ============
+tt           -17.9 / -17.7 -15.8 / -17.0 -19.4 / -20.1 -11.7 / -14.6
+slow_cold    -12.5 / -12.4 -11.6 / -12.2 -18.3 / -18.8 -13.4 / -13.9
+slow_hot     -14.0 / -14.0 -12.8 / -13.6 -15.7 / -16.1 -12.4 / -12.3
+fast_cold    -26.3 / -24.3 -19.5 / -21.1 -27.3 / -27.2 -17.3 / -16.7
+fast_hot     -29.8 / -27.6 -20.5 / -22.9 -21.9 / -21.9 -16.9 / -15.3
+===========  ============  ============  ============  ============
+
+The low-frequency S21 of the model lies within 0.06 dB of the transistors
+at every corner. The predicted R_in runs from 53 ohm (fast_hot) to 81 ohm
+(slow_cold) and R_out from 54 to 69 ohm.
+
+9. Crossings
 ============
 
 ``make crossings`` runs the sparam, pulse and op benches at the crossings
@@ -363,8 +565,8 @@ records every figure. Every locked row holds there, with the worst rise at
 peaking of Vout/Ipd reaches 1.12 dB at ff_wcs_hot, over its own 1 dB row,
 and is listed in signoff/pending.
 
-9. Testbenches
-==============
+10. Testbenches
+===============
 
 Each testbench is a plain ngspice deck in benches/, run by the sign-off
 configuration at every corner. The netlist that each one simulates is given
@@ -380,6 +582,8 @@ noise      .noise at 2 GHz, noisy and silent 50 ohm source                 extra
 loop       double injection at a cut in each of the four loops             extracted
 startup    1 us supply ramp and a PD cycle with 200 ns edges               extracted
 step       IREF steps of plus and minus 10 % and a 50 mV VCC step          extracted
+model      lone-device runs, pole script, the model and the transistors    extracted
+           with the sparam sweep, and the open-loop AC run
 =========  ==============================================================  ==========
 
 The Darlington comparison (``make compare``) stays on the schematic and
@@ -387,11 +591,15 @@ lists circuits/sorfeed_wired.sp as the cell sorfeed. ``make benches
 CORNER=tt`` runs every bench at one corner, prints every figure and miss,
 and fails only where a simulation could not run.
 
-10. Limitations
+11. Limitations
 ===============
 
 The extraction carries capacitance only, so the resistance of the wiring,
 the servo ground budget of section 6.1 and the wire inductance of section
 6.2 are hand estimates. Vbc of several HBTs and the peak Vce through
-start-up miss their own rows (sections 4 and 5). The Verilog-A model and
-its planted fault are not built yet. signoff/pending lists every open item.
+start-up miss their own rows (sections 4 and 5). The two-pole model is a
+small-signal form above 1 GHz. It holds no Cf1, Cf2 or servo, no
+photodiode or bond wire, and no reverse transmission (S12 is zero), so it
+gives neither mu nor the low-frequency match, and its S22 at 6 GHz may lie
+up to 2.9 dB from the transistors (section 8.4). signoff/pending lists
+every open item.

@@ -59,15 +59,23 @@ L1 to L5 come from the reading of the layout and sign-off plan.
        only Cpi, and miss the bandwidth by a factor of three.
      - serious
      - The model adds Cmu with its Miller factor, Ccs, pads, node
-       capacitances, Rc1 and re.
-     - Open: the model is not built yet (signoff/pending, model).
+       capacitances, Rc1 and re. The output stage is split at the local
+       loop, whose two poles the global loop then closes, and Cpk's lift
+       of G_m1 is kept (datasheet section 8).
+     - model bench at every corner: its open-loop bandwidth lies within
+       2.1 % of an open-loop AC run of the transistors (Rf1 and Cf1
+       returned to ground at both ends), and its poles are printed beside
+       a three-pole fit of that run.
    * - R7
      - A model exact for the bare schematic sits at the 15 % limit on the
        extracted netlist.
      - serious
      - The model reads node capacitances from the netlist and is held to
        7 % of its own error.
-     - Open: the model and layout are not built yet (signoff/pending).
+     - model bench at every corner, rows model_bandwidth (15 %) and
+       model_bandwidth_target (7 %), and its bandwidth without the
+       extracted capacitances (bw_bare_ghz, 38 to 45 % above the
+       transistors).
    * - R8
      - Damping judged on S21 with a 50 ohm source misses the overshoot
        with the photodiode, whose current drive raises the loop gain.
@@ -203,7 +211,9 @@ L1 to L5 come from the reading of the layout and sign-off plan.
      - moderate
      - The circuit fault is a value slip that the layout script carries,
        and its build is ``make layout`` followed by ``signoff extract``.
-     - fault fault_sparam, caught by the s11_max row.
+     - faults fault_sparam, caught by the s11_max row, and fault_model,
+       whose build also compiles the model, caught by the model_peaking
+       row.
    * - L5
      - Removing the wire-load estimates from the top leaves schematic-only
        runs with no wiring.

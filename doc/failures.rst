@@ -262,3 +262,51 @@ conducting, which held Q1 at 1.63 V in the start-up bench at fast_cold but
 not under the 1.5 V row, and Q2b still reached 1.65 V in the supply ramp.
 It was not taken into the design, and the row stays open.
 
+
+27. Two-pole model against the transistors
+==========================================
+
+With equations (9) and (10) extended only by the Miller Cmu, Ccs, the pads,
+the wiring, Rc1 and re, and the output stage taken as one pole from every
+capacitance on n1 and OUT, the model gave 27 to 30 % less bandwidth than the
+extracted transistors at every corner (scratch runs against the transistors'
+sparam runs, 2026-12-23). An AC run that drove IN and read n1, b2 and OUT
+showed why: in the signal path the local loop keeps n1 flat to 20 GHz, and
+the roll-off comes from the Darlington's base node and OUT. The output stage
+was therefore split at the local loop, whose two poles equation (11)
+closes, and the global loop was closed around the input pole and that pair.
+The attempts at the model's own 7 % target were then as follows, each from
+the model bench's recorded inputs (amplifier.json of the bench runs of
+2026-12-23) at the five corners.
+
+=========  ==========================================================  ==================
+Attempt    Closed-loop denominator                                     Bandwidth error
+=========  ==========================================================  ==================
+1          input pole and local pair closed by T                       -1.5 to +8.0 %
+2          as 1, with a loop-gain zero at the OUT node                 -16.0 to -6.9 %
+3          loop gain over b2 only, (1 + s/omega_q)/(1 + s/omega_b2)    -11.2 to -3.9 %
+4          as 3, with Cpk's lift of G_m1                               -6.1 to -1.2 %
+=========  ==========================================================  ==================
+
+Attempt 1 missed the 7 % target at fast_cold. Attempt 2 took the whole
+output node out of the loop, which overstates the feedback at high
+frequency. Attempt 3 left the open-loop bandwidth 2 to 8 % short, most at
+the hot corners, where Re1 is largest and Cpk lifts G_m1 most. Attempt 4 is
+the model as built (datasheet section 8): its open-loop bandwidth lies
+within 2.1 % of the transistors', and its closed-loop error is 1.2 to
+6.1 %. The remaining error is largest at fast_hot, where the model is
+6.1 % slow.
+
+28. Model fault not caught
+==========================
+
+The first run of fault_model (Rf1 written 4 um wide) was not caught: the
+model's S21 peaked by 0 dB at every corner. The two-pole form then kept the
+pair of D's roots whose farther root lay nearest 0, and both for the design
+and under the fault this was a pair of real roots that the zeros at
+omega_b2 and omega_k nearly cancel, so the model lost D's complex pair. The
+two-pole form now keeps the pair that, moved to the -3 dB frequency of the
+whole response, follows it best, which is the complex pair at every corner.
+The design's bandwidth figures are unchanged, its model peaks by 0.05 to
+0.41 dB, and under the fault by 0.60 to 1.65 dB, which the model_peaking row
+catches (``signoff run signoff/sorfeed.toml --only faults``, 2026-12-23).

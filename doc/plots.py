@@ -2,8 +2,9 @@
 # ----------------------------------------------------------------------------
 # plots.py    Datasheet plots from a sign-off run folder
 # ----------------------------------------------------------------------------
-# Writes doc/img/sparam.png and doc/img/pulse.png from the S-parameter and
-# pulse runs that the last `signoff run signoff/sorfeed.toml` left in build/.
+# Writes doc/img/sparam.png, pulse.png and model.png from the S-parameter,
+# pulse and model runs that the last `signoff run signoff/sorfeed.toml` left
+# in build/.
 
 import sys
 from pathlib import Path
@@ -24,6 +25,14 @@ OUT     = ROOT / "doc" / "img"
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
 
+def save(figure, axes, name):
+    axes[0].legend(fontsize=7)
+    for axis in axes:
+        axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / name)
+
+
 def sparam():
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
     for index, corner in enumerate(CORNERS):
@@ -34,11 +43,7 @@ def sparam():
         axes[1].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 1, 1])), "--", color=color)
     axes[0].set(xlabel="frequency (GHz)", ylabel="S21 (dB)", ylim=(0, 25), title="Gain, extracted layout")
     axes[1].set(xlabel="frequency (GHz)", ylabel="dB", ylim=(-40, 0), title="S11 (solid), S22 (dashed)")
-    axes[0].legend(fontsize=7)
-    for axis in axes:
-        axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "sparam.png")
+    save(figure, axes, "sparam.png")
 
 
 def pulse():
@@ -53,7 +58,26 @@ def pulse():
     figure.savefig(OUT / "pulse.png")
 
 
+def model():
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    for index, corner in enumerate(CORNERS):
+        folder, color = RUNS / "model" / corner, f"C{index}"
+        transistors = read_network(folder / "transistors.s2p")
+        model = read_network(folder / "model.s2p")
+        for network, style in ((transistors, "-"), (model, "--")):
+            freq = network.f / 1e9
+            label = corner if style == "-" else None
+            axes[0].semilogx(freq, 20 * np.log10(np.abs(network.s[:, 1, 0])), style, color=color, label=label)
+            band = (network.f >= 0.1e9) & (network.f <= 10e9)
+            axes[1].semilogx(freq[band], 20 * np.log10(np.abs(network.s[band, 0, 0])), style, color=color)
+    axes[0].set(xlabel="frequency (GHz)", ylabel="S21 (dB)", xlim=(1, 56), ylim=(5, 26),
+                title="Transistors (solid), model (dashed)")
+    axes[1].set(xlabel="frequency (GHz)", ylabel="S11 (dB)", ylim=(-40, 0), title="S11, 0.1 to 10 GHz")
+    save(figure, axes, "model.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     sparam()
     pulse()
+    model()

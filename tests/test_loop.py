@@ -257,9 +257,11 @@ wrdata {data} v(xloop.{cut}) v.xloop.xret.vloopinj#branch
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_known_loop_through_ngspice(tmp_path):
     from sorfeed.wrdata import read_wrdata
+
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
 
     # The loop is cut inside the link, at the pin that returns the signal.
     device = find_device(subcircuit(read_subcircuits(KNOWN), "link"), "ohm", ("q", "p"), ordered=False)

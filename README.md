@@ -40,6 +40,8 @@ The files of the design are listed below.
 | circuits/sorfeed.sp | top level, the two blocks alone |
 | circuits/sorfeed_wired.sp | the top with wire-load estimates, for runs that stay on the schematic |
 | layout/sorfeed_layout.py | layout script of both blocks and the top cell (`make layout`) |
+| model/sorfeed.va | two-pole Verilog-A model of the amplifier (`make model`) |
+| python/sorfeed/poles.py | the report's pole and zero equations, which give the model its parameters |
 
 ## 2. Results
 
@@ -60,6 +62,7 @@ slow_hot, fast_cold and fast_hot.
 | Vce of every HBT at 2.625 V | at most 1.5 V | 1.19 V | 1.36 V, fast_cold |
 | Supply power | at most 80 mW | 54.9 mW | |
 | Loop phase margin | at least 45 deg | 76.6 deg | 74.8 deg, fast_cold |
+| Model bandwidth against the transistors | at most 15 % | 3.8 % | 6.1 %, fast_hot |
 | Group-delay variation, 0.5 to 8 GHz (stretch) | at most 15 ps | 9.1 ps | 14.99 ps, fast_hot |
 | Noise figure at 2 GHz (stretch) | at most 6 dB | 3.7 dB | 4.3 dB, slow_hot |
 
@@ -74,22 +77,24 @@ are listed in signoff/pending. The datasheet is doc/datasheet.rst.
 
 ## 3. Set-up
 
-The machine must carry ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit
-under $PDK_ROOT and the `signoff` command. Install the Python package, draw
-the layout, then run the main benches at one corner or the whole test
-suite:
+The machine must carry ngspice, OpenVAF, KLayout, Magic, Netgen, the IHP
+SG13G2 kit under $PDK_ROOT and the `signoff` command. Install the Python
+package, draw the layout, compile the model, then run the main benches at
+one corner or the whole test suite:
 
 ```
 make install
 make layout
+make model
 make benches CORNER=tt
 make test
 ```
 
 `make benches` runs every bench even where one misses a row, prints every
 figure and miss, ends with a line per bench, and fails only where a
-simulation could not run. `make test` runs pytest, draws the layout and
-then runs `signoff run` on every configuration in signoff/. It is the
+simulation could not run. `make test` runs pytest, draws the layout,
+compiles the model and then runs `signoff run` on every configuration in
+signoff/. It is the
 command that CI runs (.ci/run). `make crossings` and `make compare` run the
 corner crossings and the single-transistor comparison, outside CI.
 
