@@ -35,9 +35,15 @@ model_bench: model
 
 # ---- Layout -------------------------------------------------------------------
 
+# The kit's PCell library writes its preprocessed modules into the temporary
+# folder under fixed names and deletes them after import, so two layout runs
+# at once (the planted faults' builds) would take each other's files. Each
+# project copy therefore gets its own.
+KLAYOUT_RUN = mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sorfeed_layout.py
+	$(KLAYOUT_RUN) layout/sorfeed_layout.py
 
 # ---- Verilog-A model ------------------------------------------------------
 
@@ -64,7 +70,7 @@ test: pytest layout model signoff
 
 plots:
 	$(PYTHON) doc/plots.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/layout_png.py
+	$(KLAYOUT_RUN) doc/layout_png.py
 
 # ---- Darlington against one output transistor -----------------------------
 

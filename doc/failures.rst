@@ -310,3 +310,14 @@ whole response, follows it best, which is the complex pair at every corner.
 The design's bandwidth figures are unchanged, its model peaks by 0.05 to
 0.41 dB, and under the fault by 0.60 to 1.65 dB, which the model_peaking row
 catches (``signoff run signoff/sorfeed.toml --only faults``, 2026-12-23).
+
+29. Two fault builds drawing at once
+====================================
+
+With two planted circuit faults, the sign-off run builds both layouts at
+the same time, and fault_sparam's build failed with "No such file or
+directory: '/tmp/bondpad_code_pre.py'" from the kit's PCell library. The
+library writes each preprocessed PCell module into the temporary folder
+under a fixed name and deletes it after the import, so one KLayout run
+removed the other's file. The Makefile now gives every KLayout run the
+project's own build/tmp as its temporary folder.
