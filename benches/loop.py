@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -23,7 +22,7 @@ from sorfeed.netlist import (  # noqa: E402
     set_parameter,
     subcircuit,
 )
-from sorfeed.post import report, run_folder  # noqa: E402
+from sorfeed.post import ngspice, report, run_folder  # noqa: E402
 from sorfeed.wrdata import read_wrdata  # noqa: E402
 
 # ---- Cuts ------------------------------------------------------------------
@@ -118,10 +117,7 @@ def simulate(folder, name, run, netlist, include, vectors):
         ".end",
         "",
     ]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / f"loop_{name}_{run}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "Error" in done.stdout + done.stderr:
-        raise MeasurementError(f"ngspice failed on the {run} injection of loop {name}; see {deck.with_suffix('.log')}")
+    ngspice(deck)
     table = read_wrdata(data)
     # wrdata repeats the frequency column before each complex vector
     if table.shape[1] != 3 * len(vectors):

@@ -6,7 +6,6 @@
 import json
 import math
 import os
-import subprocess
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -17,9 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from sorfeed import MeasurementError, bandwidth_3db, db_at, read_network  # noqa: E402
-from sorfeed.netlist import find_device, read_subcircuits, subcircuit, _words  # noqa: E402
+from sorfeed.netlist import find_device, instance_words, read_subcircuits, subcircuit  # noqa: E402
 from sorfeed.poles import Transistor, amplifier_from, fit_poles, natural, node_capacitances, predict  # noqa: E402
-from sorfeed.post import report, run_folder  # noqa: E402
+from sorfeed.post import ngspice as run_deck, report, run_folder  # noqa: E402
 
 BLOCK = "sorfeed_amp"
 TOP   = ROOT / "circuits" / "sorfeed.sp"
@@ -79,13 +78,7 @@ PROBE_VOLTS  = 0.05
 def ngspice(folder, name, lines):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([f"* model bench, {name}", *lines, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or "Error" in log or "error:" in log:
-        raise MeasurementError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
-    return done.stdout
+    return run_deck(deck)
 
 
 def printed(stdout, names):
@@ -148,10 +141,10 @@ def open_loop_netlist(netlist):
     lines = netlist.split("\n")
     copies = []
     for plate in plates:
-        words = _words(plate)
+        words = instance_words(plate)
         lines[plate.first:plate.last + 1] = [" ".join("gnd" if w == "e2" else w for w in words)] + [""] * (plate.last - plate.first)
         copies.append(" ".join([words[0] + "_open"] + ["f1_open" if w == "f1" else w for w in words[1:]]))
-    words = _words(rf1)
+    words = instance_words(rf1)
     copies.append(" ".join([words[0] + "_open"] + [{"f1": "f1_open", "in": "gnd"}.get(w, w) for w in words[1:]]))
     end = next(k for k, line in enumerate(lines) if line.lower().split()[:2] == [".ends", BLOCK])
     lines[end:end] = copies
@@ -226,7 +219,7 @@ def resistors(folder, block):
     """Each resistor of the equations alone, across PROBE_VOLTS at this corner."""
     lines = [f".include {os.environ['SIGNOFF_HEADER']}"]
     for k, (name, (model, nets)) in enumerate(RESISTORS.items()):
-        words = _words(find_device(block, model, nets, ordered=False))
+        words = instance_words(find_device(block, model, nets, ordered=False))
         lines += [" ".join([f"xprobe{k}", f"a{k}", "0", "0", *words[4:]]), f"vprobe{k} a{k} 0 dc {PROBE_VOLTS}"]
     lines += [".control", "op", *(f"print i(vprobe{k})" for k in range(len(RESISTORS))), ".endc"]
     values = printed(ngspice(folder, "resistors", lines), [f"i(vprobe{k})" for k in range(len(RESISTORS))])
@@ -237,7 +230,7 @@ def capacitors(folder, block):
     """Each capacitor of the equations alone, from its susceptance at LOW_FREQ."""
     lines = [f".include {os.environ['SIGNOFF_HEADER']}"]
     for k, (name, (model, nets)) in enumerate(CAPACITORS.items()):
-        words = _words(find_device(block, model, nets, ordered=False))
+        words = instance_words(find_device(block, model, nets, ordered=False))
         lines += [" ".join([f"xprobe{k}", f"a{k}", "0", *words[3:]]), f"vprobe{k} a{k} 0 dc 0 ac 1"]
     currents = [f"i(vprobe{k})" for k in range(len(CAPACITORS))]
     lines += [".control", f"ac lin 1 {LOW_FREQ:g} {LOW_FREQ:g}", "wrdata capacitors.dat " + " ".join(currents), ".endc"]

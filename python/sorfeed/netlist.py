@@ -138,7 +138,8 @@ def _rewrite(text, instance, words):
     return "\n".join(lines)
 
 
-def _words(instance):
+def instance_words(instance):
+    """The words of an instance line: name, pins, model, key=value."""
     return [instance.name, *instance.pins, instance.model,
             *(f"{key}={value}" for key, value in instance.params.items())]
 
@@ -148,7 +149,7 @@ def cut_pin(text, instance, net, suffix="_loopcut"):
     at = [k for k, pin in enumerate(instance.pins) if pin == net.lower()]
     if len(at) != 1:
         raise MeasurementError(f"{instance.name} has {len(at)} pins on {net}, expected 1")
-    words = _words(instance)
+    words = instance_words(instance)
     cut = f"{net.lower()}{suffix}"
     words[1 + at[0]] = cut
     return _rewrite(text, instance, words), cut
@@ -157,4 +158,4 @@ def cut_pin(text, instance, net, suffix="_loopcut"):
 def set_parameter(text, instance, key, value):
     """Give instance the parameter key=value, replacing any it had."""
     changed = replace(instance, params={**instance.params, key.lower(): value})
-    return _rewrite(text, instance, _words(changed))
+    return _rewrite(text, instance, instance_words(changed))

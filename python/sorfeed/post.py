@@ -4,6 +4,7 @@
 
 import math
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -33,6 +34,19 @@ def seconds(variable, default):
     if not math.isfinite(number):
         raise MeasurementError(f"{variable}={value} is not finite")
     return number
+
+
+def ngspice(deck, timeout=600):
+    """Run deck in batch mode in its own folder, keep its log beside it as
+    .log, and return stdout; a non-zero exit or an error line fails."""
+    deck = Path(deck)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=timeout)
+    log = done.stdout + done.stderr
+    deck.with_suffix(".log").write_text(log)
+    if done.returncode != 0 or "Error" in log or "error:" in log:
+        raise MeasurementError(f"ngspice failed on {deck.name}; see {deck.with_suffix('.log')}")
+    return done.stdout
 
 
 def report(name, measure):
