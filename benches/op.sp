@@ -47,15 +47,15 @@ cppd   pd    0     30f
 
 * ---- Saved vectors ---------------------------------------------------------
 .save
-+ v(xa.xamp.q1c) v(ina) v(xa.xamp.e1) v(xa.n1)
++ v(xa.xamp.q1c) v(ina) v(xa.xamp.e1) v(xa.xamp.n1)
 + v(xa.xamp.q2ac) v(xa.xamp.b2) v(outa) v(xa.e2)
 + v(xa.xbias.rc) v(xa.xbias.line) v(xa.xbias.ref) v(xa.xbias.hc)
 + v(irefa) v(xa.xbias.oc) v(xa.xbias.mc) v(xa.vbias) v(xa.xbias.qse) v(xa.xbias.lineq)
-+ v(xb.xamp.q1c) v(inb) v(xb.xamp.e1) v(xb.n1)
++ v(xb.xamp.q1c) v(inb) v(xb.xamp.e1) v(xb.xamp.n1)
 + v(xb.xamp.q2ac) v(xb.xamp.b2) v(outb) v(xb.e2)
 + v(xb.xbias.rc) v(xb.xbias.line) v(xb.xbias.ref) v(xb.xbias.hc)
 + v(irefb) v(xb.xbias.oc) v(xb.xbias.mc) v(xb.vbias) v(xb.xbias.qse) v(xb.xbias.lineq)
-+ v(xc.xamp.q1c) v(inc) v(xc.xamp.e1) v(xc.n1)
++ v(xc.xamp.q1c) v(inc) v(xc.xamp.e1) v(xc.xamp.n1)
 + v(xc.xamp.q2ac) v(xc.xamp.b2) v(outc) v(xc.e2)
 + v(xc.xbias.rc) v(xc.xbias.line) v(xc.xbias.ref) v(xc.xbias.hc)
 + v(irefc) v(xc.xbias.oc) v(xc.xbias.mc) v(xc.vbias) v(xc.xbias.qse) v(xc.xbias.lineq)

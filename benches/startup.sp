@@ -27,7 +27,7 @@ cppd   pd    0     30f
 
 * ---- Saved vectors ---------------------------------------------------------
 .save
-+ v(xa.xamp.q1c) v(ina) v(xa.xamp.e1) v(xa.n1)
++ v(xa.xamp.q1c) v(ina) v(xa.xamp.e1) v(xa.xamp.n1)
 + v(xa.xamp.q2ac) v(xa.xamp.b2) v(outa) v(xa.e2)
 + v(xa.xbias.rc) v(xa.xbias.line) v(xa.xbias.ref) v(xa.xbias.hc)
 + v(irefa) v(xa.xbias.oc) v(xa.xbias.mc) v(xa.vbias) v(xa.xbias.qse) v(xa.xbias.lineq)

@@ -7,7 +7,7 @@
 .subckt sorfeed vcc gnd in out iref pd
 
 * ---- Blocks ----------------------------------------------------------------
-xamp   vcca in  out e2 n1 gnd vbias      sorfeed_amp
-xbias  vcc  vcca gnd vbias e2 n1 iref pd sorfeed_bias
+xamp   vcc  vcca in   out  e2   gnd  vbias pd    sorfeed_amp
+xbias  vcc  vcca gnd  vbias e2  iref pd          sorfeed_bias
 
 .ends sorfeed

@@ -4,22 +4,26 @@
 * Resistances below are at the typical corner, end resistance included
 * (rsil 7 ohm/sq + 4.5 ohm*um/w per end, rppd 260 ohm/sq + 35 ohm*um/w per end).
 
-.subckt sorfeed_amp vcca in out e2 n1 gnd vbias
+.subckt sorfeed_amp vcc vcca in out e2 gnd vbias pd
 
 * ---- Input stage -----------------------------------------------------------
-* Nx 6 keeps Q1 at or below 2.5 mA an emitter at fast_hot, where Rc1 passes
-* up to 14 mA.
-xq1   q1c  in   e1   gnd  npn13G2  Nx=6
+* Nx 5 keeps Q1 at or below 2.5 mA an emitter at fast_hot (11.4 mA) and
+* puts less capacitance on IN than Nx 6, which the ESD diodes need.
+xq1   q1c  in   e1   gnd  npn13G2  Nx=5
 * Collector drop of Q1. A diode holds Vce(Q1) near Vbe + Ve2 - Ve1 at any
 * current, where a resistor would pass the supply step on to Q1.
-xq1d  n1   n1   q1c  gnd  npn13G2  Nx=6
+xq1d  n1   n1   q1c  gnd  npn13G2  Nx=5
 * 1.7 ohm, kept low so that Gm1 gives the global loop enough gain for S11
 xre1  e1   gnd  gnd  rsil      w=10u  l=1.2u
 * 3.0 pF puts the emitter zero near 30 GHz and lifts the slow corners' edge
 xcpk  e1   gnd  cap_cmim  w=45u  l=45u
-* 80 ohm, sets Q1 at 3 to 12 mA from the 0.36 to 0.86 V left above n1; w 12u
-* for 1.2 mA/um
+* 80 ohm, passes the 0.36 to 0.86 V left above n1 as 4.5 to 11 mA, of
+* which Rf2 takes 1 to 2 mA; w 12u for 1 mA/um
 xrc1  vcca n1   gnd  rppd      w=12u  l=3.4u
+* Cn1, 20 fF, brings n1 to about 50 fF with its wiring. The local loop's
+* pole at n1 damps the bond-wire peak at the fast corners; below 40 fF
+* Vout/Ipd peaks by 1.6 dB at fast_cold, above 80 fF the pulse overshoots.
+xcn1  n1   gnd  cap_cmim  w=3.6u  l=3.6u
 
 * ---- Resistive Darlington ------------------------------------------------
 * Nx 2, because Rc1 feeds its base hard while Q1 is off after start-up or
@@ -38,31 +42,35 @@ xq2b  out  b2   e2   gnd  npn13G2  Nx=8
 xre2  e2   gnd  gnd  rsil      w=20u  l=20u
 
 * ---- Local and global feedback ---------------------------------------------
-* 555 ohm, local shunt feedback, sets Zout and most of the gain
-xrf2  f2   n1   gnd  rppd      w=2u   l=4u
-* Cf2, 7.4 pF in one 70 um plate, corner at 39 MHz with Rf2. It keeps
-* Rf2's DC out of Rc1, so that Q1 takes the whole Rc1 current at slow_cold.
-* Its bottom plate loads OUT with about 40 fF, which is why it is no larger.
-xcf2a f2   out  cap_cmim  w=70u  l=70u
-* 110 ohm collector load. With Rf2 AC-coupled OUT follows VCCA less Rcc x
-* 12 mA, so this puts Vce(Q2b) near 1.35 V at fast_cold and 2.625 V, where
+* 700 ohm, local shunt feedback, sets Zout and most of the gain. It is
+* DC-coupled, because a coupling capacitor here stored the charge of an
+* overload and held the output off its baseline for 8 ns. The 1 to 2 mA it
+* carries from n1 to OUT comes out of Rc1.
+xrf2  out  n1   gnd  rppd      w=2u   l=5.1u
+* 110 ohm collector load. OUT follows VCCA less Rcc x 12 mA, lifted by Rf2's
+* current, so this puts Vce(Q2b) near 1.35 V at fast_cold and 2.625 V, where
 * OUT sits highest; w 12u for 14 mA
 xrcc  vcca out  gnd  rppd      w=12u  l=4.8u
-* 230 ohm, global shunt-series loop, sets Zin near 50 ohm. Taken above the
-* best match at slow_cold so that Vout/Ipd peaks by at most 1 dB at the fast
-* corners, where the bond wire resonates with the input near 22 GHz.
-xrf1  in   f1   gnd  rppd      w=2u   l=1.5u
-* Cf1, 22 pF in three plates of 70 um (MIM.g allows 75 um), corner at
-* 31 MHz with Rf1. It blocks DC because IN sits near 0.9 V and e2 near 0.1 V.
-* Each bottom plate puts about 40 fF on e2, which lifts the pulse overshoot
-* at the fast corners, so Cf1 is held to what S11 at 100 MHz needs.
-xcf1a f1   e2   cap_cmim  w=70u  l=70u
-xcf1b f1   e2   cap_cmim  w=70u  l=70u
-xcf1c f1   e2   cap_cmim  w=70u  l=70u
+* 350 ohm, global shunt-series loop, DC-coupled from the base of Q2b, which
+* sits 50 to 170 mV above IN over the corners. The loop samples Q2b's
+* current through Re2 + 1/gm, so it takes a larger Rf1 than from e2 for the
+* same match. Taken above the best match at slow_cold so that Vout/Ipd peaks
+* by at most 1 dB at the fast corners with the ESD diodes on IN.
+xrf1  in   b2   gnd  rppd      w=2u   l=2.42u
 
 * ---- Base feed -------------------------------------------------------------
-* RB, 2 kohm, 40 times the 50 ohm input. It sits beside Q1 so that IN stays
+* RB, 900 ohm. Rf1's 0.2 to 0.6 mA of DC leaves IN through it, so the VBIAS
+* drive sits 0.05 to 0.55 V below IN. It sits beside Q1 so that IN stays
 * inside this block and only VBIAS crosses to the bias block.
-xrb   vbias in   gnd  rppd      w=2u   l=15.1u
+xrb   vbias in   gnd  rppd      w=2u   l=6.65u
+
+* ---- Protection and power-down -------------------------------------------
+* The kit's 2 kV diodes, about 45 fF on IN at its bias. The rail clamp
+* between VCC and GND belongs to the pad ring.
+xdin1 vcc  in   gnd  diodevdd_2kv
+xdin2 vcc  in   gnd  diodevss_2kv
+* n1 clamp, kept small so that a rising VCCA overrides it on release
+* instead of holding n1 low under the Darlington
+xcln  n1   pd   gnd  gnd  sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends sorfeed_amp

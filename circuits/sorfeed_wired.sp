@@ -8,8 +8,8 @@
 .subckt sorfeed vcc gnd in out iref pd
 
 * ---- Blocks ----------------------------------------------------------------
-xamp   vcca in  out e2 n1 gnd vbias      sorfeed_amp
-xbias  vcc  vcca gnd vbias e2 n1 iref pd sorfeed_bias
+xamp   vcc  vcca in   out  e2   gnd  vbias pd    sorfeed_amp
+xbias  vcc  vcca gnd  vbias e2  iref pd          sorfeed_bias
 
 * ---- Wire-load estimates --------------------------------------------------
 * Each net's total capacitance in the extraction of the drawn top cell, MIM
@@ -18,7 +18,6 @@ xbias  vcc  vcca gnd vbias e2 n1 iref pd sorfeed_bias
 cwin   in    gnd  6f
 cwout  out   gnd  85f
 cwe2   e2    gnd  190f
-cwn1   n1    gnd  52f
 cwvcca vcca  gnd  1.5p
 cwvb   vbias gnd  87f
 
