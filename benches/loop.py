@@ -34,8 +34,8 @@ from sorfeed.wrdata import read_wrdata  # noqa: E402
 
 LOOPS = [
     # name      block           model      nets on the pins         cut at
-    ("global",  "sorfeed_amp",  "rppd",    ("in", "f1"),            "in"),
-    ("local",   "sorfeed_amp",  "rppd",    ("f2", "n1"),            "n1"),
+    ("global",  "sorfeed_amp",  "rppd",    ("in", "b2"),            "in"),
+    ("local",   "sorfeed_amp",  "rppd",    ("out", "n1"),           "n1"),
     ("servo",   "sorfeed_amp",  "rppd",    ("vbias", "in"),         "in"),
     ("helper",  "sorfeed_bias", "npn13g2", ("hc", "iref", "line"),  "line"),
 ]
@@ -47,7 +47,7 @@ LOOPS = [
 # false right-half-plane pole near 29 kHz in this loop. Qref therefore runs
 # with selft=0 in this bench's copy of the netlist only, for that loop only.
 COOLED = {
-    "helper": [("sorfeed_bias", ("rc", "line", "ref"))],
+    "helper": [("sorfeed_bias", ("rc", "line", "sr"))],
 }
 
 HBT    = "npn13g2"

@@ -49,23 +49,23 @@ cppd   pd    0     30f
 .save
 + v(xa.xamp.q1c) v(ina) v(xa.xamp.e1) v(xa.xamp.n1)
 + v(xa.xamp.q2ac) v(xa.xamp.b2) v(outa) v(xa.e2)
-+ v(xa.xbias.rc) v(xa.xbias.line) v(xa.xbias.ref) v(xa.xbias.hc)
-+ v(irefa) v(xa.xbias.oc) v(xa.xbias.mc) v(xa.vbias) v(xa.xbias.qse) v(xa.xbias.lineq)
++ v(xa.xbias.rc) v(xa.xbias.line) v(xa.xbias.ref) v(xa.xbias.sr) v(xa.xbias.se) v(xa.xbias.sm) v(xa.xbias.hc)
++ v(irefa) v(xa.xbias.oc) v(xa.xbias.mc) v(xa.vbias)
 + v(xb.xamp.q1c) v(inb) v(xb.xamp.e1) v(xb.xamp.n1)
 + v(xb.xamp.q2ac) v(xb.xamp.b2) v(outb) v(xb.e2)
-+ v(xb.xbias.rc) v(xb.xbias.line) v(xb.xbias.ref) v(xb.xbias.hc)
-+ v(irefb) v(xb.xbias.oc) v(xb.xbias.mc) v(xb.vbias) v(xb.xbias.qse) v(xb.xbias.lineq)
++ v(xb.xbias.rc) v(xb.xbias.line) v(xb.xbias.ref) v(xb.xbias.sr) v(xb.xbias.se) v(xb.xbias.sm) v(xb.xbias.hc)
++ v(irefb) v(xb.xbias.oc) v(xb.xbias.mc) v(xb.vbias)
 + v(xc.xamp.q1c) v(inc) v(xc.xamp.e1) v(xc.xamp.n1)
 + v(xc.xamp.q2ac) v(xc.xamp.b2) v(outc) v(xc.e2)
-+ v(xc.xbias.rc) v(xc.xbias.line) v(xc.xbias.ref) v(xc.xbias.hc)
-+ v(irefc) v(xc.xbias.oc) v(xc.xbias.mc) v(xc.vbias) v(xc.xbias.qse) v(xc.xbias.lineq)
++ v(xc.xbias.rc) v(xc.xbias.line) v(xc.xbias.ref) v(xc.xbias.sr) v(xc.xbias.se) v(xc.xbias.sm) v(xc.xbias.hc)
++ v(irefc) v(xc.xbias.oc) v(xc.xbias.mc) v(xc.vbias)
 + @q.xa.xamp.xq1.qnpn13g2[ie] @q.xa.xamp.xq1d.qnpn13g2[ie] @q.xa.xamp.xq2a.qnpn13g2[ie] @q.xa.xamp.xq2b.qnpn13g2[ie]
 + @q.xa.xbias.xqref.qnpn13g2[ie] @q.xa.xbias.xqh.qnpn13g2[ie] @q.xa.xbias.xqout.qnpn13g2[ie] @q.xa.xbias.xqm.qnpn13g2[ie]
-+ @q.xa.xbias.xqs.qnpn13g2[ie] @q.xb.xamp.xq1.qnpn13g2[ie] @q.xb.xamp.xq1d.qnpn13g2[ie] @q.xb.xamp.xq2a.qnpn13g2[ie]
++ @q.xb.xamp.xq1.qnpn13g2[ie] @q.xb.xamp.xq1d.qnpn13g2[ie] @q.xb.xamp.xq2a.qnpn13g2[ie]
 + @q.xb.xamp.xq2b.qnpn13g2[ie] @q.xb.xbias.xqref.qnpn13g2[ie] @q.xb.xbias.xqh.qnpn13g2[ie] @q.xb.xbias.xqout.qnpn13g2[ie]
-+ @q.xb.xbias.xqm.qnpn13g2[ie] @q.xb.xbias.xqs.qnpn13g2[ie] @q.xc.xamp.xq1.qnpn13g2[ie] @q.xc.xamp.xq1d.qnpn13g2[ie]
++ @q.xb.xbias.xqm.qnpn13g2[ie] @q.xc.xamp.xq1.qnpn13g2[ie] @q.xc.xamp.xq1d.qnpn13g2[ie]
 + @q.xc.xamp.xq2a.qnpn13g2[ie] @q.xc.xamp.xq2b.qnpn13g2[ie] @q.xc.xbias.xqref.qnpn13g2[ie] @q.xc.xbias.xqh.qnpn13g2[ie]
-+ @q.xc.xbias.xqout.qnpn13g2[ie] @q.xc.xbias.xqm.qnpn13g2[ie] @q.xc.xbias.xqs.qnpn13g2[ie] i(vcca)
++ @q.xc.xbias.xqout.qnpn13g2[ie] @q.xc.xbias.xqm.qnpn13g2[ie] i(vcca)
 + i(vref)
 
 .control

@@ -29,11 +29,11 @@ cppd   pd    0     30f
 .save
 + v(xa.xamp.q1c) v(ina) v(xa.xamp.e1) v(xa.xamp.n1)
 + v(xa.xamp.q2ac) v(xa.xamp.b2) v(outa) v(xa.e2)
-+ v(xa.xbias.rc) v(xa.xbias.line) v(xa.xbias.ref) v(xa.xbias.hc)
-+ v(irefa) v(xa.xbias.oc) v(xa.xbias.mc) v(xa.vbias) v(xa.xbias.qse) v(xa.xbias.lineq)
++ v(xa.xbias.rc) v(xa.xbias.line) v(xa.xbias.ref) v(xa.xbias.sr) v(xa.xbias.se) v(xa.xbias.sm) v(xa.xbias.hc)
++ v(irefa) v(xa.xbias.oc) v(xa.xbias.mc) v(xa.vbias)
 + @q.xa.xamp.xq1.qnpn13g2[ie] @q.xa.xamp.xq1d.qnpn13g2[ie] @q.xa.xamp.xq2a.qnpn13g2[ie] @q.xa.xamp.xq2b.qnpn13g2[ie]
 + @q.xa.xbias.xqref.qnpn13g2[ie] @q.xa.xbias.xqh.qnpn13g2[ie] @q.xa.xbias.xqout.qnpn13g2[ie] @q.xa.xbias.xqm.qnpn13g2[ie]
-+ @q.xa.xbias.xqs.qnpn13g2[ie] i(vcca)
++ i(vcca)
 
 .control
 tran 1n 12u

@@ -14,15 +14,15 @@ xrs    iref  rc    gnd   rppd          w=1u    l=11.27u
 * a tenth of the sense pair's, so all three drop 0.1 V.
 xqref  rc    line  sr    gnd  npn13G2  Nx=10
 xrsr   sr    ref   gnd   rppd          w=10u   l=19u
-* Rref, 449 ohm in six equal rsil strips, so
-* that Rref/Re2 holds over process and temperature; 220 uA (Qref and Qm) puts
-* 13.5 mA in Re2
-xrref1 ref   rr1   gnd   rsil          w=2u    l=20.2u
-xrref2 rr1   rr2   gnd   rsil          w=2u    l=20.2u
-xrref3 rr2   rr3   gnd   rsil          w=2u    l=20.2u
-xrref4 rr3   rr4   gnd   rsil          w=2u    l=20.2u
-xrref5 rr4   rr5   gnd   rsil          w=2u    l=20.2u
-xrref6 rr5   gnd   gnd   rsil          w=2u    l=20.2u
+* Rref, 431 ohm in six equal rsil strips, so that Rref/Re2 holds over
+* process and temperature; 220 uA (Qref and Qm) puts 13 mA in Re2, of
+* which R2a brings 1.2 mA
+xrref1 ref   rr1   gnd   rsil          w=2u    l=19.23u
+xrref2 rr1   rr2   gnd   rsil          w=2u    l=19.23u
+xrref3 rr2   rr3   gnd   rsil          w=2u    l=19.23u
+xrref4 rr3   rr4   gnd   rsil          w=2u    l=19.23u
+xrref5 rr4   rr5   gnd   rsil          w=2u    l=19.23u
+xrref6 rr5   gnd   gnd   rsil          w=2u    l=19.23u
 
 * ---- Beta helper -----------------------------------------------------------
 xqh    hc    iref  line  gnd  npn13G2  Nx=1
@@ -58,11 +58,10 @@ xmp2   x     sc    vcca  vcca  sg13_hv_pmos  w=4u   l=1u    ng=1  as=1.36p ad=1.
 xmk    x     gnd   vcca  vcca  sg13_hv_pmos  w=0.5u l=40u   ng=1  as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 
 * ---- Servo compensation ----------------------------------------------------
-* 10 pF on the error node, one pole, so the servo crosses below 1 MHz with
-* no mid-band plateau and the photocurrent path falls as one first-order
-* high-pass. Cz returns to VCCA so that x follows a supply step.
+* 5 pF on the error node, one pole, so the servo crosses at 0.4 to 1 MHz
+* with no mid-band plateau and the photocurrent path falls as one
+* first-order high-pass. Cz returns to VCCA so that x follows a supply step.
 xcz1   x     vcca  cap_cmim            w=58u   l=58u
-xcz2   x     vcca  cap_cmim            w=58u   l=58u
 
 * ---- VBIAS drive -----------------------------------------------------------
 * Sources 0.2 to 2 mA into the bleed; the range is set by the fast corners,
