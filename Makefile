@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+VENV    := $(CURDIR)/build/venv
+STAMP   := $(VENV)/installed
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
@@ -16,21 +18,29 @@ all: test
 
 # ---- Set-up ------------------------------------------------------------------
 
-install:
-	$(PYTHON) -m pip install --no-cache-dir -e ".[test,plot]"
+# Every machine gets a venv under build/, because a Debian Python refuses a
+# global pip install (PEP 668). signoff takes python3 from PATH, hence the export.
+export PATH := $(VENV)/bin:$(PATH)
+
+install: $(STAMP)
+
+$(STAMP): pyproject.toml
+	test -x $(VENV)/bin/python3 || $(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --no-cache-dir -q -e ".[test,plot]"
+	touch $@
 
 # ---- Benches at one corner --------------------------------------------------
 
 # Every bench runs even where an earlier one misses a row; the target fails
 # only where a simulation could not run.
-benches: model
-	$(PYTHON) benches/run_all.py --corner $(CORNER)
+benches: layout model $(STAMP)
+	python3 benches/run_all.py --corner $(CORNER)
 
-$(BENCHES): model
+$(BENCHES): layout model $(STAMP)
 	signoff sim signoff/sorfeed.toml $@ --corner $(CORNER) --samples 0
 
 # The model bench by itself; `make model` compiles the model
-model_bench: model
+model_bench: layout model $(STAMP)
 	signoff sim signoff/sorfeed.toml model --corner $(CORNER) --samples 0
 
 # ---- Layout -------------------------------------------------------------------
@@ -53,10 +63,10 @@ model:
 
 # ---- Tests and sign-off -----------------------------------------------------
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+pytest: $(STAMP)
+	python3 -m pytest -q tests
 
-signoff:
+signoff: $(STAMP)
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -68,15 +78,15 @@ test: pytest layout model signoff
 
 # ---- Datasheet plots, from the last sign-off run ----------------------------
 
-plots:
-	$(PYTHON) doc/plots.py
+plots: $(STAMP)
+	python3 doc/plots.py
 	$(KLAYOUT_RUN) doc/layout_png.py
 
 # ---- Darlington against one output transistor -----------------------------
 
-compare:
+compare: $(STAMP)
 	@status=0; for corner in $(CORNERS); do \
-	    $(PYTHON) benches/run_all.py --config compare/single.toml --corner $$corner sparam pulse || status=1; \
+	    python3 benches/run_all.py --config compare/single.toml --corner $$corner sparam pulse || status=1; \
 	done; exit $$status
 
 # ---- Crossings outside CI ------------------------------------------------------
@@ -86,10 +96,10 @@ compare:
 
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot fast_hot_low slow_cold_high
 
-crossings:
+crossings: $(STAMP)
 	@mkdir -p build
 	@{ status=0; for corner in $(CROSSINGS); do \
-	    $(PYTHON) benches/run_all.py --config crossings/crossings.toml --corner $$corner sparam pulse op || status=1; \
+	    python3 benches/run_all.py --config crossings/crossings.toml --corner $$corner sparam pulse op || status=1; \
 	done; echo $$status > build/crossings.status; } 2>&1 | tee build/crossings.log; \
 	exit $$(cat build/crossings.status)
 

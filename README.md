@@ -78,25 +78,31 @@ are listed in signoff/pending. The datasheet is doc/datasheet.rst.
 ## 3. Set-up
 
 The machine must carry ngspice, OpenVAF, KLayout, Magic, Netgen, the IHP
-SG13G2 kit under $PDK_ROOT and the `signoff` command. Install the Python
-package, draw the layout, compile the model, then run the main benches at
-one corner or the whole test suite:
+SG13G2 kit under $PDK_ROOT and the `signoff` command. Two commands run the
+main benches at one corner and then the whole test suite:
 
 ```
-make install
-make layout
-make model
 make benches CORNER=tt
 make test
 ```
+
+On a fresh clone the first command draws the layout, compiles the model and
+installs the Python package (numpy, scikit-rf, pytest and matplotlib) into
+a venv under build/venv before it runs the benches. The venv is built from
+`python3`, or from the interpreter named by PYTHON, so it also serves where
+the system Python refuses a global pip install (PEP 668). The install runs
+once, and again only when pyproject.toml changes. signoff runs the bench
+scripts with the `python3` found on PATH, so make puts build/venv/bin first,
+and a `signoff` run outside make needs the same.
 
 `make benches` runs every bench even where one misses a row, prints every
 figure and miss, ends with a line per bench, and fails only where a
 simulation could not run. `make test` runs pytest, draws the layout,
 compiles the model and then runs `signoff run` on every configuration in
-signoff/. It is the
-command that CI runs (.ci/run). `make crossings` and `make compare` run the
-corner crossings and the single-transistor comparison, outside CI.
+signoff/. It is the command that CI runs (.ci/run). `make layout`, `make
+model` and `make install` do one step of the set-up alone. `make crossings`
+and `make compare` run the corner crossings and the single-transistor
+comparison, outside CI.
 
 ## 4. Sign-off
 
