@@ -197,6 +197,41 @@ def test_coarse_grid_for_delay_refused():
         group_delay_variation(network, 0.5e9, 8e9)
 
 
+# ---- Zero S21 --------------------------------------------------------------
+
+ZERO_FREQ = np.geomspace(1e7, 5e10, 371)
+
+
+def all_zero_s21():
+    return two_port(ZERO_FREQ, s11=0.1, s12=0.01, s22=0.15)
+
+
+def one_zero_s21():
+    # the grid point just above 1 GHz, inside every band below
+    s21 = make_cases.s21(ZERO_FREQ)
+    s21[np.searchsorted(ZERO_FREQ, 1e9)] = 0
+    return two_port(ZERO_FREQ, s11=0.1, s21=s21, s12=0.01, s22=0.15)
+
+
+S21_READERS = {
+    "s21_db_at":             lambda network: s21_db_at(network, 1e9),
+    "db_at":                 lambda network: db_at(network, 2, 1, 1e9),
+    "max_db":                lambda network: max_db(network, 2, 1, 0.5e9, 8e9),
+    "bandwidth_3db":         bandwidth_3db,
+    "group_delay":           group_delay,
+    "group_delay_variation": lambda network: group_delay_variation(network, 0.5e9, 8e9),
+    "mu":                    mu,
+    "mu_min":                lambda network: mu_min(network, 0.5e9, 8e9),
+}
+
+
+@pytest.mark.parametrize("reader", S21_READERS.values(), ids=S21_READERS.keys())
+@pytest.mark.parametrize("network", [all_zero_s21, one_zero_s21], ids=["all_zero", "one_zero"])
+def test_zero_s21_refused(network, reader):
+    with pytest.raises(MeasurementError, match="S21 is zero"):
+        reader(network())
+
+
 # ---- Worst case ------------------------------------------------------------
 
 CORNERS = {"tt": 16.0, "ss": 15.2, "ff": 16.8, "sf": 15.9}

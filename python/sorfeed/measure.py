@@ -36,6 +36,15 @@ def _sparam(network, i, j):
     values = np.asarray(network.s[:, i - 1, j - 1])
     if not np.all(np.isfinite(values)):
         raise MeasurementError(f"S{i}{j} holds non-finite values")
+
+    # A zero S21 has no dB and no phase, and it spoils the interpolation and
+    # slopes at its neighbours too, so it is refused anywhere on the grid.
+    if (i, j) == (2, 1):
+        zeros = np.flatnonzero(values == 0)
+        if zeros.size:
+            raise MeasurementError(
+                f"S21 is zero at {zeros.size} of {values.size} grid points, "
+                f"the first at {network.f[zeros[0]]:g} Hz")
     return values
 
 
@@ -146,6 +155,7 @@ def mu(network):
     s = np.asarray(network.s)
     if not np.all(np.isfinite(s)):
         raise MeasurementError("S-parameters hold non-finite values")
+    _sparam(network, 2, 1)
     return _mu(s)
 
 
