@@ -331,12 +331,13 @@ the band, and the pulse overshoots by at most 0.8 % on the extraction, so
 Cpk only lifts the edge of the slow corners. Re1 is 1.7 ohm, so Cpk must be
 large to act at all: 3.0 pF puts the emitter zero near 30 GHz. It is drawn
 as one cap_cmim of 45 x 45 um (top plate 44.1 x 44.1 um). Its bottom plate
-sits on e1, a node of 1.7 ohm, where the plate's substrate capacitance
-(18 fF on e1 in the extraction) has no effect on the response. On the
-schematic, in single what-if pulse runs at the ff_wcs_hot crossing on
-2026-12-23 (before the layout), a Cpk of 2.0 or 1.3 pF changed the
-transimpedance peaking by less than 0.7 dB, so the damping is set by Rf1
-instead.
+(Metal5) is drawn onto the ground rail and its top plate is wired to e1, as
+in the netlist. The plate's substrate capacitance therefore loads no signal
+node, and the 18 fF that the extraction puts from e1 to ground has no
+effect at a node of 1.7 ohm. On the schematic, in single what-if pulse
+runs at the ff_wcs_hot crossing on 2026-12-23 (before the layout), a Cpk
+of 2.0 or 1.3 pF changed the transimpedance peaking by less than 0.7 dB,
+so the damping is set by Rf1 instead.
 
 7.4 Whether the Darlington still pays off
 -----------------------------------------
