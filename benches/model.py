@@ -31,11 +31,13 @@ PAD = 30e-15
 # Terminations of the S-parameter sweep
 R_S = R_L = 50.0
 
+# Devices are found by the nets on their pins, because an extraction
+# renumbers them
 TRANSISTORS = {
-    # name   instance in the amplifier block
-    "Q1":  "xq1",
-    "Q2a": "xq2a",
-    "Q2b": "xq2b",
+    # name   collector, base, emitter
+    "Q1":  ("q1c", "in", "e1"),
+    "Q2a": ("q2ac", "n1", "b2"),
+    "Q2b": ("out", "b2", "e2"),
 }
 
 RESISTORS = {
@@ -43,8 +45,8 @@ RESISTORS = {
     "R_e1": ("rsil", ("e1", "gnd")),
     "R_e2": ("rsil", ("e2", "gnd")),
     "R_c1": ("rppd", ("vcca", "n1")),
-    "R_f1": ("rppd", ("in", "f1")),
-    "R_f2": ("rppd", ("f2", "n1")),
+    "R_f1": ("rppd", ("in", "b2")),
+    "R_f2": ("rppd", ("out", "n1")),
     "R_cc": ("rppd", ("vcca", "out")),
     "R_B":  ("rppd", ("vbias", "in")),
     "R_2a": ("rppd", ("b2", "e2")),
@@ -54,6 +56,16 @@ CAPACITORS = {
     "C_pk": ("cap_cmim", ("e1", "gnd")),
 }
 
+# Devices other than the HBTs that load a node of the equations, each
+# probed at its operating point and added to the node's capacitance
+NODE_DEVICES = [
+    # node     model            nets on the pins, in order     pin on the node
+    ("C_in",  "diodevdd_2kv",  ("vcc", "in", "gnd"),           "in"),
+    ("C_in",  "diodevss_2kv",  ("vcc", "in", "gnd"),           "in"),
+    ("C_n1",  "cap_cmim",      ("n1", "gnd"),                  "n1"),
+    ("C_n1",  "sg13_hv_nmos",  ("n1", "pd", "gnd", "gnd"),     "n1"),
+]
+
 # Nets whose wiring capacitance each node of the equations carries. Q1's
 # collector follows n1 through the diode Q1d.
 NODES = {
@@ -62,6 +74,14 @@ NODES = {
     "C_b2":  ["b2"],
     "C_out": ["out"],
 }
+
+# The open-loop run's inductor and capacitor are ideal bench elements
+# outside the IP. The inductor keeps Rf1's DC path to b2, the capacitor
+# grounds the cut end for AC, and the operating point may move by no more
+# than OPEN_DC_SLACK (V) between the two runs.
+OPEN_INDUCTANCE  = "1"
+OPEN_CAPACITANCE = "1"
+OPEN_DC_SLACK    = 1e-4
 
 # Small-signal values: g_m and g_pi above the thermal corner, the
 # capacitances and r_b where the reactances dominate
@@ -131,56 +151,53 @@ def net_vector(net, block):
 
 
 def open_loop_netlist(netlist):
-    """Rf1 and Cf1 returned to ground at both ends: the branch at IN goes to
-    ground instead of e2, and a copy hangs from e2 to ground."""
+    """The global loop broken for AC with its DC kept. Rf1's end at b2 moves
+    to a node that an inductor ties to b2 and a capacitor grounds, and a
+    copy of Rf1 from b2 to that node loads b2 as the loop does."""
     block = amp_block(netlist)
-    rf1 = find_device(block, "rppd", ("in", "f1"), ordered=False)
-    plates = [x for x in block.instances if x.model == "cap_cmim" and sorted(x.pins[:2]) == ["e2", "f1"]]
-    if not plates:
-        raise MeasurementError("no Cf1 plate between f1 and e2")
+    rf1 = find_device(block, "rppd", ("in", "b2"), ordered=False)
     lines = netlist.split("\n")
-    copies = []
-    for plate in plates:
-        words = instance_words(plate)
-        lines[plate.first:plate.last + 1] = [" ".join("gnd" if w == "e2" else w for w in words)] + [""] * (plate.last - plate.first)
-        copies.append(" ".join([words[0] + "_open"] + ["f1_open" if w == "f1" else w for w in words[1:]]))
     words = instance_words(rf1)
-    copies.append(" ".join([words[0] + "_open"] + [{"f1": "f1_open", "in": "gnd"}.get(w, w) for w in words[1:]]))
+    lines[rf1.first:rf1.last + 1] = [" ".join("f1_open" if w == "b2" else w for w in words)] + [""] * (rf1.last - rf1.first)
+    added = [
+        " ".join([words[0] + "_open"] + ["f1_open" if w == "in" else w for w in words[1:]]),
+        f"lopen_f1 f1_open b2 {OPEN_INDUCTANCE}",
+        f"copen_f1 f1_open gnd {OPEN_CAPACITANCE}",
+    ]
     end = next(k for k, line in enumerate(lines) if line.lower().split()[:2] == [".ends", BLOCK])
-    lines[end:end] = copies
+    lines[end:end] = added
     return "\n".join(lines)
 
 
 # ---- Inputs of the equations -----------------------------------------------
 
-def operating_point(folder, netlist, block):
-    nets = sorted({pin for name in TRANSISTORS.values() for pin in device(block, name).pins[:3]})
-    vectors = {net: net_vector(net, block) for net in nets}
+def bias_nets():
+    nets = {net for pins in TRANSISTORS.values() for net in pins}
+    nets |= {net for _, _, pins, _ in NODE_DEVICES for net in pins}
+    return sorted(nets - {"gnd"})
+
+
+def operating_point(folder, name, netlist, block):
+    """{net: volts} of the sparam bench's circuit with 50 ohm ports."""
+    vectors = {net: net_vector(net, block) for net in bias_nets()}
     bench = sweep_bench()
     bench = [line for line in bench[:bench.index(".control")] if not line.lower().startswith(("v1 ", "v2 "))]
-    stdout = ngspice(folder, "operating_point", [
+    stdout = ngspice(folder, name, [
         *circuit(netlist), *bench,
         "rport1 p1 0 50", "rport2 p2 0 50",
         ".control", "op", *(f"print {vector}" for vector in vectors.values()), ".endc",
     ])
     values = printed(stdout, [vector.lower() for vector in vectors.values()])
-    return {net: values[vector.lower()] for net, vector in vectors.items()}
-
-
-def device(block, name):
-    for instance in block.instances:
-        if instance.name == name and instance.model == HBT:
-            return instance
-    raise MeasurementError(f"no {HBT} {name} in {block.name}")
+    return dict({net: values[vector.lower()] for net, vector in vectors.items()}, gnd=0.0)
 
 
 def transistors(folder, block, volts):
     """Y-parameters of a lone copy of each HBT at its operating point."""
     lines = [f".include {os.environ['SIGNOFF_HEADER']}"]
-    for name, instance in TRANSISTORS.items():
-        hbt = device(block, instance)
+    for name, nets in TRANSISTORS.items():
+        hbt = find_device(block, HBT, nets, ordered=True)
         nx = hbt.params.get("nx", "1")
-        collector, base, emitter = (volts[net] for net in hbt.pins[:3])
+        collector, base, emitter = (volts[net] for net in nets)
         for drive in ("b", "c"):
             tag = f"{name}{drive}".lower()
             lines += [
@@ -226,31 +243,47 @@ def resistors(folder, block):
     return {name: -PROBE_VOLTS / values[f"i(vprobe{k})"] for k, name in enumerate(RESISTORS)}
 
 
-def capacitors(folder, block):
-    """Each capacitor of the equations alone, from its susceptance at LOW_FREQ."""
+def capacitances(folder, block, volts, entries):
+    """Capacitance at one pin of each device alone, from its susceptance at
+    LOW_FREQ, with every pin held at its operating point; one value per entry."""
     lines = [f".include {os.environ['SIGNOFF_HEADER']}"]
-    for k, (name, (model, nets)) in enumerate(CAPACITORS.items()):
-        words = instance_words(find_device(block, model, nets, ordered=False))
-        lines += [" ".join([f"xprobe{k}", f"a{k}", "0", *words[3:]]), f"vprobe{k} a{k} 0 dc 0 ac 1"]
-    currents = [f"i(vprobe{k})" for k in range(len(CAPACITORS))]
-    lines += [".control", f"ac lin 1 {LOW_FREQ:g} {LOW_FREQ:g}", "wrdata capacitors.dat " + " ".join(currents), ".endc"]
-    ngspice(folder, "capacitors", lines)
-    table = np.loadtxt(folder / "capacitors.dat", ndmin=2)
+    for k, (model, nets, node) in enumerate(entries):
+        instance = find_device(block, model, nets, ordered=False)
+        pins = []
+        for j, net in enumerate(instance.pins):
+            if net == node:
+                pins.append(f"a{k}")
+            elif net == "gnd":
+                pins.append("0")
+            else:
+                pins.append(f"d{k}_{j}")
+                lines.append(f"vdc{k}_{j} d{k}_{j} 0 dc {volts[net]}")
+        words = instance_words(instance)
+        lines += [" ".join([f"xprobe{k}", *pins, *words[1 + len(instance.pins):]]),
+                  f"vprobe{k} a{k} 0 dc {volts[node]} ac 1"]
+    currents = [f"i(vprobe{k})" for k in range(len(entries))]
+    lines += [".control", f"ac lin 1 {LOW_FREQ:g} {LOW_FREQ:g}", "wrdata capacitances.dat " + " ".join(currents), ".endc"]
+    ngspice(folder, "capacitances", lines)
+    table = np.loadtxt(folder / "capacitances.dat", ndmin=2)
     if table.shape != (1, 3 * len(currents)):
-        raise MeasurementError(f"capacitors.dat holds {table.shape}, expected one row of {3 * len(currents)}")
+        raise MeasurementError(f"capacitances.dat holds {table.shape}, expected one row of {3 * len(currents)}")
     omega = 2 * math.pi * LOW_FREQ
-    return {name: -table[0, 3 * k + 2] / omega for k, name in enumerate(CAPACITORS)}
+    return [-table[0, 3 * k + 2] / omega for k in range(len(entries))]
 
 
-def amplifier(folder, netlist):
-    block = amp_block(netlist)
-    volts = operating_point(folder, netlist, block)
+def amplifier(folder, netlist, block, volts):
     devices = transistors(folder, block, volts)
     wiring = node_capacitances(netlist, BLOCK, NODES)
+    named = list(CAPACITORS.items())
+    loads = capacitances(folder, block, volts,
+                         [(model, nets, nets[0]) for _, (model, nets) in named]
+                         + [(model, nets, node) for _, model, nets, node in NODE_DEVICES])
     data = {name: asdict(value) for name, value in devices.items()}
     data.update(resistors(folder, block))
-    data.update(capacitors(folder, block))
+    data.update({name: value for (name, _), value in zip(named, loads)})
     data.update(wiring)
+    for (node, *_), value in zip(NODE_DEVICES, loads[len(named):]):
+        data[node] += value
     data["C_in"] += PAD
     data["C_out"] += PAD
     (folder / "amplifier.json").write_text(json.dumps(data, indent=1) + "\n")
@@ -310,13 +343,22 @@ def ghz(omega):
 def figures():
     folder = run_folder()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    amp, bare = amplifier(folder, netlist)
+    block = amp_block(netlist)
+    volts = operating_point(folder, "operating_point", netlist, block)
+    amp, bare = amplifier(folder, netlist, block, volts)
     prediction = predict(amp, R_S, R_L)
     loop = prediction.loop
 
+    # Open loop at the closed loop's operating point
+    open_netlist = open_loop_netlist(netlist)
+    open_volts = operating_point(folder, "open_loop_operating_point", open_netlist, block)
+    shift = max(abs(open_volts[net] - volts[net]) for net in volts)
+    if shift > OPEN_DC_SLACK:
+        raise MeasurementError(f"the open-loop run moves the operating point by {1e3 * shift:.3g} mV")
+
     model = run_model(folder, prediction)
     closed = run_transistors(folder, "transistors", netlist)
-    opened = run_transistors(folder, "open_loop", open_loop_netlist(netlist))
+    opened = run_transistors(folder, "open_loop", open_netlist)
 
     bw_model = bandwidth_3db(model)
     bw_transistors = bandwidth_3db(closed)
@@ -359,6 +401,7 @@ def figures():
         ("open_fit_error_pct",    100 * fit_error),
         ("open_bw_model_ghz",     prediction.open_loop_bandwidth / 1e9),
         ("open_bw_transistors_ghz", bandwidth_3db(opened) / 1e9),
+        ("open_dc_shift_mv",      1e3 * shift),
         ("pole_ghz",              ghz(pole_omega)),
         ("pole_q",                pole_q),
     ]
