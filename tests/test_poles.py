@@ -177,24 +177,30 @@ def hand(amp):
     G_m1 = Q1.g_m / (1 + Q1.g_m * amp.R_e1)
     shunt = 1 / (1 / amp.R_2a + Q2b.g_pi)
     g_meff = (Q2a.g_m + Q2a.g_m * Q2b.g_m * shunt) / (1 + Q2a.g_m * shunt)
-    G_m2 = g_meff / (1 + g_meff * amp.R_e2)
+
+    # b2 by Millman: the follower's 1/g_m2a against Rf1 returned to ground
+    follow = Q2a.g_m / (Q2a.g_m + 1 / amp.R_f1)
+    G_m2 = g_meff / (1 + g_meff * amp.R_e2) * follow
 
     R_load = par(amp.R_cc, R_L)
     R_in2 = (amp.R_f2 + R_load) / (1 + G_m2 * R_load)
     R_K1 = par(amp.R_c1, R_in2)
-    R_i = par(amp.R_f1 + amp.R_e2, amp.R_B, (1 + Q1.g_m * amp.R_e1) / Q1.g_pi)
+    R_i = par(amp.R_f1, amp.R_B, (1 + Q1.g_m * amp.R_e1) / Q1.g_pi)
 
+    # v(b2) = v(e2) + v_be2b per ampere of Q2b's collector current, through Rf1
+    v_b2 = amp.R_e2 + 1 / Q2b.g_m
     A_I = R_i * G_m1 * R_K1 * G_m2
-    beta_I = amp.R_e2 / (amp.R_f1 + amp.R_e2)
+    beta_I = v_b2 / amp.R_f1
     R_in = R_i / (1 + A_I * beta_I)
     T = A_I * beta_I / (1 + (1 + A_I * beta_I) * R_in / R_s)
 
-    # Equation (1) leaves out the current that Rf2 carries forward to OUT
-    A_V = G_m1 * R_K1 * (G_m2 - 1 / amp.R_f2) * par(amp.R_f2, amp.R_cc, R_L)
+    # Equation (1) leaves out the currents that Rf2 carries forward to OUT
+    # and Rf1 carries forward to b2
+    A_V = (G_m1 * R_K1 * (G_m2 - 1 / amp.R_f2) - (1 - follow) / v_b2) * par(amp.R_f2, amp.R_cc, R_L)
     A_VFS = R_in / (R_in + R_s) * A_V
 
     R_source = par(R_s, amp.R_B, (1 + Q1.g_m * amp.R_e1) / Q1.g_pi)
-    R_K2 = (R_source + amp.R_f1) / (R_source * G_m1 * G_m2 * amp.R_e2)
+    R_K2 = (R_source + amp.R_f1) / (R_source * G_m1 * G_m2 * v_b2)
     R_K = par(amp.R_c1, R_K2)
     R_out = par((amp.R_f2 + R_K) / (1 + G_m2 * R_K), amp.R_cc)
 
@@ -218,6 +224,54 @@ def test_open_loop_by_hand(amp, hand, name):
 def test_gain_is_twice_the_voltage_gain(amp, hand):
     # equation (12) at DC
     assert predicted(amp, 50.0, 50.0).s21 == pytest.approx(2 * hand["A_VFS"], rel=1e-9)
+
+
+# ---- Feedback from b2 ------------------------------------------------------
+
+def test_feedback_factor_from_b2(table):
+    # 7 ohm of R_e2 and 8 ohm of 1/g_m2b put 15 mV on b2 per mA of Q2b's
+    # collector current, and 300 ohm of Rf1 returns 0.05 of it. The
+    # report's R_e2 / (R_f1 + R_e2) gives 0.0228, R_e2 / R_f1 0.0233.
+    data = json.loads(json.dumps(table))
+    data["R_e2"], data["R_f1"], data["Q2b"]["g_m"] = 7.0, 300.0, 0.125
+    assert open_loop(amplifier_from(data), 50.0, 50.0).beta_I == pytest.approx(0.05, rel=1e-9)
+
+
+def nodal(amp, R_s, R_L, node):
+    """Node voltages (IN, n1, b2, e2, OUT) of the small-signal circuit at low
+    frequency for 1 A into node, with Cpk open and every g_m a terminal
+    value; R_s or R_L of None leaves that port open."""
+    Q1, Q2a, Q2b = amp.Q1, amp.Q2a, amp.Q2b
+    G_m1 = Q1.g_m / (1 + Q1.g_m * amp.R_e1)
+    g_in1 = Q1.g_pi / (1 + Q1.g_m * amp.R_e1)
+    G_s = 0.0 if R_s is None else 1 / R_s
+    G_L = 1 / amp.R_cc + (0.0 if R_L is None else 1 / R_L)
+    g_e2a = Q2a.g_m + Q2a.g_pi
+    g_e2b = Q2b.g_m + Q2b.g_pi
+    G_f1, G_f2, G_2a = 1 / amp.R_f1, 1 / amp.R_f2, 1 / amp.R_2a
+
+    IN, N1, B2, E2, OUT = range(5)
+    Y = np.zeros((5, 5))
+    Y[IN, [IN, B2]] = [G_s + 1 / amp.R_B + g_in1 + G_f1, -G_f1]
+    Y[N1, [IN, N1, B2, OUT]] = [G_m1, 1 / amp.R_c1 + G_f2 + Q2a.g_pi, -Q2a.g_pi, -G_f2]
+    Y[B2, [IN, N1, B2, E2]] = [-G_f1, -g_e2a, g_e2a + G_2a + Q2b.g_pi + G_f1, -G_2a - Q2b.g_pi]
+    Y[E2, [B2, E2]] = [-g_e2b - G_2a, 1 / amp.R_e2 + g_e2b + G_2a]
+    Y[OUT, [N1, B2, E2, OUT]] = [-G_f2, Q2b.g_m, -Q2b.g_m, G_L + G_f2]
+    current = np.zeros(5)
+    current[node] = 1.0
+    return np.linalg.solve(Y, current)
+
+
+@pytest.mark.parametrize("R_L", [50.0, 75.0])
+def test_resistive_figures_against_nodal_analysis(amp, R_L):
+    # Equations (1), (6) and (7) simplify the follower and the Darlington,
+    # so they follow a full nodal solution to a few per cent. A feedback
+    # factor of R_e2 alone or twice too large misses R_in by over 20 %.
+    loop = open_loop(amp, 50.0, R_L)
+    driven = nodal(amp, None, R_L, 0)
+    assert loop.R_in == pytest.approx(driven[0], rel=0.03)
+    assert loop.A_V == pytest.approx(driven[4] / driven[0], rel=0.01)
+    assert loop.R_out == pytest.approx(nodal(amp, 50.0, None, 4)[4], rel=0.01)
 
 
 # ---- A factor of 2 in any input moves a figure -----------------------------
@@ -246,10 +300,12 @@ SMALL = {
     "Q2a.C_pi": "every figure moves by 0 %, poles.py does not read Q2a's C_pi",
     "Q2a.C_cs": "every figure moves by 0 %, poles.py does not read Q2a's C_cs",
     "Q2a.r_b":  "every figure moves by 0 %, poles.py does not read Q2a's r_b",
-    "Q2a.C_mu": "largest change is bandwidth -0.831 %, 3.8 fF beside about 72 fF at n1",
-    "Q2b.g_pi": "largest change is T -0.419 %, r_pi2b of 2.7 kohm beside R_2a of 681 ohm in equation (17)",
-    "R_2a":     "largest change is T +0.833 %, g_meff stays near g_m2b as equation (17) says",
-    "C_b2":     "largest change is bandwidth -0.976 %, 5.8 fF of wiring at b2",
+    "Q2a.C_mu": "largest change is bandwidth -0.931 %, 3.8 fF beside about 72 fF at n1",
+    "Q2b.g_pi": "largest change is T -0.432 %, r_pi2b of 2.7 kohm beside R_2a of 681 ohm in equation (17)",
+    "R_2a":     "largest change is T +0.860 %, g_meff stays near g_m2b as equation (17) says",
+    "C_b2":     "largest change is bandwidth -0.516 %, 5.8 fF of wiring at b2",
+    "Q1.g_pi":  "largest change is R_in -0.871 %, r_in1 of 4.8 kohm beside Rf1 of 229 ohm and RB of 2 kohm",
+    "Q2b.r_b":  "largest change is bandwidth -0.696 %, 11.9 ohm beside 1/g_m2a of 38.5 ohm at b2",
 }
 
 
@@ -342,14 +398,15 @@ def test_reflections_use_their_own_termination(amp):
     G_m1 = Q1.g_m / (1 + Q1.g_m * amp.R_e1)
     shunt = par(amp.R_2a, 1 / Q2b.g_pi)
     g_meff = (Q2a.g_m + Q2a.g_m * Q2b.g_m * shunt) / (1 + Q2a.g_m * shunt)
-    G_m2 = g_meff / (1 + g_meff * amp.R_e2)
+    G_m2 = g_meff / (1 + g_meff * amp.R_e2) * amp.R_f1 / (amp.R_f1 + 1 / Q2a.g_m)
+    v_b2 = amp.R_e2 + 1 / Q2b.g_m
     r_in1 = (1 + Q1.g_m * amp.R_e1) / Q1.g_pi
     R_in2 = (amp.R_f2 + par(amp.R_cc, R_L)) / (1 + G_m2 * par(amp.R_cc, R_L))
-    R_i = par(amp.R_f1 + amp.R_e2, amp.R_B, r_in1)
+    R_i = par(amp.R_f1, amp.R_B, r_in1)
     A_I = R_i * G_m1 * par(amp.R_c1, R_in2) * G_m2
-    R_in = R_i / (1 + A_I * amp.R_e2 / (amp.R_f1 + amp.R_e2))
+    R_in = R_i / (1 + A_I * v_b2 / amp.R_f1)
     R_source = par(R_s, amp.R_B, r_in1)
-    R_K = par(amp.R_c1, (R_source + amp.R_f1) / (R_source * G_m1 * G_m2 * amp.R_e2))
+    R_K = par(amp.R_c1, (R_source + amp.R_f1) / (R_source * G_m1 * G_m2 * v_b2))
     R_out = par((amp.R_f2 + R_K) / (1 + G_m2 * R_K), amp.R_cc)
 
     assert prediction.R_in == pytest.approx(R_in, rel=1e-9)
@@ -456,7 +513,7 @@ def test_node_capacitances_known_sums():
 
     # C0 + C2, and not C1, whose ends are both in C_in
     assert found["C_in"] == pytest.approx(13.0e-15, rel=1e-12, abs=0)
-    # C3 + C4
+    # C3 + C4, and not the MIM X1, which the model bench probes as a device
     assert found["C_n1"] == pytest.approx(24.0e-15, rel=1e-12, abs=0)
     # C4 + c5
     assert found["C_out"] == pytest.approx(11.25e-15, rel=1e-12, abs=0)

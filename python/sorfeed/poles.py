@@ -7,6 +7,12 @@
 # Cmu with its Miller factor, Ccs, the pads and the wiring, Rc1 in the load of
 # Q1 and the Darlington's follower, and every g_m is a terminal value, so it
 # carries the emitter resistance re.
+#
+# The report's global loop returns from Q2b's emitter. Here Rf1 is
+# DC-coupled from b2, the base of Q2b, which the follower Q2a drives. For
+# Q2b's collector current b2 sits R_e2 + 1/g_m2b above ground, so that sum
+# takes the place of R_e2 in the feedback factor and in R_K2, and Rf1 loads
+# b2 against the follower's 1/g_m2a as well as IN.
 
 import json
 import math
@@ -222,24 +228,38 @@ class OpenLoop:
 def open_loop(amp, R_s, R_L):
     Q1, Q2a, Q2b = amp.Q1, amp.Q2a, amp.Q2b
 
+    # ---- Feedback tap at b2
+    # b2 follows Q2b's collector current i_c as v(b2) = i_c (R_e2 + 1/g_m2b),
+    # because v_be2b = i_c/g_m2b in the band. Its source is the follower's
+    # 1/g_m2a, which Rf1, returned to ground in the open loop, divides by tap.
+    R_e2b = amp.R_e2 + 1 / Q2b.g_m
+    R_b2 = 1 / Q2a.g_m
+    tap = amp.R_f1 / (amp.R_f1 + R_b2)
+
     # ---- Gains and resistances, equations (1) to (8)
     G_m1 = transconductance(Q1.g_m, amp.R_e1)
-    G_m2 = transconductance(effective_transconductance(Q2a, Q2b, amp.R_2a), amp.R_e2)
+    G_m2 = transconductance(effective_transconductance(Q2a, Q2b, amp.R_2a), amp.R_e2) * tap
     R_L_ = parallel(amp.R_cc, R_L)
     R_in2 = (amp.R_f2 + R_L_) / (1 + G_m2 * R_L_)
     R_K1 = parallel(amp.R_c1, R_in2)
     r_in1 = (1 + Q1.g_m * amp.R_e1) / Q1.g_pi
-    R_i = parallel(amp.R_f1 + amp.R_e2, amp.R_B, r_in1)
+    R_i = parallel(amp.R_f1, amp.R_B, r_in1)
 
+    # b2 holds R_e2b per ampere of i_c whatever Rf1 draws, so Rf1 alone
+    # loads IN and a virtual-ground input takes back R_e2b / R_f1 of i_c.
+    # The report's emitter tap shares i_c between R_e2 and R_f1 instead.
     A_I = R_i * G_m1 * R_K1 * G_m2
-    beta_I = amp.R_e2 / (amp.R_f1 + amp.R_e2)
+    beta_I = R_e2b / amp.R_f1
     R_in = R_i / (1 + A_I * beta_I)
     T = A_I * beta_I / (1 + (1 + A_I * beta_I) * R_in / R_s)
-    A_V = G_m1 * R_K1 * (G_m2 - 1 / amp.R_f2) * parallel(amp.R_f2, R_L_)
+
+    # Equation (1) with the current that Rf1 carries forward from IN into
+    # b2, beside the one that Rf2 carries from n1 to OUT
+    A_V = (G_m1 * R_K1 * (G_m2 - 1 / amp.R_f2) - (1 - tap) / R_e2b) * parallel(amp.R_f2, R_L_)
     A_VFS = R_in / (R_in + R_s) * A_V
 
     R_s_ = parallel(R_s, amp.R_B, r_in1)
-    R_K2 = (R_s_ + amp.R_f1) / (R_s_ * G_m1 * G_m2 * amp.R_e2)
+    R_K2 = (R_s_ + amp.R_f1) / (R_s_ * G_m1 * G_m2 * R_e2b)
     R_K = parallel(amp.R_c1, R_K2)
     R_out = parallel((amp.R_f2 + R_K) / (1 + G_m2 * R_K), amp.R_cc)
 
@@ -258,7 +278,10 @@ def open_loop(amp, R_s, R_L):
     C_a = amp.C_n1 + 2 * Q1.C_cs + Q1.C_mu + Q2a.C_mu
     omega_a = G_a / C_a
 
-    R_b2 = 1 / Q2a.g_m
+    # Rf1 is left out of b2's time constant. In the open-loop run at
+    # slow_cold on the schematic, halving Rf1 moved the -3 dB frequency of
+    # v(b2)/v(n1) from 43.0 to 44.9 GHz, where R_b2 // R_f1 would raise
+    # omega_b2 from 55 to 64 GHz.
     R_o = parallel(R_L_, amp.R_f2)
     tau_b2 = ((Q2b.C_pi / (1 + Q2b.g_m * amp.R_e2) + amp.C_b2) * (R_b2 + Q2b.r_b)
               + Q2b.C_mu * R_b2 * (1 + G_m2 * R_o))
@@ -282,7 +305,7 @@ def open_loop(amp, R_s, R_L):
 # Equation (11) closes one input pole and one output pole with a loop gain
 # of the same shape. Here the output stage brings the local loop's pair
 # L(s) = (1 - s/P_L1)(1 - s/P_L2), Cpk lifts G_m1 by K(s), and the loop
-# samples Q2b's emitter, which follows b2 but not OUT, so
+# returns from b2, which carries its own pole but not OUT's, so
 #   A(s) = A_V K(s) / ((1 + s/omega_p1) L(s))
 #   T(s) = T K(s) (1 + s/omega_q) / ((1 + s/omega_b2)(1 + s/omega_p1) L(s))
 # and S21 = A / (1 + T) has the denominator

@@ -1,5 +1,5 @@
 * Node capacitance case for tests/test_poles.py, hand-written
-.subckt sorfeed_amp vcca in out e2 n1 gnd vbias
+.subckt sorfeed_amp vcc vcca in out e2 gnd vbias pd
 C0 in gnd 12.5f
 C1 in pad_in 3f
 C2 pad_in gnd 0.5fF
@@ -9,7 +9,7 @@ c5 out gnd 7.25e-15
 C6 e2 gnd 9f
 * C7 n1 gnd 1p
 R0 in n1 100
-X1 f1 e2 cap_cmim l=70u w=70u
+X1 n1 gnd cap_cmim l=3.6u w=3.6u
 .ends
 
 .subckt sorfeed_bias vcca vbias e2 gnd
