@@ -384,7 +384,16 @@ so that it carries the emitter resistance re. The output stage is split at
 the local loop: the node n1 with Rf2 returned to ground, and the path
 through the Darlington to OUT, which equation (11) closes with the local
 loop gain. The global loop then closes the input pole and the local pair.
-The equations are listed below, with R_L' = Rcc // RL.
+
+The report takes the global loop from the emitter of Q2b. In sorfeed Rf1
+is DC-coupled from b2, the base of Q2b, which the follower Q2a drives.
+Within the band b2 sits (Re2 + 1/g_m2b) i_c above ground for Q2b's
+collector current i_c, because v_be2b = i_c / g_m2b, and it holds that
+voltage whatever Rf1 draws. Rf1 therefore loads IN by itself, a
+virtual-ground input takes back (Re2 + 1/g_m2b) / Rf1 of i_c, and Rf1 loads
+b2 against the follower's 1/g_m2a, which divides G_m2 by
+k_b2 = Rf1 / (Rf1 + 1/g_m2a). The equations are listed below, with
+R_L' = Rcc // RL.
 
 .. list-table::
    :header-rows: 1
@@ -394,23 +403,27 @@ The equations are listed below, with R_L' = Rcc // RL.
      - Expression
      - Report
    * - G_m1, G_m2
-     - g_m / (1 + g_m R_e), with g_meff of the Darlington for Q2
+     - g_m / (1 + g_m R_e), with g_meff of the Darlington for Q2, and G_m2
+       times k_b2
      - section 3.1, (17)
    * - R_in2, R_K1
      - (Rf2 + R_L') / (1 + G_m2 R_L'), and Rc1 // R_in2 as the load of Q1
      - (3), (6)
    * - A_I, beta_I
-     - R_i G_m1 R_K1 G_m2 with R_i = (Rf1 + Re2) // RB // r_in1, and
-       Re2 / (Rf1 + Re2)
+     - R_i G_m1 R_K1 G_m2 with R_i = Rf1 // RB // r_in1, and
+       (Re2 + 1/g_m2b) / Rf1
      - (3)
    * - R_in, T
      - R_i / (1 + A_I beta_I), and A_I beta_I / (1 + (1 + A_I beta_I) R_in / Rs)
      - (6), (5)
    * - A_V, S21(0)
-     - G_m1 R_K1 (G_m2 - 1/Rf2)(Rf2 // R_L'), and 2 R_in / (R_in + Rs) A_V
+     - [G_m1 R_K1 (G_m2 - 1/Rf2) - (1 - k_b2) / (Re2 + 1/g_m2b)](Rf2 // R_L'),
+       where the second term is the current that Rf1 carries forward into
+       b2, and 2 R_in / (R_in + Rs) A_V
      - (1), (2), (12)
    * - R_out
-     - ((Rf2 + R_K) / (1 + G_m2 R_K)) // Rcc, with R_K = Rc1 // R_K2
+     - ((Rf2 + R_K) / (1 + G_m2 R_K)) // Rcc, with R_K = Rc1 // R_K2 and
+       Re2 + 1/g_m2b in place of Re2 in R_K2
      - (7), (8)
    * - omega_p1
      - 1 / [C_pi1 / (1 + g_m1 Re1) (R_1 + r_b1) + (C_in + C_mu1 (1 + G_m1 (R_K1 + 1/g_m1))) R_1],
@@ -421,7 +434,11 @@ The equations are listed below, with R_L' = Rcc // RL.
      - (10)
    * - omega_b2, omega_q
      - 1/tau_b2 and 1/(tau_b2 + tau_out): the base node of Q2b driven by
-       1/g_m2a, and OUT at R_L' // Rf2 with C_out, C_cs2 and C_mu2
+       1/g_m2a, and OUT at R_L' // Rf2 with C_out, C_cs2 and C_mu2. Rf1 is
+       left out of tau_b2. Halving it moved the -3 dB frequency of
+       v(b2)/v(n1) in the open-loop run (slow_cold, schematic) from 43.0 to
+       44.9 GHz, where 1/g_m2a // Rf1 would raise omega_b2 from 55 to
+       64 GHz.
      - (10)
    * - T_2, P_L1, P_L2
      - local loop gain (1/R_in2 - 1/Rf2) / (1/Rc1 + 1/Rf2), and its closed
@@ -438,8 +455,8 @@ The equations are listed below, with R_L' = Rcc // RL.
      - roots of D with -Rs for S11 and with -RL for S22
      - (13), (14)
 
-The global loop samples the emitter current of Q2b, which follows b2 but
-not OUT, so its loop gain carries (1 + s/omega_q)/(1 + s/omega_b2) where
+The global loop returns from b2, which carries its own pole but not that
+of OUT, so its loop gain carries (1 + s/omega_q)/(1 + s/omega_b2) where
 the forward path carries the whole local pair, and S21 keeps the zeros at
 omega_b2 and omega_k. With one local pole, no Cpk and omega_b2 equal to
 omega_q, D(s) is equation (11) again. D has five roots, of which two real
@@ -465,13 +482,17 @@ takes every input from the extracted netlists and the corner's models.
   netlist's own parameters.
 * The node capacitances are the sums of the extraction's capacitors on IN,
   on n1 with the collector of Q1, on b2 and on OUT, plus the 30 fF pads on
-  IN and OUT.
+  IN and OUT. The ESD diodes on IN, and Cn1 and the n1 clamp on n1, are
+  each simulated alone at their operating point and added to their node.
 
 The inputs of each corner are kept in amplifier.json in the run folder. The
 bench then simulates the compiled model and the transistors with the sparam
 bench's own sweep and ports, and runs the open-loop circuit of the
-transistors, with the Rf1 and Cf1 branch returned to ground at IN and a copy
-of it from e2 to ground.
+transistors. There Rf1's end at b2 moves to a node that an ideal 1 H bench
+inductor ties to b2 and an ideal 1 F bench capacitor grounds, and a copy of
+Rf1 runs from b2 to that node. Rf1 thus keeps its DC, while for AC it loads
+IN and b2 to ground as the loop does. The bench refuses the run when any
+bias node of the open loop lies more than 0.1 mV from the closed loop's.
 
 8.3 Poles against the transistors
 ---------------------------------
@@ -537,8 +558,8 @@ except S11 at the fast corners, where both lie below -24 dB. At 6 GHz they
 agree within 2.9 dB. The largest
 difference at 6 GHz is S22 at tt (-11.7 against -14.6 dB), where the zeros
 from -RL put the rise of S22 lower than the output node gives it. Below
-1 GHz the model holds no Cf1, Cf2 or servo, so it does not follow the
-transistors' return loss there (figure 4).
+1 GHz the model holds neither the servo nor the HBTs' thermal response,
+so it does not follow the transistors' return loss there (figure 4).
 
 ===========  ============  ============  ============  ============
 Corner       S11, 1 GHz    S11, 6 GHz    S22, 1 GHz    S22, 6 GHz
