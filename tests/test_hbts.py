@@ -25,10 +25,11 @@ def test_every_hbt_of_the_blocks_is_listed():
     assert sorted(instance.split(".")[-1] for *_, instance, _ in hbts.DEVICES) == sorted(name.lower() for name in written)
 
 
-def test_sink_has_its_own_emitter_net():
+def test_sense_pair_has_its_own_emitter_nets():
     table = {name: row for name, *row in hbts.DEVICES}
-    assert table["qs"][:3] == ["vbias", "xbias.lineq", "xbias.qse"]
-    assert table["qref"][2] == "xbias.ref"
+    assert table["qout"][:3] == ["xbias.oc", "xbias.line", "xbias.se"]
+    assert table["qm"][2] == "xbias.sm"
+    assert table["qref"][2] == "xbias.sr"
     assert table["q1"][1] == "{in}"
     assert table["q2b"][:3] == ["{out}", "xamp.b2", "e2"]
 
@@ -108,5 +109,5 @@ def test_every_vector_of_the_table_is_saved(deck, post):
 
 
 def test_saved_reader_sees_a_missing_node():
-    assert "xa.xbias.qse" in saved("startup.sp")
+    assert "xa.xbias.se" in saved("startup.sp")
     assert "xa.xbias.nothing" not in saved("startup.sp")

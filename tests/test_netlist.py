@@ -31,10 +31,10 @@ spec.loader.exec_module(bench)
 def test_reader_joins_continuations_and_skips_other_elements():
     cells = read_subcircuits(EXTRACTED)
     amp = subcircuit(cells, "sorfeed_amp")
-    assert amp.ports == ("vcca", "in", "out", "e2", "n1", "gnd", "vbias")
+    assert amp.ports == ("vcc", "vcca", "in", "out", "e2", "gnd", "vbias", "pd")
     first = amp.instances[0]
     assert (first.name, first.pins, first.model) == ("x0", ("q1c", "in", "e1", "gnd"), "npn13g2")
-    assert first.params == {"nx": "6", "le": "0.96u", "we": "0.12u"}
+    assert first.params == {"nx": "5", "le": "0.96u", "we": "0.12u"}
     assert (first.first, first.last) == (8, 9)
     # capacitors of the wiring are no instances
     assert all(instance.name.startswith("x") for instance in amp.instances)
@@ -51,9 +51,9 @@ def test_reader_refuses_broken_structure():
 
 def test_parameter_set_and_replaced():
     cells = read_subcircuits(EXTRACTED)
-    qref = find_device(subcircuit(cells, "sorfeed_bias"), "npn13G2", ("rc", "line", "ref"), ordered=True)
+    qref = find_device(subcircuit(cells, "sorfeed_bias"), "npn13G2", ("rc", "line", "sr"), ordered=True)
     text = set_parameter(EXTRACTED, qref, "selft", "0")
-    again = find_device(subcircuit(read_subcircuits(text), "sorfeed_bias"), "npn13G2", ("rc", "line", "ref"), ordered=True)
+    again = find_device(subcircuit(read_subcircuits(text), "sorfeed_bias"), "npn13G2", ("rc", "line", "sr"), ordered=True)
     assert again.params == {"nx": "10", "selft": "0"}
     text = set_parameter(text, again, "SELFT", "1")
     assert "selft=1" in text and "selft=0" not in text
@@ -61,10 +61,10 @@ def test_parameter_set_and_replaced():
 
 # ---- Devices by nets -------------------------------------------------------
 
-@pytest.mark.parametrize("nets", [("in", "f1"), ("f1", "in")])
+@pytest.mark.parametrize("nets", [("in", "b2"), ("b2", "in")])
 def test_resistor_found_with_either_end_first(nets):
     amp = subcircuit(read_subcircuits(EXTRACTED), "sorfeed_amp")
-    assert find_device(amp, "rppd", nets, ordered=False).name == "x15"
+    assert find_device(amp, "rppd", nets, ordered=False).name == "x13"
 
 
 def test_hbt_pins_compared_in_order():
@@ -78,21 +78,21 @@ def test_missing_and_doubled_devices_fail():
     amp = subcircuit(read_subcircuits(EXTRACTED), "sorfeed_amp")
     with pytest.raises(MeasurementError, match="no rppd on in, e2 in sorfeed_amp"):
         find_device(amp, "rppd", ("in", "e2"), ordered=False)
-    doubled = EXTRACTED.replace("X21 in vbias", "X22 f1 in gnd rppd w=2u l=1.2u\nX21 in vbias")
+    doubled = EXTRACTED.replace("X14 in vbias", "X22 b2 in gnd rppd w=2u l=1.2u\nX14 in vbias")
     amp = subcircuit(read_subcircuits(doubled), "sorfeed_amp")
-    with pytest.raises(MeasurementError, match="2 devices rppd on in, f1 in sorfeed_amp: x15, x22"):
-        find_device(amp, "rppd", ("in", "f1"), ordered=False)
+    with pytest.raises(MeasurementError, match="2 devices rppd on in, b2 in sorfeed_amp: x13, x22"):
+        find_device(amp, "rppd", ("in", "b2"), ordered=False)
 
 
 def test_cut_moves_only_the_named_pin():
     amp = subcircuit(read_subcircuits(EXTRACTED), "sorfeed_amp")
-    device = find_device(amp, "rppd", ("f2", "n1"), ordered=False)
+    device = find_device(amp, "rppd", ("out", "n1"), ordered=False)
     text, cut = cut_pin(EXTRACTED, device, "n1")
     assert cut == "n1_loopcut"
-    assert "x10 n1_loopcut f2 gnd rppd w=2u l=4u" in text.split("\n")
+    assert "x11 n1_loopcut out gnd rppd w=2u l=5.1u" in text.split("\n")
     assert "X4 n1 vcca gnd rppd w=12u l=3.4u" in text.split("\n")
-    with pytest.raises(MeasurementError, match="0 pins on out"):
-        cut_pin(EXTRACTED, device, "out")
+    with pytest.raises(MeasurementError, match="0 pins on b2"):
+        cut_pin(EXTRACTED, device, "b2")
 
 
 def test_one_block_instance_in_the_top():
@@ -125,11 +125,11 @@ def test_helper_loop_alone_runs_qref_cool(cells):
         netlist, _, _ = bench.prepare(cells, name, *loop)
         bias = subcircuit(read_subcircuits(netlist), "sorfeed_bias")
         cooled = [instance.pins[:3] for instance in bias.instances if instance.params.get("selft") == "0"]
-        assert cooled == ([("rc", "line", "ref")] if name == "helper" else [])
+        assert cooled == ([("rc", "line", "sr")] if name == "helper" else [])
 
 
 def test_cut_not_found_names_the_loop_nets():
-    broken = EXTRACTED.replace("X21 in vbias", "X21 in vbias_moved")
+    broken = EXTRACTED.replace("X14 in vbias", "X14 in vbias_moved")
     with pytest.raises(MeasurementError, match="no rppd on vbias, in in sorfeed_amp"):
         bench.prepare(broken, *bench.LOOPS[2])
 
