@@ -15,15 +15,36 @@ from .measure import (
     s21_db_at,
     worst_case,
 )
-from .pulse import PulseFigures, low_magnitude, magnitude_at, peaking_db, pulse_figures
+from .pulse import (
+    PulseFigures,
+    flatness_db,
+    low_magnitude,
+    magnitude_at,
+    peaking_db,
+    pulse_figures,
+)
+from .channel import (
+    EchoFigures,
+    baseline,
+    compression_point,
+    echo_figures,
+    pulse_peak,
+    recovery_time,
+    tail_pct,
+)
 from .wrdata import read_complex, read_waveform, read_wrdata
 
 __all__ = [
+    "EchoFigures",
     "MeasurementError",
     "PulseFigures",
     "bandwidth_3db",
+    "baseline",
     "check_orientation",
+    "compression_point",
     "db_at",
+    "echo_figures",
+    "flatness_db",
     "group_delay",
     "group_delay_variation",
     "low_magnitude",
@@ -33,10 +54,13 @@ __all__ = [
     "mu_min",
     "peaking_db",
     "pulse_figures",
+    "pulse_peak",
     "read_complex",
     "read_network",
     "read_waveform",
     "read_wrdata",
+    "recovery_time",
     "s21_db_at",
+    "tail_pct",
     "worst_case",
 ]

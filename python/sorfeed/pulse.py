@@ -165,3 +165,23 @@ def peaking_db(freq, h, reference=None):
         return float(np.max(magnitude) - magnitude[0])
     base = 20 * np.log10(magnitude_at(freq, h, reference))
     return float(max(np.max(magnitude[freq >= reference], initial=base), base) - base)
+
+
+def flatness_db(freq, h, low, high):
+    """Largest |h| from low to high in dB over its value at high."""
+    freq, h = _response(freq, h)
+    low, high = float(low), float(high)
+    if not (math.isfinite(low) and math.isfinite(high)) or not low < high:
+        raise MeasurementError(f"band {low:g} to {high:g} Hz is empty or not finite")
+    if not freq[0] <= low or not high <= freq[-1]:
+        raise MeasurementError(
+            f"band {low:g} to {high:g} Hz reaches outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+
+    inside = (freq > low) & (freq < high)
+    with np.errstate(divide="ignore"):
+        magnitude = 20 * np.log10(np.abs(h[inside]))
+    edges = [magnitude_at(freq, h, at) for at in (low, high)]
+    if not all(math.isfinite(edge) and edge > 0 for edge in edges):
+        raise MeasurementError(f"response is zero or not finite at {low:g} or {high:g} Hz")
+    edges = [20 * math.log10(edge) for edge in edges]
+    return float(np.max(magnitude, initial=max(edges)) - edges[1])

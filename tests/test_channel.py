@@ -1,0 +1,312 @@
+# ----------------------------------------------------------------------------
+# test_channel.py    Tail, recovery and compression against known answers
+# ----------------------------------------------------------------------------
+
+import math
+import numpy as np
+import pytest
+
+from sorfeed import (
+    MeasurementError,
+    baseline,
+    compression_point,
+    echo_figures,
+    flatness_db,
+    pulse_peak,
+    recovery_time,
+    tail_pct,
+)
+
+START  = 100e-12
+END    = 330e-12
+OFFSET = 0.8e-3       # V, output ahead of the pulse
+
+
+def triangle(t, centre, half_width, height):
+    return height * np.clip(1 - np.abs(t - centre) / half_width, 0, None)
+
+
+def timebase(stop, step=10e-12):
+    return np.arange(0, stop + step / 2, step)
+
+
+# ---- Flatness ----------------------------------------------------------------
+
+def shelf(freq):
+    # 4000 ohm below 10 MHz, falling to about 1000 ohm by 1 GHz
+    return 1000 * (1 + 3 / (1 + 1j * freq / 10e6))
+
+
+def resonance(freq, centre, quality):
+    x = freq / centre
+    return 1 / (1 - x ** 2 + 1j * x / quality)
+
+
+FREQ = np.geomspace(100e3, 50e9, 4001)
+
+
+def test_flatness_of_a_shelf():
+    expected = 20 * math.log10(abs(shelf(1e6)) / abs(shelf(1e9)))
+    assert flatness_db(FREQ, shelf(FREQ), 1e6, 1e9) == pytest.approx(expected, abs=0.01)
+    assert expected == pytest.approx(12.0, abs=0.1)
+
+
+def bump(freq, centre, peak_db):
+    return (10 ** (peak_db / 20) - 1) * np.exp(-np.log10(freq / centre) ** 2 / 0.01)
+
+
+@pytest.mark.parametrize("first, second", [(6.0, 3.0), (3.0, 6.0)])
+def test_flatness_takes_the_larger_bump(first, second):
+    # two bumps of unequal height inside the band, in both orders, over a
+    # response that is flat at 1 GHz
+    h = 1 + bump(FREQ, 5e6, first) + bump(FREQ, 200e6, second)
+    assert flatness_db(FREQ, h, 1e6, 1e9) == pytest.approx(6.0, abs=0.01)
+
+
+def test_flatness_ignores_peaks_outside_the_band():
+    h = resonance(FREQ, 5e9, 3.0)
+    assert flatness_db(FREQ, h, 1e6, 1e9) == pytest.approx(0.0, abs=0.01)
+
+
+def test_flatness_of_a_falling_response_is_zero_or_more():
+    h = 1 / (1 + 1j * FREQ / 100e6)
+    found = flatness_db(FREQ, h, 1e6, 1e9)
+    assert found == pytest.approx(20 * math.log10(abs(1 + 10j) / abs(1 + 0.01j)), abs=0.01)
+
+
+@pytest.mark.parametrize("garble", ["short_sweep", "nan", "backwards", "empty_band"])
+def test_flatness_refuses_bad_input(garble):
+    freq, h, low, high = FREQ.copy(), shelf(FREQ), 1e6, 1e9
+    if garble == "short_sweep":
+        freq, h = freq[freq >= 10e6], h[freq >= 10e6]
+    elif garble == "nan":
+        h[1000] = np.nan
+    elif garble == "backwards":
+        freq[1000], freq[1001] = freq[1001], freq[1000]
+    else:
+        low, high = 1e9, 1e6
+    with pytest.raises(MeasurementError):
+        flatness_db(freq, h, low, high)
+
+
+# ---- Baseline and peak ---------------------------------------------------------
+
+def test_baseline_and_peak():
+    t = timebase(600e-12, 0.5e-12)
+    v = OFFSET + triangle(t, 300e-12, 150e-12, 0.1)
+    assert baseline(t, v, START) == pytest.approx(OFFSET, abs=1e-12)
+    assert pulse_peak(t, v, START) == pytest.approx(0.1, rel=1e-3)
+    assert pulse_peak(t, v, START, 200e-12) == pytest.approx(0.1 / 3, rel=1e-2)
+
+
+def test_negative_pulse_has_no_peak():
+    t = timebase(600e-12, 0.5e-12)
+    with pytest.raises(MeasurementError, match="never rises"):
+        pulse_peak(t, OFFSET - triangle(t, 300e-12, 150e-12, 0.1), START)
+
+
+def test_baseline_needs_trace_ahead_of_the_pulse():
+    t = timebase(600e-12, 0.5e-12) + 200e-12
+    with pytest.raises(MeasurementError):
+        baseline(t, np.zeros(t.size), START)
+
+
+# ---- Tail ----------------------------------------------------------------------
+
+def tail_trace(first, second, stop=51e-9):
+    # a large bump 0.5 ns after the pulse, inside the 1 ns guard, then two
+    # bumps of the given heights at 5 ns and 20 ns after it
+    t = timebase(stop)
+    v = (OFFSET + triangle(t, 300e-12, 150e-12, 0.1)
+         + triangle(t, END + 0.5e-9, 0.3e-9, 0.02)
+         + triangle(t, END + 5e-9, 1e-9, first)
+         + triangle(t, END + 20e-9, 1e-9, second))
+    return t, v
+
+
+@pytest.mark.parametrize("first, second", [(-3e-3, 2e-3), (2e-3, -3e-3), (3e-3, -2e-3), (-2e-3, 3e-3)])
+def test_tail_takes_the_largest_magnitude(first, second):
+    t, v = tail_trace(first, second)
+    assert tail_pct(t, v, START, END, 0.1, 1e-9, 50e-9) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_tail_scales_with_the_given_peak():
+    t, v = tail_trace(3e-3, 0)
+    assert tail_pct(t, v, START, END, 0.2, 1e-9, 50e-9) == pytest.approx(1.5, abs=1e-6)
+
+
+def test_tail_window_ends_where_asked():
+    t, v = tail_trace(0, 0)
+    v = v + triangle(t, END + 50.5e-9, 0.2e-9, 5e-3)
+    assert tail_pct(t, v, START, END, 0.1, 1e-9, 50e-9) == pytest.approx(0.0, abs=1e-9)
+    assert tail_pct(t, v, START, END, 0.1, 1e-9, 50.5e-9) == pytest.approx(5.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["short_trace", "nan", "backwards", "zero_peak", "end_before_start"])
+def test_tail_refuses_bad_input(garble):
+    t, v = tail_trace(3e-3, 0)
+    start, end, peak = START, END, 0.1
+    if garble == "short_trace":
+        t, v = tail_trace(3e-3, 0, stop=40e-9)
+    elif garble == "nan":
+        v[2000] = np.nan
+    elif garble == "backwards":
+        t[2000] = t[1990]
+    elif garble == "zero_peak":
+        peak = 0.0
+    else:
+        start, end = END, START
+    with pytest.raises(MeasurementError):
+        tail_pct(t, v, start, end, peak, 1e-9, 50e-9)
+
+
+# ---- Recovery --------------------------------------------------------------------
+
+BAND  = 1.4e-3
+WATCH = 300e-9
+
+
+def decay(t, height, tau):
+    return height * np.exp(-np.clip(t - END, 0, None) / tau) * (t >= END)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recovery_of_an_exponential(sign):
+    t = timebase(END + WATCH + 1e-9)
+    v = OFFSET + triangle(t, 215e-12, 115e-12, 0.4) + sign * decay(t, 0.05, 20e-9)
+    expected = 20e-9 * math.log(0.05 / BAND)
+    assert recovery_time(t, v, START, END, BAND, WATCH) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("early, late", [(3e-3, -3e-3), (-3e-3, 3e-3), (6e-3, 2e-3), (2e-3, 6e-3)])
+def test_recovery_follows_the_last_excursion(early, late):
+    # the band is left for the last time 2 * (1 - BAND / height) ns from the
+    # centre of the later triangle, whatever the signs and heights
+    t = timebase(END + WATCH + 1e-9)
+    v = OFFSET + triangle(t, END + 10e-9, 2e-9, early) + triangle(t, END + 100e-9, 2e-9, late)
+    expected = 100e-9 + 2e-9 * (1 - BAND / abs(late))
+    assert recovery_time(t, v, START, END, BAND, WATCH) == pytest.approx(expected, rel=1e-4)
+
+
+def test_recovery_uses_the_baseline_ahead_of_the_pulse():
+    # the output rests 0.8 mV above zero, so a band taken about zero would end
+    # the 1.4 mV band at a different time
+    t = timebase(END + WATCH + 1e-9)
+    v = OFFSET + decay(t, -0.05, 20e-9)
+    expected = 20e-9 * math.log(0.05 / BAND)
+    assert recovery_time(t, v, START, END, BAND, WATCH) == pytest.approx(expected, rel=1e-3)
+    assert recovery_time(t, v - OFFSET, START, END, BAND, WATCH) == pytest.approx(expected, rel=1e-3)
+
+
+def test_recovery_inside_the_band_at_once_is_zero():
+    t = timebase(END + WATCH + 1e-9)
+    v = OFFSET + triangle(t, 215e-12, 115e-12, 0.4) + decay(t, 0.5e-3, 1e-9)
+    assert recovery_time(t, v, START, END, BAND, WATCH) == 0.0
+
+
+def test_recovery_that_never_settles_gives_no_figure():
+    t = timebase(END + WATCH + 1e-9)
+    v = OFFSET + decay(t, 0.05, 200e-9)
+    with pytest.raises(MeasurementError, match="watch"):
+        recovery_time(t, v, START, END, BAND, WATCH)
+
+
+def test_recovery_outside_the_band_only_at_the_end_gives_no_figure():
+    t = timebase(END + WATCH + 1e-9)
+    v = OFFSET + triangle(t, END + WATCH, 1e-9, 5e-3)
+    with pytest.raises(MeasurementError, match="watch"):
+        recovery_time(t, v, START, END, BAND, WATCH)
+
+
+@pytest.mark.parametrize("garble", ["short_trace", "nan", "backwards", "zero_band", "end_before_start"])
+def test_recovery_refuses_bad_input(garble):
+    t = timebase(END + WATCH + 1e-9)
+    v = OFFSET + decay(t, 0.05, 20e-9)
+    start, end, band = START, END, BAND
+    if garble == "short_trace":
+        t, v = t[t < 200e-9], v[t < 200e-9]
+    elif garble == "nan":
+        v[5000] = np.nan
+    elif garble == "backwards":
+        t[5000] = t[4000]
+    elif garble == "zero_band":
+        band = 0.0
+    else:
+        start, end = END, START
+    with pytest.raises(MeasurementError):
+        recovery_time(t, v, start, end, band, WATCH)
+
+
+# ---- Echo ------------------------------------------------------------------------
+
+def test_echo_on_a_residual():
+    t = timebase(10e-9, 1e-12)
+    v = (OFFSET + triangle(t, 215e-12, 115e-12, 0.4) + 0.02 * (t >= END)
+         + triangle(t, 3.3e-9, 0.2e-9, 0.014))
+    echo = echo_figures(t, v, START, 3.1e-9, 3.83e-9)
+    assert echo.residual == pytest.approx(0.02, abs=1e-9)
+    assert echo.height == pytest.approx(0.014, abs=1e-6)
+
+
+def test_echo_before_the_pulse_is_refused():
+    t = timebase(10e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        echo_figures(t, np.zeros(t.size), 3.1e-9, START, 1e-9)
+
+
+# ---- Compression -------------------------------------------------------------------
+
+def limiter(amplitude, gain=700.0, ceiling=0.38):
+    return ceiling * np.tanh(gain * amplitude / ceiling)
+
+
+def exact_compression(reference=20e-6, gain=700.0, ceiling=0.38):
+    # tanh(x) / x falls 1 dB below its value at the reference at one x;
+    # bisection on it
+    x = gain * reference / ceiling
+    low, high, target = x, 3.0, 10 ** (-1 / 20) * math.tanh(x) / x
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if math.tanh(middle) / middle > target else (low, middle)
+    return low * ceiling / gain
+
+
+def test_compression_of_a_soft_limiter():
+    amplitudes = np.geomspace(20e-6, 2e-3, 400)
+    found = compression_point(amplitudes, limiter(amplitudes))
+    assert found == pytest.approx(exact_compression(), rel=1e-3)
+
+
+def test_compression_on_a_coarse_sweep():
+    amplitudes = np.array([20, 100, 200, 300, 400, 450, 500, 550, 600, 700, 800, 1000, 1500, 2000]) * 1e-6
+    found = compression_point(amplitudes, limiter(amplitudes))
+    assert found == pytest.approx(exact_compression(), rel=0.02)
+
+
+def test_compression_takes_the_first_fall():
+    amplitudes = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    gains_db = np.array([0.0, -0.5, -1.5, -0.2, -3.0])
+    peaks = amplitudes * 10 ** (gains_db / 20)
+    expected = 10 ** (math.log10(2) + 0.5 * (math.log10(3) - math.log10(2)))
+    assert compression_point(amplitudes, peaks) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["never", "falling", "nan", "negative", "short", "unequal"])
+def test_compression_refuses_bad_input(garble):
+    amplitudes = np.array([20, 100, 200, 500, 1000, 2000]) * 1e-6
+    peaks = limiter(amplitudes)
+    if garble == "never":
+        amplitudes = amplitudes / 10
+        peaks = limiter(amplitudes)
+    elif garble == "falling":
+        amplitudes, peaks = amplitudes[::-1], peaks[::-1]
+    elif garble == "nan":
+        peaks[2] = np.nan
+    elif garble == "negative":
+        peaks[0] = -peaks[0]
+    elif garble == "short":
+        amplitudes, peaks = amplitudes[:2], peaks[:2]
+    else:
+        peaks = peaks[:-1]
+    with pytest.raises(MeasurementError):
+        compression_point(amplitudes, peaks)
