@@ -10,8 +10,9 @@ iref   vcc   iref  200u
 vpd    pd    0     0
 
 * ---- Photodiode and double bond wire ------------------------------------
-* 200 uA for 200 ps between the 50 % points, 30 ps edges, starting at 100 ps
-ipd    0     pdn   dc 0  ac 1  pulse(0 200u 100p 30p 30p 170p 10n)
+* 200 uA for 200 ps between the 50 % points, 30 ps edges, starting at 100 ps;
+* one pulse only, because the tail run watches the output for 50 ns after it
+ipd    0     pdn   dc 0  ac 1  pulse(0 200u 100p 30p 30p 170p 1)
 cpd    pdn   0     100f
 lbond  pdn   in    0.5n
 
@@ -28,11 +29,22 @@ cppd   pd    0     30f
 cpvcc  vcc   0     30f
 
 .control
+save v(load)
+
+* ---- Edge and overshoot ----------------------------------------------------
 tran 0.5p 600p
 wrdata pulse.dat v(load)
-ac dec 40 10meg 56.3g
+
+* ---- Transimpedance --------------------------------------------------------
+ac dec 40 100k 56.3g
 let ztrans = v(load)
 wrdata ztrans.dat ztrans
+
+* ---- Tail, to 50 ns after the pulse ----------------------------------------
+* The tail at 10 ps of maximum step is within 0.1 % of the one at 5 ps
+* (extracted, tt, 2026-12-23).
+tran 0.5p 50.5n 0 10p
+wrdata tail.dat v(load)
 .endc
 
 .end

@@ -11,11 +11,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from sorfeed import (  # noqa: E402
+    flatness_db,
     magnitude_at,
     peaking_db,
     pulse_figures,
+    pulse_peak,
     read_complex,
     read_waveform,
+    tail_pct,
 )
 from sorfeed.post import report, run_folder, seconds  # noqa: E402
 
@@ -23,10 +26,19 @@ from sorfeed.post import report, run_folder, seconds  # noqa: E402
 
 START_DEFAULT = 100e-12
 STOP_DEFAULT  = 300e-12
+EDGE          = 30e-12
+
+# ---- Tail window, from the end of the falling edge -------------------------
+
+TAIL_AFTER    = 1e-9
+TAIL_UNTIL    = 50e-9
+
+# ---- Transimpedance --------------------------------------------------------
 
 # Below the Cf1 corner the global loop opens and ZT rises to its open-loop
 # value, so the peaking is taken from 1 GHz upward.
 ZT_REFERENCE  = 1e9
+FLAT_LOW      = 1e6
 
 
 def figures():
@@ -36,13 +48,20 @@ def figures():
 
     time, vout = read_waveform(run / "pulse.dat")
     freq, ztrans = read_complex(run / "ztrans.dat")
+    long_time, long_vout = read_waveform(run / "tail.dat")
     pulse = pulse_figures(time, vout, start, stop)
 
+    # The 600 ps run has the finer step, so the peak comes from it.
+    peak = pulse_peak(time, vout, start)
+    tail = tail_pct(long_time, long_vout, start, stop + EDGE, peak, TAIL_AFTER, TAIL_UNTIL)
+
     return [
-        ("overshoot_pct", pulse.overshoot_pct),
-        ("rise_ps",       pulse.rise_time / 1e-12),
-        ("zt_peaking_db", peaking_db(freq, ztrans, ZT_REFERENCE)),
-        ("zt_1ghz_ohm",   magnitude_at(freq, ztrans, ZT_REFERENCE)),
+        ("overshoot_pct",  pulse.overshoot_pct),
+        ("rise_ps",        pulse.rise_time / 1e-12),
+        ("zt_peaking_db",  peaking_db(freq, ztrans, ZT_REFERENCE)),
+        ("zt_1ghz_ohm",    magnitude_at(freq, ztrans, ZT_REFERENCE)),
+        ("zt_flatness_db", flatness_db(freq, ztrans, FLAT_LOW, ZT_REFERENCE)),
+        ("tail_pct",       tail),
     ]
 
 

@@ -36,7 +36,8 @@ LINE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d+)$")
 
 SPARAM_NAMES = ["s21_1ghz_db", "bw_3db_ghz", "s11_max_db", "s22_max_db",
                 "mu_min", "gd_var_ps", "s11_100mhz_db"]
-PULSE_NAMES  = ["overshoot_pct", "rise_ps", "zt_peaking_db", "zt_1ghz_ohm"]
+PULSE_NAMES  = ["overshoot_pct", "rise_ps", "zt_peaking_db", "zt_1ghz_ohm",
+                "zt_flatness_db", "tail_pct"]
 
 
 def run(script, folder=None, **extra):
@@ -137,6 +138,8 @@ def test_sparam_short_sweep_fails(tmp_path):
 
 START = 100e-12
 STOP  = 300e-12
+EDGE  = 30e-12
+TAIL  = -2e-3       # V, 10 ns after the pulse
 
 
 def write_columns(path, columns, names=None):
@@ -165,6 +168,14 @@ def write_run(folder, start=START, zeta=0.5, names=False):
     write_columns(folder / "ztrans.dat", [freq, z.real, z.imag],
                   ["frequency", "z", "z"] if names else None)
 
+    # the pulse and a dip 10 ns after its falling edge, in a coarser run
+    t = np.arange(0, 51e-9, 10e-12)
+    end = start + (STOP - START) + EDGE
+    pulse = 0.12 * np.clip(1 - np.abs(t - start - 100e-12) / 100e-12, 0, None)
+    dip = TAIL * np.clip(1 - np.abs(t - end - 10e-9) / 1e-9, 0, None)
+    write_columns(folder / "tail.dat", [t, 0.35 + pulse + dip],
+                  ["time", "v(load)"] if names else None)
+
 
 @pytest.mark.parametrize("names", [False, True])
 def test_pulse_figures(tmp_path, names):
@@ -179,6 +190,31 @@ def test_pulse_figures(tmp_path, names):
         20 * math.log10(1200 / (2 * 0.4 * math.sqrt(1 - 0.16)) / at_1ghz), abs=0.01)
     assert values["zt_1ghz_ohm"] == pytest.approx(at_1ghz, rel=1e-3)
     assert 5 < values["rise_ps"] < 30
+
+    # ZT rises from 1 MHz to 1 GHz here; the tail is over the 600 ps run's peak
+    assert values["zt_flatness_db"] == pytest.approx(0.0, abs=1e-9)
+    peak = 0.12 * (1 + math.exp(-math.pi * 0.5 / math.sqrt(0.75)))
+    assert values["tail_pct"] == pytest.approx(100 * abs(TAIL) / peak, rel=2e-3)
+
+
+def test_pulse_flatness(tmp_path):
+    write_run(tmp_path)
+    freq = np.geomspace(1e5, 1e11, 2001)
+    z = 1000 * (1 + 3 / (1 + 1j * freq / 10e6))
+    write_columns(tmp_path / "ztrans.dat", [freq, z.real, z.imag])
+    values = figures(run("pulse_post.py", tmp_path))
+    expected = 20 * math.log10(abs(1 + 3 / (1 + 1e-1j)) / abs(1 + 3 / (1 + 100j)))
+    assert values["zt_flatness_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_pulse_short_tail_fails(tmp_path):
+    write_run(tmp_path)
+    data = read_wrdata(tmp_path / "tail.dat")
+    write_columns(tmp_path / "tail.dat", [data[data[:, 0] < 40e-9, 0], data[data[:, 0] < 40e-9, 1]])
+    result = run("pulse_post.py", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "tail window" in result.stderr
 
 
 def test_pulse_default_window(tmp_path):
@@ -198,7 +234,7 @@ def test_pulse_edge_before_window_fails(tmp_path):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("missing", ["pulse.dat", "ztrans.dat"])
+@pytest.mark.parametrize("missing", ["pulse.dat", "ztrans.dat", "tail.dat"])
 def test_pulse_missing_file_fails(tmp_path, missing):
     write_run(tmp_path)
     (tmp_path / missing).unlink()
