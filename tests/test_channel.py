@@ -1,8 +1,13 @@
 # ----------------------------------------------------------------------------
-# test_channel.py    Tail, recovery and compression against known answers
+# test_channel.py    Tail, recovery, compression and the overload post script
 # ----------------------------------------------------------------------------
 
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -17,6 +22,7 @@ from sorfeed import (
     tail_pct,
 )
 
+ROOT   = Path(__file__).resolve().parent.parent
 START  = 100e-12
 END    = 330e-12
 OFFSET = 0.8e-3       # V, output ahead of the pulse
@@ -310,3 +316,100 @@ def test_compression_refuses_bad_input(garble):
         peaks = peaks[:-1]
     with pytest.raises(MeasurementError):
         compression_point(amplitudes, peaks)
+
+
+# ---- overload_post.py ----------------------------------------------------------------
+
+AMPLITUDES = [20, 100, 200, 300, 400, 500, 600, 800, 1000, 2000]
+
+
+def run(folder=None):
+    env = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "PYTHONPATH")}
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "overload_post.py")],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+
+
+def write_trace(path, t, v):
+    path.write_text("".join(f" {a:.10e} {b:.10e}\n" for a, b in zip(t, v)))
+
+
+def overload_trace(t, tau):
+    return OFFSET + triangle(t, 215e-12, 115e-12, 0.38) + decay(t, 0.03, tau)
+
+
+def write_overload_run(folder, tau=20e-9):
+    t = timebase(600e-12, 0.5e-12)
+    for amplitude in AMPLITUDES:
+        peak = float(limiter(amplitude * 1e-6))
+        write_trace(folder / f"amplitude_{amplitude}u.dat", t, OFFSET + triangle(t, 300e-12, 150e-12, peak))
+    t = timebase(END + WATCH + 0.2e-9, 20e-12)
+    write_trace(folder / "overload.dat", t, overload_trace(t, tau))
+    t = timebase(10e-9, 2e-12)
+    write_trace(folder / "echo.dat", t, overload_trace(t, tau) + triangle(t, 3.3e-9, 0.2e-9, 0.014))
+
+
+def figures(done):
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.splitlines())
+    return {key: float(value) for key, value in values.items()}
+
+
+def test_overload_post_figures(tmp_path):
+    write_overload_run(tmp_path)
+    values = figures(run(tmp_path))
+    assert list(values) == ["recovery_ns", "compression_ua", "lone_peak_mv",
+                            "echo_residual_mv", "echo_height_mv"]
+
+    lone = float(limiter(20e-6))
+    assert values["lone_peak_mv"] == pytest.approx(lone * 1e3, abs=1e-3)
+    assert values["recovery_ns"] == pytest.approx(20 * math.log(0.03 / (0.1 * lone)), rel=1e-3)
+    assert values["compression_ua"] == pytest.approx(exact_compression() * 1e6, rel=0.03)
+    # the echo's apex at 3.3 ns sits on a tail that has fallen since 3.1 ns
+    residual = 0.03 * math.exp(-(3.1e-9 - END) / 20e-9)
+    under_apex = 0.03 * math.exp(-(3.3e-9 - END) / 20e-9)
+    assert values["echo_residual_mv"] == pytest.approx(residual * 1e3, abs=1e-3)
+    assert values["echo_height_mv"] == pytest.approx(14 + (under_apex - residual) * 1e3, abs=1e-3)
+
+
+def test_overload_post_never_settling_fails(tmp_path):
+    write_overload_run(tmp_path, tau=200e-9)
+    done = run(tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "watch" in done.stderr
+
+
+@pytest.mark.parametrize("missing", ["overload.dat", "echo.dat", "amplitude_20u.dat"])
+def test_overload_post_missing_file_fails(tmp_path, missing):
+    write_overload_run(tmp_path)
+    (tmp_path / missing).unlink()
+    done = run(tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert missing.split(".")[0] in done.stderr
+
+
+@pytest.mark.parametrize("garble", ["name", "text", "short"])
+def test_overload_post_garbled_run_fails(tmp_path, garble):
+    write_overload_run(tmp_path)
+    if garble == "name":
+        (tmp_path / "amplitude_1m.dat").write_text((tmp_path / "amplitude_1000u.dat").read_text())
+    elif garble == "text":
+        lines = (tmp_path / "overload.dat").read_text().split("\n")
+        lines[300] = " 6.0e-9 abc"
+        (tmp_path / "overload.dat").write_text("\n".join(lines))
+    else:
+        lines = (tmp_path / "overload.dat").read_text().split("\n")
+        (tmp_path / "overload.dat").write_text("\n".join(lines[:5000]))
+    done = run(tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
+
+
+def test_overload_post_without_run_folder():
+    done = run()
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "SIGNOFF_DIR" in done.stderr
