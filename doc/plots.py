@@ -2,9 +2,9 @@
 # ----------------------------------------------------------------------------
 # plots.py    Datasheet plots from a sign-off run folder
 # ----------------------------------------------------------------------------
-# Writes doc/img/sparam.png, pulse.png and model.png from the S-parameter,
-# pulse and model runs that the last `signoff run signoff/sorfeed.toml` left
-# in build/.
+# Writes doc/img/sparam.png, pulse.png, model.png and overload.png from the
+# S-parameter, pulse, model and overload runs that the last
+# `signoff run signoff/sorfeed.toml` left in build/.
 
 import sys
 from pathlib import Path
@@ -76,8 +76,28 @@ def model():
     save(figure, axes, "model.png")
 
 
+def overload():
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    zoom = (2.5, 10.0)
+    low, high = 0.0, 0.0
+    for corner in CORNERS:
+        time, vout = read_waveform(RUNS / "overload" / corner / "echo.dat")
+        time, vout = time * 1e9, (vout - vout[0]) * 1e3
+        axes[0].plot(time, vout, label=corner)
+        axes[1].plot(time, vout)
+        seen = vout[(time >= zoom[0]) & (time <= zoom[1])]
+        low, high = min(low, seen.min()), max(high, seen.max())
+    margin = 0.1 * (high - low)
+    axes[0].set(xlabel="time (ns)", ylabel="output at 50 ohm (mV)",
+                title="2 mA pulse, 20 uA echo 3 ns later")
+    axes[1].set(xlabel="time (ns)", ylabel="output at 50 ohm (mV)", xlim=zoom,
+                ylim=(low - margin, high + margin), title="Echo on the overload tail")
+    save(figure, axes, "overload.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     sparam()
     pulse()
     model()
+    overload()
