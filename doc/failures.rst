@@ -321,3 +321,92 @@ library writes each preprocessed PCell module into the temporary folder
 under a fixed name and deletes it after the import, so one KLayout run
 removed the other's file. The Makefile now gives every KLayout run the
 project's own build/tmp as its temporary folder.
+
+30. Gain lost with the global loop from b2
+==========================================
+
+The first DC-coupled loop kept Rf1 at 230 ohm and took it from b2 instead
+of e2. Vout/Ipd at 1 GHz fell from 687 to 390 ohm and S21 from 21.6 to
+18.5 dB at tt, and S21 reached 15.6 dB at slow_hot. Within the band b2
+follows Q2b's collector current through Re2 + 1/g_m and Q2b's emitter
+resistance, about 1.5 times Re2, because v_be = i_c/g_m up to fT, so Cpi
+does not tie b2 to e2 there. Rf1 was raised to 350 ohm and Rf2 to 700 ohm
+(wired schematic, 2026-12-23).
+
+31. Servo pumped by the overload
+================================
+
+With Qout's emitter on e2, the 85 mV dip of e2 during a 2 mA pulse raised
+Qout's current about 26 times for 0.3 ns and pumped charge into the
+compensation. The output then sat 1.4 to 1.9 mV below its baseline from
+10 to 40 ns and recovered over microseconds, against a 0.85 mV band (tt).
+Each sense emitter now has 5 kohm, and Qout's side is filtered by 2 pF to
+ground (10 ns), so the same dip moves the servo by well under 1 %.
+
+32. Sense pair starved by its emitter resistors
+================================================
+
+The 5 kohm emitter resistors of Qout and Qm first had no partner in Qref's
+emitter, so both ran near 0.5 uA instead of 20 uA, the keeper's current
+set the balance, and Q2b drifted to 13.3 mA at slow_cold. Qref got 500 ohm
+(a tenth, drawn ten times wide), so all three drop 0.1 V. The keeper's
+0.4 to 0.8 uA still moves e2 by 2 to 4 mV through 5 kohm, which Rref's trim
+from 449 to 431 ohm centres.
+
+33. Overload stored in Cf2
+==========================
+
+With Cf1 gone and Rf2 still AC-coupled by Cf2 (7.4 pF), the output was
+5.5 mV off its baseline at 1.5 ns and 2.7 mV at 3 ns after a 2 mA pulse,
+because n1 fell from 1.87 to 1.29 V and Cf2 took that charge (tt). Rf2 was
+DC-coupled. Its 1 to 2 mA from n1 to OUT now comes out of Rc1, so Q1 runs
+at 2.4 to 2.9 mA at slow_cold, and the first recovery was 1.7 to 2.4 ns.
+
+34. VBIAS drive at its floor
+============================
+
+With a 492 ohm bleed, VBIAS fell to 0.33 V at slow_hot and the bleed took
+all of Rf1's current, so the VBIAS source carried 40 uA and the servo lost
+most of its gain there. The bleed was lowered to 400 ohm, which leaves the
+source 0.2 mA at slow_hot and about 2 mA at fast_cold.
+
+35. Servo too slow with 10 pF
+=============================
+
+One pole of 10 pF put the servo's crossing at 0.30 MHz at tt, and the Q2b
+current still moved by 0.37 % between 4.5 and 5 us in the step bench,
+which refuses such a start. One 5 pF plate gives 0.35 MHz (slow_hot) to
+0.87 MHz (fast_cold) with 90 degrees of margin, and the settling after an
+IREF step is 0.4 to 1.2 us.
+
+36. Peaking with the ESD diodes on IN
+=====================================
+
+The kit's diodes add about 45 fF on IN, which moves the bond-wire
+resonance down into the band. The attempts below were run on the wired
+schematic and judged on Vout/Ipd peaking (row 1 dB) at fast_cold against
+S11 and the rise at the slow corners:
+
+=====  ===============================================  ================================
+Try    Change                                           Result
+=====  ===============================================  ================================
+1      Rf1 250 to 350 ohm, Cpk 1 to 3 pF                 1.3 to 3.7 dB; at 350 ohm S11
+                                                         -11.3 dB and rise 39.7 ps at
+                                                         slow_hot. Cpk moved it 0.2 dB
+2      8 to 15 ohm in series between IN and Q1's base   0.5 to 1.8 dB, but S11 -9.5 dB
+                                                         and S21 14.9 dB at slow_hot
+3      40 to 80 ohm with 100 to 200 fF from IN to       2.4 to 3.8 dB, bandwidth down to
+       ground                                           11 to 21 GHz
+4      Q1 and Q1d Nx 6 to 5                             0.6 dB less at the same Rf1
+5      Re2 7.4 to 5 ohm with Rref scaled                1.8 dB more gain, but Q2b at
+                                                         13.4 to 14.6 mA at the slow
+                                                         corners; dropped
+6      Rf2 555 to 700 ohm with Rf1 350 ohm              0.87 dB, S11 -10.9 dB at
+                                                         slow_cold
+=====  ===============================================  ================================
+
+Moving the n1 clamp next to Q2a removes 18 fF of n1's wiring, and with
+n1's wire estimate at 34 fF the peaking rose to 1.6 dB at fast_cold,
+because the pole at n1 damps the local loop. Cn1 (20 fF of MIM) brings n1
+back to about 50 fF. Above about 80 fF on n1 the overshoot rose to 7 to
+10 %.
