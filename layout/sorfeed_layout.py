@@ -33,10 +33,11 @@ EDGE_PINS = {
     # pin          net      y (um)  layer        width (um)
     "gnd":        ("gnd",    87.0,  "TopMetal1", 14.0),
     "gnd_kelvin": ("gnd",   104.0,  "TopMetal1",  4.0),
-    "e2":         ("e2",    124.0,  "Metal3",     2.0),
-    "n1":         ("n1",    160.0,  "Metal3",     2.0),
+    "e2":         ("e2",    124.0,  "Metal4",     2.0),
+    "pd":         ("pd",    170.0,  "Metal4",     1.0),
     "vbias":      ("vbias", 180.0,  "Metal4",     2.0),
     "vcca":       ("vcca",  203.0,  "TopMetal1", 14.0),
+    "vcc":        ("vcc",   219.0,  "TopMetal1",  8.0),
 }
 
 # ----------------------------------------------------------------------------
@@ -459,38 +460,24 @@ def report_line(text):
 # Amplifier block
 # ----------------------------------------------------------------------------
 
-CF1_Y        =   2.0
-CF1_ROW      =   3
-CF2_Y        = 220.0
-CF2_X        =  16.0
-CAP_GAP      =   2.0
+DIODE_X      =   2.5
+DIODE_Y      =  82.0
+DIODE_GAP    =   2.5
 OUT_WIDTH    =   4.0
 IN_WIDTH     =   2.0
-N1_WIDTH     =   0.6
+N1_WIDTH     =   2.0
+N1_STRAP     =  16.0
+B2_Y         = 150.0
+VCC_WIDTH    =   8.0
+
+# drawn from the kit's esd PCell
+ESD_MODELS   = ("diodevdd_2kv", "diodevss_2kv")
 
 
 def rail_span(pin):
     """Bottom and top (um) of an edge pin's strip."""
     _, y, _, width = EDGE_PINS[pin]
     return y - width / 2.0, y + width / 2.0
-
-
-def cap_row(cell, devices, x, y, top_net_metal="TopMetal1"):
-    """Plates in a row, bottom plates merged in Metal5, top plates bridged."""
-    plates = []
-    if not devices:
-        return plates
-    for device in devices:
-        plate = place(cell, device, x, y)
-        plates.append(plate)
-        x = plate.bbox.right + CAP_GAP
-    first, last = plates[0].box("bottom"), plates[-1].box("bottom")
-    rect(cell, "Metal5", dbox(first.left, first.bottom, last.right, last.top))
-    for left, right in zip(plates[:-1], plates[1:]):
-        a, b = left.box("top"), right.box("top")
-        middle = a.center().y
-        rect(cell, top_net_metal, dbox(a.right - 1.0, middle - 5.0, b.left + 1.0, middle + 5.0))
-    return plates
 
 
 def clear_of(y, height, blocked):
@@ -502,13 +489,77 @@ def clear_of(y, height, blocked):
 
 
 def vcca_riser(cell, terminal_box, vcca_bottom, blocked, width=None):
-    """Stack to TopMetal1 on a resistor's top bar, clear of crossing lines, then up to VCCA."""
+    """Stack to TopMetal1 over a resistor's top bar, clear of crossing lines,
+    then up to VCCA; returns the Via1 cuts of the stack."""
     width = width or terminal_box.width()
     x1 = terminal_box.center().x - width / 2.0
+    # The stack stands on the bar itself unless a crossing line is in the way
     y = clear_of(terminal_box.top, 3.0, blocked)
-    stack = pad(cell, "Metal1", terminal_box, y, y + 3.0, x1, x1 + width)
+    bottom = terminal_box.bottom if y == terminal_box.top else y
+    stack = pad(cell, "Metal1", terminal_box, bottom, y + 3.0, x1, x1 + width)
     via_stack(cell, stack, "Metal1", "TopMetal1")
     rect(cell, "TopMetal1", dbox(stack.left, stack.bottom, stack.right, vcca_bottom + 1.0))
+    return via_count(stack)
+
+
+def via_count(box):
+    """Via1 cuts that via_array puts in a box."""
+    name, size, space, low, high = VIAS[0]
+    enclosure = max(low, high)
+    columns = int(math.floor((box.width() - 2 * enclosure + space) / (size + space) + 1e-9))
+    rows = int(math.floor((box.height() - 2 * enclosure + space) / (size + space) + 1e-9))
+    return max(columns, 0) * max(rows, 0)
+
+
+def esd_pcell(layout, device):
+    """The kit's ESD PCell for a diodevdd_2kv or diodevss_2kv instance."""
+    if device.model not in ESD_MODELS:
+        raise ValueError("%s is no ESD diode" % device.name)
+    cell = layout.create_cell("esd", "SG13_dev", {"model": device.model})
+    if cell is None:
+        raise RuntimeError("SG13_dev has no PCell esd")
+    return cell
+
+
+def place_esd(cell, device, x, y):
+    """Place an ESD diode with its PCell origin at (x, y) um; returns its pins.
+
+    The PAD pin is the Metal2 strip on the left. The other Metal2 strip is
+    VDD on a diodevdd_2kv and VSS on a diodevss_2kv; the outer Metal1 ring
+    is the remaining supply."""
+    layout = cell.layout()
+    master = esd_pcell(layout, device)
+    trans = db.DCplxTrans(1.0, 0.0, False, snap(x), snap(y))
+    cell.insert(db.DCellInstArray(master.cell_index(), trans))
+    strips = sorted(_shapes(layout, master, "Metal2", PIN), key=lambda b: b.center().x)
+    ring = _shapes(layout, master, "Metal1", DRAWING)
+    ring = max(ring, key=lambda b: b.area()).transformed(trans)
+    strip = "vdd" if device.model == "diodevdd_2kv" else "vss"
+    other = "vss" if strip == "vdd" else "vdd"
+    box = master.dbbox().transformed(trans)
+    return {"pad": strips[0].transformed(trans), strip: strips[-1].transformed(trans),
+            other + "_ring": ring, "bbox": box}
+
+
+def ring_side(ring, side, depth=1.35):
+    """The bottom or top side of a diode's outer Metal1 ring."""
+    if side == "bottom":
+        return dbox(ring.left, ring.bottom, ring.right, ring.bottom + depth)
+    return dbox(ring.left, ring.top - depth, ring.right, ring.top)
+
+
+def shapes_extent(cell, limit):
+    """Rightmost x (um) of every shape that stops short of limit."""
+    right = 0.0
+    layout = cell.layout()
+    for index in layout.layer_indexes():
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            box = shapes.shape().dbbox().transformed(shapes.dtrans())
+            if box.right < limit - 1e-6:
+                right = max(right, box.right)
+            shapes.next()
+    return right
 
 
 def draw_amp(layout, netlist=None, edge=None):
@@ -523,50 +574,75 @@ def draw_amp(layout, netlist=None, edge=None):
         edge = math.ceil(trial["extent"] + EDGE_CLEARANCE)
     cell = layout.create_cell("sorfeed_amp")
     figures = {}
+    inner = edge - EDGE_PIN_DEPTH
 
     def via1(box, enclosure):
-        cuts(cell, "Via1", box, 0.19, 0.29, enclosure)
+        return cuts(cell, "Via1", box, 0.19, 0.29, enclosure)
 
     gnd_bottom, gnd_top = rail_span("gnd")
     vcca_bottom, vcca_top = rail_span("vcca")
+    vcc_bottom, vcc_top = rail_span("vcc")
     band = gnd_top + 2.0
-    blocked = [(low - 1.0, high + 1.0) for low, high in (rail_span("n1"), rail_span("vbias"))]
-
-    # ---- Rails -------------------------------------------------------------
-    draw(cell, "TopMetal1", 16.0, gnd_bottom, edge - EDGE_PIN_DEPTH, gnd_top)
-    draw(cell, "TopMetal1", 20.0, vcca_bottom, edge - EDGE_PIN_DEPTH, vcca_top)
+    blocked = [(low - 1.0, high + 1.0) for low, high in
+               ((B2_Y - 1.0, B2_Y + 1.0), rail_span("pd"), rail_span("vbias"))]
 
     def rail_stack(x1, x2, top=gnd_top - 1.0):
         return dbox(x1, gnd_bottom + 1.0, x2, top)
 
-    # ---- Cf1 plates below the signal path ----------------------------------
-    cf1_names = [n for n in sorted(dev) if n.startswith("xcf1")]
-    cf1 = cap_row(cell, [dev[n] for n in cf1_names[:CF1_ROW]], CF1_Y, CF1_Y)
-    cf1_top = cf1[0].bbox.top
-    plate_height = dev_size(layout, dev[cf1_names[0]])[1]
-    lower = cap_row(cell, [dev[n] for n in cf1_names[CF1_ROW:]], CF1_Y, CF1_Y - CAP_GAP - plate_height)
-    for above, below in zip(cf1, lower):
-        a, b = above.box("top"), below.box("top")
-        draw(cell, "TopMetal1", a.center().x - 5.0, b.top - 1.0, a.center().x + 5.0, a.bottom + 1.0)
-        a, b = above.box("bottom"), below.box("bottom")
-        draw(cell, "Metal5", max(a.left, b.left), b.top - 1.0, min(a.right, b.right), a.bottom + 1.0)
+    # ---- ESD diodes on IN, under the ground rail ----------------------------
+    esd = [device for device in dev.values() if device.model in ESD_MODELS]
+    upper = next(d for d in esd if d.model == "diodevdd_2kv")
+    lower = next(d for d in esd if d.model == "diodevss_2kv")
+    if {d.nets[1] for d in esd} != {"in"} or len(esd) != 2:
+        raise RuntimeError("the amplifier's ESD diodes are not the pair on IN")
+    first = place_esd(cell, upper, DIODE_X, DIODE_Y)
+    second_x = first["bbox"].right + DIODE_GAP + (DIODE_X - first["pad"].left)
+    second = place_esd(cell, lower, second_x, DIODE_Y)
+
+    # VSS: the first diode's bottom ring and the second's VSS strip climb to the rail
+    via_stack(cell, ring_side(first["vss_ring"], "bottom"), "Metal1", "TopMetal1")
+    vss = second["vss"]
+    via_stack(cell, dbox(vss.left, vss.bottom, vss.right, gnd_top - 0.5), "Metal2", "TopMetal1")
+
+    # VDD: a Metal3 strap over the diodes' tops, fed from the VCC line above
+    vdd = first["vdd"]
+    strap_top = second["vdd_ring"].top
+    strap_bottom = strap_top - 2.55
+    draw(cell, "Metal2", vdd.left, vdd.top - 1.0, vdd.right, strap_top)
+    via_stack(cell, dbox(vdd.left, strap_bottom, vdd.right, strap_top), "Metal2", "Metal3")
+    via_stack(cell, ring_side(second["vdd_ring"], "top"), "Metal1", "Metal3")
+    draw(cell, "Metal3", first["bbox"].left + 3.0, strap_bottom, second["vdd_ring"].right, strap_top)
+    vcc_x1 = first["bbox"].left + 3.0
+    vcc_x2 = vcc_x1 + VCC_WIDTH
+    via_stack(cell, dbox(vcc_x1, strap_bottom, vcc_x2, strap_top), "Metal3", "TopMetal1")
+    vcc_points = [(vcc_x1 + VCC_WIDTH / 2.0, strap_bottom + VCC_WIDTH / 2.0),
+                  (vcc_x1 + VCC_WIDTH / 2.0, (vcc_bottom + vcc_top) / 2.0), (inner, (vcc_bottom + vcc_top) / 2.0)]
+    wire(cell, "TopMetal1", vcc_points, VCC_WIDTH)
+
+    # ---- Rails -------------------------------------------------------------
+    column = second["bbox"].right + 3.0
+    draw(cell, "TopMetal1", 0.0, gnd_bottom, inner, gnd_top)
+    draw(cell, "TopMetal1", column, vcca_bottom, inner, vcca_top)
 
     # ---- Q1, Re1 and Cpk ---------------------------------------------------
     # Re1 sits on the ground rail and right under Q1's emitter, because the
     # extraction carries no wiring resistance and any would add to its 1.7 ohm.
-    re1 = place_oriented(cell, dev["xre1"], 22.0, band, "gnd")
+    q1_x = column + 8.0
+    re1 = place_oriented(cell, dev["xre1"], q1_x + 2.0, band, "gnd")
     rail = rail_stack(re1.on("gnd").left, re1.on("gnd").right, re1.on("gnd").bottom)
     pad(cell, "Metal1", re1.on("gnd"), rail.bottom, rail.top)
     via_stack(cell, rail, "Metal1", "TopMetal1")
 
-    q1 = place(cell, dev["xq1"], 20.0, re1.bbox.top + 1.0)
+    q1 = place(cell, dev["xq1"], q1_x, re1.bbox.top + 1.0)
     e1_bar = q1.box("e")
     e1_end = re1.on("e1")
-    e1_pad = pad(cell, "Metal1", e1_end, e1_end.bottom, e1_end.top + 0.4)
+    # The pad reaches up to 0.4 um under Q1's base bar for four rows of cuts
+    e1_pad = pad(cell, "Metal1", e1_end, e1_end.bottom, q1.box("b").bottom - 0.4,
+                 e1_bar.left + 0.6, e1_end.right)
     e1_cuts = dbox(max(e1_bar.left, e1_pad.left), e1_pad.bottom,
                    min(e1_bar.right, e1_pad.right), e1_pad.top)
     draw(cell, "Metal2", e1_cuts.left, e1_cuts.bottom, e1_cuts.right, e1_bar.top)
-    via1(e1_cuts, 0.06)
+    figures["q1_emitter_cuts"] = via1(e1_cuts, 0.06)
 
     cpk = place(cell, dev["xcpk"], q1.bbox.right + 4.0, band)
     cpk_bottom = cpk.box("bottom")
@@ -578,58 +654,84 @@ def draw_amp(layout, netlist=None, edge=None):
     figures["e1_stack"] = via_stack(cell, e1_stack, "Metal2", "TopMetal1")
     draw(cell, "TopMetal1", e1_stack.left, e1_stack.bottom, cpk.box("top").left + 2.0, e1_stack.top)
 
-    # ---- IN, RB and Rf1 ----------------------------------------------------
+    # ---- IN: pin, diode pads, Rf1, RB --------------------------------------
     base = q1.box("b")
     in_y = base.center().y
-    rf1 = place_oriented(cell, dev["xrf1"], 9.0, in_y - 1.0 - dev_size(layout, dev["xrf1"])[1], "f1")
-    rb = place_oriented(cell, dev["xrb"], 4.0, in_y - 0.6, "in")
-    in_points = [(IN_WIDTH / 2.0, in_y), (base.left + 0.3 - IN_WIDTH / 2.0, in_y)]
+    for diode in (first, second):
+        if not diode["pad"].bottom + 1.0 < in_y < diode["pad"].top - 1.0:
+            raise RuntimeError("IN misses an ESD diode's pad strip")
+    in_drop = dbox(second["bbox"].right + 0.5, in_y - IN_WIDTH / 2.0,
+                   second["bbox"].right + 2.5, in_y + IN_WIDTH / 2.0)
+    wire(cell, "Metal3", [(IN_WIDTH / 2.0, in_y), (in_drop.right - IN_WIDTH / 2.0, in_y)], IN_WIDTH)
+    for diode in (first, second):
+        strip = diode["pad"]
+        via_stack(cell, dbox(strip.left, in_y - IN_WIDTH / 2.0, strip.right, in_y + IN_WIDTH / 2.0),
+                  "Metal2", "Metal3")
+    via_stack(cell, in_drop, "Metal1", "Metal3")
+    rf1 = place_oriented(cell, dev["xrf1"], column, in_y - 0.6, "in")
+    rb = place_oriented(cell, dev["xrb"], column + 3.6, in_y - 0.6, "in")
+    in_points = [(in_drop.left + IN_WIDTH / 2.0, in_y), (base.left + 0.3 - IN_WIDTH / 2.0, in_y)]
     wire(cell, "Metal1", in_points, IN_WIDTH)
     pad(cell, "Metal1", rb.on("in"), in_y - 0.5, in_y + 0.5)
     pad(cell, "Metal1", rf1.on("in"), in_y - 0.5, in_y + 0.5)
-    in_pin = dbox(0.0, in_y - IN_WIDTH / 2.0, 2.0, in_y + IN_WIDTH / 2.0)
-    label(cell, "in", "Metal1", in_pin)
-    figures["in_wire"] = (wire_length(in_points, IN_WIDTH), IN_WIDTH, "Metal1")
-
-    f1_end = rf1.on("f1")
-    f1_width = max(2.4, f1_end.width() + 0.4)
-    f1_stack = pad(cell, "Metal1", f1_end, f1_end.bottom - 2.0, f1_end.bottom,
-                   f1_end.left - 0.2, f1_end.left - 0.2 + f1_width)
-    via_stack(cell, f1_stack, "Metal1", "TopMetal1")
-    draw(cell, "TopMetal1", f1_stack.left, cf1[0].box("top").top - 2.0, f1_stack.right, f1_stack.top)
+    label(cell, "in", "Metal3", dbox(0.0, in_y - IN_WIDTH / 2.0, 2.0, in_y + IN_WIDTH / 2.0))
+    figures["in_wire"] = (in_drop.right + wire_length(in_points, IN_WIDTH), IN_WIDTH, "Metal3 and Metal1")
 
     vbias_bottom, vbias_top = rail_span("vbias")
     vb = pad(cell, "Metal1", rb.on("vbias"), vbias_bottom - 0.4, vbias_top + 0.4)
     via_stack(cell, vb, "Metal1", "Metal4")
-    draw(cell, "Metal4", vb.left, vbias_bottom, edge - EDGE_PIN_DEPTH, vbias_top)
+    draw(cell, "Metal4", vb.left, vbias_bottom, inner, vbias_top)
 
     # ---- Q1d and Rc1 above Q1 ----------------------------------------------
     q1d = place(cell, dev["xq1d"], q1.bbox.left, q1.bbox.top + 1.5)
     collector = q1.box("c")
     strap = dbox(collector.left + 0.6, collector.bottom, collector.right - 0.6, q1d.box("e").top)
     draw(cell, "Metal2", strap.left, collector.bottom + 0.05, strap.right, strap.top)
-    via1(dbox(strap.left, collector.bottom, strap.right, collector.top), 0.05)
+    # Three rows of cuts: the collector bar is extended up by 1 um for them
+    landing = draw(cell, "Metal1", strap.left, collector.bottom, strap.right, collector.top + 1.0)
+    figures["q1_collector_cuts"] = via1(landing, 0.05)
+    figures["q1_collector_strap"] = strap.width()
+
+    # n1 runs from Rc1 to Q1d in Metal1 and Metal2, both N1_STRAP wide
     diode = q1d.box("b")
-    n1_pad = pad(cell, "Metal1", q1d.box("c"), q1d.bbox.top, q1d.bbox.top + 3.0, diode.left - 1.6)
-    draw(cell, "Metal1", diode.left - 1.6, diode.bottom, diode.left + 0.2, diode.top)
-    draw(cell, "Metal1", diode.left - 1.6, diode.bottom, diode.left - 0.6, n1_pad.top)
+    top_bar = q1d.box("c")
+    n1_left = diode.left - 1.6
+    n1_pad = pad(cell, "Metal1", top_bar, q1d.bbox.top, q1d.bbox.top + 3.0, n1_left, n1_left + N1_STRAP)
+    draw(cell, "Metal1", n1_left, diode.bottom, diode.left + 0.2, diode.top)
+    draw(cell, "Metal1", n1_left, diode.bottom, n1_left + 1.0, n1_pad.top)
     rc1 = place_oriented(cell, dev["xrc1"], n1_pad.center().x - dev_width(layout, dev["xrc1"]) / 2.0,
                          n1_pad.top - 0.4, "n1")
-    pad(cell, "Metal1", rc1.on("n1"), n1_pad.bottom, rc1.on("n1").top)
-    vcca_riser(cell, rc1.on("vcca"), vcca_bottom, blocked)
+    rc1_end = rc1.on("n1")
+    pad(cell, "Metal1", rc1_end, n1_pad.bottom, rc1_end.top)
+    n1_metal2 = draw(cell, "Metal2", n1_left, top_bar.bottom, n1_left + N1_STRAP, n1_pad.top)
+    # the n1 stack at the right end brings its own cuts
+    via1(dbox(n1_left, n1_pad.bottom, n1_pad.right - 2.5, n1_pad.top), 0.05)
+    figures["n1_strap"] = (n1_pad.width(), n1_metal2.width())
+    figures["rc1_riser_cuts"] = vcca_riser(cell, rc1.on("vcca"), vcca_bottom, blocked)
     n1_stack = dbox(n1_pad.right - 2.0, n1_pad.bottom, n1_pad.right, n1_pad.top)
     via_stack(cell, n1_stack, "Metal1", "Metal3")
     n1_y = n1_stack.center().y
 
-    # ---- Re2 and Q2b -------------------------------------------------------
-    rf2_x = cpk.bbox.right + 4.0
-    q2a_x = rf2_x + dev_width(layout, dev["xrf2"]) + 1.5
+    # ---- Cn1 beside Cpk, bottom plates joined in Metal5 --------------------
+    cn1 = place(cell, dev["xcn1"], cpk.bbox.right + 2.0, n1_y - dev_size(layout, dev["xcn1"])[1] / 2.0)
+    cn1_bottom, cn1_top = cn1.box("bottom"), cn1.box("top")
+    draw(cell, "Metal5", cpk_bottom.right - 1.0, cn1_bottom.bottom, cn1_bottom.left + 1.0, cn1_bottom.top)
+    cn1_stack = dbox(cn1.bbox.right + 0.6, n1_y - 0.9, cn1.bbox.right + 2.4, n1_y + 0.9)
+    via_stack(cell, cn1_stack, "Metal3", "TopMetal1")
+    draw(cell, "TopMetal1", cn1_top.left + 0.5, n1_y - 0.9, cn1_stack.right, n1_y + 0.9)
+
+    # ---- Column positions right of Cpk -------------------------------------
+    rf2_x = cn1_stack.right + 1.5
+    q2a_x = rf2_x + dev_width(layout, dev["xrf2"]) + 3.0
     r2a_x = q2a_x + dev_width(layout, dev["xq2a"]) + 2.0
+
+    # ---- Re2 and Q2b -------------------------------------------------------
     re2 = place_oriented(cell, dev["xre2"], r2a_x + dev_width(layout, dev["xr2a"]) + 4.0, band, "gnd")
     ground = re2.on("gnd")
     rail = rail_stack(ground.left, ground.right, ground.bottom)
     pad(cell, "Metal1", ground, rail.bottom, rail.top)
     figures["re2_ground_stack"] = via_stack(cell, rail, "Metal1", "TopMetal1")
+    figures["re2_ground_cuts"] = via_count(rail)
     # Kelvin ground: the tap leaves Re2's ground bar in Metal1 and climbs on a
     # stack of its own above the rail, so Re2's current through the rail
     # stack stays out of the servo's reference.
@@ -641,65 +743,49 @@ def draw_amp(layout, netlist=None, edge=None):
     figures["kelvin_stack"] = via_stack(cell, tap, "Metal1", "TopMetal1")
     kelvin_x = tap.center().x
     kelvin_y = (kelvin_bottom + kelvin_top) / 2.0
-    kelvin_points = [(kelvin_x, tap.bottom + kelvin_width / 2.0), (kelvin_x, kelvin_y),
-                     (edge - EDGE_PIN_DEPTH, kelvin_y)]
+    kelvin_points = [(kelvin_x, tap.bottom + kelvin_width / 2.0), (kelvin_x, kelvin_y), (inner, kelvin_y)]
     wire(cell, "TopMetal1", kelvin_points, kelvin_width)
     figures["kelvin_wire"] = (wire_length(kelvin_points, kelvin_width), kelvin_width, "TopMetal1")
 
     sense = re2.on("e2")
     e2_pad = pad(cell, "Metal1", sense, sense.top, sense.top + 2.0)
-    via_stack(cell, e2_pad, "Metal1", "Metal5")
+    via_stack(cell, e2_pad, "Metal1", "Metal4")
+    figures["e2_pad_cuts"] = via_count(e2_pad)
     q2b_x = sense.center().x - dev_width(layout, dev["xq2b"]) / 2.0
     q2b = place(cell, dev["xq2b"], q2b_x, e2_pad.top + 2.2)
     emitter = q2b.box("e")
     draw(cell, "Metal2", emitter.left + 0.2, e2_pad.bottom, emitter.right - 0.2, emitter.top)
     figures["e2_strap"] = (emitter.bottom - e2_pad.center().y, emitter.width() - 0.4, "Metal2")
+    e2_bottom, e2_top = rail_span("e2")
     e2_y = EDGE_PINS["e2"][1]
-    e2_points = [(e2_pad.right, e2_pad.center().y), (e2_pad.right + 4.0, e2_pad.center().y),
-                 (e2_pad.right + 4.0, e2_y), (edge - EDGE_PIN_DEPTH, e2_y)]
-    wire(cell, "Metal3", e2_points, EDGE_PINS["e2"][3])
-    figures["e2_wire"] = (wire_length(e2_points, EDGE_PINS["e2"][3]), EDGE_PINS["e2"][3], "Metal3")
-    riser_x = e2_pad.right + 10.0
-    draw(cell, "Metal5", e2_pad.right - 1.0, e2_pad.bottom, riser_x + 4.0, e2_pad.top)
-    draw(cell, "Metal5", riser_x, cf1_top - 1.0, riser_x + 4.0, e2_pad.top)
-    figures["e2_cf1"] = (riser_x + 2.0 - e2_pad.center().x + e2_pad.top - cf1_top, 4.0, "Metal5")
+    e2_width = e2_top - e2_bottom
+    e2_points = [(e2_pad.right - e2_width / 2.0, e2_pad.center().y), (e2_pad.right + 4.0, e2_pad.center().y),
+                 (e2_pad.right + 4.0, e2_y), (inner, e2_y)]
+    wire(cell, "Metal4", e2_points, e2_width)
+    figures["e2_wire"] = (wire_length(e2_points, e2_width), e2_width, "Metal4")
 
     # ---- Rcc and OUT -------------------------------------------------------
     out_pad = pad(cell, "Metal1", q2b.box("c"), q2b.bbox.top, q2b.bbox.top + 3.0)
+    figures["out_pad"] = out_pad.width()
     rcc = place_oriented(cell, dev["xrcc"], out_pad.center().x - dev_width(layout, dev["xrcc"]) / 2.0,
                          out_pad.top - 0.4, "out")
     pad(cell, "Metal1", rcc.on("out"), out_pad.bottom, rcc.on("out").top)
-    vcca_riser(cell, rcc.on("vcca"), vcca_bottom, blocked)
+    figures["rcc_riser_cuts"] = vcca_riser(cell, rcc.on("vcca"), vcca_bottom, blocked)
     figures["out_stack"] = via_stack(cell, out_pad, "Metal1", "TopMetal2")
+    figures["out_pad_cuts"] = via_count(out_pad)
     out_x = out_pad.center().x - OUT_WIDTH / 2.0
     out_stack = dbox(out_x, out_pad.bottom, out_x + OUT_WIDTH, out_pad.top)
-
-    # Cf2 is centred between the f2 riser and OUT, so each lands straight on a plate
-    cf2_devices = [dev[n] for n in sorted(dev) if n.startswith("xcf2")]
-    row = len(cf2_devices) * (dev_width(layout, cf2_devices[0]) + CAP_GAP) - CAP_GAP
-    middle = (rf2_x + out_stack.center().x) / 2.0
-    cf2_x = min(max(middle - row / 2.0, CF2_X), edge - EDGE_CLEARANCE - row)
-    cf2 = cap_row(cell, cf2_devices, cf2_x, CF2_Y)
-    top_y = cf2[0].bbox.top + 2.0
+    top_y = vcc_top + 2.0
     out_points = [(out_stack.center().x, out_stack.bottom), (out_stack.center().x, top_y - OUT_WIDTH / 2.0)]
     wire(cell, "TopMetal2", out_points, OUT_WIDTH)
-    joint = dbox(out_stack.left - 0.5, CF2_Y - 7.0, out_stack.right + 0.5, CF2_Y - 3.0)
-    via_stack(cell, joint, "Metal5", "TopMetal2")
-    sheet = min((p.box("bottom") for p in cf2), key=lambda b: abs(b.center().x - joint.center().x))
-    x1 = min(max(joint.left, sheet.left), sheet.right - joint.width())
-    draw(cell, "Metal5", min(x1, joint.left), joint.bottom,
-         max(x1 + joint.width(), joint.right), joint.top)
-    draw(cell, "Metal5", x1, joint.bottom, x1 + joint.width(), CF2_Y + 1.0)
-    out_pin = dbox(out_stack.left, top_y - 2.0, out_stack.right, top_y)
-    label(cell, "out", "TopMetal2", out_pin)
+    label(cell, "out", "TopMetal2", dbox(out_stack.left, top_y - 2.0, out_stack.right, top_y))
     figures["out_wire"] = (wire_length(out_points, OUT_WIDTH), OUT_WIDTH, "TopMetal2")
 
-    # ---- Q2a, Rd2a, R2a, Rf2 -----------------------------------------------
+    # ---- Q2a, Rd2a, R2a ------------------------------------------------------
     q2a = place(cell, dev["xq2a"], q2a_x, n1_y + 6.0)
     base2a = q2a.box("b")
     n1_link = pad(cell, "Metal1", base2a, n1_y - 1.0, n1_y + 1.0)
     via_stack(cell, n1_link, "Metal1", "Metal3")
-    draw(cell, "Metal3", n1_stack.left, n1_y - N1_WIDTH / 2.0, n1_link.right, n1_y + N1_WIDTH / 2.0)
 
     up = pad(cell, "Metal1", q2a.box("c"), q2a.bbox.top, q2a.bbox.top + 2.0)
     rd2a = place_oriented(cell, dev["xrd2a"], up.center().x - dev_width(layout, dev["xrd2a"]) / 2.0,
@@ -713,8 +799,8 @@ def draw_amp(layout, netlist=None, edge=None):
     b2_end = r2a.on("b2")
     b2_x = b2_end.center().x
     draw(cell, "Metal2", b2.left, b2.bottom, b2_x + 1.0, b2.top)
-    draw(cell, "Metal2", b2_x - 1.0, min(b2_end.bottom, b2.bottom),
-         b2_x + 1.0, max(b2_end.top + 0.5, b2.top))
+    b2_riser = draw(cell, "Metal2", b2_x - 1.0, min(b2_end.bottom, b2.bottom),
+                    b2_x + 1.0, max(b2_end.top + 0.5, b2.top))
     via1(dbox(b2_x - 1.0, b2_end.bottom, b2_x + 1.0, b2_end.top + 0.5), 0.05)
     pad(cell, "Metal1", b2_end, b2_end.bottom, b2_end.top + 0.5, b2_x - 1.0, b2_x + 1.0)
     b2_y = base2b.center().y
@@ -722,28 +808,54 @@ def draw_amp(layout, netlist=None, edge=None):
     e2_end = r2a.on("e2")
     draw(cell, "Metal1", e2_end.left, e2_end.bottom, e2_pad.left + 0.5, e2_end.top)
 
+    # ---- Rf2 from OUT to n1 ------------------------------------------------
     rf2 = place_oriented(cell, dev["xrf2"], rf2_x, n1_y + 2.0, "n1")
     link = pad(cell, "Metal1", rf2.on("n1"), n1_y - 1.0, n1_y + 1.0)
     via_stack(cell, link, "Metal1", "Metal3")
-    draw(cell, "Metal3", n1_link.left, n1_y - N1_WIDTH / 2.0, link.right, n1_y + N1_WIDTH / 2.0)
-    f2_end = rf2.on("f2")
-    f2_stack = pad(cell, "Metal1", f2_end, f2_end.top, f2_end.top + 2.0)
+    f2_end = rf2.on("out")
+    f2_stack = pad(cell, "Metal1", f2_end, out_pad.bottom, out_pad.top)
     via_stack(cell, f2_stack, "Metal1", "Metal5")
-    plate = min((p.box("top") for p in cf2), key=lambda b: abs(b.center().x - f2_stack.center().x))
-    f2_x = min(max(f2_stack.left, plate.left + 1.0), plate.right - 3.4)
-    f2_pad = dbox(f2_x, vcca_top + 2.0, f2_x + 2.4, vcca_top + 4.4)
-    draw(cell, "Metal5", f2_stack.left, f2_stack.bottom, f2_stack.right, f2_pad.top)
-    draw(cell, "Metal5", min(f2_stack.left, f2_pad.left), f2_pad.bottom,
-         max(f2_stack.right, f2_pad.right), f2_pad.top)
-    via_stack(cell, f2_pad, "Metal5", "TopMetal1")
-    draw(cell, "TopMetal1", f2_pad.left, f2_pad.bottom, f2_pad.right, plate.bottom + 2.0)
+    draw(cell, "Metal5", f2_stack.left, out_pad.bottom, out_pad.left + 1.0, out_pad.top)
+    figures["rf2_wire"] = (out_pad.left - f2_stack.left, out_pad.height(), "Metal5")
 
-    # ---- n1 and the remaining edge pins ------------------------------------
-    n1_edge = EDGE_PINS["n1"][1]
-    n1_x = rf2.bbox.left - 2.0
-    n1_points = [(n1_x, n1_y), (n1_x, n1_edge), (edge - EDGE_PIN_DEPTH, n1_edge)]
-    wire(cell, "Metal3", n1_points, N1_WIDTH)
-    figures["n1_wire"] = (wire_length(n1_points, N1_WIDTH), N1_WIDTH, "Metal3")
+    # ---- n1 clamp under Q2a, gate from PD ----------------------------------
+    clamp = place(cell, dev["xcln"], q2a_x + 0.5, band + 1.5)
+    active = clamp.extent("Activ")
+    source, drain = clamp.box("s"), clamp.box("d")
+    source_pad = dbox(source.center().x - 1.0, gnd_top - 3.0, source.center().x + 1.0, gnd_top - 1.0)
+    via_stack(cell, source_pad, "Metal1", "TopMetal1")
+    draw(cell, "Metal1", source.left, source_pad.top - 0.5, source.right, source.top)
+    x_drain = drain.center().x
+    via_pad(cell, x_drain, active.center().y, "Metal1", "Metal2")
+    draw(cell, "Metal2", x_drain - 0.2, active.center().y, x_drain + 0.2, n1_y)
+    via_pad(cell, x_drain, n1_y, "Metal2", "Metal3", 0.6)
+    gate = gate_bar(cell, clamp)
+    gate_left = clamp.box("g").left
+    pd_pad = dbox(gate_left - 1.6, gate.bottom, gate_left - 0.8, gate.bottom + 0.8)
+    draw(cell, "Metal1", pd_pad.left, gate.bottom, gate.right, gate.top)
+    via_stack(cell, pd_pad, "Metal1", "Metal4")
+    pd_y = EDGE_PINS["pd"][1]
+    pd_width = EDGE_PINS["pd"][3]
+    pd_points = [(pd_pad.center().x, pd_pad.center().y), (pd_pad.center().x, pd_y), (inner, pd_y)]
+    wire(cell, "Metal4", pd_points, pd_width)
+    figures["pd_wire"] = (wire_length(pd_points, pd_width), pd_width, "Metal4")
+
+    # ---- n1 line along the column --------------------------------------------
+    draw(cell, "Metal3", n1_stack.left, n1_y - N1_WIDTH / 2.0, n1_link.right, n1_y + N1_WIDTH / 2.0)
+    figures["n1_wire"] = (n1_link.right - n1_stack.left, N1_WIDTH, "Metal3")
+
+    # ---- Rf1 to b2, over Cpk ------------------------------------------------
+    b2_start = rf1.on("b2")
+    b2_foot = pad(cell, "Metal1", b2_start, b2_start.bottom, b2_start.top + 2.0)
+    via_stack(cell, b2_foot, "Metal1", "Metal5")
+    drop = dbox(b2_x - 1.0, B2_Y - 1.0, b2_x + 1.0, B2_Y + 1.0)
+    b2_points = [(b2_foot.center().x, b2_foot.center().y), (b2_foot.center().x, B2_Y), (b2_x, B2_Y)]
+    wire(cell, "Metal5", b2_points, 2.0)
+    via_stack(cell, drop, "Metal4", "Metal5")
+    b2_landing = dbox(b2_x - 1.0, b2_riser.top - 2.0, b2_x + 1.0, b2_riser.top)
+    via_stack(cell, b2_landing, "Metal2", "Metal4")
+    draw(cell, "Metal4", b2_x - 1.0, b2_landing.bottom, b2_x + 1.0, B2_Y + 1.0)
+    figures["b2_wire"] = (wire_length(b2_points, 2.0) + B2_Y - b2_landing.bottom, 2.0, "Metal5 and Metal4")
 
     # ---- Substrate tie -----------------------------------------------------
     tie_cell = tie(cell, "ptap1", cpk.bbox.right + 6.0, gnd_bottom + 8.0, 3.0, 3.0)
@@ -752,11 +864,11 @@ def draw_amp(layout, netlist=None, edge=None):
     # ---- Edge pins and ports -----------------------------------------------
     for pin in EDGE_PINS:
         edge_pin(cell, pin, edge, "left")
-    label(cell, "gnd", "TopMetal1", dbox(16.0, gnd_bottom, 20.0, gnd_top))
-    label(cell, "vcca", "TopMetal1", dbox(20.0, vcca_bottom, 24.0, vcca_top))
+    label(cell, "gnd", "TopMetal1", dbox(0.0, gnd_bottom, 4.0, gnd_top))
+    label(cell, "vcca", "TopMetal1", dbox(column, vcca_bottom, column + 4.0, vcca_top))
 
     figures["edge_x"] = edge
-    figures["extent"] = max([riser_x + 4.0] + [instance.dbbox().right for instance in cell.each_inst()])
+    figures["extent"] = shapes_extent(cell, inner)
     figures["cpk"] = (cpk.box("top").width(), cpk.box("top").height())
     figures["cpk_mim"] = tuple(spice_number(dev["xcpk"].params[key]) * 1e6 for key in ("w", "l"))
     return cell, figures
@@ -789,9 +901,9 @@ HEADER       = 226.0
 HEADER_TOP   = 192.5
 TOP          = 212.0
 
-TRUNK_ORDER  = ["e2", "n1", "vbias", "gnd", "iref", "pd", "line", "sc", "x",
-                "vcca", "hc", "rc", "oc", "mc", "qse", "z"]
-TRUNK_WIDTHS = {"e2": 2.0, "gnd": 1.5, "vcca": 1.5}
+# x is last, because its TopMetal2 pad is wider than the trunk pitch allows
+TRUNK_ORDER  = ["vbias", "gnd", "iref", "pd", "line", "sc", "vcca", "hc", "rc", "oc", "mc", "x"]
+TRUNK_WIDTHS = {"gnd": 1.5, "vcca": 1.5}
 
 # smallest square pad that a via stack up to these levels needs
 TOP_PAD      = {"TopMetal1": 1.3, "TopMetal2": 2.0}
@@ -838,19 +950,28 @@ def via_pad(cell, x, y, bottom, top, size=0.29):
     return box
 
 
-def gate_bar(cell, device):
-    """Poly bar joining every gate above the active, contacted under a Metal1 bar that is returned."""
+def gate_bar(cell, device, below=False):
+    """Poly bar joining every gate above (or below) the active, contacted under a Metal1 bar that is returned."""
     active = device.extent("Activ")
     gates = [box for _, box in device.terminals["g"]]
     left, right = gates[0].left, gates[-1].right
-    inner, outer = active.top + 0.25, active.top + 0.55
+    if below:
+        inner, outer = active.bottom - 0.25, active.bottom - 0.55
+        edge = active.bottom
+    else:
+        inner, outer = active.top + 0.25, active.top + 0.55
+        edge = active.top
     for gate in gates:
-        draw(cell, "GatPoly", gate.left, active.top, gate.right, inner)
+        draw(cell, "GatPoly", gate.left, edge, gate.right, inner)
     draw(cell, "GatPoly", left, inner, right, outer)
-    cuts(cell, "Cont", db.DBox(left + 0.07, inner + 0.07, right - 0.07, outer - 0.07), 0.16, 0.20, 0.0)
-    metal = draw(cell, "Metal1", left + 0.02, inner + 0.02, right - 0.02, outer - 0.02)
+    low, high = min(inner, outer), max(inner, outer)
+    cuts(cell, "Cont", db.DBox(left + 0.07, low + 0.07, right - 0.07, high - 0.07), 0.16, 0.20, 0.0)
+    metal = draw(cell, "Metal1", left + 0.02, low + 0.02, right - 0.02, high - 0.02)
     oxide = device.extent("ThickGateOx")
-    draw(cell, "ThickGateOx", oxide.left, oxide.bottom, oxide.right, max(oxide.top, outer + 0.34))
+    if below:
+        draw(cell, "ThickGateOx", oxide.left, min(oxide.bottom, low - 0.34), oxide.right, oxide.top)
+    else:
+        draw(cell, "ThickGateOx", oxide.left, oxide.bottom, oxide.right, max(oxide.top, high + 0.34))
     return metal
 
 
@@ -951,6 +1072,29 @@ def draw_header(cell, dev, names, x, top):
     return {"vcca": vcca_rail, "vcc": vcc_rail, "pd": trunk}
 
 
+def draw_source(cell, trunks, device):
+    """A single tall PMOS in its own well: source and drain taps above the
+    active, gate contacted below it onto the x line in TopMetal2, and an
+    NWell tie along its east side."""
+    active = device.extent("Activ")
+    for terminal, y in (("s", active.top + 0.5), ("d", active.top + 1.15)):
+        centres = []
+        for _, stripe in device.terminals[terminal]:
+            centre = stripe.center().x
+            draw(cell, "Metal1", centre - 0.08, stripe.top - 0.1, centre + 0.08, y + 0.145)
+            via_pad(cell, centre, y, "Metal1", "Metal2")
+            centres.append(centre)
+        draw(cell, "Metal2", centres[0], y - 0.2, centres[-1], y + 0.2)
+        trunks.tap(device.net(terminal), centres[0], y)
+    bar = gate_bar(cell, device, below=True)
+    side = tie(cell, "ntap1", device.bbox.right + 1.0, active.bottom + 1.0, 1.0, round(active.height() - 2.0, 2))
+    x_tap = side.box("tap").center().x
+    via_pad(cell, x_tap, active.top - 1.5, "Metal1", "Metal2")
+    trunks.tap("vcca", x_tap, active.top - 1.5)
+    draw(cell, "NWell", device.bbox.left - 0.5, active.bottom - 1.5, side.bbox.right + 0.5, active.top + 1.5)
+    return bar
+
+
 def draw_bias(layout):
     """Draw cell sorfeed_bias from circuits/sorfeed_bias.sp; return the cell."""
     dev = read_subckt(ROOT / "circuits" / "sorfeed_bias.sp", "sorfeed_bias").devices
@@ -970,13 +1114,13 @@ def draw_bias(layout):
 
     # ---- Resistors and clamps, one a row -----------------------------------
     y = 4.0
-    for name in ["xrh", "xrcl", "xrch", "xrup", "xrz", "xrdn", "xrs", "xrqs"]:
+    for name in ["xrh", "xrcl", "xrch", "xrdn", "xrs"]:
         device = place(cell, dev[name], COLUMN, y, 90)
         resistor_taps(cell, trunks, device)
         y = device.bbox.top + 1.6
 
     y = 42.5
-    for name in ["xcla", "xcln", "xclb", "xcli"]:
+    for name in ["xcla", "xclb", "xcli"]:
         device = place(cell, dev[name], COLUMN, y)
         mos_taps(cell, trunks, device)
         y = device.bbox.top + 2.2
@@ -1000,30 +1144,23 @@ def draw_bias(layout):
     draw(cell, "TopMetal1", 0.0, kelvin_bottom, kelvin.right, kelvin_top)
     ref_pin = strips[-1].box("b")
 
-    # ---- HBT row, bases on the line bus, Qs on its filter ------------------
+    # ---- HBT row, bases on the line bus ------------------------------------
     row = {}
     x = COLUMN
-    for name in ["xqout", "xqm", "xqref", "xqs", "xqh"]:
+    for name in ["xqh", "xqref", "xqm", "xqout"]:
         row[name] = place(cell, dev[name], x, 112.5)
         x = row[name].bbox.right + 1.5
     y_line = 108.8
     y_iref = 106.6
-    y_lineq = 111.0
-    y_emitter = {"qse": 111.0, "line": y_line}
     collector_y = 121.4
-    for name in ["xqout", "xqm", "xqref", "xqs", "xqh"]:
-        device = row[name]
-        base, collector, emitter = device.box("b"), device.box("c"), device.box("e")
+    line_east = COLUMN
+    for device in row.values():
+        base, collector = device.box("b"), device.box("c")
         if device.net("b") == "line":
             xb = base.center().x
             draw(cell, "Metal1", xb - 0.25, y_line - 0.25, xb + 0.25, base.top)
             via_pad(cell, xb, y_line, "Metal1", "Metal2")
-        elif device.net("b") == "lineq":
-            # east end of the bar, clear of the qse stub that leaves the emitter westward
-            xb = base.right - 0.3
-            draw(cell, "Metal1", xb - 0.2, y_lineq - 0.2, xb + 0.2, base.top)
-            via_pad(cell, xb, y_lineq, "Metal1", "Metal2")
-            lineq_west = xb
+            line_east = max(line_east, xb)
         else:
             xb = base.left + 0.3
             draw(cell, "Metal1", xb - 0.2, y_iref - 0.2, xb + 0.2, base.top)
@@ -1034,30 +1171,72 @@ def draw_bias(layout):
         via_pad(cell, xc, collector_y, "Metal1", "Metal2")
         trunks.tap(device.net("c"), xc, collector_y)
         collector_y += 0.8
-        xe = emitter.center().x
-        net = device.net("e")
-        if net == "e2":
-            trunks.tap("e2", emitter.left + 0.2, emitter.center().y)
-        elif net in y_emitter:
-            via_stack(cell, dbox(xe - 0.3, emitter.bottom, xe + 0.3, emitter.top), "Metal2", "Metal3")
-            draw(cell, "Metal3", xe - 0.3, y_emitter[net] - 0.3, xe + 0.3, emitter.top)
-            via_pad(cell, xe, y_emitter[net], "Metal2", "Metal3", 0.4)
-            if net == "qse":
-                trunks.tap("qse", xe, y_emitter[net])
-            else:
-                line_east = xe
+
+    # Helper emitter onto the line bus
+    helper = row["xqh"].box("e")
+    xe = helper.center().x
+    via_stack(cell, dbox(xe - 0.3, helper.bottom, xe + 0.3, helper.top), "Metal2", "Metal3")
+    draw(cell, "Metal3", xe - 0.3, y_line - 0.3, xe + 0.3, helper.top)
+    via_pad(cell, xe, y_line, "Metal2", "Metal3", 0.4)
     draw(cell, "Metal2", COLUMN, y_line - 0.2, line_east, y_line + 0.2)
     trunks.tap("line", COLUMN, y_line)
 
-    # Qm and Qref emitters to the top of Rref
-    qm, qref = row["xqm"].box("e"), row["xqref"].box("e")
-    draw(cell, "Metal2", qm.left, qm.bottom, qref.right, qm.top)
-    ref_pad = db.DBox(ref_pin.left, ref_pin.bottom, ref_pin.left + 4.0, ref_pin.top + 4.2)
-    xr = ref_pad.center().x
-    via_stack(cell, dbox(xr - 1.5, qm.bottom, xr + 1.5, qm.top), "Metal2", "Metal3")
-    draw(cell, "Metal1", ref_pin.left, ref_pin.bottom, ref_pin.right, ref_pad.top)
-    via_stack(cell, ref_pad, "Metal1", "Metal3")
-    draw(cell, "Metal3", xr - 1.5, ref_pad.bottom, xr + 1.5, qm.top)
+    # ---- Emitter resistors under Qref and Qm, tops on Rref's top -----------
+    # Each sits under its transistor's emitter and climbs to it in Metal3
+    tops = []
+    for name, hbt in (("xrsr", "xqref"), ("xrsm", "xqm")):
+        resistor, low = dev[name], dev[name].nets[0]
+        emitter = row[hbt].box("e")
+        x_centre = emitter.center().x
+        if name == "xrsr":
+            x_centre = ref_pin.right + 1.0 + dev_width(layout, resistor) / 2.0
+        x_centre = min(max(x_centre, emitter.left + 0.6), emitter.right - 0.6)
+        x_left = x_centre - dev_width(layout, resistor) / 2.0
+        placed = place_oriented(cell, resistor, x_left, 0.0, low)
+        shift = ref_pin.bottom - placed.on("ref").bottom
+        placed.instance.delete()
+        placed = place_oriented(cell, resistor, x_left, shift, low)
+        foot = placed.on(low)
+        foot_pad = pad(cell, "Metal1", foot, foot.bottom - 1.0, foot.top)
+        stack = dbox(x_centre - 0.6, foot_pad.bottom, x_centre + 0.6, foot_pad.top)
+        via_stack(cell, stack, "Metal1", "Metal3")
+        via_stack(cell, dbox(x_centre - 0.6, emitter.bottom, x_centre + 0.6, emitter.top), "Metal2", "Metal3")
+        draw(cell, "Metal3", x_centre - 0.3, stack.bottom, x_centre + 0.3, emitter.top)
+        tops.append(placed.on("ref"))
+    draw(cell, "Metal1", ref_pin.left, ref_pin.bottom, max(top.right for top in tops), ref_pin.top)
+    for top in tops:
+        draw(cell, "Metal1", top.left, ref_pin.bottom, top.right, max(top.top, ref_pin.top))
+
+    # ---- e2 sense: Rse beside Qout, Cse beyond, e2 in Metal4 to the edge ---
+    qout = row["xqout"]
+    sense = qout.box("e")
+    e2_x = qout.bbox.right + 1.0
+    rse_placed = place_oriented(cell, dev["xrse"], e2_x + 1.6, 0.0, "e2")
+    shift = sense.center().y - rse_placed.on("se").bottom
+    rse_placed.instance.delete()
+    rse_placed = place_oriented(cell, dev["xrse"], e2_x + 1.6, shift, "e2")
+    se_end, e2_end = rse_placed.on("se"), rse_placed.on("e2")
+    se_pad = pad(cell, "Metal1", se_end, se_end.bottom, se_end.top + 0.7)
+    via_array(cell, 0, se_pad)
+    se_stack = dbox(se_pad.right + 0.6, sense.center().y - 1.0, se_pad.right + 2.6, sense.center().y + 1.0)
+    draw(cell, "Metal2", sense.right - 0.5, se_pad.bottom, se_stack.right, se_pad.top)
+    draw(cell, "Metal2", se_stack.left, se_stack.bottom, se_stack.right, se_stack.top)
+    via_stack(cell, se_stack, "Metal2", "TopMetal1")
+    foot = pad(cell, "Metal1", e2_end, e2_end.bottom - 1.2, e2_end.top)
+    via_stack(cell, foot, "Metal1", "Metal4")
+    e2_bottom, e2_top = rail_span("e2")
+    draw(cell, "Metal4", e2_x - 0.4, foot.bottom, foot.right, foot.top)
+    draw(cell, "Metal4", e2_x - 0.4, foot.bottom, e2_x + 0.4, e2_top)
+    draw(cell, "Metal4", 0.0, e2_bottom, e2_x + 0.4, e2_top)
+
+    cse = place(cell, dev["xcse"], se_stack.right + 1.5, 66.0)
+    plate = cse.box("top")
+    draw(cell, "TopMetal1", se_stack.left, plate.top - 2.0, se_stack.right, se_stack.top)
+    draw(cell, "TopMetal1", se_stack.left, plate.top - 2.0, plate.left + 2.0, plate.top)
+    y_cse = 70.0
+    c_pad = via_pad(cell, trunks.x["gnd"], y_cse, "Metal3", "Metal5", 0.6)
+    draw(cell, "Metal5", c_pad.left, y_cse - 0.6, cse.box("bottom").left + 1.0, y_cse + 0.6)
+    trunks.reach("gnd", y_cse)
 
     # ---- Cascodes ----------------------------------------------------------
     y = 127.5
@@ -1066,20 +1245,13 @@ def draw_bias(layout):
         mos_taps(cell, trunks, device)
         y = device.bbox.top + 2.4
 
-    # ---- PMOS mirror, keeper and VBIAS source in one VCCA well -------------
+    # ---- PMOS mirror and keeper in one VCCA well ---------------------------
     well_bottom = 148.0
     y = tie_to("vcca", "ntap1", COLUMN + 2.0, well_bottom + 1.0, 44.0, 1.0).bbox.top + 2.0
     well_right = COLUMN
-    for name in ["xmk", "xmp1", "xmp2", "xmsrc"]:
+    for name in ["xmk", "xmp1", "xmp2"]:
         device = place(cell, dev[name], COLUMN + 2.0, y)
-        active = mos_taps(cell, trunks, device)
-        if active.height() > 12.0:
-            side = tie(cell, "ntap1", device.bbox.right + 1.0, active.bottom + 1.0,
-                       1.0, round(active.height() - 2.0, 2))
-            x_tap = side.box("tap").center().x
-            via_pad(cell, x_tap, active.bottom + 2.0, "Metal1", "Metal2")
-            trunks.tap("vcca", x_tap, active.bottom + 2.0)
-            well_right = max(well_right, side.bbox.right)
+        mos_taps(cell, trunks, device)
         well_right = max(well_right, device.bbox.right)
         y = device.bbox.top + 2.3
     last_tie = tie_to("vcca", "ntap1", COLUMN + 2.0, y - 1.0, 8.0, 1.0)
@@ -1096,53 +1268,28 @@ def draw_bias(layout):
     draw(cell, "Metal5", plate.left, cz2.box("bottom").bottom, plate.right, TOP - 3.0)
     via_stack(cell, dbox(plate.left + 1.0, TOP - 15.0, plate.right - 1.0, TOP - 3.0), "Metal5", "TopMetal1")
     top1, top2 = cz1.box("top"), cz2.box("top")
-    y_z = (top2.top + top1.bottom) / 2
-    z_pad = via_pad(cell, trunks.x["z"], y_z, "Metal3", "TopMetal2")
+    y_x = (top2.top + top1.bottom) / 2
+    x_pad = via_pad(cell, trunks.x["x"], y_x, "Metal3", "TopMetal2")
     bridge = db.DBox(top1.left + 4.0, top2.top - 8.0, top1.left + 12.0, top1.bottom + 8.0)
     rect(cell, "TopMetal2", bridge)
     for plate in (top1, top2):
         via_array(cell, 5, bridge & plate)
-    draw(cell, "TopMetal2", z_pad.left, y_z - 1.0, bridge.left + 1.0, y_z + 1.0)
-    trunks.reach("z", y_z)
+    x_line = draw(cell, "TopMetal2", x_pad.left, y_x - 1.0, bridge.left + 1.0, y_x + 1.0)
+    trunks.reach("x", y_x)
 
-    # ---- Sink base filter, Rqsf beside the row, Cqsf above the VCCA bar ----
-    # Rqsf stands upright with its line end on the line bus and its lineq end
-    # under the bar; a Metal3 riser beside it brings Qs's base up to the same
-    # joint, which feeds Cqsf's top plate in TopMetal1 above the bar.
-    x_riser = max(device.bbox.right for device in row.values()) + 1.5
-    rqsf = place_oriented(cell, dev["xrqsf"], x_riser + 1.5, 0.0, "line")
-    lift = y_line - rqsf.on("line").center().y
-    rqsf.instance.delete()
-    rqsf = place_oriented(cell, dev["xrqsf"], x_riser + 1.5, lift, "line")
-    line_end, lineq_end = rqsf.on("line"), rqsf.on("lineq")
-    via_pad(cell, line_end.center().x, y_line, "Metal1", "Metal2")
-    draw(cell, "Metal2", line_east, y_line - 0.2, line_end.center().x, y_line + 0.2)
+    # ---- VBIAS source, gate on the x line ------------------------------------
+    source = place(cell, dev["xmsrc"], qout.bbox.right + 18.0, x_line.top + 2.2)
+    gate = draw_source(cell, trunks, source)
+    gate_pad = dbox(gate.left - 3.0, x_line.bottom, gate.left - 1.0, x_line.top)
+    via_stack(cell, gate_pad, "Metal1", "TopMetal2")
+    draw(cell, "Metal1", gate_pad.right - 0.4, gate_pad.top - 0.4, gate.left + 0.1, gate.top)
 
-    cqsf = place(cell, dev["xcqsf"], CAPS, TOP + 1.0)
-    lineq_plate = cqsf.box("top")
-    joint = dbox(x_riser - 0.65, lineq_plate.bottom + 1.0, lineq_end.right + 0.2, lineq_plate.bottom + 4.0)
-    draw(cell, "Metal2", lineq_west, y_lineq - 0.2, x_riser, y_lineq + 0.2)
-    via_pad(cell, x_riser, y_lineq, "Metal2", "Metal3")
-    draw(cell, "Metal3", x_riser - 0.3, y_lineq - 0.3, x_riser + 0.3, joint.top)
-    draw(cell, "Metal1", lineq_end.left, lineq_end.bottom, lineq_end.right, joint.top)
-    via_stack(cell, joint, "Metal1", "TopMetal1")
-    draw(cell, "TopMetal1", joint.left, joint.bottom, lineq_plate.left + 2.0, joint.top)
-    # Metal5 from the ground trunk onto Cqsf's bottom plate
-    sink_plate = cqsf.box("bottom")
-    y_q = sink_plate.top - 3.0
-    q_pad = via_pad(cell, trunks.x["gnd"], y_q, "Metal3", "Metal5", 0.6)
-    draw(cell, "Metal5", q_pad.left, y_q - 0.6, sink_plate.left + 1.0, y_q + 0.6)
-    trunks.reach("gnd", y_q)
-
-    # ---- IREF capacitor and pin --------------------------------------------
+    # ---- IREF capacitor ----------------------------------------------------
     iref_plate = cpin.box("top")
     y_i = iref_plate.center().y
     i_pad = via_pad(cell, trunks.x["iref"], y_i, "Metal3", "TopMetal1")
     draw(cell, "TopMetal1", i_pad.left, y_i - 1.0, iref_plate.left + 1.0, y_i + 1.0)
     trunks.reach("iref", y_i)
-    pin = draw(cell, "TopMetal1", iref_plate.center().x - 2.0, 0.0, iref_plate.center().x + 2.0,
-               iref_plate.bottom + 1.0)
-    label(cell, "iref", "TopMetal1", dbox(pin.left, 0.0, pin.right, 2.0))
 
     ground_plate = cpin.box("bottom")
     y_g = ground_plate.top - 3.0
@@ -1152,9 +1299,10 @@ def draw_bias(layout):
 
     # ---- Header, PD trunk down to the PD pin -------------------------------
     header = sorted(name for name in dev if name.startswith("xhd"))
-    rails = draw_header(cell, dev, header, max(HEADER, cz1.bbox.right + 15.0), HEADER_TOP)
+    header_x = max(HEADER, cz1.bbox.right + 15.0)
+    rails = draw_header(cell, dev, header, header_x, HEADER_TOP)
     pd_trunk = rails["pd"]
-    y_pd = 0.6
+    y_pd = 0.3
     draw(cell, "Metal2", pd_trunk.left, 1.0, pd_trunk.right, pd_trunk.top)
     draw(cell, "Metal3", trunks.x["pd"] - 0.3, y_pd - 0.3, pd_trunk.right, y_pd + 0.3)
     via_pad(cell, pd_trunk.center().x, 1.2, "Metal2", "Metal3", 0.6)
@@ -1164,6 +1312,55 @@ def draw_bias(layout):
     label(cell, "pd", "Metal3", dbox(pd_trunk.left - 4.0, y_pd - 0.3, pd_trunk.left - 2.0, y_pd + 0.3))
     vcc = rails["vcc"]
     label(cell, "vcc", "TopMetal1", dbox(vcc.left, vcc.top - 10.0, vcc.right, vcc.top))
+
+    # ---- ESD diodes of PD and IREF under the header ------------------------
+    # PD's pair sits by the PD trunk, IREF's beyond it with the IREF pin.
+    # Ground comes in Metal5 from Cpin's bottom plate, IREF in TopMetal1 from
+    # its top plate, VCC in Metal4 from the header's VCC rail.
+    pairs = []
+    x = pd_trunk.right + 1.6
+    for pin in ("pd", "iref"):
+        pair = [d for d in dev.values() if d.model in ESD_MODELS and d.nets[1] == pin]
+        pair.sort(key=lambda d: ESD_MODELS.index(d.model))
+        if [d.model for d in pair] != list(ESD_MODELS):
+            raise RuntimeError("%s has no diodevdd_2kv and diodevss_2kv pair" % pin)
+        placed = []
+        for device in pair:
+            diode = place_esd(cell, device, x + 2.12, 1.0)
+            placed.append(diode)
+            x = diode["bbox"].right + DIODE_GAP
+        pairs.append(placed)
+
+    ground_y = (pairs[0][0]["vss_ring"].top - 1.35, pairs[0][0]["vss_ring"].top + 0.45)
+    vcc_y = (1.0, 3.5)
+    pad_y = {"pd": (13.0, 15.0), "iref": (25.0, 28.5)}
+    for pin, (upper, lower) in zip(("pd", "iref"), pairs):
+        via_stack(cell, ring_side(upper["vss_ring"], "top"), "Metal1", "Metal5")
+        vss = lower["vss"]
+        draw(cell, "Metal2", vss.left, vss.top - 1.0, vss.right, ground_y[1])
+        via_stack(cell, dbox(vss.left, ground_y[0], vss.right, ground_y[1]), "Metal2", "Metal5")
+        vdd = upper["vdd"]
+        draw(cell, "Metal2", vdd.left, vcc_y[0], vdd.right, vdd.bottom + 1.0)
+        via_stack(cell, dbox(vdd.left, vcc_y[0], vdd.right, vcc_y[1]), "Metal2", "Metal4")
+        via_stack(cell, ring_side(lower["vdd_ring"], "bottom"), "Metal1", "Metal4")
+        low, high = pad_y[pin]
+        top_metal = "Metal3" if pin == "pd" else "TopMetal1"
+        for diode in (upper, lower):
+            strip = diode["pad"]
+            via_stack(cell, dbox(strip.left, low, strip.right, high), "Metal2", top_metal)
+    last = pairs[-1][-1]
+    draw(cell, "Metal5", ground_plate.right - 1.0, ground_y[0], last["vss"].right, ground_y[1])
+    draw(cell, "Metal4", pairs[0][0]["vdd"].left, vcc_y[0], vcc.right, vcc_y[1])
+    draw(cell, "TopMetal1", vcc.left, vcc_y[0], vcc.right, vcc.bottom + 1.0)
+    via_stack(cell, dbox(vcc.left, vcc_y[0], vcc.right, vcc_y[1]), "Metal4", "TopMetal1")
+    pd_low, pd_high = pad_y["pd"]
+    via_pad(cell, pd_trunk.center().x, (pd_low + pd_high) / 2.0, "Metal2", "Metal3", 0.6)
+    draw(cell, "Metal3", pd_trunk.left, pd_low, pairs[0][1]["pad"].right, pd_high)
+    iref_low, iref_high = pad_y["iref"]
+    draw(cell, "TopMetal1", iref_plate.right - 1.0, iref_low, pairs[1][1]["pad"].right, iref_high)
+    iref_pad = pairs[1][0]["pad"]
+    draw(cell, "TopMetal1", iref_pad.left, 0.0, iref_pad.right, iref_high)
+    label(cell, "iref", "TopMetal1", dbox(iref_pad.left, 0.0, iref_pad.right, 2.0))
 
     # ---- VCCA bar to the common edge, doubled in TopMetal2 -----------------
     vcca_bottom, vcca_top = rail_span("vcca")
@@ -1184,21 +1381,28 @@ def draw_bias(layout):
     via_pad(cell, trunks.x["vcca"], EDGE_PINS["vcca"][1], "Metal3", "TopMetal1")
     trunks.reach("vcca", EDGE_PINS["vcca"][1])
 
+    # ---- VCC over the VCCA bar to the common edge --------------------------
+    vcc_bottom, vcc_top = rail_span("vcc")
+    draw(cell, "TopMetal1", vcc.left, vcc.top - 1.0, vcc.right, vcc_top)
+    draw(cell, "TopMetal1", 0.0, vcc_bottom, vcc.right, vcc_top)
+
     # ---- Ground bar and signal pins at the common edge ---------------------
     gnd_bottom, gnd_top = rail_span("gnd")
     g_pad = via_pad(cell, trunks.x["gnd"], EDGE_PINS["gnd"][1], "Metal3", "TopMetal1")
     draw(cell, "TopMetal1", 0.0, gnd_bottom, g_pad.right, gnd_top)
     trunks.reach("gnd", EDGE_PINS["gnd"][1])
+    # The Kelvin bar joins the ground bar next to the common edge. The kit's
+    # LVS deck, which the ESD diodes call for, takes no port in two pieces;
+    # joined here, only this block's own return current (up to about 2.5 mA)
+    # shares the Kelvin wire in the amplifier, against Re2's ground stack.
+    draw(cell, "TopMetal1", EDGE_CLEARANCE, gnd_top - 1.0, EDGE_CLEARANCE + 4.0, kelvin_bottom + 1.0)
 
-    for pin in ("e2", "n1"):
+    for pin in ("vbias", "pd"):
         low, high = rail_span(pin)
-        draw(cell, "Metal3", 0.0, low, trunks.x[pin], high)
+        x_trunk = trunks.x[pin]
+        draw(cell, "Metal4", 0.0, low, x_trunk + 0.3, high)
+        via_pad(cell, x_trunk, EDGE_PINS[pin][1], "Metal3", "Metal4", 0.6)
         trunks.reach(pin, EDGE_PINS[pin][1])
-    low, high = rail_span("vbias")
-    x_vbias = trunks.x["vbias"]
-    draw(cell, "Metal4", 0.0, low, x_vbias + 0.3, high)
-    via_pad(cell, x_vbias, EDGE_PINS["vbias"][1], "Metal3", "Metal4", 0.6)
-    trunks.reach("vbias", EDGE_PINS["vbias"][1])
     for pin in EDGE_PINS:
         edge_pin(cell, pin, 0.0, "right")
 
@@ -1213,7 +1417,7 @@ TOP_PORTS = ["vcc", "gnd", "in", "out", "iref", "pd"]
 
 
 def port_labels(cell):
-    """Net name -> (metal, DBox of its pin shape) for every labelled pin in a cell."""
+    """Net name -> list of (metal, DBox of its pin shape) for every labelled pin in a cell."""
     layout = cell.layout()
     found = {}
     for metal in METALS:
@@ -1227,9 +1431,15 @@ def port_labels(cell):
             point = shape.dtext.trans.disp
             for pin in cell.shapes(pins).each():
                 if not pin.is_text() and pin.dbbox().contains(db.DPoint(point.x, point.y)):
-                    found.setdefault(shape.dtext.string, (metal, pin.dbbox()))
+                    found.setdefault(shape.dtext.string, []).append((metal, pin.dbbox()))
                     break
     return found
+
+
+def on_boundary(box, outline):
+    """True where a box touches the outline of a cell."""
+    return (abs(box.left - outline.left) < 1e-3 or abs(box.right - outline.right) < 1e-3
+            or abs(box.bottom - outline.bottom) < 1e-3 or abs(box.top - outline.top) < 1e-3)
 
 
 def draw_top(layout, amp, bias, edge):
@@ -1238,15 +1448,16 @@ def draw_top(layout, amp, bias, edge):
     placements = [(amp, db.DCplxTrans(0.0, 0.0)), (bias, db.DCplxTrans(edge, 0.0))]
     for child, trans in placements:
         top.insert(db.DCellInstArray(child.cell_index(), trans))
+
+    # Each port is labelled where a block's pin reaches the top cell's outline
+    outline = top.dbbox()
     for port in TOP_PORTS:
-        for child, trans in placements:
-            pins = port_labels(child)
-            if port in pins:
-                metal, box = pins[port]
-                label(top, port, metal, box.transformed(trans))
-                break
-        else:
-            raise RuntimeError("no block labels the top port %s" % port)
+        found = [(metal, box.transformed(trans)) for child, trans in placements
+                 for metal, box in port_labels(child).get(port, [])]
+        outer = [(metal, box) for metal, box in found if on_boundary(box, outline)]
+        if not outer:
+            raise RuntimeError("no block labels the top port %s on the cell outline" % port)
+        label(top, port, *outer[0])
     return top
 
 # ----------------------------------------------------------------------------
@@ -1265,16 +1476,65 @@ RE2_CURRENT   = 13e-3
 RREF_CURRENT  = 0.22e-3
 SENSE_CURRENT = 20e-6
 
+# Currents for the electromigration check, from the operating point at
+# fast_hot and 2.625 V: Q1, Rc1 (Q1 and Rf2) and the output stage at the
+# top of what the servo allows
+Q1_CURRENT    = 11.4e-3
+RC1_CURRENT   = 12e-3
+Q2B_CURRENT   = 14e-3
+
+# Kit current-density limits (process specification, current density rules)
+VIA1_LIMIT    = 0.4e-3
+METAL1_LIMIT  = 1e-3
+METAL2_LIMIT  = 2e-3
+
 WIRES = [
     # figure        printed as
     ("in_wire",     "IN, pin to Q1 base"),
+    ("b2_wire",     "b2, Rf1 to R2a"),
     ("out_wire",    "OUT, Q2b collector to pin"),
+    ("rf2_wire",    "OUT, Rf2 to Q2b collector"),
     ("e2_strap",    "e2, Q2b emitter to Re2"),
-    ("e2_cf1",      "e2, Re2 to the Cf1 bottom plates"),
     ("e2_wire",     "e2 sense, Re2 top to edge pin"),
     ("kelvin_wire", "Kelvin ground, Re2 ground to pin"),
-    ("n1_wire",     "n1, Darlington to edge pin"),
+    ("n1_wire",     "n1, Q1d to Q2a base"),
+    ("pd_wire",     "PD, edge pin to the n1 clamp"),
 ]
+
+
+def current_checks(figures):
+    """(strap, current, Via1 cuts or None, {metal: width}) of every high-current strap."""
+    q1_cuts = figures["q1_collector_cuts"]
+    n1_metal1, n1_metal2 = figures["n1_strap"]
+    return [
+        ("Q1 collector to Q1d",   Q1_CURRENT,  q1_cuts, {"Metal2": figures["q1_collector_strap"]}),
+        ("Q1 emitter to Re1",     Q1_CURRENT,  figures["q1_emitter_cuts"], {}),
+        ("n1, Rc1 to Q1d",        RC1_CURRENT, None, {"Metal1": n1_metal1, "Metal2": n1_metal2}),
+        ("Rc1 to VCCA",           RC1_CURRENT, figures["rc1_riser_cuts"], {}),
+        ("Q2b emitter to Re2",    Q2B_CURRENT, figures["e2_pad_cuts"], {"Metal2": figures["e2_strap"][1]}),
+        ("Re2 to the ground rail", Q2B_CURRENT, figures["re2_ground_cuts"], {}),
+        ("Q2b collector to Rcc",  Q2B_CURRENT, figures["out_pad_cuts"], {"Metal1": figures["out_pad"]}),
+        ("Rcc to VCCA",           Q2B_CURRENT, figures["rcc_riser_cuts"], {}),
+    ]
+
+
+def check_currents(figures):
+    """Print the current a cut and a micrometre of each strap; raise where one is over the kit's limit."""
+    limits = {"Metal1": METAL1_LIMIT, "Metal2": METAL2_LIMIT}
+    over = []
+    for name, amperes, count, widths in current_checks(figures):
+        parts = []
+        if count is not None:
+            parts.append("%d Via1 cuts, %.2f mA a cut" % (count, amperes / count * 1e3))
+            if amperes / count > VIA1_LIMIT:
+                over.append(name)
+        for metal, width in widths.items():
+            parts.append("%s %.1f um, %.2f mA/um" % (metal, width, amperes / width * 1e3))
+            if amperes / width > limits[metal]:
+                over.append(name)
+        report_line("%-34s %4.1f mA: %s" % (name, amperes * 1e3, "; ".join(parts)))
+    if over:
+        raise RuntimeError("over the kit's current density: %s" % ", ".join(over))
 
 
 def main():
@@ -1295,6 +1555,7 @@ def main():
         report_line("%-34s %6.1f mohm, %.3f mV at %g mA" % (text, ohms * 1e3, ohms * amperes * 1e3, amperes * 1e3))
     report_line("%-34s %.2f x %.2f um MIM, top plate %.2f x %.2f um"
                 % (("Cpk",) + figures["cpk_mim"] + figures["cpk"]))
+    check_currents(figures)
 
     bias = draw_bias(layout)
     write_gds(layout, bias, GDS_DIR / "sorfeed_bias.gds")
