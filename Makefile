@@ -10,7 +10,7 @@ CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 
 BENCHES := sparam pulse op noise loop startup step
 
-.PHONY: all install benches $(BENCHES) model_bench layout model pytest signoff test plots compare crossings clean
+.PHONY: all install benches $(BENCHES) model_bench layout extraction model pytest signoff test plots compare crossings clean
 
 all: test
 
@@ -45,6 +45,11 @@ layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
 	$(KLAYOUT_RUN) layout/sorfeed_layout.py
 
+# Magic extracts no ESD diode, so the cells that hold them are signed off on
+# the project's own extraction (build/esd/extracted/)
+extraction: layout
+	$(PYTHON) layout/esd_extraction.py
+
 # ---- Verilog-A model ------------------------------------------------------
 
 model:
@@ -64,7 +69,7 @@ signoff:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest layout model signoff
+test: pytest extraction model signoff
 
 # ---- Datasheet plots, from the last sign-off run ----------------------------
 

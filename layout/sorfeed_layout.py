@@ -504,7 +504,7 @@ def vcca_riser(cell, terminal_box, vcca_bottom, blocked, width=None):
 
 def via_count(box):
     """Via1 cuts that via_array puts in a box."""
-    name, size, space, low, high = VIAS[0]
+    _, size, space, low, high = VIAS[0]
     enclosure = max(low, high)
     columns = int(math.floor((box.width() - 2 * enclosure + space) / (size + space) + 1e-9))
     rows = int(math.floor((box.height() - 2 * enclosure + space) / (size + space) + 1e-9))
@@ -627,7 +627,7 @@ def draw_amp(layout, netlist=None, edge=None):
     # ---- Q1, Re1 and Cpk ---------------------------------------------------
     # Re1 sits on the ground rail and right under Q1's emitter, because the
     # extraction carries no wiring resistance and any would add to its 1.7 ohm.
-    q1_x = column + 8.0
+    q1_x = column + dev_width(layout, dev["xrf1"]) + dev_width(layout, dev["xrb"]) + 3.2
     re1 = place_oriented(cell, dev["xre1"], q1_x + 2.0, band, "gnd")
     rail = rail_stack(re1.on("gnd").left, re1.on("gnd").right, re1.on("gnd").bottom)
     pad(cell, "Metal1", re1.on("gnd"), rail.bottom, rail.top)
@@ -669,7 +669,7 @@ def draw_amp(layout, netlist=None, edge=None):
                   "Metal2", "Metal3")
     via_stack(cell, in_drop, "Metal1", "Metal3")
     rf1 = place_oriented(cell, dev["xrf1"], column, in_y - 0.6, "in")
-    rb = place_oriented(cell, dev["xrb"], column + 3.6, in_y - 0.6, "in")
+    rb = place_oriented(cell, dev["xrb"], rf1.bbox.right + 1.2, in_y - 0.6, "in")
     in_points = [(in_drop.left + IN_WIDTH / 2.0, in_y), (base.left + 0.3 - IN_WIDTH / 2.0, in_y)]
     wire(cell, "Metal1", in_points, IN_WIDTH)
     pad(cell, "Metal1", rb.on("in"), in_y - 0.5, in_y + 0.5)
