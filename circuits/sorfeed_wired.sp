@@ -15,10 +15,10 @@ xbias  vcc  vcca gnd  vbias e2  iref pd          sorfeed_bias
 * Each net's total capacitance in the extraction of the drawn top cell, MIM
 * bottom plates included, lumped to ground. The extraction holds that wiring,
 * so the estimates stay out of sorfeed.sp.
-cwin   in    gnd  6f
-cwout  out   gnd  85f
-cwe2   e2    gnd  190f
-cwvcca vcca  gnd  1.5p
-cwvb   vbias gnd  87f
+cwin   in    gnd  38f
+cwout  out   gnd  32f
+cwe2   e2    gnd  29f
+cwvcca vcca  gnd  1.44p
+cwvb   vbias gnd  82f
 
 .ends sorfeed

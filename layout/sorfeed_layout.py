@@ -1260,20 +1260,21 @@ def draw_bias(layout):
 
     # ---- Servo capacitors on a shared VCCA plate ---------------------------
     cpin = place(cell, dev["xcpin"], CAPS, 20.0)
-    cz2 = place(cell, dev["xcz2"], CAPS, cpin.bbox.top + 3.0)
-    cz1 = place(cell, dev["xcz1"], CAPS, cz2.bbox.top + 3.0)
-    if cz1.bbox.top > TOP - 16.0:
+    # One plate, placed where the upper of two sat, so that the x line keeps
+    # its track below it
+    height = device_pcell(cell.layout(), dev["xcz1"]).dbbox().height()
+    cz = place(cell, dev["xcz1"], CAPS, cpin.bbox.top + 6.0 + height)
+    if cz.bbox.top > TOP - 16.0:
         raise RuntimeError("the capacitor column reaches the VCCA bar")
-    plate = cz1.box("bottom")
-    draw(cell, "Metal5", plate.left, cz2.box("bottom").bottom, plate.right, TOP - 3.0)
+    plate = cz.box("bottom")
+    draw(cell, "Metal5", plate.left, plate.bottom, plate.right, TOP - 3.0)
     via_stack(cell, dbox(plate.left + 1.0, TOP - 15.0, plate.right - 1.0, TOP - 3.0), "Metal5", "TopMetal1")
-    top1, top2 = cz1.box("top"), cz2.box("top")
-    y_x = (top2.top + top1.bottom) / 2
+    top_plate = cz.box("top")
+    y_x = (top_plate.top - height - 3.0 + top_plate.bottom) / 2
     x_pad = via_pad(cell, trunks.x["x"], y_x, "Metal3", "TopMetal2")
-    bridge = db.DBox(top1.left + 4.0, top2.top - 8.0, top1.left + 12.0, top1.bottom + 8.0)
+    bridge = db.DBox(top_plate.left + 4.0, y_x - 1.0, top_plate.left + 12.0, top_plate.bottom + 8.0)
     rect(cell, "TopMetal2", bridge)
-    for plate in (top1, top2):
-        via_array(cell, 5, bridge & plate)
+    via_array(cell, 5, bridge & top_plate)
     x_line = draw(cell, "TopMetal2", x_pad.left, y_x - 1.0, bridge.left + 1.0, y_x + 1.0)
     trunks.reach("x", y_x)
 
@@ -1299,7 +1300,7 @@ def draw_bias(layout):
 
     # ---- Header, PD trunk down to the PD pin -------------------------------
     header = sorted(name for name in dev if name.startswith("xhd"))
-    header_x = max(HEADER, cz1.bbox.right + 15.0)
+    header_x = max(HEADER, cz.bbox.right + 15.0)
     rails = draw_header(cell, dev, header, header_x, HEADER_TOP)
     pd_trunk = rails["pd"]
     y_pd = 0.3
