@@ -40,6 +40,7 @@ The files of the design are listed below.
 | circuits/sorfeed.sp | top level, the two blocks alone |
 | circuits/sorfeed_wired.sp | the top with wire-load estimates, for runs that stay on the schematic |
 | layout/sorfeed_layout.py | layout script of both blocks and the top cell (`make layout`) |
+| layout/esd_extraction.py | own extraction of the cells that hold ESD diodes, which Magic leaves out (`make extraction`) |
 | model/sorfeed.va | two-pole Verilog-A model of the amplifier (`make model`) |
 | python/sorfeed/poles.py | the report's pole and zero equations, which give the model its parameters |
 
@@ -79,12 +80,12 @@ are listed in signoff/pending. The datasheet is doc/datasheet.rst.
 
 The machine must carry ngspice, OpenVAF, KLayout, Magic, Netgen, the IHP
 SG13G2 kit under $PDK_ROOT and the `signoff` command. Install the Python
-package, draw the layout, compile the model, then run the main benches at
-one corner or the whole test suite:
+package, draw and extract the layout, compile the model, then run the main
+benches at one corner or the whole test suite:
 
 ```
 make install
-make layout
+make extraction
 make model
 make benches CORNER=tt
 make test
@@ -92,8 +93,8 @@ make test
 
 `make benches` runs every bench even where one misses a row, prints every
 figure and miss, ends with a line per bench, and fails only where a
-simulation could not run. `make test` runs pytest, draws the layout,
-compiles the model and then runs `signoff run` on every configuration in
+simulation could not run. `make test` runs pytest, draws and extracts the
+layout, compiles the model and then runs `signoff run` on every configuration in
 signoff/. It is the
 command that CI runs (.ci/run). `make crossings` and `make compare` run the
 corner crossings and the single-transistor comparison, outside CI.
