@@ -1260,19 +1260,22 @@ def draw_bias(layout):
 
     # ---- Servo capacitors on a shared VCCA plate ---------------------------
     cpin = place(cell, dev["xcpin"], CAPS, 20.0)
-    cz2 = place(cell, dev["xcz2"], CAPS, cpin.bbox.top + 3.0)
-    cz1 = place(cell, dev["xcz1"], CAPS, cz2.bbox.top + 3.0)
-    if cz1.bbox.top > TOP - 16.0:
+    servo = []
+    y = cpin.bbox.top + 3.0
+    for name in sorted(name for name in dev if name.startswith("xcz")):
+        servo.append(place(cell, dev[name], CAPS, y))
+        y = servo[-1].bbox.top + 3.0
+    if servo[-1].bbox.top > TOP - 16.0:
         raise RuntimeError("the capacitor column reaches the VCCA bar")
-    plate = cz1.box("bottom")
-    draw(cell, "Metal5", plate.left, cz2.box("bottom").bottom, plate.right, TOP - 3.0)
+    plate = servo[-1].box("bottom")
+    draw(cell, "Metal5", plate.left, servo[0].box("bottom").bottom, plate.right, TOP - 3.0)
     via_stack(cell, dbox(plate.left + 1.0, TOP - 15.0, plate.right - 1.0, TOP - 3.0), "Metal5", "TopMetal1")
-    top1, top2 = cz1.box("top"), cz2.box("top")
-    y_x = (top2.top + top1.bottom) / 2
+    tops = [placed.box("top") for placed in servo]
+    y_x = tops[0].top - 5.0
     x_pad = via_pad(cell, trunks.x["x"], y_x, "Metal3", "TopMetal2")
-    bridge = db.DBox(top1.left + 4.0, top2.top - 8.0, top1.left + 12.0, top1.bottom + 8.0)
+    bridge = db.DBox(tops[0].left + 4.0, y_x - 4.0, tops[0].left + 12.0, tops[-1].top - 1.0)
     rect(cell, "TopMetal2", bridge)
-    for plate in (top1, top2):
+    for plate in tops:
         via_array(cell, 5, bridge & plate)
     x_line = draw(cell, "TopMetal2", x_pad.left, y_x - 1.0, bridge.left + 1.0, y_x + 1.0)
     trunks.reach("x", y_x)
@@ -1299,7 +1302,7 @@ def draw_bias(layout):
 
     # ---- Header, PD trunk down to the PD pin -------------------------------
     header = sorted(name for name in dev if name.startswith("xhd"))
-    header_x = max(HEADER, cz1.bbox.right + 15.0)
+    header_x = max(HEADER, servo[-1].bbox.right + 15.0)
     rails = draw_header(cell, dev, header, header_x, HEADER_TOP)
     pd_trunk = rails["pd"]
     y_pd = 0.3
