@@ -33,14 +33,14 @@ $(STAMP): pyproject.toml
 
 # Every bench runs even where an earlier one misses a row; the target fails
 # only where a simulation could not run.
-benches: layout model $(STAMP)
+benches: extraction model $(STAMP)
 	python3 benches/run_all.py --corner $(CORNER)
 
-$(BENCHES): layout model $(STAMP)
+$(BENCHES): extraction model $(STAMP)
 	signoff sim signoff/sorfeed.toml $@ --corner $(CORNER) --samples 0
 
 # The model bench by itself; `make model` compiles the model
-model_bench: layout model $(STAMP)
+model_bench: extraction model $(STAMP)
 	signoff sim signoff/sorfeed.toml model --corner $(CORNER) --samples 0
 
 # ---- Layout -------------------------------------------------------------------
@@ -58,7 +58,7 @@ layout:
 # Magic extracts no ESD diode, so the cells that hold them are signed off on
 # the project's own extraction (build/esd/extracted/)
 extraction: layout
-	$(PYTHON) layout/esd_extraction.py
+	python3 layout/esd_extraction.py
 
 # ---- Verilog-A model ------------------------------------------------------
 
