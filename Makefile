@@ -58,7 +58,7 @@ layout:
 # Magic extracts no ESD diode, so the cells that hold them are signed off on
 # the project's own extraction (build/esd/extracted/)
 extraction: layout
-	$(PYTHON) layout/esd_extraction.py
+	python3 layout/esd_extraction.py
 
 # ---- Verilog-A model ------------------------------------------------------
 

@@ -1260,21 +1260,23 @@ def draw_bias(layout):
 
     # ---- Servo capacitors on a shared VCCA plate ---------------------------
     cpin = place(cell, dev["xcpin"], CAPS, 20.0)
-    # One plate, placed where the upper of two sat, so that the x line keeps
-    # its track below it
-    height = device_pcell(cell.layout(), dev["xcz1"]).dbbox().height()
-    cz = place(cell, dev["xcz1"], CAPS, cpin.bbox.top + 6.0 + height)
-    if cz.bbox.top > TOP - 16.0:
+    servo = []
+    y = cpin.bbox.top + 3.0
+    for name in sorted(name for name in dev if name.startswith("xcz")):
+        servo.append(place(cell, dev[name], CAPS, y))
+        y = servo[-1].bbox.top + 3.0
+    if servo[-1].bbox.top > TOP - 16.0:
         raise RuntimeError("the capacitor column reaches the VCCA bar")
-    plate = cz.box("bottom")
-    draw(cell, "Metal5", plate.left, plate.bottom, plate.right, TOP - 3.0)
+    plate = servo[-1].box("bottom")
+    draw(cell, "Metal5", plate.left, servo[0].box("bottom").bottom, plate.right, TOP - 3.0)
     via_stack(cell, dbox(plate.left + 1.0, TOP - 15.0, plate.right - 1.0, TOP - 3.0), "Metal5", "TopMetal1")
-    top_plate = cz.box("top")
-    y_x = (top_plate.top - height - 3.0 + top_plate.bottom) / 2
+    tops = [placed.box("top") for placed in servo]
+    y_x = tops[0].top - 5.0
     x_pad = via_pad(cell, trunks.x["x"], y_x, "Metal3", "TopMetal2")
-    bridge = db.DBox(top_plate.left + 4.0, y_x - 1.0, top_plate.left + 12.0, top_plate.bottom + 8.0)
+    bridge = db.DBox(tops[0].left + 4.0, y_x - 4.0, tops[0].left + 12.0, tops[-1].top - 1.0)
     rect(cell, "TopMetal2", bridge)
-    via_array(cell, 5, bridge & top_plate)
+    for plate in tops:
+        via_array(cell, 5, bridge & plate)
     x_line = draw(cell, "TopMetal2", x_pad.left, y_x - 1.0, bridge.left + 1.0, y_x + 1.0)
     trunks.reach("x", y_x)
 
@@ -1300,7 +1302,7 @@ def draw_bias(layout):
 
     # ---- Header, PD trunk down to the PD pin -------------------------------
     header = sorted(name for name in dev if name.startswith("xhd"))
-    header_x = max(HEADER, cz.bbox.right + 15.0)
+    header_x = max(HEADER, servo[-1].bbox.right + 15.0)
     rails = draw_header(cell, dev, header, header_x, HEADER_TOP)
     pd_trunk = rails["pd"]
     y_pd = 0.3

@@ -40,6 +40,7 @@ The files of the design are listed below.
 | circuits/sorfeed.sp | top level, the two blocks alone |
 | circuits/sorfeed_wired.sp | the top with wire-load estimates, for runs that stay on the schematic |
 | layout/sorfeed_layout.py | layout script of both blocks and the top cell (`make layout`) |
+| layout/esd_extraction.py | own extraction of the cells that hold ESD diodes, which Magic leaves out (`make extraction`) |
 | model/sorfeed.va | two-pole Verilog-A model of the amplifier (`make model`) |
 | python/sorfeed/poles.py | the report's pole and zero equations, which give the model its parameters |
 
@@ -86,7 +87,7 @@ make benches CORNER=tt
 make test
 ```
 
-On a fresh clone the first command draws the layout, compiles the model and
+On a fresh clone the first command draws and extracts the layout, compiles the model and
 installs the Python package (numpy, scikit-rf, pytest and matplotlib) into
 a venv under build/venv before it runs the benches. The venv is built from
 `python3`, or from the interpreter named by PYTHON, so it also serves where
@@ -97,10 +98,11 @@ and a `signoff` run outside make needs the same.
 
 `make benches` runs every bench even where one misses a row, prints every
 figure and miss, ends with a line per bench, and fails only where a
-simulation could not run. `make test` runs pytest, draws the layout,
-compiles the model and then runs `signoff run` on every configuration in
+simulation could not run. `make test` runs pytest, draws and extracts the
+layout, compiles the model and then runs `signoff run` on every configuration in
 signoff/. It is the command that CI runs (.ci/run). `make layout`, `make
-model` and `make install` do one step of the set-up alone. `make crossings`
+extraction`, `make model` and `make install` do one step of the set-up
+alone. `make crossings`
 and `make compare` run the corner crossings and the single-transistor
 comparison, outside CI.
 
