@@ -403,6 +403,9 @@ Try    Change                                           Result
                                                          corners; dropped
 6      Rf2 555 to 700 ohm with Rf1 350 ohm              0.87 dB, S11 -10.9 dB at
                                                          slow_cold
+7      50 to 100 fF from OUT to ground, after the       0.9 to 2.1 dB at fast_hot; at
+       extraction                                       100 fF S22 -10.3 dB and rise
+                                                         43 ps at slow_hot
 =====  ===============================================  ================================
 
 Moving the n1 clamp next to Q2a removes 18 fF of n1's wiring, and with
@@ -410,3 +413,32 @@ n1's wire estimate at 34 fF the peaking rose to 1.6 dB at fast_cold,
 because the pole at n1 damps the local loop. Cn1 (20 fF of MIM) brings n1
 back to about 50 fF. Above about 80 fF on n1 the overshoot rose to 7 to
 10 %.
+
+The drawn ESD diodes then brought 38 fF of wiring onto IN against the 6 fF
+estimated, and the extraction carries less on OUT and e2 without the Cf1 and
+Cf2 plates, so the extracted peaking is 3.19 dB at fast_hot and 3.01 dB at
+fast_cold (``signoff run signoff/sorfeed.toml``, 2026-12-23), while the
+pulse overshoot stays at or below 1.7 %. Attempt 7 shows the remaining
+trade: the capacitance that damps the peak at the fast corners costs the
+S22 and rise margins at the slow ones. The row stays open.
+
+37. Model error with the loop from b2
+=====================================
+
+With Rf1 from b2 the pole equations first kept Re2 alone as the feedback
+resistance and gave the bandwidth 9.2 to 21.6 % wrong on the schematic. The
+attempts, as errors at tt, slow_cold, slow_hot, fast_cold and fast_hot:
+
+=====  ================================================  =========================
+Try    Form                                              Error (%)
+=====  ================================================  =========================
+1      equations unchanged                               16.4, 12.4, 9.2, 21.6, 18.3
+2      report's form with Re2 + 1/g_m2b                  3.7, 5.4, 6.7, 3.5, 3.9
+3      b2 as a voltage tap, G_m2 times k_b2              1.1, 3.3, 4.5, 0.6, 0.4
+4      as 3, with Rf1 in tau_b2                          2.0, 4.4, 5.8, 1.1, 1.4
+5      as 3, with Rf1's forward current in A_V (built)   1.0, 3.2, 4.5, 0.6, 0.4
+=====  ================================================  =========================
+
+On the extraction the same form is 4.7 to 7.6 % slow, the worst at
+fast_hot, so the model's own 7 % target is missed there while the 15 %
+row holds.
