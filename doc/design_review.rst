@@ -222,3 +222,115 @@ L1 to L5 come from the reading of the layout and sign-off plan.
        comparison configuration lists as the cell sorfeed.
      - ``make compare``; the datasheet's bench table names each bench's
        netlist.
+
+The drawn amplifier was then read in the use that the LIDAR channel makes
+of it, and the revised plan for a DC-coupled global loop was checked once
+more by hand and on lone devices. Cases K1 to K9 come from that reading of
+the extraction before the change, and C1 to C5 from the check of the plan.
+Figures of the fix are from ``signoff run signoff/sorfeed.toml`` of
+2026-12-23 on the extraction unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - Cf1 opened the global loop below 31 MHz while the servo crossed at
+       4 to 7 MHz, so Vout/Ipd rose 15.0 dB above its 1 GHz value between
+       1 MHz and 1 GHz.
+     - serious
+     - Rf1 DC-coupled from b2, Cf1 removed, servo on one pole below 1 MHz.
+       The largest rise is now 0.04 dB.
+     - row zt_flatness (1 dB) at every corner.
+   * - K2
+     - The output still carried 2.5 % of the 200 uA peak between 1 and
+       50 ns after it.
+     - serious
+     - As K1, and the servo's sense filtered (failure note 31). At most
+       0.42 % (fast_cold).
+     - row pulse_tail (2 %).
+   * - K3
+     - After a 2 mA pulse the output stayed off its baseline by more than
+       10 % of a 20 uA peak for 198 to 276 ns, through Cf1, RB and the
+       servo.
+     - serious
+     - As K1 and K2, with Rf2 DC-coupled so that Cf2 no longer stores the
+       overload (C2). 0.96 to 2.68 ns.
+     - row overload_recovery (5 ns); the overload bench's step check.
+   * - K4
+     - IN had no ESD protection, and the kit's diodes raise the
+       transimpedance peaking.
+     - serious
+     - diodevdd_2kv and diodevss_2kv on IN, IREF and PD, drawn beside each
+       pin and signed off on the project's own extraction. The peaking is
+       3.19 dB at fast_hot and stays open.
+     - row transimpedance_peaking (pending); LVS of both blocks and the
+       top.
+   * - K5
+     - Q1's collector strap had 21 Via1 cuts, 0.58 mA a cut at fast_hot
+       against 0.4 mA, and n1's Metal1 carried exactly its limit.
+     - moderate
+     - 51 cuts (0.22 mA a cut at 11.4 mA), n1 in 16 um of Metal1 and
+       Metal2 (0.75 mA/um).
+     - currents printed by the layout script (``make layout``).
+   * - K6
+     - n1 ran 178 um into the bias block to its power-down clamp.
+     - moderate
+     - The n1 clamp sits beside Q2a in the amplifier block; n1 now runs
+       72 um and carries 29 fF of wiring, with Cn1 placed beside it.
+     - LVS of sorfeed_amp; the extraction.
+   * - K7
+     - On a clean clone ``make benches`` failed with no layout, and the
+       install failed where the system Python refuses pip.
+     - moderate
+     - ``make benches`` draws, extracts, compiles the model and installs
+       into a virtual environment under build/.
+     - .ci/run, which calls ``make test`` in a fresh clone.
+   * - K8
+     - An all-zero S21 gave a group-delay variation of 0 and a NaN
+       bandwidth.
+     - moderate
+     - Every measurement that reads S21 refuses a zero at any grid point.
+     - tests/test_measure.py.
+   * - K9
+     - The datasheet put Cpk's bottom plate on e1.
+     - minor
+     - The text follows the netlist and layout (bottom plate on ground).
+     - none; a document fix.
+   * - C1
+     - With Rf1 from b2, 0.25 to 0.62 mA of DC enters IN and leaves only
+       through RB, which the VBIAS drive could not sink.
+     - serious
+     - RB of 900 ohm and a 400 ohm bleed at VBIAS, so VBIAS reaches 0.33 V
+       at slow_hot with the source still conducting.
+     - op bench rows output_stage_current, vce_max, vbc_max at every
+       corner and both supply ends; noise_figure (4.95 dB at slow_hot).
+   * - C2
+     - With Cf1 removed, Cf2 still stored the overload's charge.
+     - serious
+     - Rf2 DC-coupled. Q1 then runs at 2.4 to 2.9 mA at slow_cold, and
+       S11 there is -10.7 dB.
+     - row overload_recovery; rows s21_1ghz and s11_max.
+   * - C3
+     - The header loop of the next step cannot regulate at 2.375 V unless
+       it keeps 0.15 V across the header.
+     - serious
+     - Belongs to the regulated analog supply, not built here.
+     - none yet; the rows q1_current and supply_rejection are not yet
+       written.
+   * - C4
+     - Option B's current source as one PMOS would put 190 to 405 fF on IN.
+     - serious
+     - Option A was built, so IN carries no source.
+     - row s11_max; row transimpedance_peaking.
+   * - C5
+     - The power budget of the next step left out option B's Rf1 current.
+     - moderate
+     - Option A adds no supply current to Rf1; the VBIAS drive takes 0.2 to
+       2 mA. Power is 55.6 mW at tt.
+     - row power; op bench at every corner.
