@@ -15,8 +15,8 @@ Council integrated project final report, sub-project 8, "HBT IF integrated
 circuits and post-processing research" (National Taiwan University, 2004),
 year 1, sections 3 and 4. Q1 is a degenerated common-emitter input stage. Q2a
 and Q2b form a resistive Darlington with local shunt feedback through Rf2 and
-series feedback through Re2. Rf1 closes the global shunt-series loop from e2
-to IN and sets the input match. Cpk across Re1 is the emitter peaking
+series feedback through Re2. Rf1 closes the global shunt-series loop from
+the base of Q2b (b2) to IN, DC-coupled, and sets the input match. Cpk across Re1 is the emitter peaking
 capacitor. A servo in the bias block compares e2 with IREF x Rref and drives
 the base of Q1 through RB, so that the output stage carries 12 mA at every
 corner.
@@ -118,6 +118,53 @@ power between 53.9 and 57.0 mW. Figure 1 shows the S-parameters and figure
    Figure 2. Output at 50 ohm for the 200 uA, 200 ps photodiode pulse,
    extracted layout.
 
+3.1 The amplifier in its channel
+--------------------------------
+
+A LIDAR receiver must see a faint far echo a few nanoseconds after a bright
+near one, and the photocurrent reaches IN directly from the photodiode. The
+global loop is therefore DC-coupled (section 7.1), the servo crosses below
+1 MHz with one pole, and Rf2 carries DC, so that no capacitor in the signal
+path stores an overload. Below the servo's crossing Vout/Ipd falls as one
+first-order high-pass, which also rejects ambient light. The figures below
+come from the pulse and overload benches on the extraction, with the
+photodiode model and bond wire at IN and 50 ohm at OUT. The rows are the
+project's own.
+
+==============================================  =============  ========  ======================
+Figure                                          Limit          tt        Worst corner
+==============================================  =============  ========  ======================
+Largest Vout/Ipd, 1 MHz to 1 GHz, over 1 GHz    at most 1 dB   0.02 dB   0.04 dB, slow_cold
+Tail, 1 to 50 ns after the 200 uA pulse         at most 2 %    0.27 %    0.42 %, fast_cold
+Recovery after 2 mA for 200 ps                  at most 5 ns   2.02 ns   2.68 ns, fast_cold
+Peak of a lone 20 uA pulse                                     11.7 mV   9.7 to 14.1 mV
+Residual under a 20 uA echo 3 ns later                         0.93 mV   1.37 mV, fast_cold
+1 dB compression of the pulse peak                             513 uA    416 uA, fast_cold
+==============================================  =============  ========  ======================
+
+The recovery is the time from the end of the 2 mA pulse's falling edge
+until the output stays within 10 % of the same corner's lone 20 uA peak of
+its baseline, watched for 300 ns. Halving the bench's 40 ps maximum step
+moves it by less than 10 % (the bench's comment gives the run). Figure 3
+shows the 2 mA pulse and a 20 uA echo 3 ns later at every corner. After the
+overload the output undershoots by up to 90 mV for about 0.1 ns at
+fast_cold, and the echo keeps its shape on a residual of at most 1.4 mV.
+
+.. figure:: img/overload.png
+
+   Figure 3. 2 mA, 200 ps photodiode pulse and a 20 uA echo 3 ns later,
+   extracted layout, every corner.
+
+IN, IREF and PD each carry the kit's diodevdd_2kv to VCC and diodevss_2kv
+to GND, placed beside the pin in the block that owns it. The diodes put
+about 45 fF on IN at its bias, and their wiring another 32 fF on the
+extraction. The rail clamp between VCC and GND belongs to the chip's pad
+ring, from the kit's I/O library, and is not part of sorfeed. OUT stays on
+chip and has no diodes. The diodes raise the Vout/Ipd peak near 25 GHz to
+3.19 dB at fast_hot, which misses the project's own 1 dB row while the
+pulse overshoots by at most 1.7 %. The attempts to damp it are recorded in
+doc/failures.rst (entry 36), and the row stays in signoff/pending.
+
 4. Operating point
 ==================
 
@@ -193,20 +240,24 @@ PD release, follows n1 and reaches up to 1.93 V collector to emitter
 
 One klayout.db script, layout/sorfeed_layout.py, draws both blocks from the
 kit's PCells and reads every device, its nets and its sizes from the circuit
-files (``make layout``). The amplifier runs left to right from the IN pin to
-Q2b, with Re1 and Cpk under Q1's emitter, RB beside Q1 and Cf1 below the
-signal path with its bottom plates on e2. The bias block abuts it on the
-right. Its five HBTs sit in one row in one orientation and the six Rref
+files (``make layout``). The amplifier runs left to right from the IN pin,
+with its ESD diodes beside it, to Q2b, with Re1 and Cpk under Q1's emitter,
+RB beside Q1, and the n1 clamp and Cn1 beside Q2a. The bias block abuts it
+on the right. Its five HBTs sit in one row in one orientation and the six Rref
 strips side by side, and the header fingers sit by the VCC pin. The shared
-nets (VCCA, VBIAS, e2, n1, GND and the Kelvin ground) are pins on the common
-edge, so the top cell adds no wire. ``signoff run signoff/sorfeed_layout.toml``
+nets (VCC, VCCA, VBIAS, e2, PD, GND and the Kelvin ground) are pins on the
+common edge, so the top cell adds no wire. Magic extracts no ESD diode, so
+both blocks and the top are signed off on the project's own extraction
+(``make extraction``, layout/esd_extraction.py): Magic's capacitance
+extraction of the circuit without its diodes, with the diodes that the
+kit's KLayout LVS deck finds in the layout added on their nets. ``signoff run signoff/sorfeed_layout.toml``
 of 2026-12-23 ends SIGNOFF PASS, with zero DRC errors, an LVS match of both
 blocks and the top, and S21 at 1 GHz of 18.9 to 24.1 dB on the whole
-extraction. Figure 3 shows the top cell.
+extraction. Figure 4 shows the top cell.
 
 .. figure:: img/layout.png
 
-   Figure 3. Top cell sorfeed, amplifier on the left, bias block on the
+   Figure 4. Top cell sorfeed, amplifier on the left, bias block on the
    right (``make plots``).
 
 The drawn sizes, printed by ``make layout``, are listed below.
@@ -214,9 +265,9 @@ The drawn sizes, printed by ``make layout``, are listed below.
 =====================  ========================  ===========
 Cell                   Size                      Area
 =====================  ========================  ===========
-sorfeed_amp            225.0 x 291.2 um          65,520 um2
-sorfeed_bias           312.7 x 288.2 um          90,126 um2
-sorfeed                537.7 x 293.2 um          157,660 um2
+sorfeed_amp            172.0 x 145.0 um          24,940 um2
+sorfeed_bias           312.7 x 223.0 um          69,737 um2
+sorfeed                483.7 x 225.0 um          108,837 um2
 =====================  ========================  ===========
 
 6.1 Servo ground
@@ -253,27 +304,30 @@ rectangular bar, is listed below. The bench's double bond wire at IN is
 ===============================  ===============  ===========
 Wire                             Drawn            Inductance
 ===============================  ===============  ===========
-IN, pin to Q1 base               22.7 x 2 um M1   16 pH
-OUT, Q2b collector to pin        167 x 4 um TM2   146 pH
+IN, pin to Q1 base               44.7 x 2 um M3   43 pH
+b2, Rf1 to R2a                   171 x 2 um M5    170 pH
+OUT, Q2b collector to pin        98.8 x 4 um TM2  76 pH
 e2, Q2b emitter to Re2           5.7 x 14 um M2   1 pH
-e2, Re2 to the Cf1 plates        67.6 x 4 um M5   53 pH
 ===============================  ===============  ===========
 
-The OUT wire is the largest: 146 pH is 5.5 ohm at 6 GHz in series with the
-50 ohm load, small beside the 2.3 dB of S22 margin but not simulated.
+The inductances of the redrawn IN, b2 and OUT wires are rough estimates
+from the same formula (about 1 nH/mm for a 2 to 4 um wire), not
+simulated. The b2 wire carries Rf1's feedback current, and 170 pH is 6 ohm
+at 6 GHz beside Rf1's 350 ohm.
 
 6.3 Extracted capacitance
 -------------------------
 
-The extraction adds 539 fF of wiring and plate capacitance in the
-amplifier and 2.28 pF in the bias block (pex figures of the analog run). On
-the signal nets of the top it puts about 6 fF on IN, 85 fF on OUT, 190 fF
-on e2 and 52 fF on n1, including the bottom plates of the MIM capacitors.
+On the signal nets of the top the extraction puts 38 fF on IN, 32 fF on
+OUT, 29 fF on e2, 29 fF on n1 and 24 fF on b2, besides the devices
+(``make extraction`` of 2026-12-23). Before this revision, with the Cf1
+and Cf2 plates, it put about 6 fF on IN, 85 fF on OUT, 190 fF on e2 and
+52 fF on n1.
 The first extraction, with five Cf1 and three Cf2 plates, gave S22 of
 -9.9 dB at slow_hot and a tt bandwidth of 21 GHz against 31.6 GHz on the
 schematic, which is why Cf1 and Cf2 were cut down (doc/failures.rst, entry
-19). circuits/sorfeed_wired.sp now carries the figures above for runs that
-stay on the schematic.
+19). circuits/sorfeed_wired.sp now carries the present figures of the top's
+nets for runs that stay on the schematic.
 
 7. Carrying the design to npn13G2
 =================================
@@ -289,9 +343,18 @@ A collector resistor on Q1 would leave Vce above 1.5 V at the low supply, so
 Q1d, a diode-connected npn13G2, is its collector drop and holds Vce(Q1) near
 Vbe + Ve2 - Ve1 (1.0 V). Rcc is sized so that Vce(Q2b) stays at 1.36 V at
 fast_cold and 2.625 V, where OUT sits highest. Rd2a takes the rest of the
-supply above Q2a. Rf1 and Rf2 carry no DC: Cf1 (22 pF) blocks it because IN
-sits near 0.9 V and e2 near 0.1 V, and Cf2 (7.4 pF) so that Rf2 leaves
-Rc1's current to Q1.
+supply above Q2a. Rf1 cannot return to e2 at DC, because IN sits near
+0.9 V and e2 near 0.1 V. An earlier revision blocked it with Cf1, and
+Rf2 with Cf2, but both stored the charge of an overload for hundreds of
+nanoseconds (section 3.1). Rf1 now runs from b2, which sits 50 to 170 mV
+above IN over the corners, so it carries 0.2 to 0.6 mA into IN, which RB
+(900 ohm) takes to a 400 ohm bleed at VBIAS. Taken from b2, the loop
+samples Q2b's current through Re2 + 1/g_m, about 1.5 times Re2, so Rf1 is
+350 ohm for the same match. This was chosen over a return to e2 with about
+400 ohm from VCCA into IN and a trimming source (about 9 mW more), because
+that resistor would also pass VCCA's ripple into IN at about +5 dB to OUT.
+Rf2 (700 ohm) is DC-coupled and takes 1 to 2 mA of Rc1's current from n1 to
+OUT, so Q1 runs at 2.4 to 2.9 mA at slow_cold.
 
 7.2 rsil against rppd
 ---------------------
@@ -305,21 +368,20 @@ Resistor   Value at tt  Material  Reason
 =========  ===========  ========  ==========================================
 Re1        1.7 ohm      rsil      too low for rppd
 Re2        7.4 ohm      rsil      its ratio to Rref sets the output current
-Rref       449 ohm      rsil      tracks Re2 at 3100 ppm/K
+Rref       431 ohm      rsil      tracks Re2 at 3100 ppm/K
 Rc1        80 ohm       rppd      12 um wide for 14 mA at 1.2 mA/um
 Rcc        110 ohm      rppd      12 um wide for 14 mA
-Rf1        230 ohm      rppd      feedback, 170 ppm/K
-Rf2        555 ohm      rppd      feedback, 170 ppm/K
+Rf1        350 ohm      rppd      feedback, 170 ppm/K
+Rf2        700 ohm      rppd      feedback, 170 ppm/K
 R2a        685 ohm      rppd      bias of Q2a
 Rd2a       490 ohm      rppd      start-up current limit of Q2a
-RB         2 kohm       rppd      40 times the 50 ohm input
+RB         900 ohm      rppd      carries Rf1's DC out of IN
 Rs         3 kohm       rppd      keeps Vce of the reference HBT low
 Rch, Rcl   11.7, 15.6k  rppd      hold the helper collector at 0.57 VCCA
 Rh         54.7 kohm    rppd      helper current, about 15 uA
-Rz         7.8 kohm     rppd      servo lag network with 10 pF
-Rup, Rdn   5.2, 2.8k    rppd      VBIAS default and bleed above 280 uA
-Rqs        1 kohm       rppd      degenerates the VBIAS sink, ratio uncritical
-Rqsf       50 kohm      rppd      filters the sink's base with 8.4 pF
+Rse, Rsm   5 kohm       rppd      sense emitters, with 2 pF on Qout's side
+Rsr        500 ohm      rppd      Qref's emitter, a tenth of Rse
+Rdn        400 ohm      rppd      VBIAS bleed, sinks Rf1's DC
 =========  ===========  ========  ==========================================
 
 7.3 Peaking capacitor
@@ -503,7 +565,7 @@ is at most 6.1 % (fast_hot), within both the 15 % row and the model's own
 7 % target. Without the extracted capacitances, that is with the pads
 alone, the same equations predict 37 to 42 % more bandwidth than the
 transistors give, which is why the model reads the wiring from the
-netlist. Figure 4 shows the model against the transistors.
+netlist. Figure 5 shows the model against the transistors.
 
 ===========  ===========  ========  ======  ==============  ===========  ===========  =============
 Corner       Transistors  Model     Error   Model, no wire  Open loop,   Open loop,   Model poles,
@@ -546,7 +608,7 @@ copy of the patched project, 2026-12-23).
 
 .. figure:: img/model.png
 
-   Figure 4. S21 and S11 of the model (dashed) against the extracted
+   Figure 5. S21 and S11 of the model (dashed) against the extracted
    transistors (solid) at the five corners.
 
 8.4 S11 and S22
@@ -559,7 +621,7 @@ agree within 2.9 dB. The largest
 difference at 6 GHz is S22 at tt (-11.7 against -14.6 dB), where the zeros
 from -RL put the rise of S22 lower than the output node gives it. Below
 1 GHz the model holds neither the servo nor the HBTs' thermal response,
-so it does not follow the transistors' return loss there (figure 4).
+so it does not follow the transistors' return loss there (figure 5).
 
 ===========  ============  ============  ============  ============
 Corner       S11, 1 GHz    S11, 6 GHz    S22, 1 GHz    S22, 6 GHz
