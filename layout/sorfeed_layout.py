@@ -1267,9 +1267,12 @@ def draw_bias(layout):
         y = servo[-1].bbox.top + 3.0
     if servo[-1].bbox.top > TOP - 16.0:
         raise RuntimeError("the capacitor column reaches the VCCA bar")
+    # A 20 um strap joins the bottom plates to the VCCA bar: bare Metal5
+    # wider than 30 um needs slits
     plate = servo[-1].box("bottom")
-    draw(cell, "Metal5", plate.left, servo[0].box("bottom").bottom, plate.right, TOP - 3.0)
-    via_stack(cell, dbox(plate.left + 1.0, TOP - 15.0, plate.right - 1.0, TOP - 3.0), "Metal5", "TopMetal1")
+    strap = dbox(plate.center().x - 10.0, servo[0].box("bottom").bottom, plate.center().x + 10.0, TOP - 3.0)
+    rect(cell, "Metal5", strap)
+    via_stack(cell, dbox(strap.left, TOP - 15.0, strap.right, TOP - 3.0), "Metal5", "TopMetal1")
     tops = [placed.box("top") for placed in servo]
     y_x = tops[0].top - 5.0
     x_pad = via_pad(cell, trunks.x["x"], y_x, "Metal3", "TopMetal2")
