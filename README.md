@@ -5,10 +5,11 @@ between the photodiode pin and the timing discriminator of a pulsed LIDAR
 receiver and gives at least 15 dB of gain over 10 GHz. The circuit is a
 Kukielka dual-feedback amplifier: a degenerated common-emitter input stage
 drives a resistive-Darlington output stage with local shunt feedback (Rf2)
-and series feedback (Re2), and a global shunt-series loop through Rf1 and Re2
-sets the input match. A servo in the bias block holds the output-stage
-current at IREF x Rref / Re2 over every corner. Both blocks are drawn by one
-klayout.db script and signed off on their extraction.
+and series feedback (Re2), and a global shunt-series loop through Rf1 and Re2,
+DC-coupled from the base of Q2b, sets the input match. A servo in the bias
+block holds the output-stage current at IREF x Rref / Re2 over every
+corner. Both blocks are drawn by one klayout.db script and signed off on
+their extraction.
 
 ## 1. Block diagram
 
@@ -22,21 +23,22 @@ capitals are ports.
                             |             |              |
                  n1 --------+------- Q2a(b,c)           OUT
                   |  \                Q2a(e) = b2 --R2a-- e2
-                 Q1d  +--Rf2--Cf2----------------------+ |
-                  |                   Q2b(b) = b2        |
-   IN --+---- Q1(b) Q1(c)             Q2b(c) = OUT ------+
+                 Q1d  +--Rf2-------------------------+   |
+                  |                   Q2b(b) = b2    |   |
+   IN --+---- Q1(b) Q1(c)             Q2b(c) = OUT --+---+
         |     Q1(e) = e1              Q2b(e) = e2 --Re2-- GND
         |     Re1 || Cpk
-        +--Rf1--Cf1-- e2              (global shunt-series loop)
+        +--Rf1-- b2                   (global shunt-series loop, DC-coupled)
         +--RB-- VBIAS <-- servo (senses e2 against IREF x Rref) <-- IREF, PD
+        +--ESD diodes to VCC and GND (also on IREF and PD)
 ```
 
 The files of the design are listed below.
 
 | File | Content |
 |------|---------|
-| circuits/sorfeed_amp.sp | amplifier core: Q1, Q1d, Q2a, Q2b, Re1, Cpk, Re2, R2a, Rf1, Cf1, Rf2, Cf2, Rc1, Rcc, Rd2a, RB |
-| circuits/sorfeed_bias.sp | servo, beta-compensated mirror, VBIAS drive, sink filter and bleed, PD header and clamps |
+| circuits/sorfeed_amp.sp | amplifier core: Q1, Q1d, Q2a, Q2b, Re1, Cpk, Re2, R2a, Rf1, Rf2, Rc1, Cn1, Rcc, Rd2a, RB, the n1 clamp and IN's ESD diodes |
+| circuits/sorfeed_bias.sp | servo, beta-compensated mirror, VBIAS drive and bleed, PD header and clamps, ESD diodes of IREF and PD |
 | circuits/sorfeed.sp | top level, the two blocks alone |
 | circuits/sorfeed_wired.sp | the top with wire-load estimates, for runs that stay on the schematic |
 | layout/sorfeed_layout.py | layout script of both blocks and the top cell (`make layout`) |
