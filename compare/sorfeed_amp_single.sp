@@ -4,9 +4,9 @@
 * The core of sorfeed_amp.sp with Q2a, R2a, Rd2a and Q1d taken out, kept only
 * to answer whether the Darlington pays off. n1 drops to one Vbe above e2, so
 * Rc1 is lengthened for the wider headroom and Rcc shortened to keep OUT near
-* 1.3 V. The feedback network is unchanged.
+* 1.3 V. Rf1, RB and the protection follow sorfeed_amp.sp.
 
-.subckt sorfeed_amp vcca in out e2 n1 gnd vbias
+.subckt sorfeed_amp vcc vcca in out e2 gnd vbias pd
 
 * ---- Input stage -----------------------------------------------------------
 xq1   n1   in   e1   gnd  npn13G2  Nx=6
@@ -29,14 +29,15 @@ xre2  e2   gnd  gnd  rsil      w=20u  l=20u
 xrf2  out  n1   gnd  rppd      w=2u   l=4u
 * 97 ohm, OUT near 1.3 V at tt
 xrcc  vcca out  gnd  rppd      w=12u  l=4.2u
-* 230 ohm, global shunt-series loop, as in sorfeed_amp.sp
-xrf1  in   f1   gnd  rppd      w=2u   l=1.5u
-* Cf1, 22 pF in three plates of 70 um, as in sorfeed_amp.sp
-xcf1a f1   e2   cap_cmim  w=70u  l=70u
-xcf1b f1   e2   cap_cmim  w=70u  l=70u
-xcf1c f1   e2   cap_cmim  w=70u  l=70u
+* 350 ohm, global shunt-series loop, DC-coupled from the output
+* transistor's base as from b2 in sorfeed_amp.sp
+xrf1  in   n1   gnd  rppd      w=2u   l=2.42u
 
 * ---- Base feed -------------------------------------------------------------
-xrb   vbias in   gnd  rppd      w=2u   l=15.1u
+xrb   vbias in   gnd  rppd      w=2u   l=6.65u
+
+xdin1 vcc  in   gnd  diodevdd_2kv
+xdin2 vcc  in   gnd  diodevss_2kv
+xcln  n1   pd   gnd  gnd  sg13_hv_nmos  w=1u  l=0.45u  ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends sorfeed_amp

@@ -419,6 +419,14 @@ from the input capacitance of the 12 mA output device, which keeps the
 second pole of the global loop high. The Darlington therefore still pays
 off, in damping and bandwidth rather than in gain.
 
+These figures come from the comparison before the loop was DC-coupled.
+The variant now follows the present feedback network (Rf1 of 350 ohm from
+its output transistor's base, RB of 900 ohm and the ESD diodes on IN). It
+was run at tt alone since (``signoff sim compare/single.toml sparam``,
+2026-12-23, schematic): 21.3 dB at 1 GHz and 20.7 GHz of bandwidth, against
+20.1 dB and 22.5 GHz for the extracted Darlington. ``make compare`` at
+every corner has not been rerun.
+
 8. Two-pole model
 =================
 
