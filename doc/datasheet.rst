@@ -55,7 +55,8 @@ The cost is power and area. Q1 now runs at 4.6 to 12.1 mA instead of 2.1
 to 10.4 mA, so supply power at tt rose from 49.6 mW (first schematic) to
 54.9 mW, and to 68.9 mW at fast_hot and 2.625 V, above the 65 mW that the plan budgeted there (the
 locked limit of 80 mW holds at tt). Cf2 adds one 70 um MIM plate
-(4,900 um2), and Cf1 gives back two.
+(4,900 um2), and Cf1 gives back two. Section 3.1 describes the later
+revision, in which Cf1 and Cf2 left and both feedback resistors carry DC.
 
 2. Ports
 ========
@@ -84,29 +85,29 @@ specification, and the last five rows are the project's own.
 ==========================================  ===============  ========  ======================
 Figure                                      Limit            tt        Worst corner
 ==========================================  ===============  ========  ======================
-S21 at 1 GHz                                at least 15 dB   21.6 dB   18.9 dB, slow_hot
--3 dB bandwidth above 1 GHz                 at least 10 GHz  23.7 GHz  20.0 GHz, slow_hot
-Largest S11, 0.1 to 6 GHz                   at most -10 dB   -16.0 dB  -11.2 dB, slow_cold
-Largest S22, 0.1 to 6 GHz                   at most -10 dB   -14.6 dB  -12.3 dB, slow_hot
-Least mu, 10 MHz to 50 GHz                  above 1          1.18      1.14, fast_cold
-Group-delay variation, 0.5 to 8 GHz         at most 15 ps    9.1 ps    14.99 ps, fast_hot
-Noise figure at 2 GHz                       at most 6 dB     3.7 dB    4.3 dB, slow_hot
-Pulse overshoot                             at most 10 %     0.7 %     0.9 %, fast_cold
-Pulse rise time, 10 to 90 %                 at most 50 ps    28.5 ps   34.5 ps, slow_cold
-Supply power, IREF included                 at most 80 mW    54.9 mW
-Least loop phase margin                     at least 45 deg  76.6 deg  74.8 deg, fast_cold
-Model bandwidth against the transistors     at most 15 %     3.8 %     6.1 %, fast_hot
-S11 at 100 MHz                              at most -11 dB   -17.0 dB  -12.8 dB, slow_cold
-Vout/Ipd peaking above 1 GHz                at most 1 dB     0 dB      0.93 dB, fast_hot
-Vout/Ipd at 1 GHz                                            683 ohm
-Model bandwidth error, own target           at most 7 %      3.8 %     6.1 %, fast_hot
-Model S21 peaking                           at most 1 dB     0.21 dB   0.41 dB, fast_hot
+S21 at 1 GHz                                at least 15 dB   20.1 dB   17.2 dB, slow_hot
+-3 dB bandwidth above 1 GHz                 at least 10 GHz  22.5 GHz  18.2 GHz, slow_hot
+Largest S11, 0.1 to 6 GHz                   at most -10 dB   -14.8 dB  -10.7 dB, slow_cold
+Largest S22, 0.1 to 6 GHz                   at most -10 dB   -14.5 dB  -12.2 dB, slow_hot
+Least mu, 10 MHz to 50 GHz                  above 1          1.43      1.34, fast_cold
+Group-delay variation, 0.5 to 8 GHz         at most 15 ps    2.0 ps    2.9 ps, fast_cold
+Noise figure at 2 GHz                       at most 6 dB     4.1 dB    5.0 dB, slow_hot
+Pulse overshoot                             at most 10 %     0.4 %     1.7 %, fast_cold
+Pulse rise time, 10 to 90 %                 at most 50 ps    29.1 ps   40.1 ps, slow_hot
+Supply power, IREF included                 at most 80 mW    55.6 mW
+Least loop phase margin                     at least 45 deg  84.0 deg  83.5 deg, fast_hot
+Model bandwidth against the transistors     at most 15 %     6.5 %     7.6 %, fast_hot
+S11 at 100 MHz                              at most -11 dB   -17.3 dB  -11.7 dB, slow_cold
+Vout/Ipd peaking above 1 GHz                at most 1 dB     1.95 dB   3.19 dB, fast_hot (missed)
+Vout/Ipd at 1 GHz                                            581 ohm   480 to 694 ohm
+Model bandwidth error, own target           at most 7 %      6.5 %     7.6 %, fast_hot (missed)
+Model S21 peaking                           at most 1 dB     0.10 dB   0.29 dB, fast_cold
 ==========================================  ===============  ========  ======================
 
-The group delay and the noise figure are stretch goals, and the group
-delay meets its goal by 0.01 ps at fast_hot. In 20 fixed-seed mismatch
-samples at tt, S21 at 1 GHz lies between 20.7 and 22.2 dB and the supply
-power between 53.9 and 57.0 mW. Figure 1 shows the S-parameters and figure
+The group delay and the noise figure are stretch goals. In 20 fixed-seed
+mismatch samples at tt, S21 at 1 GHz lies between 19.4 and 20.6 dB and the
+supply power between 54.7 and 57.0 mW. The two missed rows stand in
+signoff/pending with their reasons. Figure 1 shows the S-parameters and figure
 2 the pulse at every corner (``make plots`` after the sign-off run).
 
 .. figure:: img/sparam.png
@@ -136,9 +137,9 @@ Figure                                          Limit          tt        Worst c
 ==============================================  =============  ========  ======================
 Largest Vout/Ipd, 1 MHz to 1 GHz, over 1 GHz    at most 1 dB   0.02 dB   0.04 dB, slow_cold
 Tail, 1 to 50 ns after the 200 uA pulse         at most 2 %    0.27 %    0.42 %, fast_cold
-Recovery after 2 mA for 200 ps                  at most 5 ns   2.02 ns   2.68 ns, fast_cold
+Recovery after 2 mA for 200 ps                  at most 5 ns   2.02 ns   2.67 ns, fast_cold
 Peak of a lone 20 uA pulse                                     11.7 mV   9.7 to 14.1 mV
-Residual under a 20 uA echo 3 ns later                         0.93 mV   1.37 mV, fast_cold
+Residual under a 20 uA echo 3 ns later                         0.93 mV   1.36 mV, fast_cold
 1 dB compression of the pulse peak                             513 uA    416 uA, fast_cold
 ==============================================  =============  ========  ======================
 
@@ -168,34 +169,36 @@ doc/failures.rst (entry 36), and the row stays in signoff/pending.
 4. Operating point
 ==================
 
-The servo holds Q2b between 11.84 and 12.15 mA over every corner and both
+The servo holds Q2b between 11.72 and 12.05 mA over every corner and both
 supply ends, and 20 uA of DC photocurrent into IN moves it by at most
-0.09 %. Every emitter carries at most 2.02 mA. Under mismatch Q2b spreads
-from 11.53 to 12.99 mA over 20 samples at tt. The operating point is
-summarised below.
+0.07 %. Every emitter carries at most 2.33 mA. Under mismatch Q2b spreads
+from 11.15 to 12.75 mA over 20 samples at tt. Rf1 brings 0.2 to 0.6 mA of
+DC into IN, which leaves through RB, so VBIAS sits 0.05 to 0.55 V below IN
+(0.33 V at slow_hot). The operating point is summarised below.
 
 ==================================================  ==================  ======================
 Figure                                              Limit               Worst case
 ==================================================  ==================  ======================
-Vce of every HBT at 2.625 V                         at most 1.5 V       1.36 V, fast_cold
-Vce of every HBT at 2.375 V                         at most 1.4 V       1.12 V, fast_cold
-Vbc of every HBT, active                            at most -0.1 V      +0.47 V, slow_cold (missed)
-Current per emitter, active                         at most 2.5 mA      2.02 mA, fast_hot
-Q2b current                                         11 to 13 mA         11.84 to 12.15 mA
-Shift of Q2b with 20 uA photocurrent                at most 5 %         0.09 %, fast_hot
+Vce of every HBT at 2.625 V                         at most 1.5 V       1.40 V, fast_cold
+Vce of every HBT at 2.375 V                         at most 1.4 V       1.21 V, fast_cold
+Vbc of every HBT, active                            at most -0.1 V      +0.59 V, slow_cold (missed)
+Current per emitter, active                         at most 2.5 mA      2.33 mA, fast_hot
+Q2b current                                         11 to 13 mA         11.72 to 12.05 mA
+Shift of Q2b with 20 uA photocurrent                at most 5 %         0.07 %, slow_hot
 Supply current with PD high                         at most 10 uA       0.08 uA, fast_hot
-Current per emitter with IREF open                  at most 3.5 mA      2.98 mA, fast_cold
+Current per emitter with IREF open                  at most 3.5 mA      3.03 mA, fast_cold
 Vce with IREF open                                  at most 1.5 V       1.48 V, fast_cold
+Supply power at 2.625 V                                                 71.9 mW, fast_hot
 ==================================================  ==================  ======================
 
-The Vbc row is missed in three places. The beta helper Qh and the sense
-pair sit below their cascodes with Vbc up to +0.47 V at 20 uA. Q2a runs in
-soft saturation at the slow corners, because Rd2a (490 ohm, kept for
-start-up) drops more than VCCA - n1 leaves. With Rf2 AC-coupled, OUT
-follows VCCA less Rcc x 12 mA, and the window between Vbc of Q2b at
--0.1 V and Vce at 1.4 V is narrower than the 0.5 V that OUT spans over
-corners and supply, so Q2b reaches Vbc +0.13 V at the slow corners at
-2.375 V.
+The Vbc row is missed in four places. The beta helper Qh and the sense
+pair sit below their cascodes with Vbc up to +0.59 V at 20 uA. Q2a runs in
+soft saturation at the slow corners (+0.50 V), because Rd2a (490 ohm, kept
+for start-up) drops more than VCCA - n1 leaves. The diode-connected Q1d has
+Vbc of 0 V by construction. OUT follows VCCA less Rcc x 12 mA, lifted by
+Rf2's current, over a span wider than the window between Vbc of Q2b at
+-0.1 V and Vce at 1.4 V. The regulated analog supply that is planned next
+takes these up.
 
 5. Loops, start-up and power-down
 =================================
@@ -209,31 +212,29 @@ right-half-plane pole. The bench fails on a loop whose gain exceeds 1 at
 1 kHz with a phase more than 90 degrees from 0. The least margins are
 listed below.
 
-================  ============  =============  ===============  ==============
-Loop              Gain, 1 kHz   Crossing       Least margin     Gain margin
-================  ============  =============  ===============  ==============
-global (Rf1)      below 0.01    4.0 to 7.2 GHz 94 deg, fast_hot 15.0 dB
-local (Rf2)       below 0.01    none           no crossing      36.6 dB
-bias servo        2015 to 4209  4.4 to 7.1 MHz 76 deg, fast_hot 26.4 dB
-beta helper       3254 to 4915  72 to 153 MHz  75 deg, fast_cold
-================  ============  =============  ===============  ==============
+================  ============  ===============  ================  ==============
+Loop              Gain, 1 kHz   Crossing         Least margin      Gain margin
+================  ============  ===============  ================  ==============
+global (Rf1)      below 0.03    4.0 to 28.8 GHz  88 deg, fast_cold 18.5 dB
+local (Rf2)       below 0.01    none             no crossing       36.8 dB
+bias servo        52 to 143     0.35 to 0.87 MHz 90 deg, fast_hot  47.8 dB
+beta helper       3688 to 6278  45 to 82 MHz     84 deg, fast_hot
+================  ============  ===============  ================  ==============
 
-A step of IREF by plus and minus 10 % moves the Q2b current by its 10 %
-with an overshoot of 9.8 to 21.0 % of the step (fast_hot worst), and it
-settles within 1 % in 0.27 us or less. A 50 mV VCC step moves it by 3.2 to
-4.0 % for less than 0.3 us. The filter on the base of the VBIAS sink
-(50 kohm, 8.4 pF) keeps a step of IREF from reaching VBIAS ahead of the
-servo, which had given 41 %.
+The servo now has one pole of 5 pF on its error node, so it crosses below
+1 MHz with no mid-band plateau. A step of IREF by plus and minus 10 % moves
+the Q2b current by its 10 % with no overshoot, and it settles within 1 % in
+1.2 us or less (slow_hot). A 50 mV VCC step moves it by 0.20 to 0.35 % with
+an overshoot of at most 5.0 % of the current, within 0.7 us.
 
 PD drives the header and every clamp directly, so the n1 clamp is released
 as the header turns on. After the supply ramp and after PD is released
-every bias current settles, within 1.45 to 1.85 us. Q1 stays off until IN has
-charged Cf1 through RB and the servo has brought VBIAS up, and the
-Darlington saturates meanwhile. At fast_hot Q2b stays above 1.2 times its
-final current for 0.56 us after the ramp and 0.35 us after PD release. The
-peak current per emitter is 3.19 mA (fast_cold). Q1, with no current after
-PD release, follows n1 and reaches up to 1.93 V collector to emitter
-(slow_hot), which misses the 1.5 V row and is listed in signoff/pending.
+every bias current settles, within 0.98 to 2.35 us. IN no longer waits for
+a coupling capacitor, so Q1 conducts as soon as its base is fed. The peak
+current per emitter is 3.04 mA (fast_cold). During the 1 us supply ramp,
+before the bias has settled, Q2b reaches 1.73 V collector to emitter at
+slow_cold and 2.625 V, and Qref 1.68 V, which misses the 1.5 V row and is
+listed in signoff/pending.
 
 6. Layout
 =========
@@ -569,24 +570,24 @@ bias node of the open loop lies more than 0.1 mV from the closed loop's.
 
 The table below gives the model bench within ``signoff run
 signoff/sorfeed.toml`` of 2026-12-23, on the extraction. The model's error
-is at most 6.1 % (fast_hot), within both the 15 % row and the model's own
-7 % target. Without the extracted capacitances, that is with the pads
-alone, the same equations predict 37 to 42 % more bandwidth than the
-transistors give, which is why the model reads the wiring from the
-netlist. Figure 5 shows the model against the transistors.
+is at most 7.6 % (fast_hot), within the 15 % row but above the model's own
+7 % target there, which stays open. Without the extracted capacitances,
+that is with the pads alone, the same equations predict 27 to 31 % more
+bandwidth than the transistors give, which is why the model reads the
+wiring from the netlist. Figure 5 shows the model against the transistors.
 
 ===========  ===========  ========  ======  ==============  ===========  ===========  =============
 Corner       Transistors  Model     Error   Model, no wire  Open loop,   Open loop,   Model poles,
              (GHz)        (GHz)                             transistors  model        f0 and Q
 ===========  ===========  ========  ======  ==============  ===========  ===========  =============
-tt           23.66        22.74     3.8 %   33.0            15.81        15.77        20.5, 0.80
-slow_cold    20.11        19.86     1.2 %   28.4            14.71        14.89        18.8, 0.75
-slow_hot     19.97        19.08     4.5 %   27.3            14.01        13.84        17.8, 0.77
-fast_cold    27.33        26.83     1.8 %   38.9            17.51        17.75        23.3, 0.84
-fast_hot     27.45        25.77     6.1 %   38.1            16.84        16.55        22.2, 0.85
+tt           22.54        21.07     6.5 %   28.8            13.72        13.02        19.6, 0.77
+slow_cold    19.14        18.24     4.7 %   24.9            13.07        12.55        17.9, 0.72
+slow_hot     18.17        17.29     4.8 %   23.7            12.33        11.85        17.0, 0.72
+fast_cold    27.57        25.93     6.0 %   35.3            15.02        14.33        22.9, 0.82
+fast_hot     25.62        23.69     7.6 %   32.5            14.16        13.35        21.2, 0.80
 ===========  ===========  ========  ======  ==============  ===========  ===========  =============
 
-The open-loop bandwidths, in GHz, agree within 2.1 % at every corner. The
+The open-loop bandwidths, in GHz, agree within 6 % at every corner. The
 model's open-loop poles are listed below beside a three-pole fit of the
 open-loop AC run from 1 to 25 GHz. The fit and the model split the same
 roll-off differently, into a low real pole and a pair against a real pole
@@ -597,22 +598,23 @@ and a three-pole fit of it is not unique.
 Corner       Input pole   Local pair,    Fit, real    Fit, pair,     Fit error
              (GHz)        f0 (GHz), Q    pole (GHz)   f0 (GHz), Q
 ===========  ===========  =============  ===========  =============  ===========
-tt           24.7         28.1, 0.55     16.4         25.8, 0.75     2.9 %
-slow_cold    25.2         25.9, 0.55     15.1         23.5, 0.76     3.8 %
-slow_hot     24.0         23.6, 0.54     13.6         22.2, 0.79     4.9 %
-fast_cold    25.5         33.3, 0.56     19.0         29.8, 0.72     3.2 %
-fast_hot     24.3         30.2, 0.55     17.5         28.1, 0.75     3.0 %
+tt           17.6         27.5, 0.55     12.8         24.9, 0.80     3.6 %
+slow_cold    18.2         25.2, 0.55     12.0         22.5, 0.81     4.8 %
+slow_hot     17.3         23.3, 0.54     10.9         21.3, 0.84     6.1 %
+fast_cold    18.1         32.8, 0.56     14.6         29.1, 0.77     2.0 %
+fast_hot     17.1         29.5, 0.54     13.4         27.2, 0.79     2.8 %
 ===========  ===========  =============  ===========  =============  ===========
 
-The model's two-pole form peaks by at most 0.41 dB (fast_hot) against its
+The model's two-pole form peaks by at most 0.29 dB (fast_cold) against its
 own 1 dB row, while the transistors' S21 never rises above its 1 GHz value,
 because the zeros at omega_b2 and omega_k that flatten the full response
 are folded into the pair. The planted fault fault_model writes Rf1 4 um wide instead
 of 2 um, which halves it. The layout script draws the wider strip, the
-build compiles the model, and the model's peaking of 1.1 to 1.6 dB at tt,
-fast_cold and fast_hot is caught by that row, while the model still tracks
-the patched transistors' bandwidth within 1.3 to 3.0 % (runs on a scratch
-copy of the patched project, 2026-12-23).
+build compiles the model, and the model_peaking row catches it in the
+sign-off run. On the schematic of the DC-coupled loop the fault's model
+peaks by 1.22 dB at fast_cold and 1.09 dB at fast_hot, and the model then
+tracks the patched transistors within 6.6 to 14.9 % (runs on a scratch
+copy, 2026-12-23).
 
 .. figure:: img/model.png
 
@@ -623,28 +625,26 @@ copy of the patched project, 2026-12-23).
 ---------------
 
 The predicted return losses are compared below with the transistors at 1
-and 6 GHz, in dB, from the same run. At 1 GHz they agree within 0.7 dB,
-except S11 at the fast corners, where both lie below -24 dB. At 6 GHz they
-agree within 2.9 dB. The largest
-difference at 6 GHz is S22 at tt (-11.7 against -14.6 dB), where the zeros
-from -RL put the rise of S22 lower than the output node gives it. Below
-1 GHz the model holds neither the servo nor the HBTs' thermal response,
-so it does not follow the transistors' return loss there (figure 5).
+and 6 GHz, in dB, from the same run. At 1 GHz they agree within 0.8 dB,
+except S11 at the fast corners, where both lie below -28 dB. At 6 GHz they
+agree within 0.7 dB, except S22 at fast_cold (-4.8 against -17.2 dB), where
+the zeros from -RL land at 2.7 and 3.6 GHz. Below 1 GHz the model holds
+neither the servo nor the HBTs' thermal response, so it does not follow the
+transistors' return loss there (figure 5).
 
 ===========  ============  ============  ============  ============
 Corner       S11, 1 GHz    S11, 6 GHz    S22, 1 GHz    S22, 6 GHz
              model / sim   model / sim   model / sim   model / sim
 ===========  ============  ============  ============  ============
-tt           -17.9 / -17.7 -15.8 / -17.0 -19.4 / -20.1 -11.7 / -14.6
-slow_cold    -12.5 / -12.4 -11.6 / -12.2 -18.3 / -18.8 -13.4 / -13.9
-slow_hot     -14.0 / -14.0 -12.8 / -13.6 -15.7 / -16.1 -12.4 / -12.3
-fast_cold    -26.3 / -24.3 -19.5 / -21.1 -27.3 / -27.2 -17.3 / -16.7
-fast_hot     -29.8 / -27.6 -20.5 / -22.9 -21.9 / -21.9 -16.9 / -15.3
+tt           -18.9 / -17.5 -15.1 / -14.8 -15.9 / -16.2 -14.4 / -14.5
+slow_cold    -12.5 / -11.8 -10.9 / -10.7 -14.9 / -15.3 -13.8 / -13.6
+slow_hot     -12.9 / -12.1 -11.0 / -10.9 -13.4 / -13.7 -12.6 / -12.2
+fast_cold    -34.8 / -32.0 -19.3 / -18.9 -18.7 / -20.1  -4.8 / -17.2
+fast_hot     -32.9 / -28.2 -18.8 / -18.1 -17.3 / -17.6 -15.3 / -15.6
 ===========  ============  ============  ============  ============
 
-The low-frequency S21 of the model lies within 0.06 dB of the transistors
-at every corner. The predicted R_in runs from 53 ohm (fast_hot) to 81 ohm
-(slow_cold) and R_out from 54 to 69 ohm.
+The S21 of the model at 1 GHz lies within 0.07 dB of the transistors at
+every corner.
 
 9. Crossings
 ============
@@ -668,7 +668,9 @@ below.
 Bench      Content                                                         Netlist
 =========  ==============================================================  ==========
 sparam     .sp from 10 MHz to 56 GHz, 50 ohm ports with DC blocks          extracted
-pulse      photodiode pulse transient and Vout/Ipd from 10 MHz             extracted
+pulse      photodiode pulse, its 50 ns tail, and Vout/Ipd from 100 kHz     extracted
+overload   2 mA pulse watched 300 ns, a 20 uA echo, and peak against       extracted
+           amplitude for the compression point
 op         three copies (dark, 20 uA photocurrent, IREF open), then PD     extracted
 noise      .noise at 2 GHz, noisy and silent 50 ohm source                 extracted
 loop       double injection at a cut in each of the four loops             extracted
@@ -688,10 +690,13 @@ and fails only where a simulation could not run.
 
 The extraction carries capacitance only, so the resistance of the wiring,
 the servo ground budget of section 6.1 and the wire inductance of section
-6.2 are hand estimates. Vbc of several HBTs and the peak Vce through
-start-up miss their own rows (sections 4 and 5). The two-pole model is a
-small-signal form above 1 GHz. It holds no Cf1, Cf2 or servo, no
-photodiode or bond wire, and no reverse transmission (S12 is zero), so it
-gives neither mu nor the low-frequency match, and its S22 at 6 GHz may lie
-up to 2.9 dB from the transistors (section 8.4). signoff/pending lists
+6.2 are hand estimates. Vbc of several HBTs, the peak Vce through
+start-up, the Vout/Ipd peaking and the model's own 7 % target miss their
+rows (sections 3, 4, 5 and 8). The two-pole model is a small-signal form
+above 1 GHz. It holds no servo, no photodiode or bond wire, and no reverse
+transmission (S12 is zero), so it gives neither mu nor the low-frequency
+match, and its S22 at 6 GHz lies 12 dB from the transistors at fast_cold
+(section 8.4). Vce through the pulse, the supply rejection and the
+current of Q1 over supply are not yet benched; they belong to the
+regulated analog supply. signoff/pending lists
 every open item.
