@@ -253,7 +253,7 @@ both blocks and the top are signed off on the project's own extraction
 extraction of the circuit without its diodes, with the diodes that the
 kit's KLayout LVS deck finds in the layout added on their nets. ``signoff run signoff/sorfeed_layout.toml``
 of 2026-12-23 ends SIGNOFF PASS, with zero DRC errors, an LVS match of both
-blocks and the top, and S21 at 1 GHz of 18.9 to 24.1 dB on the whole
+blocks and the top, and S21 at 1 GHz of 17.2 to 22.7 dB on the whole
 extraction. Figure 4 shows the top cell.
 
 .. figure:: img/layout.png

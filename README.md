@@ -55,28 +55,41 @@ slow_hot, fast_cold and fast_hot.
 
 | Figure | Specification | tt | Worst corner |
 |--------|---------------|----|--------------|
-| S21 at 1 GHz | at least 15 dB | 21.6 dB | 18.9 dB, slow_hot |
-| -3 dB bandwidth | at least 10 GHz | 23.7 GHz | 20.0 GHz, slow_hot |
-| S11, 0.1 to 6 GHz | at most -10 dB | -16.0 dB | -11.2 dB, slow_cold |
-| S22, 0.1 to 6 GHz | at most -10 dB | -14.6 dB | -12.3 dB, slow_hot |
-| mu, 10 MHz to 50 GHz | above 1 | 1.18 | 1.14, fast_cold |
-| Pulse overshoot | at most 10 % | 0.7 % | 0.9 %, fast_cold |
-| Pulse rise time, 10 to 90 % | at most 50 ps | 28.5 ps | 34.5 ps, slow_cold |
-| Vce of every HBT at 2.625 V | at most 1.5 V | 1.19 V | 1.36 V, fast_cold |
-| Supply power | at most 80 mW | 54.9 mW | |
-| Loop phase margin | at least 45 deg | 76.6 deg | 74.8 deg, fast_cold |
-| Model bandwidth against the transistors | at most 15 % | 3.8 % | 6.1 %, fast_hot |
-| Group-delay variation, 0.5 to 8 GHz (stretch) | at most 15 ps | 9.1 ps | 14.99 ps, fast_hot |
-| Noise figure at 2 GHz (stretch) | at most 6 dB | 3.7 dB | 4.3 dB, slow_hot |
+| S21 at 1 GHz | at least 15 dB | 20.1 dB | 17.2 dB, slow_hot |
+| -3 dB bandwidth | at least 10 GHz | 22.5 GHz | 18.2 GHz, slow_hot |
+| S11, 0.1 to 6 GHz | at most -10 dB | -14.8 dB | -10.7 dB, slow_cold |
+| S22, 0.1 to 6 GHz | at most -10 dB | -14.5 dB | -12.2 dB, slow_hot |
+| mu, 10 MHz to 50 GHz | above 1 | 1.43 | 1.34, fast_cold |
+| Pulse overshoot | at most 10 % | 0.4 % | 1.7 %, fast_cold |
+| Pulse rise time, 10 to 90 % | at most 50 ps | 29.1 ps | 40.1 ps, slow_hot |
+| Vce of every HBT at 2.625 V | at most 1.5 V | 1.18 V | 1.40 V, fast_cold |
+| Supply power | at most 80 mW | 55.6 mW | |
+| Loop phase margin | at least 45 deg | 84.0 deg | 83.5 deg, fast_hot |
+| Model bandwidth against the transistors | at most 15 % | 6.5 % | 7.6 %, fast_hot |
+| Group-delay variation, 0.5 to 8 GHz (stretch) | at most 15 ps | 2.0 ps | 2.9 ps, fast_cold |
+| Noise figure at 2 GHz (stretch) | at most 6 dB | 4.1 dB | 5.0 dB, slow_hot |
 
-In 20 fixed-seed mismatch samples at tt, S21 at 1 GHz lies between 20.7 and
-22.2 dB and the supply power between 53.9 and 57.0 mW.
+The project's own rows for the amplifier in its LIDAR channel, from the
+same run, are listed below.
+
+| Figure | Own limit | tt | Worst corner |
+|--------|-----------|----|--------------|
+| Largest Vout/Ipd, 1 MHz to 1 GHz, over its 1 GHz value | at most 1 dB | 0.02 dB | 0.04 dB, slow_cold |
+| Tail, 1 to 50 ns after the 200 uA pulse | at most 2 % | 0.27 % | 0.42 %, fast_cold |
+| Recovery after a 2 mA, 200 ps pulse | at most 5 ns | 2.02 ns | 2.67 ns, fast_cold |
+| Vout/Ipd peaking above 1 GHz | at most 1 dB | 1.95 dB | 3.19 dB, fast_hot (missed) |
+| 1 dB compression of the pulse peak (printed) | | 513 uA | 416 uA, fast_cold |
+
+In 20 fixed-seed mismatch samples at tt, S21 at 1 GHz lies between 19.4 and
+20.6 dB and the supply power between 54.7 and 57.0 mW.
 `signoff run signoff/sorfeed_layout.toml` of the same day ends SIGNOFF PASS:
 zero DRC errors, an LVS match of both blocks and the top cell, and S21 at
-1 GHz of 18.9 to 24.1 dB on the whole extraction. The top cell measures
-537.7 x 293.2 um. The crossings outside the sign-off corners are recorded
-in doc/crossings.rst. The rows still missed, and the parts not built yet,
-are listed in signoff/pending. The datasheet is doc/datasheet.rst.
+1 GHz of 17.2 to 22.7 dB on the whole extraction, on the
+project's own extraction, which adds the ESD diodes that Magic leaves out.
+The top cell measures 483.7 x 225.0 um. The crossings outside the sign-off
+corners are recorded in doc/crossings.rst. The rows still missed, and the
+parts not built yet, are listed in signoff/pending. The datasheet is
+doc/datasheet.rst.
 
 ## 3. Set-up
 
