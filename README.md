@@ -84,8 +84,9 @@ In 20 fixed-seed mismatch samples at tt, S21 at 1 GHz lies between 19.4 and
 20.6 dB and the supply power between 54.7 and 57.0 mW.
 `signoff run signoff/sorfeed_layout.toml` of the same day ends SIGNOFF PASS:
 zero DRC errors, an LVS match of both blocks and the top cell, and S21 at
-1 GHz of 17.2 to 22.7 dB on the whole extraction, on the
-project's own extraction, which adds the ESD diodes that Magic leaves out.
+1 GHz of 17.2 to 22.7 dB on the whole extraction. Both configurations use
+the project's own extraction, which adds the ESD diodes that Magic leaves
+out.
 The top cell measures 483.7 x 225.0 um. The crossings outside the sign-off
 corners are recorded in doc/crossings.rst. The rows still missed, and the
 parts not built yet, are listed in signoff/pending. The datasheet is
