@@ -54,8 +54,8 @@ xrcc  vcca out  gnd  rppd      w=12u  l=4.8u
 * 350 ohm, global shunt-series loop, DC-coupled from the base of Q2b, which
 * sits 50 to 170 mV above IN over the corners. The loop samples Q2b's
 * current through Re2 + 1/gm, so it takes a larger Rf1 than from e2 for the
-* same match. Taken above the best match at slow_cold so that Vout/Ipd peaks
-* by at most 1 dB at the fast corners with the ESD diodes on IN.
+* same match. Taken above the best match at slow_cold to damp the bond-wire
+* peak, which the ESD diodes on IN raise at the fast corners.
 xrf1  in   b2   gnd  rppd      w=2u   l=2.42u
 
 * ---- Base feed -------------------------------------------------------------

@@ -25,46 +25,42 @@ slow_cold_high  ss       wcs          wcs         2.625 V    -20 C
 2. Extracted layout
 ===================
 
-The run of 2026-12-23 (``make crossings``) on the extraction of the drawn
-blocks gave the small-signal and pulse figures below. Every locked row
-holds at every crossing, with the rise at 37.8 ps or less.
+The run of 2026-12-23 (``make crossings``) on the project's own extraction
+of the drawn blocks, with the DC-coupled loop and the ESD diodes, gave the
+small-signal and pulse figures below. Every locked row holds at every
+crossing, with the rise at 35.0 ps or less.
 
-==============  =======  =======  ========  ========  ====  =======  =========  =======
-Crossing        S21      BW       S11 max   S22 max   mu    Rise     Overshoot  Peaking
-==============  =======  =======  ========  ========  ====  =======  =========  =======
-ss_bcs_cold     20.4 dB  21.5 GHz -11.6 dB  -16.7 dB  1.23  37.8 ps  0.9 %      0.00 dB
-ss_bcs_hot      18.5 dB  21.3 GHz -12.8 dB  -15.3 dB  1.25  32.5 ps  0.9 %      0.00 dB
-ff_wcs_cold     24.5 dB  26.0 GHz -21.6 dB  -13.8 dB  1.11  25.6 ps  1.3 %      0.71 dB
-ff_wcs_hot      21.9 dB  26.5 GHz -23.6 dB  -12.4 dB  1.12  24.7 ps  3.9 %      1.12 dB
-fast_hot_low    20.9 dB  27.1 GHz -17.5 dB  -15.6 dB  1.17  26.3 ps  0.8 %      0.31 dB
-slow_cold_high  22.0 dB  20.5 GHz -13.0 dB  -13.6 dB  1.20  32.3 ps  0.7 %      0.00 dB
-==============  =======  =======  ========  ========  ====  =======  =========  =======
+==============  =======  =======  ========  ========  ====  =======  =========  =======  =====
+Crossing        S21      BW       S11 max   S22 max   mu    Rise     Overshoot  Peaking  Tail
+==============  =======  =======  ========  ========  ====  =======  =========  =======  =====
+ss_bcs_cold     18.2 dB  21.5 GHz -12.4 dB  -17.1 dB  1.50  34.2 ps  0.3 %      1.29 dB  0.33 %
+ss_bcs_hot      16.6 dB  20.4 GHz -12.6 dB  -15.5 dB  1.56  35.0 ps  0.4 %      1.29 dB  0.24 %
+ff_wcs_cold     23.5 dB  24.8 GHz -18.1 dB  -13.6 dB  1.32  25.5 ps  0.5 %      2.26 dB  0.29 %
+ff_wcs_hot      21.0 dB  23.4 GHz -16.8 dB  -12.3 dB  1.39  26.9 ps  0.5 %      2.48 dB  0.19 %
+fast_hot_low    19.6 dB  25.2 GHz -16.2 dB  -16.0 dB  1.42  26.8 ps  0.5 %      2.91 dB  0.27 %
+slow_cold_high  20.3 dB  20.1 GHz -13.3 dB  -13.1 dB  1.46  32.5 ps  0.3 %      0.68 dB  0.23 %
+==============  =======  =======  ========  ========  ====  =======  =========  =======  =====
 
-Two own rows miss there. The peaking of Vout/Ipd reaches 1.12 dB at
-ff_wcs_hot against its 1 dB row, where the fast HBTs meet the high-side
-passives. A larger Rf1 would close it, at the cost of S11 at
-slow_cold, which has 1.2 dB of margin left (doc/failures.rst, entry 23).
-It is listed in signoff/pending. Vbc is missed as at the sign-off corners.
+Two own rows miss there, as at the sign-off corners. The peaking of
+Vout/Ipd reaches 2.91 dB at fast_hot_low and exceeds 1 dB at every
+crossing but slow_cold_high, because of the ESD diodes on IN
+(doc/failures.rst, entry 36). Vbc is missed as at the sign-off corners.
+Both are listed in signoff/pending. The flatness stays at or below 0.03 dB.
 The operating point of the same run is given below.
 
 ==============  =======  =======  =======  ==========  ========  ======  ==============  ==============
 Crossing        Supply   Vce max  Vbc max  Ie max      Q2b       Power   Ie, IREF open   Vce, IREF open
 ==============  =======  =======  =======  ==========  ========  ======  ==============  ==============
-ss_bcs_cold     2.375 V  1.12 V   +0.45 V  1.47 mA     11.77 mA  47.3    2.58 mA         1.47 V
-ss_bcs_cold     2.625 V  1.36 V   +0.31 V  1.55 mA     11.81 mA  61.7    2.90 mA         1.48 V
-ss_bcs_hot      2.375 V  1.06 V   +0.29 V  1.49 mA     11.91 mA  51.4    2.48 mA         1.36 V
-ss_bcs_hot      2.625 V  1.30 V   +0.28 V  1.84 mA     11.95 mA  66.2    2.78 mA         1.48 V
-ff_wcs_cold     2.375 V  0.99 V   +0.44 V  1.51 mA     12.06 mA  46.1    2.28 mA         1.43 V
-ff_wcs_cold     2.625 V  1.07 V   +0.29 V  1.51 mA     12.09 mA  58.8    2.48 mA         1.49 V
-ff_wcs_hot      2.375 V  0.92 V   +0.22 V  1.52 mA     12.17 mA  49.4    2.14 mA         1.34 V
-ff_wcs_hot      2.625 V  1.03 V   +0.19 V  1.62 mA     12.19 mA  62.4    2.05 mA         1.48 V
-fast_hot_low    2.375 V  1.06 V   +0.19 V  1.50 mA     11.97 mA  53.9    2.57 mA         1.34 V
-fast_hot_low    2.625 V  1.30 V   +0.18 V  2.02 mA     12.00 mA  68.9    2.68 mA         1.48 V
-slow_cold_high  2.375 V  1.04 V   +0.47 V  1.50 mA     12.01 mA  44.2    2.19 mA         1.46 V
-slow_cold_high  2.625 V  1.07 V   +0.33 V  1.50 mA     12.04 mA  56.7    2.44 mA         1.48 V
+ss_bcs_cold     both     1.23 V   +0.55 V  1.46 mA     11.69 mA  47.9    2.34 mA         1.34 V
+ss_bcs_hot      both     1.18 V   +0.34 V  1.45 mA     11.63 mA  51.8    2.22 mA         1.34 V
+ff_wcs_cold     both     1.16 V   +0.42 V  1.52 mA     12.17 mA  59.9    2.53 mA         1.49 V
+ff_wcs_hot      both     1.11 V   +0.21 V  1.80 mA     11.97 mA  62.6    2.28 mA         1.48 V
+fast_hot_low    both     1.16 V   +0.29 V  1.55 mA     11.72 mA  54.6    2.44 mA         1.34 V
+slow_cold_high  both     1.18 V   +0.45 V  1.50 mA     12.02 mA  57.4    2.41 mA         1.48 V
 ==============  =======  =======  =======  ==========  ========  ======  ==============  ==============
 
-Power is in mW.
+The operating figures are the worst over both supply ends, and the power
+is that of the corner's own supply, in mW.
 
 3. Schematic before the layout
 ==============================

@@ -277,10 +277,15 @@ sorfeed                483.7 x 225.0 um          108,837 um2
 The servo forces the voltage across Re2 to the 100 mV across Rref, so every
 millivolt between their grounds moves the output-stage current by 1 %. Rref
 therefore returns on its own wire to a Kelvin pin fed from Re2's ground
-terminal, and Qout senses e2 at Re2's top terminal. Re2's own ground stack
+terminal, and Qout senses e2, through its 5 kohm, at Re2's top terminal.
+The Kelvin bar joins the bias block's ground bar next to the common edge,
+because LVS on the kit's deck, which the ESD diodes need, takes each port
+as one piece. The bias block's own return of up to 2.5 mA therefore shares
+the Kelvin path, which adds about 0.1 to 0.23 mV by hand. Re2's own ground stack
 (71 mohm, 0.93 mV at 13 mA) lies outside the comparison. What remains in it
 is listed below, as hand estimates from the drawn geometry and the kit's
-sheet and via resistances. It is 0.3 mV in all, against a budget of 1 mV.
+sheet and via resistances of the previous drawing. It was 0.3 mV in all, and
+with the shared return about 0.5 mV, against a budget of 1 mV.
 
 =====================================  ==============  ==============
 Path                                   Resistance      Drop
@@ -653,9 +658,9 @@ every corner.
 outside the five sign-off corners (passives against transistors, and each
 process at its other supply end), on the extraction. doc/crossings.rst
 records every figure. Every locked row holds there, with the worst rise at
-37.8 ps (ss_bcs_cold) and the worst overshoot at 3.9 % (ff_wcs_hot). The
-peaking of Vout/Ipd reaches 1.12 dB at ff_wcs_hot, over its own 1 dB row,
-and is listed in signoff/pending.
+35.0 ps (ss_bcs_hot) and the worst overshoot at 0.5 %. The peaking of
+Vout/Ipd reaches 2.91 dB at fast_hot_low, over its own 1 dB row, and is
+listed in signoff/pending.
 
 10. Testbenches
 ===============
