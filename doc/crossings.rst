@@ -51,16 +51,16 @@ The operating point of the same run is given below.
 ==============  =======  =======  =======  ==========  ========  ======  ==============  ==============
 Crossing        Supply   Vce max  Vbc max  Ie max      Q2b       Power   Ie, IREF open   Vce, IREF open
 ==============  =======  =======  =======  ==========  ========  ======  ==============  ==============
-ss_bcs_cold     both     1.23 V   +0.55 V  1.46 mA     11.69 mA  47.9    2.34 mA         1.34 V
-ss_bcs_hot      both     1.18 V   +0.34 V  1.45 mA     11.63 mA  51.8    2.22 mA         1.34 V
-ff_wcs_cold     both     1.16 V   +0.42 V  1.52 mA     12.17 mA  59.9    2.53 mA         1.49 V
-ff_wcs_hot      both     1.11 V   +0.21 V  1.80 mA     11.97 mA  62.6    2.28 mA         1.48 V
-fast_hot_low    both     1.16 V   +0.29 V  1.55 mA     11.72 mA  54.6    2.44 mA         1.34 V
-slow_cold_high  both     1.18 V   +0.45 V  1.50 mA     12.02 mA  57.4    2.41 mA         1.48 V
+ss_bcs_cold     2.375 V  1.23 V   +0.55 V  1.46 mA     11.69 mA  47.9    2.34 mA         1.34 V
+ss_bcs_hot      2.375 V  1.18 V   +0.34 V  1.45 mA     11.63 mA  51.8    2.22 mA         1.34 V
+ff_wcs_cold     2.625 V  1.16 V   +0.42 V  1.52 mA     12.17 mA  59.9    2.53 mA         1.49 V
+ff_wcs_hot      2.625 V  1.11 V   +0.21 V  1.80 mA     11.97 mA  62.6    2.28 mA         1.48 V
+fast_hot_low    2.375 V  1.16 V   +0.29 V  1.55 mA     11.72 mA  54.6    2.44 mA         1.34 V
+slow_cold_high  2.625 V  1.18 V   +0.45 V  1.50 mA     12.02 mA  57.4    2.41 mA         1.48 V
 ==============  =======  =======  =======  ==========  ========  ======  ==============  ==============
 
-The operating figures are the worst over both supply ends, and the power
-is that of the corner's own supply, in mW.
+The figures are at each crossing's own supply. At the other end Vbc
+reaches +0.59 V (slow_cold_high at 2.375 V). Power is in mW.
 
 3. Schematic before the layout
 ==============================
