@@ -149,7 +149,10 @@ its baseline, watched for 300 ns. Halving the bench's 40 ps maximum step
 moves it by less than 10 % (the bench's comment gives the run). Figure 3
 shows the 2 mA pulse and a 20 uA echo 3 ns later at every corner. After the
 overload the output undershoots by up to 90 mV for about 0.1 ns at
-fast_cold, and the echo keeps its shape on a residual of at most 1.4 mV.
+fast_cold, and the echo keeps its shape on a residual of at most 1.4 mV. From
+about 10 ns on, the output sits below its baseline by up to 0.75 mV after
+the 2 mA pulse and 0.2 mV after the 200 uA pulse (fast_cold) and returns
+over more than 60 ns, inside the recovery band.
 
 .. figure:: img/overload.png
 
