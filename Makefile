@@ -101,7 +101,7 @@ compare: $(STAMP)
 
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot fast_hot_low slow_cold_high
 
-crossings: $(STAMP)
+crossings: extraction model $(STAMP)
 	@mkdir -p build
 	@{ status=0; for corner in $(CROSSINGS); do \
 	    python3 benches/run_all.py --config crossings/crossings.toml --corner $$corner sparam pulse op || status=1; \

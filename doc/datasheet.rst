@@ -706,5 +706,8 @@ transmission (S12 is zero), so it gives neither mu nor the low-frequency
 match, and its S22 at 6 GHz lies 12 dB from the transistors at fast_cold
 (section 8.4). Vce through the pulse, the supply rejection and the
 current of Q1 over supply are not yet benched; they belong to the
-regulated analog supply. signoff/pending lists
+regulated analog supply. A run of the wired schematic at fast_cold and
+2.625 V (2026-12-23) put Vce of Q2b at 1.57 V through the 200 uA pulse and
+1.84 V through the 2 mA pulse, and Q2a at 1.94 V through the 2 mA pulse,
+against 1.40 V at rest, which signoff/pending lists. signoff/pending lists
 every open item.
