@@ -37,7 +37,8 @@ LOOPS = [
     ("global",  "sorfeed_amp",  "rppd",    ("in", "b2"),            "in"),
     ("local",   "sorfeed_amp",  "rppd",    ("out", "n1"),           "n1"),
     ("servo",   "sorfeed_amp",  "rppd",    ("vbias", "in"),         "in"),
-    ("helper",  "sorfeed_bias", "npn13g2", ("hc", "iref", "line"),  "line"),
+    ("helper",  "sorfeed_bias", "sg13_hv_nmos", ("vcc", "iref", "line"), "line"),
+    ("header",  "sorfeed_bias", "rsil",    ("vcca", "rx"),          "rx"),
 ]
 
 # The helper loop returns through Qref's collector into the high-impedance

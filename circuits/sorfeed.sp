@@ -7,7 +7,7 @@
 .subckt sorfeed vcc gnd in out iref pd
 
 * ---- Blocks ----------------------------------------------------------------
-xamp   vcc  vcca in   out  e2   gnd  vbias pd    sorfeed_amp
-xbias  vcc  vcca gnd  vbias e2  iref pd          sorfeed_bias
+xamp   vcc  vcca in   out  e2   gnd  vbias pd   n1s  sorfeed_amp
+xbias  vcc  vcca gnd  vbias e2  iref pd   n1s  sorfeed_bias
 
 .ends sorfeed

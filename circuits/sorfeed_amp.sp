@@ -4,11 +4,10 @@
 * Resistances below are at the typical corner, end resistance included
 * (rsil 7 ohm/sq + 4.5 ohm*um/w per end, rppd 260 ohm/sq + 35 ohm*um/w per end).
 
-.subckt sorfeed_amp vcc vcca in out e2 gnd vbias pd
+.subckt sorfeed_amp vcc vcca in out e2 gnd vbias pd n1s
 
 * ---- Input stage -----------------------------------------------------------
-* Nx 5 keeps Q1 at or below 2.5 mA an emitter at fast_hot (11.4 mA) and
-* puts less capacitance on IN than Nx 6, which the ESD diodes need.
+* Nx 5, 0.7 mA an emitter at the regulated 3.5 mA
 xq1   q1c  in   e1   gnd  npn13G2  Nx=5
 * Collector drop of Q1. A diode holds Vce(Q1) near Vbe + Ve2 - Ve1 at any
 * current, where a resistor would pass the supply step on to Q1.
@@ -17,50 +16,64 @@ xq1d  n1   n1   q1c  gnd  npn13G2  Nx=5
 xre1  e1   gnd  gnd  rsil      w=10u  l=1.2u
 * 3.0 pF puts the emitter zero near 30 GHz and lifts the slow corners' edge
 xcpk  e1   gnd  cap_cmim  w=45u  l=45u
-* 80 ohm, passes the 0.36 to 0.86 V left above n1 as 4.5 to 11 mA, of
-* which Rf2 takes 1 to 2 mA; w 12u for 1 mA/um
-xrc1  vcca n1   gnd  rppd      w=12u  l=3.4u
+* 80 ohm in rsil, matched to the regulator's Rx, so Q1 runs at 3.4 to
+* 3.5 mA at every corner while the drop follows rsil's temperature
+* coefficient: 0.22 V at fast_cold to 0.40 V at slow_hot, which keeps the
+* first stage's gain (drop over kT/q) nearly flat over temperature
+xrc1  vcca n1   gnd  rsil      w=4u   l=44.4u
 * Cn1, 20 fF, brings n1 to about 50 fF with its wiring. The local loop's
 * pole at n1 damps the bond-wire peak at the fast corners; below 40 fF
 * Vout/Ipd peaks by 1.6 dB at fast_cold, above 80 fF the pulse overshoots.
 xcn1  n1   gnd  cap_cmim  w=3.6u  l=3.6u
+* n1 sense of the supply regulator. 10 kohm hides the wire to the bias
+* block from n1; the amplifier's gate draws no current through it.
+xrsn  n1   n1s  gnd  rppd      w=1u   l=38.3u
 
 * ---- Resistive Darlington ------------------------------------------------
 * Nx 2, because Rc1 feeds its base hard while Q1 is off after start-up or
-* PD release, and 5 mA then flows in its emitter
+* PD release
 xq2a  q2ac n1   b2   gnd  npn13G2  Nx=2
-* 490 ohm limits the collector share of a saturated Q2a during start-up
-xrd2a vcca q2ac gnd  rppd      w=3u   l=5.4u
-* 685 ohm, Q2a at about 1.3 mA
+* 50 ohm, 85 mV at 1.7 mA, so that Q2a's collector stays 0.13 to 0.30 V
+* above n1 inside the 0.22 to 0.40 V left by the regulator
+xrd2a vcca q2ac gnd  rppd      w=6u   l=0.88u
+* 685 ohm, Q2a at about 1.7 mA with Rf1's DC
 xr2a  b2   e2   gnd  rppd      w=2u   l=5u
-* Nx 8, 12 mA from the servo, 1.5 mA an emitter. Saturated through Rcc
-* with IREF missing or during start-up it carries up to 23 mA, which Nx 8
-* keeps below 3.5 mA an emitter.
+* Nx 8, 12 mA from the servo, 1.5 mA an emitter, and at most 2.9 mA an
+* emitter through the supply ramp and PD release
 xq2b  out  b2   e2   gnd  npn13G2  Nx=8
-* 7.4 ohm in rsil, the material of the servo reference, so the output stage
-* current does not follow rsil's 3100 ppm/K; w 20u for the contact current
-xre2  e2   gnd  gnd  rsil      w=20u  l=20u
+* 5.0 ohm in rsil, the material of the servo reference, so the output stage
+* current does not follow rsil's 3100 ppm/K. 65 mV at 13 mA leaves more of
+* the regulated headroom to Rc1 than the 0.1 V of a 7.4 ohm Re2.
+xre2  e2   gnd  gnd  rsil      w=20u  l=13u
+
+* ---- Decoupling ------------------------------------------------------------
+* 20 pF on VCCA, the load of the supply regulator, in four plates beside the
+* Rc1 and Rcc risers
+xcd1  vcca gnd  cap_cmim  w=58u  l=58u
+xcd2  vcca gnd  cap_cmim  w=58u  l=58u
+xcd3  vcca gnd  cap_cmim  w=58u  l=58u
+xcd4  vcca gnd  cap_cmim  w=58u  l=58u
 
 * ---- Local and global feedback ---------------------------------------------
-* 700 ohm, local shunt feedback, sets Zout and most of the gain. It is
-* DC-coupled, because a coupling capacitor here stored the charge of an
-* overload and held the output off its baseline for 8 ns. The 1 to 2 mA it
-* carries from n1 to OUT comes out of Rc1.
-xrf2  out  n1   gnd  rppd      w=2u   l=5.1u
-* 110 ohm collector load. OUT follows VCCA less Rcc x 12 mA, lifted by Rf2's
-* current, so this puts Vce(Q2b) near 1.35 V at fast_cold and 2.625 V, where
-* OUT sits highest; w 12u for 14 mA
-xrcc  vcca out  gnd  rppd      w=12u  l=4.8u
-* 350 ohm, global shunt-series loop, DC-coupled from the base of Q2b, which
-* sits 50 to 170 mV above IN over the corners. The loop samples Q2b's
-* current through Re2 + 1/gm, so it takes a larger Rf1 than from e2 for the
-* same match. Taken above the best match at slow_cold to damp the bond-wire
-* peak, which the ESD diodes on IN raise at the fast corners.
-xrf1  in   b2   gnd  rppd      w=2u   l=2.42u
+* 3 kohm, local shunt feedback. It is DC-coupled, because a coupling
+* capacitor here stored the charge of an overload and held the output off
+* its baseline for 8 ns. Its 0.18 mA from n1 to OUT comes out of Rc1's
+* regulated current, and 700 ohm took 0.9 mA of it, with 1.6 dB of S21 at
+* slow_hot.
+xrf2  out  n1   gnd  rppd      w=2u   l=22.8u
+* 71 ohm collector load. OUT sits at VCCA less Rcc x 12 mA, 1.24 to 1.30 V
+* at every corner and supply, at least 0.34 V above Q2b's Vbe and with
+* Vce(Q2b) at most 1.39 V through the 200 uA pulse; w 12u for 13 mA
+xrcc  vcca out  gnd  rppd      w=12u  l=3.0u
+* 250 ohm, global shunt-series loop, DC-coupled from the base of Q2b, which
+* sits about 0.1 V above IN. The loop samples Q2b's current through
+* Re2 + 1/gm. 250 ohm matches IN at the regulated Q1 current; 350 ohm left
+* S11 at -9 dB.
+xrf1  in   b2   gnd  rppd      w=2u   l=1.65u
 
 * ---- Base feed -------------------------------------------------------------
-* RB, 900 ohm. Rf1's 0.2 to 0.6 mA of DC leaves IN through it, so the VBIAS
-* drive sits 0.05 to 0.55 V below IN. It sits beside Q1 so that IN stays
+* RB, 900 ohm. Rf1's DC of about 0.5 mA leaves IN through it, so the VBIAS
+* drive sits 0.2 to 0.4 V below IN. It sits beside Q1 so that IN stays
 * inside this block and only VBIAS crosses to the bias block.
 xrb   vbias in   gnd  rppd      w=2u   l=6.65u
 

@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
-* sorfeed_bias.sp    Output-stage servo, VBIAS drive and power-down
+* sorfeed_bias.sp    Servo, supply regulator, VBIAS drive and power-down
 * ----------------------------------------------------------------------------
 * Resistances and capacitances below are at the typical corner.
 
-.subckt sorfeed_bias vcc vcca gnd vbias e2 iref pd
+.subckt sorfeed_bias vcc vcca gnd vbias e2 iref pd n1s
 
 * ---- Reference mirror ------------------------------------------------------
 * 3 kohm drops 0.6 V at 200 uA so that Vce(Qref) stays below 1.35 V while
@@ -14,22 +14,21 @@ xrs    iref  rc    gnd   rppd          w=1u    l=11.27u
 * a tenth of the sense pair's, so all three drop 0.1 V.
 xqref  rc    line  sr    gnd  npn13G2  Nx=10
 xrsr   sr    ref   gnd   rppd          w=10u   l=19u
-* Rref, 431 ohm in six equal rsil strips, so that Rref/Re2 holds over
-* process and temperature; 220 uA (Qref and Qm) puts 13 mA in Re2, of
+* Rref, 203 ohm in six equal rsil strips, so that Rref/Re2 holds over
+* process and temperature; 320 uA (Qref, Qm and Qx) puts 13 mA in Re2, of
 * which R2a brings 1.2 mA
-xrref1 ref   rr1   gnd   rsil          w=2u    l=19.23u
-xrref2 rr1   rr2   gnd   rsil          w=2u    l=19.23u
-xrref3 rr2   rr3   gnd   rsil          w=2u    l=19.23u
-xrref4 rr3   rr4   gnd   rsil          w=2u    l=19.23u
-xrref5 rr4   rr5   gnd   rsil          w=2u    l=19.23u
-xrref6 rr5   gnd   gnd   rsil          w=2u    l=19.23u
+xrref1 ref   rr1   gnd   rsil          w=2u    l=8.36u
+xrref2 rr1   rr2   gnd   rsil          w=2u    l=8.36u
+xrref3 rr2   rr3   gnd   rsil          w=2u    l=8.36u
+xrref4 rr3   rr4   gnd   rsil          w=2u    l=8.36u
+xrref5 rr4   rr5   gnd   rsil          w=2u    l=8.36u
+xrref6 rr5   gnd   gnd   rsil          w=2u    l=8.36u
 
 * ---- Beta helper -----------------------------------------------------------
-xqh    hc    iref  line  gnd  npn13G2  Nx=1
-* 11.7k over 15.6k holds the helper collector at 0.57 VCCA, which keeps
-* Vce(Qh) at or below 1.5 V when IREF is missing and above 0.3 V at slow_cold
-xrch   vcca  hc    gnd   rppd          w=1u    l=44.9u
-xrcl   hc    gnd   gnd   rppd          w=1u    l=59.7u
+* An NMOS follower from VCC, so that the line comes up with IREF before
+* VCCA does and no helper HBT sits at Vbc above zero; the pin stays at or
+* below 1.93 V, VCC - 0.45 V at slow_cold
+xmh    vcc   iref  line  gnd  sg13_hv_nmos  w=20u  l=0.5u  ng=2  as=3.4p  ad=6.8p  ps=21.36u pd=41.36u
 * 54.7 kohm, about 15 uA in the helper, keeps the line pole above 500 MHz
 xrh    line  gnd   gnd   rppd          w=0.5u  l=105u
 * 2 pF holds the helper loop to 75 to 165 MHz with 77 degrees of margin
@@ -45,14 +44,13 @@ xrse   se    e2    gnd   rppd          w=1u    l=19u
 xcse   se    gnd   cap_cmim            w=36.5u l=36.5u
 xqm    mc    line  sm    gnd  npn13G2  Nx=1
 xrsm   sm    ref   gnd   rppd          w=1u    l=19u
-* Cascodes gated from the pin keep Vce of Qout and Qm at 0.4 to 0.7 V, and
-* shut both collectors off when IREF is missing
-xmco   sc    iref  oc    gnd  sg13_hv_nmos  w=5u   l=0.5u  ng=1  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
-xmcm   x     iref  mc    gnd  sg13_hv_nmos  w=5u   l=0.5u  ng=1  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
-* W/L 4 keeps Vsg near 1.2 V at 20 uA, so the mirror stays in saturation
-* at 2.375 V
-xmp1   sc    sc    vcca  vcca  sg13_hv_pmos  w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xmp2   x     sc    vcca  vcca  sg13_hv_pmos  w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+* Cascodes gated from VCCA; 40 um keeps their Vgs low enough that Qout and
+* Qm sit at Vbc of -0.19 V or lower
+xmco   sc    vcca  oc    gnd  sg13_hv_nmos  w=40u  l=0.5u  ng=4  as=6.8p  ad=6.8p  ps=47.36u pd=47.36u
+xmcm   x     vcca  mc    gnd  sg13_hv_nmos  w=40u  l=0.5u  ng=4  as=6.8p  ad=6.8p  ps=47.36u pd=47.36u
+* W/L 16 keeps Vsg low at 20 uA, so that sc stays above the mirror line
+xmp1   sc    sc    vcca  vcca  sg13_hv_pmos  w=16u  l=1u    ng=2  as=2.72p ad=5.44p ps=17.36u pd=34.72u
+xmp2   x     sc    vcca  vcca  sg13_hv_pmos  w=16u  l=1u    ng=2  as=2.72p ad=5.44p ps=17.36u pd=34.72u
 * Keeper, 0.4 to 0.8 uA. It parks x at VCCA, and so turns the VBIAS source
 * off, when IREF is missing; 2 to 4 % of the Qm current costs about 1 mV at e2.
 xmk    x     gnd   vcca  vcca  sg13_hv_pmos  w=0.5u l=40u   ng=1  as=0.17p ad=0.17p ps=1.68u  pd=1.68u
@@ -64,28 +62,58 @@ xmk    x     gnd   vcca  vcca  sg13_hv_pmos  w=0.5u l=40u   ng=1  as=0.17p ad=0.
 xcz1   x     vcca  cap_cmim            w=58u   l=58u
 
 * ---- VBIAS drive -----------------------------------------------------------
-* Sources 0.2 to 2 mA into the bleed; the range is set by the fast corners,
-* where VBIAS sits highest
-xmsrc  vbias x     vcca  vcca  sg13_hv_pmos  w=60u  l=0.5u  ng=1  as=20.4p ad=20.4p ps=120.68u pd=120.68u
-* Bleed, 400 ohm. It takes Rf1's DC out of RB at the slow corners, where
-* VBIAS falls to 0.33 V, with the source still conducting, and parks VBIAS
-* at that current alone when IREF is missing.
-xrdn   vbias gnd   gnd   rppd          w=4u    l=5.88u
+* Sources 0.3 to 1 mA into the bleed. 24 fingers of 10 um keep x, and with
+* it Qm's collector, above the line at the fast corners, and carry the
+* current at the kit's Metal1 density.
+xmsrc  vbias x     vcca  vcca  sg13_hv_pmos  w=240u l=0.5u  ng=24 as=42.5p ad=40.8p ps=292.08u pd=264.48u
+* Bleed, 500 ohm. It takes Rf1's DC out of RB at slow_hot, where VBIAS
+* falls to 0.38 V, with the source still conducting.
+xrdn   vbias gnd   gnd   rppd          w=4u    l=7.42u
 
-* ---- Power-down ------------------------------------------------------------
-* Header, 7.2 mm in eight instances of six 150 um fingers, 15 to 22 mV at
-* 16 to 25 mA. PD is static, so the long gate fingers cost nothing, and few
-* fingers keep the extracted netlist small for the transient benches.
-xhd1   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
-xhd2   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
-xhd3   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
-xhd4   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
-xhd5   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
-xhd6   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
-xhd7   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
-xhd8   vcca  pd    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
-* VCCA clamp, 10 um. The output coupling capacitor discharges through Rcc
-* into it, so it sets how fast VCCA falls after PD rises.
+* ---- Supply regulator ------------------------------------------------------
+* The header holds VCCA at n1 plus IREF/2 x Rx, so Rc1 carries IREF/2 x
+* Rx/Rc1 at every corner. Qx copies the line at Qm's density, 100 uA, and
+* returns to ref like Qm. Rx is rsil like Rc1, 3.0 kohm.
+xqx    xc    line  sx    gnd  npn13G2  Nx=5
+xrsx   sx    ref   gnd   rppd          w=1u    l=3.58u
+xmcx   rx    vcca  xc    gnd  sg13_hv_nmos  w=100u l=0.5u  ng=10 as=20.4p ad=17p   ps=122.04u pd=101.7u
+xrx    vcca  rx    gnd   rsil          w=1u    l=425u
+* Error amplifier, 25 uA. hg falls when the drop across Rc1 is below the
+* reference drop. The header gate is the dominant pole, and the 20 pF on
+* VCCA the second, near 300 MHz.
+xmna   ra    rx    rt    gnd  sg13_hv_nmos  w=10u  l=1u    ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmnb   hg    n1s   rt    gnd  sg13_hv_nmos  w=10u  l=1u    ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmpa   ra    ra    vcc   vcc  sg13_hv_pmos  w=10u  l=1u    ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmpb   hg    ra    vcc   vcc  sg13_hv_pmos  w=10u  l=1u    ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xrt    rt    tl    gnd   rppd          w=1u    l=160u
+* Start-up: while n1 is below about 0.7 V, xmdt is off, su sits at VCC and
+* xmsu pulls hg down, so the header turns on. The tail and xmsu return
+* through xmsw, gated from the line, so the header stays off when IREF is
+* missing or PD is high.
+xmsu   hg    su    tl    gnd  sg13_hv_nmos  w=4u   l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xmdt   su    n1s   gnd   gnd  sg13_hv_nmos  w=2u   l=1u    ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmsp   su    gnd   vcc   vcc  sg13_hv_pmos  w=0.5u l=40u   ng=1  as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xmsw   tl    line  gnd   gnd  sg13_hv_nmos  w=10u  l=0.5u  ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+* Keeper, parks hg at VCC with the error amplifier switched off
+xmku   hg    gnd   vcc   vcc  sg13_hv_pmos  w=0.5u l=40u   ng=1  as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+* PD pulls hg to VCC
+xmip   pdb   pd    vcc   vcc  sg13_hv_pmos  w=2u   l=0.45u ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmin   pdb   pd    gnd   gnd  sg13_hv_nmos  w=1u   l=0.45u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmpu   hg    pdb   vcc   vcc  sg13_hv_pmos  w=10u  l=0.45u ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+
+* ---- Header and power-down ------------------------------------------------
+* Header, 7.2 mm in eight instances of six 150 um fingers, with Vsg of
+* 0.99 V or less at 17 mA and 0.16 V across it at slow_cold and 2.375 V.
+* Few fingers keep the extracted netlist small for the transient benches.
+xhd1   vcca  hg    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd2   vcca  hg    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd3   vcca  hg    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd4   vcca  hg    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd5   vcca  hg    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd6   vcca  hg    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd7   vcca  hg    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+xhd8   vcca  hg    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
+* VCCA clamp, 10 um; it discharges the decoupling after PD rises
 xcla   vcca  pd    gnd   gnd   sg13_hv_nmos  w=10u  l=0.45u ng=2  as=3.4p  ad=1.9p  ps=21.36u pd=10.76u
 * VBIAS clamp, kept small like the n1 clamp beside Q2a
 xclb   vbias pd    gnd   gnd   sg13_hv_nmos  w=1u   l=0.45u ng=1  as=0.34p ad=0.34p ps=2.68u  pd=2.68u

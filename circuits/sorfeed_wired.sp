@@ -8,8 +8,8 @@
 .subckt sorfeed vcc gnd in out iref pd
 
 * ---- Blocks ----------------------------------------------------------------
-xamp   vcc  vcca in   out  e2   gnd  vbias pd    sorfeed_amp
-xbias  vcc  vcca gnd  vbias e2  iref pd          sorfeed_bias
+xamp   vcc  vcca in   out  e2   gnd  vbias pd   n1s  sorfeed_amp
+xbias  vcc  vcca gnd  vbias e2  iref pd   n1s  sorfeed_bias
 
 * ---- Wire-load estimates --------------------------------------------------
 * Each net's total capacitance in the extraction of the drawn top cell, MIM
