@@ -38,7 +38,7 @@ LOOPS = [
     ("local",   "sorfeed_amp",  "rppd",    ("out", "n1"),           "n1"),
     ("servo",   "sorfeed_amp",  "rppd",    ("vbias", "in"),         "in"),
     ("helper",  "sorfeed_bias", "sg13_hv_nmos", ("vcc", "iref", "line"), "line"),
-    ("header",  "sorfeed_bias", "rsil",    ("vcca", "rx"),          "rx"),
+    ("header",  "sorfeed_bias", "rsil",    ("rx4", "rx"),           "rx"),
 ]
 
 # The helper loop returns through Qref's collector into the high-impedance

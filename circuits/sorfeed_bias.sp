@@ -73,11 +73,15 @@ xrdn   vbias gnd   gnd   rppd          w=4u    l=7.42u
 * ---- Supply regulator ------------------------------------------------------
 * The header holds VCCA at n1 plus IREF/2 x Rx, so Rc1 carries IREF/2 x
 * Rx/Rc1 at every corner. Qx copies the line at Qm's density, 100 uA, and
-* returns to ref like Qm. Rx is rsil like Rc1, 3.0 kohm.
+* returns to ref like Qm. Rx is rsil like Rc1, 3.0 kohm in five strips.
 xqx    xc    line  sx    gnd  npn13G2  Nx=5
 xrsx   sx    ref   gnd   rppd          w=1u    l=3.58u
 xmcx   rx    vcca  xc    gnd  sg13_hv_nmos  w=100u l=0.5u  ng=10 as=20.4p ad=17p   ps=122.04u pd=101.7u
-xrx    vcca  rx    gnd   rsil          w=1u    l=425u
+xrx1   vcca  rx1   gnd   rsil          w=1u    l=84u
+xrx2   rx1   rx2   gnd   rsil          w=1u    l=84u
+xrx3   rx2   rx3   gnd   rsil          w=1u    l=84u
+xrx4   rx3   rx4   gnd   rsil          w=1u    l=84u
+xrx5   rx4   rx    gnd   rsil          w=1u    l=84u
 * Error amplifier, 25 uA. hg falls when the drop across Rc1 is below the
 * reference drop. The header gate is the dominant pole, and the 20 pF on
 * VCCA the second, near 300 MHz.
