@@ -442,3 +442,101 @@ Try    Form                                              Error (%)
 On the extraction the same form is 4.7 to 7.6 % slow, the worst at
 fast_hot, so the model's own 7 % target is missed there while the 15 %
 row holds.
+
+38. Gain lost to the regulated drop
+===================================
+
+With the header regulating VCCA to n1 plus a fixed drop, the first cut
+(Rc1 80 ohm rppd, drop 0.23 V, Rcc 74 ohm, Rf2 700 ohm, Rf1 350 ohm, Re2
+7.4 ohm) gave S21 of 12.7 dB at slow_hot and S11 of -7.5 to -8.7 dB at every
+corner on the wired schematic (scratch runs, 2026-12-23). The first
+stage's gain follows the drop across Rc1 over kT/q, not Rc1's value, and
+the drop had fallen from 0.36 to 0.86 V to about 0.25 V, of which Rf2's DC
+took a quarter. A lower Rc1 (50 or 40 ohm) only added current and lost
+0.3 dB more. The attempts, as S21 at slow_hot and the worst S11:
+
+=====  ================================================  ====================
+Try    Change                                            S21, S11 (dB)
+=====  ================================================  ====================
+1      Rc1 50 ohm                                        12.6, -7.5
+2      Rf2 1 kohm                                        13.8, -8.1
+3      Rc1 and Rx in rsil, so the drop follows T         15.8, -9.3
+4      as 3 with Re2 5 ohm, Rf2 1.5 kohm                 18.4, -9.5
+5      as 4 with Rf1 250 ohm and Rf2 3 kohm (built)      17.6, -14.8
+=====  ================================================  ====================
+
+Rc1 and the regulator's reference resistor Rx are rsil, so Q1's current is
+their ratio times IREF/2 at every corner, while the drop grows with
+temperature like kT/q and keeps the first stage's gain nearly flat. Re2 at
+5 ohm frees 35 mV of n1 for the drop, and Rf2 at 3 kohm takes 0.18 mA of
+Rc1's current instead of 0.9 mA.
+
+39. Regulator stuck off at start-up
+===================================
+
+The first start-up circuit left VCCA at 0.05 to 0.86 V at four corners of
+the op transient. The beta helper's collector sat on VCCA, so the mirror
+line could not rise before VCCA, while the weak pull-down on the header
+gate that should have turned the header on needed the line; the gate, 16 pF
+coupled to VCC, followed the supply up. The helper became an NMOS follower
+from VCC, and a detector on n1 pulls the gate down hard until n1 passes
+about 0.7 V.
+
+40. Error amplifier offset from the pull-down
+=============================================
+
+A 260 kohm start-up pull-down on the header gate, left on in regulation,
+put 48 mV between rx and n1 (6 uA over the pair's transconductance) and
+the drop 20 % above its design value. The pull-down now acts only while
+n1 is low, and the offset is 2 to 3 mV.
+
+41. Sense pair saturated below its cascodes
+===========================================
+
+With the cascodes of Qout and Qm gated from VCCA, both still sat at Vbc of
+up to +0.16 V (fast_cold), because their collectors follow the PMOS mirror's
+diode and the error node, not the cascodes. The mirror's diode sat low
+with W/L 4 at 20 uA, and the error node low because the one-finger VBIAS
+source needed 1.34 V of gate drive. The mirror was made W/L 16, the
+cascodes 40 um, and the VBIAS source 24 fingers; the pair now sits at -0.19
+V or lower.
+
+42. Package bench that moved no ground
+======================================
+
+ngspice takes a node named gnd as the global ground, also where it is a
+subcircuit's pin, so a bench that joins the amplifier's gnd to a chip
+ground behind a bond wire leaves every device on the board's ground and
+the wire carries nothing. A two-resistor deck shows it. The package
+figures of the second reading (mu of 0.19 and 0.08) were made that way. With
+the ground renamed in the bench's copy of the netlist, 0.25 nH in GND and
+both 50 ohm ports on the board's ground, S21 peaked 13 dB above its 1 GHz
+value near 13 GHz and S11 rose above 0 dB inside the band at tt: the
+output's load current flows through the ground lead, and at 10 GHz its
+16 ohm times the amplifier's gain of 10 over the 50 ohm load returns more
+than the input. No damping on the chip changes that product. In the
+channel the load of OUT is the discriminator on the same chip, and with
+the output port returned to the chip's ground the least mu is 1.33 or more
+on both package variants.
+
+43. Vce of Q2b through the supply ramp
+======================================
+
+Through the 1 us supply ramp Q2b reached 1.66 V at slow_cold and 2.625 V,
+and Qref 1.65 V at 0.3 us (scratch run, 2026-12-23), against 1.73 V and
+1.68 V before the regulator. While VCCA passes from two Vbe to two Vbe plus
+the drop, Q2b carries little current, OUT sits within Rcc's small drop of
+VCCA and Vce(Q2b) is near VCCA less e2, so any slow ramp crosses 1.5 V.
+Qref's peak comes from the ideal IREF source, which drives the pin above
+VCC while the supply is below 1 V. The attempts: the regulated VCCA (1.73
+to 1.66 V) and the NMOS helper from VCC (Qref 1.68 to 1.65 V).
+
+44. Gain shelf below 300 MHz
+============================
+
+The header is a current source above the regulator's crossing (1.5 to
+5.4 MHz), and the 20 pF on VCCA reaches the load's impedance only near
+200 MHz, so VCCA carries part of the output current's signal in between.
+S21 is 16.8 dB at 10 MHz against 18.9 dB at 1 GHz, S11 at 100 MHz is
+-15 dB instead of -32 dB, and the group-delay variation rose from 2 to
+14 ps (wired schematic, tt). An ideal 1 uF on VCCA removes the shelf.
