@@ -529,7 +529,13 @@ the drop, Q2b carries little current, OUT sits within Rcc's small drop of
 VCCA and Vce(Q2b) is near VCCA less e2, so any slow ramp crosses 1.5 V.
 Qref's peak comes from the ideal IREF source, which drives the pin above
 VCC while the supply is below 1 V. The attempts: the regulated VCCA (1.73
-to 1.66 V) and the NMOS helper from VCC (Qref 1.68 to 1.65 V).
+to 1.66 V), the NMOS helper from VCC (Qref 1.68 to 1.65 V), and a start-up
+clamp on OUT, worked by hand and not built. Holding Vce(Q2b) at 1.5 V through
+the window takes about 4 mA out of OUT (0.3 V over Rcc), which an NMOS of
+about 20 um gives with 20 to 30 fF on OUT, and the clamp must let go once n1
+passes two Vbe. n1 settles at 1.71 to 1.96 V over the corners while an HV
+NMOS threshold moves by about 0.15 V, so no fixed threshold both lets go at
+fast_hot and holds through the window at slow_cold.
 
 44. Gain shelf below 300 MHz
 ============================
