@@ -44,7 +44,7 @@ RESISTORS = {
     # name    model   nets on the pins
     "R_e1": ("rsil", ("e1", "gnd")),
     "R_e2": ("rsil", ("e2", "gnd")),
-    "R_c1": ("rppd", ("vcca", "n1")),
+    "R_c1": ("rsil", ("vcca", "n1")),
     "R_f1": ("rppd", ("in", "b2")),
     "R_f2": ("rppd", ("out", "n1")),
     "R_cc": ("rppd", ("vcca", "out")),
