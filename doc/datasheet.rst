@@ -29,34 +29,44 @@ Verilog-A model, marked as the model's. Unless a section names another run, the 
 figures come from the same extracted netlists, which at DC equal the
 schematic.
 
-1.1 Slow-corner margin
-----------------------
+1.1 Regulated analog supply
+---------------------------
 
-In the first schematic Rf2 carried DC from n1 to OUT. At slow_cold and
-2.375 V only 0.33 V was left across Rc1, Rf2 took 1.9 mA of Rc1's 4 mA, and
-Q1 ran at 2.06 mA. The global loop gain fell, so S11 reached -10.2 dB and
-the pulse rise 42.9 ps, which left nothing for extraction. The gain of the
-first stage is set by the voltage across Rc1, not by its value, so a
-shorter Rc1 did not help. The changes below were taken instead.
+The PD header between VCC and VCCA is the pass device of a loop. The
+Darlington pins n1 at Vbe2a + Vbe2b + Ve2, and an error amplifier in the
+bias block drives the header's gate so that VCCA sits at n1 plus the drop
+of IREF/2 across Rx. Rx is rsil like Rc1, so Rc1 carries IREF/2 x Rx/Rc1
+and Q1 runs at a fixed current near 3.46 mA at every corner and supply.
+The drop follows rsil's temperature coefficient, from about 0.22 V at
+fast_cold to 0.40 V at slow_hot, which keeps the first stage's gain (the
+drop over kT/q) nearly flat over temperature. VCCA no longer follows VCC,
+and neither do OUT and the supply power.
 
-=====================  ==========================================================
-Change                 Reason
-=====================  ==========================================================
-Rf2 AC-coupled (Cf2)   Q1 takes the whole Rc1 current: 4.6 mA at slow_cold, 2.375 V
-Rcc 127 to 110 ohm     re-centres OUT, which lost Rf2's DC lift
-Q2b Nx 6 to 8          its saturated current with IREF open stays below 3.5 mA
-Q2a Nx 1 to 2          Rc1 feeds its base hard while Q1 is off after PD release
-Cf1 five to three      each plate puts about 40 fF on e2, which lifted the overshoot
-plates, Cf2 one plate  Cf2's plate loads OUT, which cost 2 dB of S22 with three
-Rf1 191 to 230 ohm     damps the bond-wire resonance at the fast corners
-=====================  ==========================================================
+The loop must regulate at 2.375 V, because a header at dropout passes VCC
+to VCCA at 0 dB. n1 is highest at slow_cold (1.93 V), where VCCA settles
+at 2.21 V and leaves 0.16 V across the header at 2.375 V, with the gate
+0.99 V below VCC. The choice of drop, Rc1 and Vbe stack follows from that
+headroom and the gain at slow_hot, where kT/q is largest.
 
-The cost is power and area. Q1 now runs at 4.6 to 12.1 mA instead of 2.1
-to 10.4 mA, so supply power at tt rose from 49.6 mW (first schematic) to
-54.9 mW, and to 68.9 mW at fast_hot and 2.625 V, above the 65 mW that the plan budgeted there (the
-locked limit of 80 mW holds at tt). Cf2 adds one 70 um MIM plate
-(4,900 um2), and Cf1 gives back two. Section 3.1 describes the later
-revision, in which Cf1 and Cf2 left and both feedback resistors carry DC.
+=====================  ===================================================
+Choice                 Reason
+=====================  ===================================================
+Rc1 and Rx in rsil     fixed Q1 current, drop growing with temperature
+Re2 5.0 ohm            65 mV at e2 leaves 35 mV more of n1 to the drop
+Rf2 3 kohm             takes 0.18 mA of Rc1's current where 700 ohm took 0.9
+Rf1 250 ohm            matches IN at the regulated Q1 current
+Rcc 71 ohm             OUT at 1.24 to 1.30 V, at least 0.3 V above one Vbe
+Rd2a 50 ohm            Q2a's collector above n1 inside the regulated drop
+=====================  ===================================================
+
+The error amplifier is an HV NMOS pair with a PMOS mirror from VCC and a
+25 uA tail. The header's 16 pF of gate capacitance is the loop's dominant
+pole and the 20 pF of decoupling on VCCA (section 3.2) the second, so the
+loop crosses at 1.5 to 5.4 MHz. A detector holds the header gate low while
+n1 is below about 0.7 V, so the regulator starts from an empty VCCA. The
+tail and that pull-down return through a switch gated from the mirror
+line, and PD pulls the gate to VCC, so the header stays off with PD high
+or with IREF missing, and the whole amplifier is then off.
 
 2. Ports
 ========
