@@ -18,6 +18,7 @@ from .measure import (
 from .pulse import (
     PulseFigures,
     flatness_db,
+    largest_db,
     low_magnitude,
     magnitude_at,
     peaking_db,
@@ -31,6 +32,7 @@ from .channel import (
     pulse_peak,
     recovery_time,
     tail_pct,
+    tone_amplitude,
 )
 from .wrdata import read_complex, read_waveform, read_wrdata
 
@@ -47,6 +49,7 @@ __all__ = [
     "flatness_db",
     "group_delay",
     "group_delay_variation",
+    "largest_db",
     "low_magnitude",
     "magnitude_at",
     "max_db",
@@ -62,5 +65,6 @@ __all__ = [
     "recovery_time",
     "s21_db_at",
     "tail_pct",
+    "tone_amplitude",
     "worst_case",
 ]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# channel.py    Pulse tail, overload recovery and compression
+# channel.py    Pulse tail, recovery, compression and tones
 # ----------------------------------------------------------------------------
 
 import math
@@ -160,3 +160,31 @@ def compression_point(amplitudes, peaks, drop_db=1.0):
     fraction = (gain[k - 1] - (gain[0] - drop_db)) / (gain[k - 1] - gain[k])
     low, high = np.log10(amplitudes[k - 1]), np.log10(amplitudes[k])
     return float(10 ** (low + fraction * (high - low)))
+
+
+# ---- Tones -----------------------------------------------------------------
+
+def _integral(times, values):
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
+def tone_amplitude(t, v, freq, start, stop):
+    """Amplitude of the component at freq from start to stop, a whole number of cycles."""
+    t, v = _trace(t, v)
+    freq, start, stop = _times(freq, start, stop)
+    if not freq > 0:
+        raise MeasurementError(f"tone frequency {freq:g} Hz is not positive")
+    _inside(t, start, stop, "tone window")
+    cycles = (stop - start) * freq
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6 * cycles:
+        raise MeasurementError(f"tone window {start:g} s to {stop:g} s holds {cycles:.4g} cycles, not a whole number")
+
+    # Trapezoids over the solver's own points, which are not evenly spaced;
+    # the mean comes off first, because on uneven steps an offset of volts
+    # would leak into a tone of millivolts.
+    times, values = _window(t, v, start, stop)
+    values = values - _integral(times, values) / (stop - start)
+    phase = 2 * math.pi * freq * times
+    real = _integral(times, values * np.cos(phase))
+    imaginary = _integral(times, values * np.sin(phase))
+    return 2 * math.hypot(real, imaginary) / (stop - start)

@@ -185,3 +185,22 @@ def flatness_db(freq, h, low, high):
         raise MeasurementError(f"response is zero or not finite at {low:g} or {high:g} Hz")
     edges = [20 * math.log10(edge) for edge in edges]
     return float(np.max(magnitude, initial=max(edges)) - edges[1])
+
+
+def largest_db(freq, h, low, high):
+    """(frequency, dB) of the largest |h| from low to high, band edges included."""
+    freq, h = _response(freq, h)
+    low, high = float(low), float(high)
+    if not (math.isfinite(low) and math.isfinite(high)) or not low < high:
+        raise MeasurementError(f"band {low:g} to {high:g} Hz is empty or not finite")
+    if not freq[0] <= low or not high <= freq[-1]:
+        raise MeasurementError(
+            f"band {low:g} to {high:g} Hz reaches outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+
+    inside = (freq > low) & (freq < high)
+    where = np.concatenate([[low], freq[inside], [high]])
+    magnitude = np.array([magnitude_at(freq, h, at) for at in where])
+    if not np.all(magnitude > 0):
+        raise MeasurementError(f"response is zero somewhere from {low:g} to {high:g} Hz")
+    k = int(np.argmax(magnitude))
+    return float(where[k]), float(20 * math.log10(magnitude[k]))
