@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 
-BENCHES := sparam pulse op noise loop startup step overload supply
+BENCHES := sparam pulse op noise loop startup step overload supply package
 
 .PHONY: all install benches $(BENCHES) model_bench layout extraction model pytest signoff test plots compare crossings clean
 

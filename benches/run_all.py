@@ -8,7 +8,7 @@ import re
 import subprocess
 import sys
 
-BENCHES = ["sparam", "pulse", "op", "noise", "loop", "startup", "step", "model", "overload", "supply"]
+BENCHES = ["sparam", "pulse", "op", "noise", "loop", "startup", "step", "model", "overload", "supply", "package"]
 
 # signoff sim prints one line per row, 'row NAME, STATUS: ...', where STATUS
 # is met, missed, measured or 'not measured', the last for a row that some

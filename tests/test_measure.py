@@ -18,6 +18,7 @@ from sorfeed import (
     group_delay_variation,
     max_db,
     mu,
+    mu_least,
     mu_min,
     read_network,
     s21_db_at,
@@ -159,6 +160,34 @@ def test_mu_undefined_refused():
     network = two_port([1e9, 2e9], s11=1.0, s21=2.0)
     with pytest.raises(MeasurementError, match="undefined"):
         mu_min(network, 1e9, 2e9)
+
+
+@pytest.mark.parametrize("deep, shallow", [(4e9, 7e9), (7e9, 4e9)])
+def test_mu_least_gives_the_deeper_dip_and_its_frequency(deep, shallow):
+    # unilateral at every other point, so mu = 1 / |S22| = 2 there; with
+    # S12 = 0.1 the hand-worked point above gives 10/9, with 0.05 about 1.5
+    freq = np.linspace(1e9, 10e9, 10)
+    s12 = np.select([freq == deep, freq == shallow], [0.1, 0.05], 0.0)
+    network = two_port(freq, s11=0.5, s21=2.0, s12=s12, s22=0.5)
+    assert mu_least(network, 1e9, 10e9) == pytest.approx((deep, 10 / 9), rel=1e-12)
+    assert mu_min(network, 1e9, 10e9) == pytest.approx(10 / 9, rel=1e-12)
+
+
+def test_mu_least_at_a_band_edge_between_grid_points():
+    # unilateral, mu = 1 / |S22|, and S22 falls with frequency; at the edge
+    # S22 is interpolated against log frequency
+    freq = np.linspace(1e9, 10e9, 10)
+    network = two_port(freq, s11=0.3, s21=2.0, s22=np.linspace(0.9, 0.0, 10))
+    where, value = mu_least(network, 1.5e9, 10e9)
+    edge = 0.9 - 0.1 * math.log(1.5) / math.log(2)
+    assert where == 1.5e9
+    assert value == pytest.approx(1 / edge, rel=1e-9)
+
+
+def test_mu_least_refuses_a_band_off_the_grid():
+    network = two_port(np.linspace(1e9, 10e9, 10), s11=0.5, s21=2.0, s22=0.5)
+    with pytest.raises(MeasurementError, match="outside the grid"):
+        mu_least(network, 1e9, 20e9)
 
 
 def test_mu_of_model_amplifier(amp):

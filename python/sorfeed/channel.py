@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# channel.py    Pulse tail, recovery, compression and tones
+# channel.py    Pulse tail, recovery, compression, ringing and tones
 # ----------------------------------------------------------------------------
 
 import math
@@ -162,7 +162,15 @@ def compression_point(amplitudes, peaks, drop_db=1.0):
     return float(10 ** (low + fraction * (high - low)))
 
 
-# ---- Tones -----------------------------------------------------------------
+# ---- Ringing and tones -----------------------------------------------------
+
+def swing(t, v, start, stop):
+    """Peak-to-peak output from start to stop, window edges included."""
+    t, v = _trace(t, v)
+    start, stop = _times(start, stop)
+    _inside(t, start, stop, "swing window")
+    return float(np.ptp(_window(t, v, start, stop)[1]))
+
 
 def _integral(times, values):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))

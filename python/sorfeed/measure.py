@@ -159,8 +159,8 @@ def mu(network):
     return _mu(s)
 
 
-def mu_min(network, fmin, fmax):
-    """Least mu from fmin to fmax, band edges included."""
+def mu_least(network, fmin, fmax):
+    """(frequency, mu) where mu is least from fmin to fmax, band edges included."""
     grid = _grid(network)
     values = mu(network)
     fmin, fmax, inside = _band(grid, fmin, fmax)
@@ -170,10 +170,17 @@ def mu_min(network, fmin, fmax):
     edges = np.array([[[_interpolate(grid, s[:, i, j], f) for j in (0, 1)] for i in (0, 1)]
                       for f in (fmin, fmax)])
     values = np.concatenate([values[inside], _mu(edges)])
+    where = np.concatenate([grid[inside], [fmin, fmax]])
 
     if np.any(np.isnan(values)):
         raise MeasurementError("mu is undefined (0/0) inside the band")
-    return float(np.min(values))
+    k = int(np.argmin(values))
+    return float(where[k]), float(values[k])
+
+
+def mu_min(network, fmin, fmax):
+    """Least mu from fmin to fmax, band edges included."""
+    return mu_least(network, fmin, fmax)[1]
 
 
 # ---- Group delay -----------------------------------------------------------

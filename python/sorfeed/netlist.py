@@ -9,6 +9,22 @@ from .errors import MeasurementError
 
 EQUALS = re.compile(r"\s*=\s*")
 
+# characters that a SPICE node name may hold besides letters and digits
+NAME_MARKS = r"\w!#$.:/\[\]<>"
+
+# ngspice ties both names to the global ground, in a subcircuit as well
+GROUNDS = ("0", "gnd")
+
+# node pins of the elements that a schematic or an extraction holds, where
+# their count is fixed; X, Q and others take every plain word up to the model
+NODE_COUNT = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4}
+
+# The extraction gives floating metal a DC path of 1e15 ohm to node 0. A
+# resistor this large carries nothing and may stay on the global ground.
+LEAK_OHMS = 1e12
+OHMS      = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?(?:ohms?)?", re.IGNORECASE)
+SCALE     = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
 
 @dataclass(frozen=True)
 class Instance:
@@ -159,3 +175,53 @@ def set_parameter(text, instance, key, value):
     """Give instance the parameter key=value, replacing any it had."""
     changed = replace(instance, params={**instance.params, key.lower(): value})
     return _rewrite(text, instance, instance_words(changed))
+
+
+# ---- Net renames -----------------------------------------------------------
+
+def rename_net(text, old, new):
+    """Rename every whole-word net old to new; return (text, count).
+
+    A word is whole where no other name character touches it, so gnd2,
+    vgnd, x1_gnd and x1.gnd stay as they are. Case is ignored, as ngspice
+    ignores it.
+    """
+    if not re.fullmatch(r"\w+", old) or not re.fullmatch(r"\w+", new):
+        raise MeasurementError(f"cannot rename {old!r} to {new!r}: both must be plain names")
+    word = re.compile(rf"(?<![{NAME_MARKS}]){re.escape(old)}(?![{NAME_MARKS}])", re.IGNORECASE)
+    if re.search(rf"(?<![{NAME_MARKS}]){re.escape(new)}(?![{NAME_MARKS}])", text, re.IGNORECASE):
+        raise MeasurementError(f"the netlist already holds a net {new}")
+    return word.subn(new, text)
+
+
+def _nodes(words):
+    kind = words[0][0].lower()
+    if kind in NODE_COUNT:
+        return words[1:1 + NODE_COUNT[kind]]
+    plain = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+    return plain[:-1]
+
+
+def _leak(words):
+    if words[0][0].lower() != "r" or len(words) < 4:
+        return False
+    match = OHMS.fullmatch(words[3])
+    if not match:
+        return False
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0) >= LEAK_OHMS
+
+
+def grounded_elements(text):
+    """Names of the elements inside subcircuits with a pin on a global ground,
+    leaks of a teraohm or more left out."""
+    found, inside = [], False
+    for _, _, words in _logical_lines(text):
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif inside and not head.startswith(".") and not _leak(words):
+            if any(node.lower() in GROUNDS for node in _nodes(words)):
+                found.append(head)
+    return found

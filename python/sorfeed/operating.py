@@ -107,3 +107,25 @@ def worst(table, hbts, figure, mask):
     if not math.isfinite(value):
         raise MeasurementError(f"{figure.__name__} of {name} is {value}")
     return name, value
+
+
+# ---- Supply leads ----------------------------------------------------------
+
+def ground_return(supplied, returned, tolerance=0.01):
+    """Share of the supplied current that comes back through the ground lead.
+
+    Both currents are in amperes, positive into the chip and out of it. A
+    share away from 1 by more than tolerance means that part of the chip
+    still returns to another ground, and no figure is given.
+    """
+    supplied, returned = float(supplied), float(returned)
+    if not (math.isfinite(supplied) and math.isfinite(returned)):
+        raise MeasurementError(f"lead currents {supplied:g} A and {returned:g} A are not finite")
+    if not supplied > 0:
+        raise MeasurementError(f"the supply lead carries {supplied:g} A into the chip")
+    share = returned / supplied
+    if abs(share - 1) > tolerance:
+        raise MeasurementError(
+            f"the ground lead returns {1e3 * returned:.4g} mA of the {1e3 * supplied:.4g} mA "
+            f"supplied ({100 * share:.1f} %): the chip's ground is not on its lead")
+    return share
