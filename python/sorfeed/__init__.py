@@ -11,6 +11,7 @@ from .measure import (
     group_delay_variation,
     max_db,
     mu,
+    mu_least,
     mu_min,
     s21_db_at,
     worst_case,
@@ -18,6 +19,7 @@ from .measure import (
 from .pulse import (
     PulseFigures,
     flatness_db,
+    largest_db,
     low_magnitude,
     magnitude_at,
     peaking_db,
@@ -30,7 +32,9 @@ from .channel import (
     echo_figures,
     pulse_peak,
     recovery_time,
+    swing,
     tail_pct,
+    tone_amplitude,
 )
 from .wrdata import read_complex, read_waveform, read_wrdata
 
@@ -47,10 +51,12 @@ __all__ = [
     "flatness_db",
     "group_delay",
     "group_delay_variation",
+    "largest_db",
     "low_magnitude",
     "magnitude_at",
     "max_db",
     "mu",
+    "mu_least",
     "mu_min",
     "peaking_db",
     "pulse_figures",
@@ -61,6 +67,8 @@ __all__ = [
     "read_wrdata",
     "recovery_time",
     "s21_db_at",
+    "swing",
     "tail_pct",
+    "tone_amplitude",
     "worst_case",
 ]
