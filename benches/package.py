@@ -27,11 +27,19 @@ from sorfeed.post import ngspice, report, run_folder  # noqa: E402
 
 # ---- Leads -----------------------------------------------------------------
 
+# In a and b the 50 ohm load returns to board ground, as a bench port would.
+# In the channel the load of OUT is the discriminator on the same chip, so c
+# and d return it to the chip's ground: the load current then stays off the
+# GND lead.
 VARIANTS = [
-    # name  VCC lead  GND lead
-    ("a",   "0.5n",   "0.25n"),
-    ("b",   "0.25n",  "0.1n"),
+    # name  VCC lead  GND lead  load return
+    ("a",   "0.5n",   "0.25n",  "0"),
+    ("b",   "0.25n",  "0.1n",   "0"),
+    ("c",   "0.5n",   "0.25n",  "chip_ground"),
+    ("d",   "0.25n",  "0.1n",   "chip_ground"),
 ]
+BOARD_LOAD   = ("a", "b")
+CHANNEL_LOAD = ("c", "d")
 
 # ---- Netlist ---------------------------------------------------------------
 
@@ -77,7 +85,7 @@ SPARAM = """\
 cbin   p1           in           1u
 cbout  p2           out          1u
 v1     p1           0            dc 0  ac 1  portnum 1  z0 50
-v2     p2           0            dc 0  portnum 2  z0 50
+v2     p2           {load:<12} dc 0  portnum 2  z0 50
 
 .control
 set num_threads=1
@@ -97,17 +105,18 @@ ipd    0            pdn          dc 0  ac 1  pulse(0 200u 100p 30p 30p 170p 1)
 cpd    pdn          0            100f
 lbond  pdn          in           0.5n
 cbout  out          load         1u
-rload  load         0            50
+rload  load         {load:<12} 50
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(load) i(lvcc) i(lgnd)
+save v(load) v(chip_ground) i(lvcc) i(lgnd)
 tran 0.5p 600p
-wrdata {name}_pulse.dat v(load) i(lvcc) i(lgnd)
+let vout = v(load){across}
+wrdata {name}_pulse.dat vout i(lvcc) i(lgnd)
 ac dec 40 100k 56.3g
-let ztrans = v(load)
+let ztrans = v(load){across}
 wrdata {name}_ztrans.dat ztrans
 .endc
 """
@@ -156,22 +165,24 @@ def simulate(folder, name, netlist, board, bench):
         f".include {os.environ['SIGNOFF_HEADER']}",
         netlist,
         board,
-        bench.format(name=name),
+        bench,
         ".end",
         "",
     ]))
     ngspice(deck)
 
 
-def measure(folder, netlist, variant, vcc_lead, gnd_lead):
+def measure(folder, netlist, variant, vcc_lead, gnd_lead, load):
     """{figure: value} of one lead variant, with the ground return checked."""
     board = BOARD.format(vcc_lead=vcc_lead, gnd_lead=gnd_lead)
     small, pulse = f"package_{variant}", f"package_{variant}_pulse"
     for path in [*folder.glob(f"{small}*.dat"), *folder.glob(f"{small}*.s2p")]:
         path.unlink()
 
-    simulate(folder, small, netlist, board, SPARAM)
-    simulate(folder, pulse, netlist, board, PHOTODIODE)
+    simulate(folder, small, netlist, board, SPARAM.format(name=small, load=load))
+    # the output is read across the load, wherever it returns
+    across = "" if load == "0" else f" - v({load})"
+    simulate(folder, pulse, netlist, board, PHOTODIODE.format(name=pulse, load=load, across=across))
 
     returned = []
     for path in (folder / f"{small}_leads.dat", folder / f"{pulse}_pulse.dat"):
@@ -183,7 +194,7 @@ def measure(folder, netlist, variant, vcc_lead, gnd_lead):
     mu_freq, mu_value = mu_least(network, *MU_BAND)
     freq, ztrans = read_complex(folder / f"{pulse}_ztrans.dat")
     table = read_named(folder / f"{pulse}_pulse.dat")
-    time, vout = table["time"], vector(table, "v(load)")
+    time, vout = table["time"], vector(table, "vout")
 
     # An output that oscillates may have no plateau, and then its overshoot
     # is left out with the reason on stderr; the ringing figure shows the
@@ -209,11 +220,15 @@ def measure(folder, netlist, variant, vcc_lead, gnd_lead):
 # ---- Figures ---------------------------------------------------------------
 
 def summary(found):
-    """Figure lines from {variant: measure()}; mu_package is the least mu."""
-    if not found:
-        raise MeasurementError("no lead variant was measured")
-    _, least = worst_case({variant: values["mu"] for variant, values in found.items()}, "min")
-    lines = [("mu_package", least)]
+    """Figure lines from {variant: measure()}; mu_package is the least mu with
+    the load on board ground, mu_package_channel with it on the chip's."""
+    lines = []
+    for figure, group in (("mu_package", BOARD_LOAD), ("mu_package_channel", CHANNEL_LOAD)):
+        missing = [variant for variant in group if variant not in found]
+        if missing:
+            raise MeasurementError(f"lead variant {', '.join(missing)} was not measured")
+        _, least = worst_case({variant: found[variant]["mu"] for variant in group}, "min")
+        lines.append((figure, least))
     for variant, values in found.items():
         lines += [
             (f"mu_package_{variant}",             values["mu"]),

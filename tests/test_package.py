@@ -208,21 +208,33 @@ def variant(mu, overshoot=4.0):
 
 @pytest.mark.parametrize("first, second", [(-0.64, 0.26), (0.26, -0.64)])
 def test_summary_takes_the_smaller_mu(first, second):
-    lines = dict(bench.summary({"a": variant(first), "b": variant(second)}))
+    found = {"a": variant(first), "b": variant(second), "c": variant(1.4), "d": variant(1.3)}
+    lines = dict(bench.summary(found))
     assert lines["mu_package"] == -0.64
     assert (lines["mu_package_a"], lines["mu_package_b"]) == (first, second)
 
 
+@pytest.mark.parametrize("first, second", [(1.34, 1.2), (1.2, 1.34)])
+def test_summary_takes_the_channel_mu_from_its_own_variants(first, second):
+    found = {"a": variant(-0.6), "b": variant(-0.2), "c": variant(first), "d": variant(second)}
+    lines = dict(bench.summary(found))
+    assert lines["mu_package_channel"] == 1.2
+    assert lines["mu_package"] == -0.6
+
+
 def test_summary_leaves_out_an_overshoot_that_was_not_measured():
-    lines = dict(bench.summary({"a": variant(1.2, overshoot=None), "b": variant(1.3)}))
+    found = {"a": variant(1.2, overshoot=None), "b": variant(1.3), "c": variant(1.3), "d": variant(1.3)}
+    lines = dict(bench.summary(found))
     assert "overshoot_package_a_pct" not in lines
     assert lines["overshoot_package_b_pct"] == 4.0
     assert lines["ringing_package_a_mv"] == 0.1
 
 
-def test_summary_of_nothing_fails():
+@pytest.mark.parametrize("found", [{}, {"a": None, "b": None}], ids=["nothing", "no_channel"])
+def test_summary_of_missing_variants_fails(found):
+    found = {name: variant(1.2) for name in found}
     with pytest.raises(MeasurementError):
-        bench.summary({})
+        bench.summary(found)
 
 
 # ---- The trap itself, in ngspice -------------------------------------------
