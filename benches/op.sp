@@ -9,9 +9,9 @@
 * can be read. The 1 us ramp keeps the HBT self-heating from stalling at zero
 * current. PD rises at 4 us with a 500 ns edge, because sharper ones stall
 * the HBT models at slow_hot and fast_hot.
-vcca   vcca  0     pwl(0 0 1u {vdd})
-vccb   vccb  0     pwl(0 0 1u {vdd})
-vccc   vccc  0     pwl(0 0 1u {vdd})
+vcc_a  vcc_a 0     pwl(0 0 1u {vdd})
+vcc_b  vcc_b 0     pwl(0 0 1u {vdd})
+vcc_c  vcc_c 0     pwl(0 0 1u {vdd})
 vref   vref  0     pwl(0 0 1u {vdd})
 vpd    pd    0     pwl(0 0 4u 0 4.5u {vdd})
 
@@ -21,9 +21,9 @@ irefa  vref  irefa 200u
 irefb  vref  irefb 200u
 iphoto 0     inb   20u
 
-xa     vcca  0     ina   outa  irefa  pd  sorfeed
-xb     vccb  0     inb   outb  irefb  pd  sorfeed
-xc     vccc  0     inc   outc  irefc  pd  sorfeed
+xa     vcc_a 0     ina   outa  irefa  pd  sorfeed
+xb     vcc_b 0     inb   outb  irefb  pd  sorfeed
+xc     vcc_c 0     inc   outc  irefc  pd  sorfeed
 
 * ---- Loads and bond pads ---------------------------------------------------
 * 100 pF coupling, because a 1 uF block would still be charging through Rcc
@@ -46,29 +46,31 @@ cprc   irefc 0     30f
 cppd   pd    0     30f
 
 * ---- Saved vectors ---------------------------------------------------------
+.save v(vcc_a) v(xa.vcca) i(vcc_a) i(vref)
+
+* ---- HBT vectors -----------------------------------------------------------
+* Written by python3 benches/hbts.py from the circuit files
 .save
-+ v(xa.xamp.q1c) v(ina) v(xa.xamp.e1) v(xa.xamp.n1)
-+ v(xa.xamp.q2ac) v(xa.xamp.b2) v(outa) v(xa.e2)
-+ v(xa.xbias.rc) v(xa.xbias.line) v(xa.xbias.ref) v(xa.xbias.sr) v(xa.xbias.se) v(xa.xbias.sm) v(xa.xbias.hc)
-+ v(irefa) v(xa.xbias.oc) v(xa.xbias.mc) v(xa.vbias)
-+ v(xb.xamp.q1c) v(inb) v(xb.xamp.e1) v(xb.xamp.n1)
-+ v(xb.xamp.q2ac) v(xb.xamp.b2) v(outb) v(xb.e2)
-+ v(xb.xbias.rc) v(xb.xbias.line) v(xb.xbias.ref) v(xb.xbias.sr) v(xb.xbias.se) v(xb.xbias.sm) v(xb.xbias.hc)
-+ v(irefb) v(xb.xbias.oc) v(xb.xbias.mc) v(xb.vbias)
-+ v(xc.xamp.q1c) v(inc) v(xc.xamp.e1) v(xc.xamp.n1)
-+ v(xc.xamp.q2ac) v(xc.xamp.b2) v(outc) v(xc.e2)
-+ v(xc.xbias.rc) v(xc.xbias.line) v(xc.xbias.ref) v(xc.xbias.sr) v(xc.xbias.se) v(xc.xbias.sm) v(xc.xbias.hc)
-+ v(irefc) v(xc.xbias.oc) v(xc.xbias.mc) v(xc.vbias)
-+ @q.xa.xamp.xq1.qnpn13g2[ie] @q.xa.xamp.xq1d.qnpn13g2[ie] @q.xa.xamp.xq2a.qnpn13g2[ie] @q.xa.xamp.xq2b.qnpn13g2[ie]
-+ @q.xa.xbias.xqref.qnpn13g2[ie] @q.xa.xbias.xqh.qnpn13g2[ie] @q.xa.xbias.xqout.qnpn13g2[ie] @q.xa.xbias.xqm.qnpn13g2[ie]
-+ @q.xb.xamp.xq1.qnpn13g2[ie] @q.xb.xamp.xq1d.qnpn13g2[ie] @q.xb.xamp.xq2a.qnpn13g2[ie]
-+ @q.xb.xamp.xq2b.qnpn13g2[ie] @q.xb.xbias.xqref.qnpn13g2[ie] @q.xb.xbias.xqh.qnpn13g2[ie] @q.xb.xbias.xqout.qnpn13g2[ie]
-+ @q.xb.xbias.xqm.qnpn13g2[ie] @q.xc.xamp.xq1.qnpn13g2[ie] @q.xc.xamp.xq1d.qnpn13g2[ie]
-+ @q.xc.xamp.xq2a.qnpn13g2[ie] @q.xc.xamp.xq2b.qnpn13g2[ie] @q.xc.xbias.xqref.qnpn13g2[ie] @q.xc.xbias.xqh.qnpn13g2[ie]
-+ @q.xc.xbias.xqout.qnpn13g2[ie] @q.xc.xbias.xqm.qnpn13g2[ie] i(vcca)
-+ i(vref)
++ v(xa.xamp.q1c) v(ina) v(xa.xamp.e1) @q.xa.xamp.xq1.qnpn13g2[ie] v(xa.xamp.n1)
++ @q.xa.xamp.xq1d.qnpn13g2[ie] v(xa.xamp.q2ac) v(xa.xamp.b2) @q.xa.xamp.xq2a.qnpn13g2[ie] v(outa)
++ v(xa.e2) @q.xa.xamp.xq2b.qnpn13g2[ie] v(xa.xbias.rc) v(xa.xbias.line) v(xa.xbias.sr)
++ @q.xa.xbias.xqref.qnpn13g2[ie] v(xa.xbias.oc) v(xa.xbias.se) @q.xa.xbias.xqout.qnpn13g2[ie]
++ v(xa.xbias.mc) v(xa.xbias.sm) @q.xa.xbias.xqm.qnpn13g2[ie] v(xa.xbias.xc) v(xa.xbias.sx)
++ @q.xa.xbias.xqx.qnpn13g2[ie] v(xb.xamp.q1c) v(inb) v(xb.xamp.e1) @q.xb.xamp.xq1.qnpn13g2[ie]
++ v(xb.xamp.n1) @q.xb.xamp.xq1d.qnpn13g2[ie] v(xb.xamp.q2ac) v(xb.xamp.b2)
++ @q.xb.xamp.xq2a.qnpn13g2[ie] v(outb) v(xb.e2) @q.xb.xamp.xq2b.qnpn13g2[ie] v(xb.xbias.rc)
++ v(xb.xbias.line) v(xb.xbias.sr) @q.xb.xbias.xqref.qnpn13g2[ie] v(xb.xbias.oc) v(xb.xbias.se)
++ @q.xb.xbias.xqout.qnpn13g2[ie] v(xb.xbias.mc) v(xb.xbias.sm) @q.xb.xbias.xqm.qnpn13g2[ie]
++ v(xb.xbias.xc) v(xb.xbias.sx) @q.xb.xbias.xqx.qnpn13g2[ie] v(xc.xamp.q1c) v(inc) v(xc.xamp.e1)
++ @q.xc.xamp.xq1.qnpn13g2[ie] v(xc.xamp.n1) @q.xc.xamp.xq1d.qnpn13g2[ie] v(xc.xamp.q2ac)
++ v(xc.xamp.b2) @q.xc.xamp.xq2a.qnpn13g2[ie] v(outc) v(xc.e2) @q.xc.xamp.xq2b.qnpn13g2[ie]
++ v(xc.xbias.rc) v(xc.xbias.line) v(xc.xbias.sr) @q.xc.xbias.xqref.qnpn13g2[ie] v(xc.xbias.oc)
++ v(xc.xbias.se) @q.xc.xbias.xqout.qnpn13g2[ie] v(xc.xbias.mc) v(xc.xbias.sm)
++ @q.xc.xbias.xqm.qnpn13g2[ie] v(xc.xbias.xc) v(xc.xbias.sx) @q.xc.xbias.xqx.qnpn13g2[ie]
++ @q.xa.xamp.xq1.qnpn13g2[ic]
 
 .control
+set num_threads=1
 tran 2n 6u
 set wr_vecnames
 set wr_singlescale

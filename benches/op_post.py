@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from hbts import hbts  # noqa: E402
+from hbts import device, hbts, vectors  # noqa: E402
 from sorfeed import MeasurementError  # noqa: E402
 from sorfeed.operating import (  # noqa: E402
     average,
@@ -32,10 +32,25 @@ DARK  = ("xa", {"in": "ina", "out": "outa", "iref": "irefa"})
 LIT   = ("xb", {"in": "inb", "out": "outb", "iref": "irefb"})
 NOREF = ("xc", {"in": "inc", "out": "outc", "iref": "irefc"})
 
+SUPPLY = "vcc_a"
+VCCA   = "xa.vcca"
+
+
+def hbt_vectors():
+    devices = hbts(*DARK) + hbts(*LIT) + hbts(*NOREF)
+    return vectors(devices, ("collector", "base", "emitter", "current")) + [device(hbts(*DARK), "q1").collector_current]
+
 
 def output_stage(table, copy, mask):
-    q2b = next(hbt for hbt in hbts(*copy) if hbt.name == "q2b")
-    return float(average(table, q2b.current, mask) * -1)
+    return -average(table, device(hbts(*copy), "q2b").current, mask)
+
+
+def rest(table, copy, mask):
+    """Q1's collector current and OUT less Q2b's Vbe, at rest."""
+    devices = hbts(*copy)
+    q2b = device(devices, "q2b")
+    level = average(table, q2b.collector, mask) - average(table, q2b.base, mask) + average(table, q2b.emitter, mask)
+    return average(table, device(devices, "q1").collector_current, mask), level
 
 
 def figures():
@@ -52,12 +67,16 @@ def figures():
     current = worst(table, dark + lit, emitter_current, active)[1]
 
     # ngspice gives a source's current flowing in at its positive node
-    supply = -average(table, "vcca#branch", active) - average(table, "vref#branch", active) / 2
-    leakage = -average(table, "vcca#branch", down)
+    supply = -average(table, f"{SUPPLY}#branch", active) - average(table, "vref#branch", active) / 2
+    leakage = -average(table, f"{SUPPLY}#branch", down)
 
     dark_stage, lit_stage = output_stage(table, DARK, active), output_stage(table, LIT, active)
     if not dark_stage > 0:
         raise MeasurementError(f"Q2b carries {dark_stage:g} A")
+    q1, level = rest(table, DARK, active)
+    if not q1 > 0:
+        raise MeasurementError(f"Q1 carries {q1:g} A")
+    vcca = average(table, VCCA, active)
 
     return [
         ("vce_max_v",     vce),
@@ -69,6 +88,10 @@ def figures():
         ("pd_current_ua", leakage * 1e6),
         ("ie_noref_ma",   worst(table, noref, emitter_current, active)[1] * 1e3),
         ("vce_noref_v",   worst(table, noref, collector_emitter, active)[1]),
+        ("q1_ma",         q1 * 1e3),
+        ("out_level_v",   level),
+        ("vcca_v",        vcca),
+        ("header_drop_v", average(table, SUPPLY, active) - vcca),
     ]
 
 

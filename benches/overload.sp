@@ -29,7 +29,15 @@ cpref  iref  0     30f
 cppd   pd    0     30f
 cpvcc  vcc   0     30f
 
+* ---- HBT vectors -----------------------------------------------------------
+* Written by python3 benches/hbts.py from the circuit files
+.save
++ v(xdut.xamp.q1c) v(xdut.xamp.e1) v(xdut.xamp.n1) v(xdut.xamp.q2ac) v(xdut.xamp.b2) v(out)
++ v(xdut.e2) v(xdut.xbias.rc) v(xdut.xbias.sr) v(xdut.xbias.oc) v(xdut.xbias.se) v(xdut.xbias.mc)
++ v(xdut.xbias.sm) v(xdut.xbias.xc) v(xdut.xbias.sx)
+
 .control
+set num_threads=1
 save v(load)
 
 * ---- Peak against amplitude, the first run also the lone 20 uA pulse -------
@@ -44,9 +52,16 @@ end
 * had not converged at 0.1 ps: at 3.1 ns the output read 15.4, 15.1, 14.5
 * and 13.0 mV at 20, 2, 0.5 and 0.1 ps. The recovery read 276.03 ns at 40 ps,
 * 276.03 ns at 20 ps and 274.86 ns at 2 ps (slow_hot, extracted, 2026-12-23).
+* The largest Vce, Q2b's, read 1.6309 V at 40 ps and 1.6316 V at 20 ps
+* (fast_cold, schematic).
 alter @ipd[pulse] = [ 0 2m 100p 30p 30p 170p 1 ]
 tran 1p 300.5n 0 40p
 wrdata overload.dat v(load)
+set wr_vecnames
+set wr_singlescale
+wrdata overload_hbts.dat all
+unset wr_vecnames
+unset wr_singlescale
 
 * ---- 2 mA pulse and a 20 uA echo 3 ns later --------------------------------
 alter @iecho[pulse] = [ 0 20u 3.1n 30p 30p 170p 1 ]

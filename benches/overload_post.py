@@ -8,7 +8,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from hbts import hbts, vectors  # noqa: E402
 from sorfeed import (  # noqa: E402
     MeasurementError,
     compression_point,
@@ -17,6 +19,7 @@ from sorfeed import (  # noqa: E402
     read_waveform,
     recovery_time,
 )
+from sorfeed.operating import collector_emitter, read_named, worst_of_runs  # noqa: E402
 from sorfeed.post import report, run_folder  # noqa: E402
 
 # ---- Pulses (s), as in overload.sp -----------------------------------------
@@ -35,6 +38,12 @@ BAND_SHARE = 0.10
 WATCH      = 300e-9
 
 AMPLITUDE  = re.compile(r"^amplitude_(\d+(?:\.\d+)?)u\.dat$")
+
+COPY = ("xdut", {"in": "in", "out": "out", "iref": "iref"})
+
+
+def hbt_vectors():
+    return vectors(hbts(*COPY), ("collector", "emitter"))
 
 
 def amplitude_runs(run):
@@ -62,6 +71,8 @@ def figures():
     # recovery
     time, vout = read_waveform(run / "overload.dat")
     recovery = recovery_time(time, vout, START, END, BAND_SHARE * lone, WATCH)
+    device, _, vce = worst_of_runs({"overload": read_named(run / "overload_hbts.dat")}, hbts(*COPY), collector_emitter)
+    print(f"overload_post: largest Vce through the 2 mA pulse {vce:.4f} V, {device}", file=sys.stderr)
 
     # echo on the overload tail
     time, vout = read_waveform(run / "echo.dat")
@@ -73,6 +84,7 @@ def figures():
         ("lone_peak_mv",     lone / 1e-3),
         ("echo_residual_mv", echo.residual / 1e-3),
         ("echo_height_mv",   echo.height / 1e-3),
+        ("vce_2ma_v",        vce),
     ]
 
 

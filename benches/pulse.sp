@@ -28,7 +28,15 @@ cpref  iref  0     30f
 cppd   pd    0     30f
 cpvcc  vcc   0     30f
 
+* ---- HBT vectors -----------------------------------------------------------
+* Written by python3 benches/hbts.py from the circuit files
+.save
++ v(xdut.xamp.q1c) v(xdut.xamp.e1) v(xdut.xamp.n1) v(xdut.xamp.q2ac) v(xdut.xamp.b2) v(out)
++ v(xdut.e2) v(xdut.xbias.rc) v(xdut.xbias.sr) v(xdut.xbias.oc) v(xdut.xbias.se) v(xdut.xbias.mc)
++ v(xdut.xbias.sm) v(xdut.xbias.xc) v(xdut.xbias.sx)
+
 .control
+set num_threads=1
 save v(load)
 
 * ---- Edge and overshoot ----------------------------------------------------
@@ -45,6 +53,14 @@ wrdata ztrans.dat ztrans
 * (extracted, tt, 2026-12-23).
 tran 0.5p 50.5n 0 10p
 wrdata tail.dat v(load)
+
+* ---- HBT voltages through both transients ----------------------------------
+set wr_vecnames
+set wr_singlescale
+setplot tran1
+wrdata pulse_hbts.dat all
+setplot tran2
+wrdata tail_hbts.dat all
 .endc
 
 .end

@@ -9,7 +9,9 @@ from pathlib import Path
 # The package beside this script goes ahead of any installed copy, so the
 # figures always come from the checked-out code.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from hbts import hbts, vectors  # noqa: E402
 from sorfeed import (  # noqa: E402
     flatness_db,
     magnitude_at,
@@ -20,6 +22,7 @@ from sorfeed import (  # noqa: E402
     read_waveform,
     tail_pct,
 )
+from sorfeed.operating import collector_emitter, read_named, worst_of_runs  # noqa: E402
 from sorfeed.post import report, run_folder, seconds  # noqa: E402
 
 # ---- Pulse window (start of the rising and of the falling input edge) -----
@@ -40,6 +43,12 @@ TAIL_UNTIL    = 50e-9
 ZT_REFERENCE  = 1e9
 FLAT_LOW      = 1e6
 
+COPY = ("xdut", {"in": "in", "out": "out", "iref": "iref"})
+
+
+def hbt_vectors():
+    return vectors(hbts(*COPY), ("collector", "emitter"))
+
 
 def figures():
     run = run_folder()
@@ -55,6 +64,11 @@ def figures():
     peak = pulse_peak(time, vout, start)
     tail = tail_pct(long_time, long_vout, start, stop + EDGE, peak, TAIL_AFTER, TAIL_UNTIL)
 
+    # Vce of every HBT through the 600 ps run and the tail run
+    runs = {name: read_named(run / f"{name}_hbts.dat") for name in ("pulse", "tail")}
+    device, which, vce = worst_of_runs(runs, hbts(*COPY), collector_emitter)
+    print(f"pulse_post: largest Vce {vce:.4f} V, {device} in the {which} run", file=sys.stderr)
+
     return [
         ("overshoot_pct",  pulse.overshoot_pct),
         ("rise_ps",        pulse.rise_time / 1e-12),
@@ -62,6 +76,7 @@ def figures():
         ("zt_1ghz_ohm",    magnitude_at(freq, ztrans, ZT_REFERENCE)),
         ("zt_flatness_db", flatness_db(freq, ztrans, FLAT_LOW, ZT_REFERENCE)),
         ("tail_pct",       tail),
+        ("vce_pulse_v",    vce),
     ]
 
 

@@ -25,17 +25,17 @@ cpoua  outa  0     30f
 cpra   irefa 0     30f
 cppd   pd    0     30f
 
-* ---- Saved vectors ---------------------------------------------------------
+* ---- HBT vectors -----------------------------------------------------------
+* Written by python3 benches/hbts.py from the circuit files
 .save
-+ v(xa.xamp.q1c) v(ina) v(xa.xamp.e1) v(xa.xamp.n1)
-+ v(xa.xamp.q2ac) v(xa.xamp.b2) v(outa) v(xa.e2)
-+ v(xa.xbias.rc) v(xa.xbias.line) v(xa.xbias.ref) v(xa.xbias.sr) v(xa.xbias.se) v(xa.xbias.sm) v(xa.xbias.hc)
-+ v(irefa) v(xa.xbias.oc) v(xa.xbias.mc) v(xa.vbias)
-+ @q.xa.xamp.xq1.qnpn13g2[ie] @q.xa.xamp.xq1d.qnpn13g2[ie] @q.xa.xamp.xq2a.qnpn13g2[ie] @q.xa.xamp.xq2b.qnpn13g2[ie]
-+ @q.xa.xbias.xqref.qnpn13g2[ie] @q.xa.xbias.xqh.qnpn13g2[ie] @q.xa.xbias.xqout.qnpn13g2[ie] @q.xa.xbias.xqm.qnpn13g2[ie]
-+ i(vcca)
++ v(xa.xamp.q1c) v(xa.xamp.e1) @q.xa.xamp.xq1.qnpn13g2[ie] v(xa.xamp.n1)
++ @q.xa.xamp.xq1d.qnpn13g2[ie] v(xa.xamp.q2ac) v(xa.xamp.b2) @q.xa.xamp.xq2a.qnpn13g2[ie] v(outa)
++ v(xa.e2) @q.xa.xamp.xq2b.qnpn13g2[ie] v(xa.xbias.rc) v(xa.xbias.sr) @q.xa.xbias.xqref.qnpn13g2[ie]
++ v(xa.xbias.oc) v(xa.xbias.se) @q.xa.xbias.xqout.qnpn13g2[ie] v(xa.xbias.mc) v(xa.xbias.sm)
++ @q.xa.xbias.xqm.qnpn13g2[ie] v(xa.xbias.xc) v(xa.xbias.sx) @q.xa.xbias.xqx.qnpn13g2[ie]
 
 .control
+set num_threads=1
 tran 1n 12u
 set wr_vecnames
 set wr_singlescale

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from hbts import hbts  # noqa: E402
+from hbts import device, hbts, vectors  # noqa: E402
 from sorfeed.operating import (  # noqa: E402
     average,
     collector_emitter,
@@ -39,6 +39,10 @@ FLAT         = 0.01
 COPY = ("xa", {"in": "ina", "out": "outa", "iref": "irefa"})
 
 
+def hbt_vectors():
+    return vectors(hbts(*COPY), ("collector", "emitter", "current"))
+
+
 def settled(table, devices):
     ramp, release = window(table, *AFTER_RAMP), window(table, *AFTER_PD)
     for hbt in devices:
@@ -54,7 +58,7 @@ def settled(table, devices):
 
 def settling_time(table, devices):
     """Time after PD is released until Q2b stays within 1 % of its final current."""
-    q2b = next(hbt for hbt in devices if hbt.name == "q2b")
+    q2b = device(devices, "q2b")
     time, current = table["time"], np.abs(vector(table, q2b.current))
     final = abs(average(table, q2b.current, window(table, *AFTER_PD)))
     outside = np.nonzero((time >= RELEASE) & (np.abs(current - final) > 0.01 * final))[0]

@@ -23,6 +23,11 @@ from sorfeed import (
 )
 
 ROOT   = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import overload_post  # noqa: E402
+from named_runs import flat_run, write_named  # noqa: E402
+
 START  = 100e-12
 END    = 330e-12
 OFFSET = 0.8e-3       # V, output ahead of the pulse
@@ -348,6 +353,18 @@ def write_overload_run(folder, tau=20e-9):
     write_trace(folder / "overload.dat", t, overload_trace(t, tau))
     t = timebase(10e-9, 2e-12)
     write_trace(folder / "echo.dat", t, overload_trace(t, tau) + triangle(t, 3.3e-9, 0.2e-9, 0.014))
+    write_overload_hbts(folder)
+
+
+def write_overload_hbts(folder, q2b=1.62, q2a=1.20):
+    """Vce of Q2b and Q2a through the 2 mA run, each peaking once at the
+    given value, every other node at 0.5 V."""
+    t = timebase(END + WATCH + 0.2e-9, 20e-12)
+    vectors = flat_run(overload_post.hbt_vectors(), t)
+    vectors["xdut.e2"] = np.full(t.size, 0.07)
+    vectors["out"] = 0.07 + 1.2 + (q2b - 1.2) * triangle(t, 0.4e-9, 0.2e-9, 1.0)
+    vectors["xdut.xamp.q2ac"] = 0.5 + 0.9 + (q2a - 0.9) * triangle(t, 2e-9, 0.5e-9, 1.0)
+    write_named(folder / "overload_hbts.dat", t, vectors)
 
 
 def figures(done):
@@ -360,7 +377,7 @@ def test_overload_post_figures(tmp_path):
     write_overload_run(tmp_path)
     values = figures(run(tmp_path))
     assert list(values) == ["recovery_ns", "compression_ua", "lone_peak_mv",
-                            "echo_residual_mv", "echo_height_mv"]
+                            "echo_residual_mv", "echo_height_mv", "vce_2ma_v"]
 
     lone = float(limiter(20e-6))
     assert values["lone_peak_mv"] == pytest.approx(lone * 1e3, abs=1e-3)
@@ -371,6 +388,16 @@ def test_overload_post_figures(tmp_path):
     under_apex = 0.03 * math.exp(-(3.3e-9 - END) / 20e-9)
     assert values["echo_residual_mv"] == pytest.approx(residual * 1e3, abs=1e-3)
     assert values["echo_height_mv"] == pytest.approx(14 + (under_apex - residual) * 1e3, abs=1e-3)
+    assert values["vce_2ma_v"] == pytest.approx(1.62, abs=1e-4)
+
+
+@pytest.mark.parametrize("q2b, q2a, name", [(1.62, 1.20, "q2b"), (1.30, 1.71, "q2a")])
+def test_overload_post_names_the_device(tmp_path, q2b, q2a, name):
+    write_overload_run(tmp_path)
+    write_overload_hbts(tmp_path, q2b, q2a)
+    done = run(tmp_path)
+    assert figures(done)["vce_2ma_v"] == pytest.approx(max(q2b, q2a), abs=1e-4)
+    assert done.stderr.strip().endswith(f"V, {name}")
 
 
 def test_overload_post_never_settling_fails(tmp_path):
@@ -381,7 +408,7 @@ def test_overload_post_never_settling_fails(tmp_path):
     assert "watch" in done.stderr
 
 
-@pytest.mark.parametrize("missing", ["overload.dat", "echo.dat", "amplitude_20u.dat"])
+@pytest.mark.parametrize("missing", ["overload.dat", "echo.dat", "amplitude_20u.dat", "overload_hbts.dat"])
 def test_overload_post_missing_file_fails(tmp_path, missing):
     write_overload_run(tmp_path)
     (tmp_path / missing).unlink()

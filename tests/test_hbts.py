@@ -67,12 +67,26 @@ def test_unnamed_port_refused():
         hbts.hbts("xa", {"out": "outa", "iref": "irefa"})
 
 
+def test_copy_at_the_top_level_has_no_prefix():
+    devices = hbts.hbts("", {"in": "in", "out": "out", "iref": "iref"})
+    q2b = hbts.device(devices, "q2b")
+    assert (q2b.collector, q2b.base, q2b.emitter) == ("out", "xamp.b2", "e2")
+    assert q2b.current == "@q.xamp.xq2b.qnpn13g2[ie]"
+    assert hbts.device(hbts.hbts("xa", {"in": "ina", "out": "outa", "iref": "irefa"}), "q1").collector_current \
+        == "@q.xa.xamp.xq1.qnpn13g2[ic]"
+    with pytest.raises(MeasurementError, match="0 HBTs named qh"):
+        hbts.device(devices, "qh")
+
+
 # ---- Saved vectors -----------------------------------------------------------
 
-def saved(deck):
+POSTS = {name: importlib.import_module(f"{name}_post") for name in hbts.DECKS}
+
+
+def saved(text):
     """Vectors of the .save cards of a deck, as wrdata names them."""
     names, inside = set(), False
-    for line in (BENCHES / deck).read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if not words:
             inside = False
@@ -90,24 +104,96 @@ def saved(deck):
     return names
 
 
-def needed(post):
-    module = importlib.import_module(post)
-    copies = [value for value in vars(module).values()
+def bare(names):
+    return {name[2:-1] if name.startswith("v(") else name for name in names}
+
+
+def test_every_card_follows_the_circuit():
+    stale = hbts.stale()
+    assert not stale, f"run python3 benches/hbts.py: {', '.join(deck.name for deck in stale)} stale"
+
+
+@pytest.mark.parametrize("name", hbts.DECKS)
+def test_every_vector_a_post_reads_is_saved(name):
+    missing = bare(POSTS[name].hbt_vectors()) - saved((BENCHES / f"{name}.sp").read_text())
+    assert not missing, f"{name}.sp does not save {sorted(missing)}"
+
+
+@pytest.mark.parametrize("name", ["op", "startup"])
+def test_every_hbt_of_each_copy_is_read(name):
+    post = POSTS[name]
+    copies = [value for value in vars(post).values()
               if isinstance(value, tuple) and len(value) == 2 and isinstance(value[1], dict)]
-    assert copies, f"{post} names no copy"
-    vectors = set()
+    assert copies, f"{name}_post names no copy"
+    read = bare(post.hbt_vectors())
     for copy in copies:
         for hbt in hbts.hbts(*copy):
-            vectors |= {hbt.collector, hbt.base, hbt.emitter, hbt.current}
-    return {vector.lower() for vector in vectors}
+            assert {hbt.collector, hbt.emitter, hbt.current} <= read
 
 
-@pytest.mark.parametrize("deck, post", [("op.sp", "op_post"), ("startup.sp", "startup_post")])
-def test_every_vector_of_the_table_is_saved(deck, post):
-    missing = needed(post) - saved(deck)
-    assert not missing, f"{deck} does not save {sorted(missing)}"
+def test_vectors_each_once_with_nodes_in_v():
+    devices = hbts.hbts("xa", {"in": "ina", "out": "outa", "iref": "irefa"})
+    q1, q1d = hbts.device(devices, "q1"), hbts.device(devices, "q1d")
+    # Q1's collector is Q1d's emitter, so q1c is listed once
+    assert hbts.vectors([q1, q1d], ("collector", "emitter")) == [
+        "v(xa.xamp.q1c)", "v(xa.xamp.e1)", "v(xa.xamp.n1)"]
+    assert hbts.vectors([q1], ("current", "collector_current")) == [
+        "@q.xa.xamp.xq1.qnpn13g2[ie]", "@q.xa.xamp.xq1.qnpn13g2[ic]"]
+
+
+DECK = """* deck    A deck for the card writer
+.include top.sp
+
+* ---- HBT vectors -----------------------------------------------------------
+* Written by python3 benches/hbts.py from the circuit files
+.save
++ v(old) @q.old[ie]
+
+.control
+tran 1n 1u
+.endc
+.end
+"""
+
+
+def test_card_replaced_in_place():
+    names = [f"v(node{k:02d}.inner.path)" for k in range(12)]
+    text = hbts.with_card(DECK, names)
+    assert text.startswith("* deck    A deck for the card writer\n.include top.sp\n\n* ---- HBT vectors ---")
+    assert text.endswith("\n\n.control\ntran 1n 1u\n.endc\n.end\n")
+    assert saved(text) == bare(names)
+    assert all(len(line) <= hbts.WIDTH for line in text.splitlines())
+    assert hbts.with_card(text, names) == text
+
+
+@pytest.mark.parametrize("garble", ["no title", "two titles", "no card", "text between"])
+def test_card_writer_refuses_a_garbled_deck(garble):
+    text = DECK
+    if garble == "no title":
+        text = text.replace("* ---- HBT vectors", "* ---- Other vectors")
+    elif garble == "two titles":
+        text = text + text
+    elif garble == "no card":
+        text = text.split(".save")[0]
+    else:
+        text = text.replace(".save", "r1 a b 1k\n.save")
+    with pytest.raises(MeasurementError):
+        hbts.with_card(text, ["v(a)"])
+    with pytest.raises(MeasurementError, match="at least one vector"):
+        hbts.with_card(DECK, [])
 
 
 def test_saved_reader_sees_a_missing_node():
-    assert "xa.xbias.se" in saved("startup.sp")
-    assert "xa.xbias.nothing" not in saved("startup.sp")
+    text = (BENCHES / "startup.sp").read_text()
+    assert "xa.xbias.se" in saved(text)
+    assert "xa.xbias.nothing" not in saved(text)
+
+
+def test_stale_card_found_and_mended(tmp_path):
+    (tmp_path / "benches").mkdir()
+    for name in hbts.DECKS:
+        (tmp_path / "benches" / f"{name}.sp").write_text((BENCHES / f"{name}.sp").read_text())
+    deck = tmp_path / "benches" / "op.sp"
+    fresh = deck.read_text()
+    deck.write_text(fresh.replace("v(xa.xbias.xc)", "v(xa.xbias.hc)"))
+    assert hbts.stale(tmp_path) == {deck: fresh}

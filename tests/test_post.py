@@ -32,12 +32,17 @@ sys.path.insert(0, str(CASES))
 
 import make_cases  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+import pulse_post  # noqa: E402
+from named_runs import flat_run, write_named  # noqa: E402
+
 LINE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d+)$")
 
 SPARAM_NAMES = ["s21_1ghz_db", "bw_3db_ghz", "s11_max_db", "s22_max_db",
                 "mu_min", "gd_var_ps", "s11_100mhz_db"]
 PULSE_NAMES  = ["overshoot_pct", "rise_ps", "zt_peaking_db", "zt_1ghz_ohm",
-                "zt_flatness_db", "tail_pct"]
+                "zt_flatness_db", "tail_pct", "vce_pulse_v"]
 
 
 def run(script, folder=None, **extra):
@@ -175,6 +180,24 @@ def write_run(folder, start=START, zeta=0.5, names=False):
     dip = TAIL * np.clip(1 - np.abs(t - end - 10e-9) / 1e-9, 0, None)
     write_columns(folder / "tail.dat", [t, 0.35 + pulse + dip],
                   ["time", "v(load)"] if names else None)
+    write_hbt_runs(folder)
+
+
+VCE_REST = 1.13      # V, Q2b at rest
+
+
+def write_hbt_runs(folder, pulse_peak=1.33, tail_peak=1.28):
+    """Both runs' HBT voltages, every node at 0.5 V but Q2b's: OUT 1.2 V and
+    e2 70 mV, with Vce rising to a peak at 160 ps in the 600 ps run and at
+    1 ns in the tail run."""
+    for name, stop, step, at, peak in (("pulse", 600e-12, 0.5e-12, 160e-12, pulse_peak),
+                                       ("tail", 50.5e-9, 10e-12, 1e-9, tail_peak)):
+        time = np.arange(0, stop, step)
+        vectors = flat_run(pulse_post.hbt_vectors(), time)
+        vectors["xdut.e2"] = np.full(time.size, 0.07)
+        bump = np.clip(1 - np.abs(time - at) / 50e-12, 0, None)
+        vectors["out"] = 0.07 + VCE_REST + (peak - VCE_REST) * bump
+        write_named(folder / f"{name}_hbts.dat", time, vectors)
 
 
 @pytest.mark.parametrize("names", [False, True])
@@ -195,6 +218,7 @@ def test_pulse_figures(tmp_path, names):
     assert values["zt_flatness_db"] == pytest.approx(0.0, abs=1e-9)
     peak = 0.12 * (1 + math.exp(-math.pi * 0.5 / math.sqrt(0.75)))
     assert values["tail_pct"] == pytest.approx(100 * abs(TAIL) / peak, rel=2e-3)
+    assert values["vce_pulse_v"] == pytest.approx(1.33, abs=1e-6)
 
 
 def test_pulse_flatness(tmp_path):
@@ -234,7 +258,43 @@ def test_pulse_edge_before_window_fails(tmp_path):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("missing", ["pulse.dat", "ztrans.dat", "tail.dat"])
+@pytest.mark.parametrize("pulse_peak, tail_peak", [(1.33, 1.28), (1.28, 1.41)])
+def test_pulse_vce_of_either_run(tmp_path, pulse_peak, tail_peak):
+    write_run(tmp_path)
+    write_hbt_runs(tmp_path, pulse_peak, tail_peak)
+    done = run("pulse_post.py", tmp_path)
+    assert figures(done)["vce_pulse_v"] == pytest.approx(max(pulse_peak, tail_peak), abs=1e-4)
+    assert "q2b in the " + ("pulse" if pulse_peak > tail_peak else "tail") + " run" in done.stderr
+
+
+def test_pulse_vce_of_another_device(tmp_path):
+    # Qref's collector 1.45 V above its emitter in one sample beats Q2b's 1.33 V
+    write_run(tmp_path)
+    text = (tmp_path / "tail_hbts.dat").read_text().split("\n")
+    names = text[0].split()
+    rc = names.index("xdut.xbias.rc")
+    rows = [line.split() for line in text[1:] if line.strip()]
+    rows[2000][rc] = f"{0.5 + 1.45:.10e}"
+    write_named(tmp_path / "tail_hbts.dat", np.array([float(row[0]) for row in rows]),
+                {name: np.array([float(row[k]) for row in rows]) for k, name in enumerate(names) if k})
+    done = run("pulse_post.py", tmp_path)
+    assert figures(done)["vce_pulse_v"] == pytest.approx(1.45, abs=1e-6)
+    assert "qref in the tail run" in done.stderr
+
+
+def test_pulse_without_an_hbt_vector_fails(tmp_path):
+    write_run(tmp_path)
+    time = np.arange(0, 600e-12, 0.5e-12)
+    vectors = flat_run(pulse_post.hbt_vectors(), time)
+    del vectors["xdut.xbias.sx"]
+    write_named(tmp_path / "pulse_hbts.dat", time, vectors)
+    result = run("pulse_post.py", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "xdut.xbias.sx" in result.stderr
+
+
+@pytest.mark.parametrize("missing", ["pulse.dat", "ztrans.dat", "tail.dat", "pulse_hbts.dat", "tail_hbts.dat"])
 def test_pulse_missing_file_fails(tmp_path, missing):
     write_run(tmp_path)
     (tmp_path / missing).unlink()

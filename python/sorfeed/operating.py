@@ -22,6 +22,13 @@ class Hbt:
     current: str
     emitters: int
 
+    @property
+    def collector_current(self):
+        """The collector current's vector, positive into the collector."""
+        if not self.current.endswith("[ie]"):
+            raise MeasurementError(f"{self.name}: {self.current} is no emitter current vector")
+        return self.current.removesuffix("[ie]") + "[ic]"
+
 
 # ---- Named wrdata ------------------------------------------------------------
 
@@ -107,3 +114,16 @@ def worst(table, hbts, figure, mask):
     if not math.isfinite(value):
         raise MeasurementError(f"{figure.__name__} of {name} is {value}")
     return name, value
+
+
+def worst_of_runs(runs, hbts, figure):
+    """(device, run, largest value) of figure over every sample of each run;
+    runs maps a run's name to its table."""
+    if not runs:
+        raise MeasurementError("no run to judge")
+    found = []
+    for run, table in runs.items():
+        name, value = worst(table, hbts, figure, np.ones(vector(table, "time").size, dtype=bool))
+        found.append((value, name, run))
+    value, name, run = max(found)
+    return name, run, value

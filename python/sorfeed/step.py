@@ -21,6 +21,7 @@ class StepFigures:
     final: float
     change: float
     overshoot_pct: object
+    deviation: float
     deviation_pct: float
     settle_time: float
 
@@ -37,7 +38,7 @@ def _checked(time, value):
     return time, value
 
 
-def _level(time, value, start, stop, what, band):
+def _level(time, value, start, stop, what, band, limit):
     mask = (time >= start) & (time <= stop)
     if mask.sum() < 2:
         raise MeasurementError(f"{what}: fewer than 2 samples from {start:g} to {stop:g} s")
@@ -46,14 +47,15 @@ def _level(time, value, start, stop, what, band):
         raise MeasurementError(f"{what}: the level is 0, so no band can be taken of it")
     # A level that still drifts by a tenth of the band within its window is
     # no settled value, and a settling time taken against it would be wrong.
-    if np.ptp(value[mask]) > FLAT * band * abs(level):
+    width = band * abs(level) if limit is None else limit
+    if np.ptp(value[mask]) > FLAT * width:
         raise MeasurementError(
-            f"{what}: moves by {np.ptp(value[mask]) / abs(level):.3%} from {start:g} to {stop:g} s, "
-            f"more than {FLAT:g} of the {band:.0%} band")
+            f"{what}: moves by {np.ptp(value[mask]):.4g} from {start:g} to {stop:g} s, "
+            f"more than {FLAT:g} of the band of {width:.4g}")
     return level
 
 
-def step_figures(time, value, at, end, window, band=BAND):
+def step_figures(time, value, at, end, window, band=BAND, limit=None):
     """Figures of the step at time at, judged until end.
 
     The level before is the mean over the window just ahead of at, the
@@ -62,27 +64,32 @@ def step_figures(time, value, at, end, window, band=BAND):
     time that the value lies outside band times the final value,
     interpolated on the band edge. The overshoot is the largest excursion
     beyond the final value in the direction of the change, in percent of
-    the change; deviation_pct is the largest excursion either way in
-    percent of the final value.
+    the change; deviation is the largest excursion either way, and
+    deviation_pct the same in percent of the final value. A limit, in the
+    value's unit, replaces the band relative to the final value.
     """
+    if limit is not None and not limit > 0:
+        raise MeasurementError(f"a settling band of {limit:g} is no band")
     time, value = _checked(time, value)
     if not time[0] <= at - window or not at < end - window or not end <= time[-1]:
         raise MeasurementError(
             f"a step at {at:g} s judged until {end:g} s with {window:g} s windows does not fit "
             f"the run from {time[0]:g} to {time[-1]:g} s")
-    before = _level(time, value, at - window, at, f"before the step at {at:g} s", band)
-    final = _level(time, value, end - window, end, f"after the step at {at:g} s", band)
+    before = _level(time, value, at - window, at, f"before the step at {at:g} s", band, limit)
+    final = _level(time, value, end - window, end, f"after the step at {at:g} s", band, limit)
     change = final - before
+    if limit is None:
+        limit = band * abs(final)
 
     after = (time > at) & (time <= end)
     offset = value[after] - final
-    deviation_pct = 100 * float(np.max(np.abs(offset))) / abs(final)
-    if abs(change) > band * abs(final):
+    deviation = float(np.max(np.abs(offset)))
+    deviation_pct = 100 * deviation / abs(final)
+    if abs(change) > limit:
         overshoot_pct = 100 * max(0.0, float(np.max(np.sign(change) * offset))) / abs(change)
     else:
         overshoot_pct = None
 
-    limit = band * abs(final)
     times = time[after]
     outside = np.nonzero(np.abs(offset) > limit)[0]
     if outside.size == 0:
@@ -94,4 +101,4 @@ def step_figures(time, value, at, end, window, band=BAND):
         first, second = abs(offset[k]), abs(offset[k + 1])
         fraction = (first - limit) / (first - second) if first != second else 1.0
         settle = float(times[k] + fraction * (times[k + 1] - times[k]) - at)
-    return StepFigures(before, final, change, overshoot_pct, deviation_pct, settle)
+    return StepFigures(before, final, change, overshoot_pct, deviation, deviation_pct, settle)
