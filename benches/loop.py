@@ -17,6 +17,7 @@ from sorfeed.loop import insert_lines, loop_gain, margins  # noqa: E402
 from sorfeed.netlist import (  # noqa: E402
     cut_pin,
     find_device,
+    find_devices,
     instance_of,
     read_subcircuits,
     set_parameter,
@@ -26,19 +27,22 @@ from sorfeed.post import ngspice, report, run_folder  # noqa: E402
 from sorfeed.wrdata import read_wrdata  # noqa: E402
 
 # ---- Cuts ------------------------------------------------------------------
-# Each loop is cut at the pin where the returned signal enters its net: the
-# feedback resistors and RB at IN and n1, and the helper's emitter on the
-# mirror line, where the follower's low output impedance keeps the cut well
-# posed. Devices are found by the nets on their pins, because an extraction
-# renumbers them; a resistor's ends may come in either order.
+# Each loop is cut where the returned signal enters a net: the feedback
+# resistors and RB at IN and n1, and the helper's source on the mirror line,
+# where the follower's low output impedance keeps the cut well posed. The
+# moved pins lie on the return side there. The header loop is cut at the
+# gates of every header finger instead, the forward side, because its two
+# sense paths (Rx into rx, Rc1 and n1 into n1s) meet only at the error
+# amplifier's output. Devices are found by the nets on their pins, because
+# an extraction renumbers them; a resistor's ends may come in either order.
 
 LOOPS = [
-    # name      block           model      nets on the pins         cut at
-    ("global",  "sorfeed_amp",  "rppd",    ("in", "b2"),            "in"),
-    ("local",   "sorfeed_amp",  "rppd",    ("out", "n1"),           "n1"),
-    ("servo",   "sorfeed_amp",  "rppd",    ("vbias", "in"),         "in"),
-    ("helper",  "sorfeed_bias", "sg13_hv_nmos", ("vcc", "iref", "line"), "line"),
-    ("header",  "sorfeed_bias", "rsil",    ("rx4", "rx"),           "rx"),
+    # name      block           model           nets on the pins          cut at  moved pins
+    ("global",  "sorfeed_amp",  "rppd",         ("in", "b2"),             "in",   "return"),
+    ("local",   "sorfeed_amp",  "rppd",         ("out", "n1"),            "n1",   "return"),
+    ("servo",   "sorfeed_amp",  "rppd",         ("vbias", "in"),          "in",   "return"),
+    ("helper",  "sorfeed_bias", "sg13_hv_nmos", ("vcc", "iref", "line"),  "line", "return"),
+    ("header",  "sorfeed_bias", "sg13_hv_pmos", ("vcca", "hg", "vcc"),    "hg",   "forward"),
 ]
 
 # The helper loop returns through Qref's collector into the high-impedance
@@ -47,6 +51,18 @@ LOOPS = [
 # +3.2 uS in DC and transient for a lone device at 200 uA), which puts a
 # false right-half-plane pole near 29 kHz in this loop. Qref therefore runs
 # with selft=0 in this bench's copy of the netlist only, for that loop only.
+#
+# The header loop was first cut at Rx's last strip, which left the n1s path
+# closed: its phase rose from -41 degrees at 1 kHz through 180 near 0.5 MHz
+# with |T| at 7.6 and a gain margin of -18 dB (tt, schematic). With selft=0
+# in Q1, Q1d, Q2a, Q2b and Qx the rise stayed, so it was no self-heating
+# artifact. At the header gates the loop is one pole. Cooling those HBTs
+# there leaves its phase alone but moves their operating point, and near
+# dropout at the slow corners that lowers the crossing from 1.4 to 1.0 MHz
+# (slow_cold), so this loop runs with self-heating on. The step bench's load
+# step on VCCA recovers with 46 ns at tt and 74 to 108 ns at the slow
+# corners, a crossing of 3.4 and 1.5 to 2.2 MHz, against 3.4 and 1.2 to
+# 1.4 MHz here.
 COOLED = {
     "helper": [("sorfeed_bias", ("rc", "line", "sr"))],
 }
@@ -88,15 +104,23 @@ def top_level(cells):
     return f".include {path}", read_subcircuits(path.read_text())
 
 
-def prepare(cells, name, block, model, nets, at):
-    """The cells with loop name cut and its devices cooled; (netlist, node, cut)."""
+def prepare(cells, name, block, model, nets, at, moved):
+    """The cells with loop name cut and its devices cooled; (netlist,
+    forward, back), the nets on either side of the cut."""
     netlist = cells
     for where, pins in COOLED.get(name, []):
         device = find_device(subcircuit(read_subcircuits(netlist), where), HBT, pins, ordered=True)
         netlist = set_parameter(netlist, device, "selft", "0")
-    device = find_device(subcircuit(read_subcircuits(netlist), block), model, nets, ordered=model == HBT)
-    netlist, cut = cut_pin(netlist, device, at)
-    return netlist, at, cut
+    if moved not in ("return", "forward"):
+        raise MeasurementError(f"loop {name}: moved pins on the {moved} side")
+
+    # every device on the nets, read again after each cut because a cut
+    # joins an instance's continuation lines
+    ordered = model == HBT
+    for _ in find_devices(subcircuit(read_subcircuits(netlist), block), model, nets, ordered):
+        device = find_devices(subcircuit(read_subcircuits(netlist), block), model, nets, ordered)[0]
+        netlist, cut = cut_pin(netlist, device, at)
+    return (netlist, at, cut) if moved == "return" else (netlist, cut, at)
 
 
 # ---- Runs ------------------------------------------------------------------
@@ -112,6 +136,7 @@ def simulate(folder, name, run, netlist, include, vectors):
         include,
         BENCH,
         ".control",
+        "set num_threads=1",
         SWEEP,
         f"wrdata {data.name} {' '.join(vectors)}",
         ".endc",
@@ -127,17 +152,17 @@ def simulate(folder, name, run, netlist, include, vectors):
     return table[:, 0], columns
 
 
-def measure(folder, cells, name, block, model, nets, at):
+def measure(folder, cells, name, block, model, nets, at, moved):
     include, tops = top_level(cells)
     path = "xdut." + instance_of(subcircuit(tops, TOP), block).name
-    cut_netlist, node, cut = prepare(cells, name, block, model, nets, at)
+    cut_netlist, forward, back = prepare(cells, name, block, model, nets, at, moved)
     runs = {}
     for run, (voltage, current) in {"voltage": (1, 0), "current": (0, 1)}.items():
         netlist = insert_lines(cut_netlist, block, [
-            f"vloopinj {node} {cut} dc 0 ac {voltage}",
-            f"iloopinj 0 {node} dc 0 ac {current}",
+            f"vloopinj {forward} {back} dc 0 ac {voltage}",
+            f"iloopinj 0 {forward} dc 0 ac {current}",
         ])
-        runs[run] = simulate(folder, name, run, netlist, include, [f"v({path}.{cut})", f"v.{path}.vloopinj#branch"])
+        runs[run] = simulate(folder, name, run, netlist, include, [f"v({path}.{back})", f"v.{path}.vloopinj#branch"])
 
     freq, (returned, _) = runs["voltage"]
     other, (_, into_return) = runs["current"]

@@ -5,12 +5,14 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sorfeed import MeasurementError
 from sorfeed.netlist import (
     cut_pin,
     find_device,
+    find_devices,
     instance_of,
     read_subcircuits,
     set_parameter,
@@ -31,7 +33,7 @@ spec.loader.exec_module(bench)
 def test_reader_joins_continuations_and_skips_other_elements():
     cells = read_subcircuits(EXTRACTED)
     amp = subcircuit(cells, "sorfeed_amp")
-    assert amp.ports == ("vcc", "vcca", "in", "out", "e2", "gnd", "vbias", "pd")
+    assert amp.ports == ("vcc", "vcca", "in", "out", "e2", "gnd", "vbias", "pd", "n1s")
     first = amp.instances[0]
     assert (first.name, first.pins, first.model) == ("x0", ("q1c", "in", "e1", "gnd"), "npn13g2")
     assert first.params == {"nx": "5", "le": "0.96u", "we": "0.12u"}
@@ -69,9 +71,20 @@ def test_resistor_found_with_either_end_first(nets):
 
 def test_hbt_pins_compared_in_order():
     bias = subcircuit(read_subcircuits(EXTRACTED), "sorfeed_bias")
-    assert find_device(bias, "npn13g2", ("hc", "iref", "line"), ordered=True).name == "x8"
-    with pytest.raises(MeasurementError, match="no npn13g2 on line, iref, hc"):
-        find_device(bias, "npn13g2", ("line", "iref", "hc"), ordered=True)
+    assert find_device(bias, "npn13g2", ("xc", "line", "sx"), ordered=True).name == "x8"
+    with pytest.raises(MeasurementError, match="no npn13g2 on sx, line, xc"):
+        find_device(bias, "npn13g2", ("sx", "line", "xc"), ordered=True)
+
+
+def test_every_device_on_the_nets():
+    bias = subcircuit(read_subcircuits(EXTRACTED), "sorfeed_bias")
+    fingers = find_devices(bias, "sg13_hv_pmos", ("vcca", "hg", "vcc"), ordered=False)
+    assert [device.name for device in fingers] == [f"x{k}" for k in range(27, 35)]
+    assert [device.name for device in find_devices(bias, "rsil", ("rx4", "rx"), ordered=False)] == ["x22"]
+    with pytest.raises(MeasurementError, match="no sg13_hv_pmos on vcca, hg, gnd"):
+        find_devices(bias, "sg13_hv_pmos", ("vcca", "hg", "gnd"), ordered=False)
+    with pytest.raises(MeasurementError, match="8 devices sg13_hv_pmos on vcca, hg, vcc"):
+        find_device(bias, "sg13_hv_pmos", ("vcca", "hg", "vcc"), ordered=False)
 
 
 def test_missing_and_doubled_devices_fail():
@@ -89,8 +102,8 @@ def test_cut_moves_only_the_named_pin():
     device = find_device(amp, "rppd", ("out", "n1"), ordered=False)
     text, cut = cut_pin(EXTRACTED, device, "n1")
     assert cut == "n1_loopcut"
-    assert "x11 n1_loopcut out gnd rppd w=2u l=5.1u" in text.split("\n")
-    assert "X4 n1 vcca gnd rppd w=12u l=3.4u" in text.split("\n")
+    assert "x11 n1_loopcut out gnd rppd w=2u l=22.8u" in text.split("\n")
+    assert "X4 n1 vcca gnd rsil w=4u l=44.4u" in text.split("\n")
     with pytest.raises(MeasurementError, match="0 pins on b2"):
         cut_pin(EXTRACTED, device, "b2")
 
@@ -106,26 +119,46 @@ def test_one_block_instance_in_the_top():
 
 @pytest.mark.parametrize("cells", [SCHEMATIC, EXTRACTED], ids=["schematic", "extracted"])
 @pytest.mark.parametrize("loop", bench.LOOPS, ids=[loop[0] for loop in bench.LOOPS])
-def test_every_loop_cut_once(cells, loop):
-    name, block, model, nets, at = loop
-    netlist, node, cut = bench.prepare(cells, *loop)
-    assert (node, cut) == (at, f"{at}_loopcut")
+def test_every_loop_cut(cells, loop):
+    name, block, model, nets, at, moved = loop
+    netlist, forward, back = bench.prepare(cells, *loop)
+    cut = f"{at}_loopcut"
+    assert (forward, back) == ((at, cut) if moved == "return" else (cut, at))
     changed = subcircuit(read_subcircuits(netlist), block)
-    moved = [instance for instance in changed.instances if cut in instance.pins]
-    assert len(moved) == 1
-    assert moved[0].model == model
-    assert sorted(pin if pin != cut else at for pin in moved[0].pins[:len(nets)]) == sorted(nets)
-    # every other instance keeps its line
+    shifted = [instance for instance in changed.instances if cut in instance.pins]
+    assert len(shifted) == (8 if name == "header" else 1)
+    for instance in shifted:
+        assert instance.model == model
+        assert sorted(pin if pin != cut else at for pin in instance.pins[:len(nets)]) == sorted(nets)
+    # every other instance keeps its line, and no device is left on the nets
     assert len(changed.instances) == len(subcircuit(read_subcircuits(cells), block).instances)
+    with pytest.raises(MeasurementError, match="no "):
+        find_devices(changed, model, nets, ordered=False)
+
+
+def test_header_fingers_on_continued_lines_are_all_cut():
+    netlist, _, _ = bench.prepare(EXTRACTED, *bench.LOOPS[-1])
+    lines = netlist.split("\n")
+    assert "x27 vcca hg_loopcut vcc vcc sg13_hv_pmos w=900u l=0.45u ng=6" in lines
+    assert "x30 vcca hg_loopcut vcc vcc sg13_hv_pmos w=900u l=0.45u ng=6" in lines
+    assert "X26 hg ra vcc vcc sg13_hv_pmos w=10u l=1u ng=1" in lines
+    assert "X36 hg pdb vcc vcc sg13_hv_pmos w=10u l=0.45u ng=1" in lines
+
+
+def test_cut_on_an_unknown_side_fails():
+    name, block, model, nets, at, _ = bench.LOOPS[0]
+    with pytest.raises(MeasurementError, match="sideways side"):
+        bench.prepare(SCHEMATIC, name, block, model, nets, at, "sideways")
 
 
 @pytest.mark.parametrize("cells", [SCHEMATIC, EXTRACTED], ids=["schematic", "extracted"])
 def test_helper_loop_alone_runs_qref_cool(cells):
     for name, *loop in bench.LOOPS:
         netlist, _, _ = bench.prepare(cells, name, *loop)
-        bias = subcircuit(read_subcircuits(netlist), "sorfeed_bias")
-        cooled = [instance.pins[:3] for instance in bias.instances if instance.params.get("selft") == "0"]
-        assert cooled == ([("rc", "line", "sr")] if name == "helper" else [])
+        cells_of = read_subcircuits(netlist)
+        cooled = {instance.pins[:3] for block in ("sorfeed_amp", "sorfeed_bias")
+                  for instance in subcircuit(cells_of, block).instances if instance.params.get("selft") == "0"}
+        assert cooled == ({("rc", "line", "sr")} if name == "helper" else set())
 
 
 def test_cut_not_found_names_the_loop_nets():
@@ -140,3 +173,39 @@ def test_top_from_the_cells_when_they_hold_it():
     assert include == "" and "sorfeed" in tops
     include, tops = bench.top_level(SCHEMATIC)
     assert include == f".include {ROOT / 'circuits' / 'sorfeed.sp'}" and "sorfeed" in tops
+
+
+# ---- Least margin over the loops -----------------------------------------------
+
+FREQ = np.geomspace(1e3, 1e11, 1601)
+
+
+def two_pole(gain, second):
+    s = 1j * FREQ
+    return gain / ((1 + s / 1e4) * (1 + s / second))
+
+
+@pytest.mark.parametrize("least", [loop[0] for loop in bench.LOOPS])
+def test_least_margin_takes_every_loop(tmp_path, monkeypatch, least):
+    # each loop crosses near 1 MHz; the one named least has its second pole
+    # there too, so about 45 degrees, the others near 80 degrees
+    gains = {name: two_pole(100, 1e6 if name == least else 5e6) for name, *_ in bench.LOOPS}
+    monkeypatch.setattr(bench, "measure", lambda folder, cells, name, *loop: (FREQ, gains[name]))
+    (tmp_path / "cells.spice").write_text(SCHEMATIC)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    found = dict(bench.figures())
+    margins = {name: found[f"pm_{name}_deg"] for name, *_ in bench.LOOPS}
+    assert found["pm_min_deg"] == min(margins.values()) == margins[least]
+    assert 40 < margins[least] < 55 and all(value > 70 for name, value in margins.items() if name != least)
+
+
+def test_a_loop_without_margin_fails_the_bench(tmp_path, monkeypatch):
+    gains = {name: two_pole(100, 5e6) for name, *_ in bench.LOOPS}
+    gains["header"] = -gains["header"]
+    monkeypatch.setattr(bench, "measure", lambda folder, cells, name, *loop: (FREQ, gains[name]))
+    (tmp_path / "cells.spice").write_text(SCHEMATIC)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError, match="loop header"):
+        bench.figures()

@@ -99,8 +99,9 @@ def subcircuit(subcircuits, name):
 
 # ---- Devices by nets -------------------------------------------------------
 
-def find_device(block, model, nets, ordered):
-    """The one instance of model in block whose first pins sit on nets.
+def find_devices(block, model, nets, ordered):
+    """Every instance of model in block whose first pins sit on nets, at
+    least one.
 
     ordered compares pin by pin (an HBT's collector, base, emitter);
     otherwise the pins may come in either order (a resistor's two ends),
@@ -114,11 +115,17 @@ def find_device(block, model, nets, ordered):
         pins = instance.pins[:len(wanted)]
         if pins == wanted if ordered else sorted(pins) == sorted(wanted):
             matches.append(instance)
-    described = f"{model} on {', '.join(wanted)} in {block.name}"
     if not matches:
-        raise MeasurementError(f"no {described}")
+        raise MeasurementError(f"no {model} on {', '.join(wanted)} in {block.name}")
+    return matches
+
+
+def find_device(block, model, nets, ordered):
+    """The one instance of model in block whose first pins sit on nets."""
+    matches = find_devices(block, model, nets, ordered)
     if len(matches) > 1:
-        raise MeasurementError(f"{len(matches)} devices {described}: {', '.join(m.name for m in matches)}")
+        raise MeasurementError(f"{len(matches)} devices {model} on {', '.join(net.lower() for net in nets)} "
+                               f"in {block.name}: {', '.join(m.name for m in matches)}")
     return matches[0]
 
 
