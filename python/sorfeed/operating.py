@@ -116,7 +116,19 @@ def worst(table, hbts, figure, mask):
     return name, value
 
 
-<<<<<<< HEAD
+def worst_of_runs(runs, hbts, figure):
+    """(device, run, largest value) of figure over every sample of each run;
+    runs maps a run's name to its table."""
+    if not runs:
+        raise MeasurementError("no run to judge")
+    found = []
+    for run, table in runs.items():
+        name, value = worst(table, hbts, figure, np.ones(vector(table, "time").size, dtype=bool))
+        found.append((value, name, run))
+    value, name, run = max(found)
+    return name, run, value
+
+
 # ---- Supply leads ----------------------------------------------------------
 
 def ground_return(supplied, returned, tolerance=0.01):
@@ -137,16 +149,3 @@ def ground_return(supplied, returned, tolerance=0.01):
             f"the ground lead returns {1e3 * returned:.4g} mA of the {1e3 * supplied:.4g} mA "
             f"supplied ({100 * share:.1f} %): the chip's ground is not on its lead")
     return share
-=======
-def worst_of_runs(runs, hbts, figure):
-    """(device, run, largest value) of figure over every sample of each run;
-    runs maps a run's name to its table."""
-    if not runs:
-        raise MeasurementError("no run to judge")
-    found = []
-    for run, table in runs.items():
-        name, value = worst(table, hbts, figure, np.ones(vector(table, "time").size, dtype=bool))
-        found.append((value, name, run))
-    value, name, run = max(found)
-    return name, run, value
->>>>>>> 527aa410718dd633581a49df21bf9bf9101528af
