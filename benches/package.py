@@ -163,6 +163,9 @@ def simulate(folder, name, netlist, board, bench):
     deck.write_text("\n".join([
         f"* package {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
+        # With the default tolerances Q1 stalled some lead transients in their
+        # first femtoseconds ('timestep too small')
+        ".option reltol=1e-4 abstol=1e-10",
         netlist,
         board,
         bench,

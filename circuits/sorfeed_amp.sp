@@ -25,9 +25,10 @@ xrc1  vcca n1   gnd  rsil      w=4u   l=44.4u
 * pole at n1 damps the bond-wire peak at the fast corners; below 40 fF
 * Vout/Ipd peaks by 1.6 dB at fast_cold, above 80 fF the pulse overshoots.
 xcn1  n1   gnd  cap_cmim  w=3.6u  l=3.6u
-* n1 sense of the supply regulator. 10 kohm hides the wire to the bias
-* block from n1; the amplifier's gate draws no current through it.
-xrsn  n1   n1s  gnd  rppd      w=1u   l=38.3u
+* n1 sense of the supply regulator, 40 kohm into 5 pF at the error
+* amplifier. The 200 ns filter keeps n1's 0.6 V dip during an overload out
+* of the regulator, which without it held VCCA 2.5 mV low for 50 ns.
+xrsn  n1   n1s  gnd  rppd      w=0.5u l=76.7u
 
 * ---- Resistive Darlington ------------------------------------------------
 * Nx 2, because Rc1 feeds its base hard while Q1 is off after start-up or
@@ -38,13 +39,14 @@ xq2a  q2ac n1   b2   gnd  npn13G2  Nx=2
 xrd2a vcca q2ac gnd  rppd      w=6u   l=0.88u
 * 685 ohm, Q2a at about 1.7 mA with Rf1's DC
 xr2a  b2   e2   gnd  rppd      w=2u   l=5u
-* Nx 8, 12 mA from the servo, 1.5 mA an emitter, and at most 2.9 mA an
-* emitter through the supply ramp and PD release
-xq2b  out  b2   e2   gnd  npn13G2  Nx=8
-* 5.0 ohm in rsil, the material of the servo reference, so the output stage
-* current does not follow rsil's 3100 ppm/K. 65 mV at 13 mA leaves more of
+* Nx 12, 12 mA from the servo, 1 mA an emitter. Its self-heating sets the
+* recovery from an overload, which cuts it off and cools it: with Nx 8 the
+* output stayed 10 % of a 20 uA peak off its baseline for 4.7 ns.
+xq2b  out  b2   e2   gnd  npn13G2  Nx=12
+* 6.0 ohm in rsil, the material of the servo reference, so the output stage
+* current does not follow rsil's 3100 ppm/K. 80 mV at 13 mA leaves more of
 * the regulated headroom to Rc1 than the 0.1 V of a 7.4 ohm Re2.
-xre2  e2   gnd  gnd  rsil      w=20u  l=13u
+xre2  e2   gnd  gnd  rsil      w=20u  l=15.86u
 
 * ---- Decoupling ------------------------------------------------------------
 * 20 pF on VCCA, the load of the supply regulator, in four plates beside the

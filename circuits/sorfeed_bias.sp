@@ -14,15 +14,15 @@ xrs    iref  rc    gnd   rppd          w=1u    l=11.27u
 * a tenth of the sense pair's, so all three drop 0.1 V.
 xqref  rc    line  sr    gnd  npn13G2  Nx=10
 xrsr   sr    ref   gnd   rppd          w=10u   l=19u
-* Rref, 203 ohm in six equal rsil strips, so that Rref/Re2 holds over
+* Rref, 243 ohm in six equal rsil strips, so that Rref/Re2 holds over
 * process and temperature; 320 uA (Qref, Qm and Qx) puts 13 mA in Re2, of
 * which R2a brings 1.2 mA
-xrref1 ref   rr1   gnd   rsil          w=2u    l=8.36u
-xrref2 rr1   rr2   gnd   rsil          w=2u    l=8.36u
-xrref3 rr2   rr3   gnd   rsil          w=2u    l=8.36u
-xrref4 rr3   rr4   gnd   rsil          w=2u    l=8.36u
-xrref5 rr4   rr5   gnd   rsil          w=2u    l=8.36u
-xrref6 rr5   gnd   gnd   rsil          w=2u    l=8.36u
+xrref1 ref   rr1   gnd   rsil          w=2u    l=10.3u
+xrref2 rr1   rr2   gnd   rsil          w=2u    l=10.3u
+xrref3 rr2   rr3   gnd   rsil          w=2u    l=10.3u
+xrref4 rr3   rr4   gnd   rsil          w=2u    l=10.3u
+xrref5 rr4   rr5   gnd   rsil          w=2u    l=10.3u
+xrref6 rr5   gnd   gnd   rsil          w=2u    l=10.3u
 
 * ---- Beta helper -----------------------------------------------------------
 * An NMOS follower from VCC, so that the line comes up with IREF before
@@ -90,6 +90,8 @@ xmnb   hg    n1s   rt    gnd  sg13_hv_nmos  w=10u  l=1u    ng=1  as=3.4p  ad=3.4
 xmpa   ra    ra    vcc   vcc  sg13_hv_pmos  w=10u  l=1u    ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 xmpb   hg    ra    vcc   vcc  sg13_hv_pmos  w=10u  l=1u    ng=1  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 xrt    rt    tl    gnd   rppd          w=1u    l=160u
+* n1 sense filter, with Rsn in the amplifier block
+xcsn   n1s   gnd   cap_cmim            w=58u   l=58u
 * Start-up: while n1 is below about 0.7 V, xmdt is off, su sits at VCC and
 * xmsu pulls hg down, so the header turns on. The tail and xmsu return
 * through xmsw, gated from the line, so the header stays off when IREF is
