@@ -32,12 +32,13 @@ EDGE_CLEARANCE  = 5.0
 EDGE_PINS = {
     # pin          net      y (um)  layer        width (um)
     "gnd":        ("gnd",    87.0,  "TopMetal1", 14.0),
-    "gnd_kelvin": ("gnd",   104.0,  "TopMetal1",  4.0),
+    "gnd_kelvin": ("gnd",   101.0,  "TopMetal1", 10.0),
     "e2":         ("e2",    124.0,  "Metal4",     2.0),
     "pd":         ("pd",    170.0,  "Metal4",     1.0),
     "vbias":      ("vbias", 180.0,  "Metal4",     2.0),
     "vcca":       ("vcca",  203.0,  "TopMetal1", 14.0),
     "vcc":        ("vcc",   219.0,  "TopMetal1",  8.0),
+    "n1s":        ("n1s",   190.0,  "Metal5",     1.0),
 }
 
 # ----------------------------------------------------------------------------
@@ -465,10 +466,12 @@ DIODE_Y      =  82.0
 DIODE_GAP    =   2.5
 OUT_WIDTH    =   4.0
 IN_WIDTH     =   2.0
-N1_WIDTH     =   2.0
+N1_WIDTH     =   1.0
 N1_STRAP     =  16.0
-B2_Y         = 150.0
+B2_Y         = 162.0
 VCC_WIDTH    =   8.0
+PLATE_GAP    =   3.0
+STRAP_GAP    =   4.0
 
 # drawn from the kit's esd PCell
 ESD_MODELS   = ("diodevdd_2kv", "diodevss_2kv")
@@ -490,7 +493,7 @@ def clear_of(y, height, blocked):
 
 def vcca_riser(cell, terminal_box, vcca_bottom, blocked, width=None):
     """Stack to TopMetal1 over a resistor's top bar, clear of crossing lines,
-    then up to VCCA; returns the Via1 cuts of the stack."""
+    then up to VCCA; returns the stack's box."""
     width = width or terminal_box.width()
     x1 = terminal_box.center().x - width / 2.0
     # The stack stands on the bar itself unless a crossing line is in the way
@@ -499,12 +502,31 @@ def vcca_riser(cell, terminal_box, vcca_bottom, blocked, width=None):
     stack = pad(cell, "Metal1", terminal_box, bottom, y + 3.0, x1, x1 + width)
     via_stack(cell, stack, "Metal1", "TopMetal1")
     rect(cell, "TopMetal1", dbox(stack.left, stack.bottom, stack.right, vcca_bottom + 1.0))
-    return via_count(stack)
+    return stack
 
 
-def via_count(box):
-    """Via1 cuts that via_array puts in a box."""
-    _, size, space, low, high = VIAS[0]
+def decoupling(cell, device, x, y, rail_stack, vcca_bottom, figures):
+    """A decoupling plate standing on the ground rail, its top plate strapped
+    up to the VCCA rail in two TopMetal1 straps; returns the placed plate."""
+    plate = place(cell, device, x, y)
+    bottom, top = plate.box("bottom"), plate.box("top")
+    ground = rail_stack(bottom.left, bottom.right)
+    draw(cell, "Metal5", bottom.left, ground.bottom, bottom.right, bottom.bottom + 1.0)
+    ground_ohms = (via_stack(cell, ground, "Metal5", "TopMetal1")
+                   + wire_ohms(bottom.bottom - ground.top, bottom.width(), "Metal5"))
+    # Two straps, because bare TopMetal1 wider than 30 um needs slits
+    width = (top.width() - STRAP_GAP) / 2.0
+    for left in (top.left, top.right - width):
+        draw(cell, "TopMetal1", left, top.top - 1.0, left + width, vcca_bottom + 1.0)
+    strap_ohms = wire_ohms(vcca_bottom - top.top, 2 * width, "TopMetal1")
+    cut_count = via_count(ground, level=4)
+    figures.setdefault("plates", []).append((device.name, strap_ohms, ground_ohms, cut_count))
+    return plate
+
+
+def via_count(box, level=0):
+    """Cuts that via_array puts in a box at one level (Via1 unless told)."""
+    _, size, space, low, high = VIAS[level]
     enclosure = max(low, high)
     columns = int(math.floor((box.width() - 2 * enclosure + space) / (size + space) + 1e-9))
     rows = int(math.floor((box.height() - 2 * enclosure + space) / (size + space) + 1e-9))
@@ -584,7 +606,7 @@ def draw_amp(layout, netlist=None, edge=None):
     vcc_bottom, vcc_top = rail_span("vcc")
     band = gnd_top + 2.0
     blocked = [(low - 1.0, high + 1.0) for low, high in
-               ((B2_Y - 1.0, B2_Y + 1.0), rail_span("pd"), rail_span("vbias"))]
+               ((B2_Y - 1.0, B2_Y + 1.0), rail_span("pd"), rail_span("vbias"), rail_span("n1s"))]
 
     def rail_stack(x1, x2, top=gnd_top - 1.0):
         return dbox(x1, gnd_bottom + 1.0, x2, top)
@@ -707,22 +729,34 @@ def draw_amp(layout, netlist=None, edge=None):
     # the n1 stack at the right end brings its own cuts
     via1(dbox(n1_left, n1_pad.bottom, n1_pad.right - 2.5, n1_pad.top), 0.05)
     figures["n1_strap"] = (n1_pad.width(), n1_metal2.width())
-    figures["rc1_riser_cuts"] = vcca_riser(cell, rc1.on("vcca"), vcca_bottom, blocked)
+    figures["rc1_riser"] = vcca_riser(cell, rc1.on("vcca"), vcca_bottom, blocked)
     n1_stack = dbox(n1_pad.right - 2.0, n1_pad.bottom, n1_pad.right, n1_pad.top)
     via_stack(cell, n1_stack, "Metal1", "Metal3")
     n1_y = n1_stack.center().y
 
-    # ---- Cn1 beside Cpk, bottom plates joined in Metal5 --------------------
-    cn1 = place(cell, dev["xcn1"], cpk.bbox.right + 2.0, n1_y - dev_size(layout, dev["xcn1"])[1] / 2.0)
+    # ---- Decoupling beside the Rc1 riser -----------------------------------
+    plates = sorted(name for name, device in dev.items()
+                    if device.model == "cap_cmim" and device.nets == ["vcca", "gnd"])
+    near_rc1, near_rcc = plates[:len(plates) // 2], plates[len(plates) // 2:]
+    x = cpk.bbox.right + PLATE_GAP
+    for name in near_rc1:
+        plate = decoupling(cell, dev[name], x, band, rail_stack, vcca_bottom, figures)
+        x = plate.bbox.right + PLATE_GAP
+    last_plate = plate
+
+    # ---- Cn1 beside the plates, bottom plates joined in Metal5 -------------
+    cn1 = place(cell, dev["xcn1"], last_plate.bbox.right + 2.0, n1_y - dev_size(layout, dev["xcn1"])[1] / 2.0)
     cn1_bottom, cn1_top = cn1.box("bottom"), cn1.box("top")
-    draw(cell, "Metal5", cpk_bottom.right - 1.0, cn1_bottom.bottom, cn1_bottom.left + 1.0, cn1_bottom.top)
+    plate_bottom = last_plate.box("bottom")
+    draw(cell, "Metal5", plate_bottom.right - 1.0, cn1_bottom.bottom, cn1_bottom.left + 1.0, cn1_bottom.top)
     cn1_stack = dbox(cn1.bbox.right + 0.6, n1_y - 0.9, cn1.bbox.right + 2.4, n1_y + 0.9)
     via_stack(cell, cn1_stack, "Metal3", "TopMetal1")
     draw(cell, "TopMetal1", cn1_top.left + 0.5, n1_y - 0.9, cn1_stack.right, n1_y + 0.9)
 
-    # ---- Column positions right of Cpk -------------------------------------
+    # ---- Column positions right of Cn1 -------------------------------------
     rf2_x = cn1_stack.right + 1.5
-    q2a_x = rf2_x + dev_width(layout, dev["xrf2"]) + 3.0
+    rsn_x = rf2_x + dev_width(layout, dev["xrf2"]) + 1.2
+    q2a_x = rsn_x + dev_width(layout, dev["xrsn"]) + 3.0
     r2a_x = q2a_x + dev_width(layout, dev["xq2a"]) + 2.0
 
     # ---- Re2 and Q2b -------------------------------------------------------
@@ -731,7 +765,7 @@ def draw_amp(layout, netlist=None, edge=None):
     rail = rail_stack(ground.left, ground.right, ground.bottom)
     pad(cell, "Metal1", ground, rail.bottom, rail.top)
     figures["re2_ground_stack"] = via_stack(cell, rail, "Metal1", "TopMetal1")
-    figures["re2_ground_cuts"] = via_count(rail)
+    figures["re2_ground"] = rail
     # Kelvin ground: the tap leaves Re2's ground bar in Metal1 and climbs on a
     # stack of its own above the rail, so Re2's current through the rail
     # stack stays out of the servo's reference.
@@ -770,7 +804,7 @@ def draw_amp(layout, netlist=None, edge=None):
     rcc = place_oriented(cell, dev["xrcc"], out_pad.center().x - dev_width(layout, dev["xrcc"]) / 2.0,
                          out_pad.top - 0.4, "out")
     pad(cell, "Metal1", rcc.on("out"), out_pad.bottom, rcc.on("out").top)
-    figures["rcc_riser_cuts"] = vcca_riser(cell, rcc.on("vcca"), vcca_bottom, blocked)
+    figures["rcc_riser"] = vcca_riser(cell, rcc.on("vcca"), vcca_bottom, blocked)
     figures["out_stack"] = via_stack(cell, out_pad, "Metal1", "TopMetal2")
     figures["out_pad_cuts"] = via_count(out_pad)
     out_x = out_pad.center().x - OUT_WIDTH / 2.0
@@ -808,15 +842,35 @@ def draw_amp(layout, netlist=None, edge=None):
     e2_end = r2a.on("e2")
     draw(cell, "Metal1", e2_end.left, e2_end.bottom, e2_pad.left + 0.5, e2_end.top)
 
-    # ---- Rf2 from OUT to n1 ------------------------------------------------
+    # ---- Rf2 from n1 up to the OUT line ------------------------------------
     rf2 = place_oriented(cell, dev["xrf2"], rf2_x, n1_y + 2.0, "n1")
     link = pad(cell, "Metal1", rf2.on("n1"), n1_y - 1.0, n1_y + 1.0)
     via_stack(cell, link, "Metal1", "Metal3")
     f2_end = rf2.on("out")
-    f2_stack = pad(cell, "Metal1", f2_end, out_pad.bottom, out_pad.top)
-    via_stack(cell, f2_stack, "Metal1", "Metal5")
-    draw(cell, "Metal5", f2_stack.left, out_pad.bottom, out_pad.left + 1.0, out_pad.top)
-    figures["rf2_wire"] = (out_pad.left - f2_stack.left, out_pad.height(), "Metal5")
+    f2_stack = pad(cell, "Metal1", f2_end, f2_end.top - 2.0, f2_end.top)
+    via_stack(cell, f2_stack, "Metal1", "TopMetal2")
+    f2_y = f2_stack.center().y
+    f2_points = [(f2_stack.left + 1.0, f2_y), (out_stack.center().x, f2_y)]
+    wire(cell, "TopMetal2", f2_points, 2.0)
+    figures["rf2_wire"] = (wire_length(f2_points, 2.0), 2.0, "TopMetal2")
+
+    # ---- Rsn from n1 to the n1s pin ----------------------------------------
+    rsn = place_oriented(cell, dev["xrsn"], rsn_x, n1_y + 2.0, "n1")
+    link = pad(cell, "Metal1", rsn.on("n1"), n1_y - 1.0, n1_y + 1.0)
+    via_stack(cell, link, "Metal1", "Metal3")
+    sense_end = rsn.on("n1s")
+    sense_stack = pad(cell, "Metal1", sense_end, sense_end.top - 1.0, sense_end.top)
+    # n1s passes under b2 in Metal4 and over VBIAS in Metal5
+    via_stack(cell, sense_stack, "Metal1", "Metal4")
+    n1s_y = EDGE_PINS["n1s"][1]
+    n1s_width = EDGE_PINS["n1s"][3]
+    x_sense = sense_stack.center().x
+    hop = via_pad(cell, x_sense, B2_Y + 3.0, "Metal4", "Metal5", n1s_width)
+    wire(cell, "Metal4", [(x_sense, sense_stack.bottom + n1s_width / 2.0), (x_sense, hop.center().y)], n1s_width)
+    n1s_points = [(x_sense, hop.center().y), (x_sense, n1s_y), (inner, n1s_y)]
+    wire(cell, "Metal5", n1s_points, n1s_width)
+    figures["n1s_wire"] = (wire_length(n1s_points, n1s_width) + hop.center().y - sense_stack.bottom,
+                           n1s_width, "Metal4 and Metal5")
 
     # ---- n1 clamp under Q2a, gate from PD ----------------------------------
     clamp = place(cell, dev["xcln"], q2a_x + 0.5, band + 1.5)
@@ -841,10 +895,12 @@ def draw_amp(layout, netlist=None, edge=None):
     figures["pd_wire"] = (wire_length(pd_points, pd_width), pd_width, "Metal4")
 
     # ---- n1 line along the column --------------------------------------------
+    # It runs under Cpk and the plates beside Rc1; N1_WIDTH is 1 um to keep
+    # their capacitance off n1.
     draw(cell, "Metal3", n1_stack.left, n1_y - N1_WIDTH / 2.0, n1_link.right, n1_y + N1_WIDTH / 2.0)
     figures["n1_wire"] = (n1_link.right - n1_stack.left, N1_WIDTH, "Metal3")
 
-    # ---- Rf1 to b2, over Cpk ------------------------------------------------
+    # ---- Rf1 to b2, over Cpk and the plates --------------------------------
     b2_start = rf1.on("b2")
     b2_foot = pad(cell, "Metal1", b2_start, b2_start.bottom, b2_start.top + 2.0)
     via_stack(cell, b2_foot, "Metal1", "Metal5")
@@ -857,8 +913,14 @@ def draw_amp(layout, netlist=None, edge=None):
     draw(cell, "Metal4", b2_x - 1.0, b2_landing.bottom, b2_x + 1.0, B2_Y + 1.0)
     figures["b2_wire"] = (wire_length(b2_points, 2.0) + B2_Y - b2_landing.bottom, 2.0, "Metal5 and Metal4")
 
+    # ---- Decoupling beside the Rcc riser, over the Kelvin line -------------
+    x = max(tap.right, e2_pad.right + 4.0 + e2_width / 2.0) + PLATE_GAP
+    for name in near_rcc:
+        plate = decoupling(cell, dev[name], x, kelvin_top + 2.0, rail_stack, vcca_bottom, figures)
+        x = plate.bbox.right + PLATE_GAP
+
     # ---- Substrate tie -----------------------------------------------------
-    tie_cell = tie(cell, "ptap1", cpk.bbox.right + 6.0, gnd_bottom + 8.0, 3.0, 3.0)
+    tie_cell = tie(cell, "ptap1", last_plate.bbox.right + 2.0, gnd_bottom + 8.0, 3.0, 3.0)
     via_stack(cell, tie_cell.box("tap"), "Metal1", "TopMetal1")
 
     # ---- Edge pins and ports -----------------------------------------------
@@ -868,6 +930,8 @@ def draw_amp(layout, netlist=None, edge=None):
     label(cell, "vcca", "TopMetal1", dbox(column, vcca_bottom, column + 4.0, vcca_top))
 
     figures["edge_x"] = edge
+    figures["vcca_rail"] = vcca_top - vcca_bottom
+    figures["ground_rail"] = gnd_top - gnd_bottom
     figures["extent"] = shapes_extent(cell, inner)
     figures["cpk"] = (cpk.box("top").width(), cpk.box("top").height())
     figures["cpk_mim"] = tuple(spice_number(dev["xcpk"].params[key]) * 1e6 for key in ("w", "l"))
@@ -895,18 +959,27 @@ BAND         =   9.0
 BAND_GAP     =   1.7
 RAIL_WIDTH   =   8.0
 
-COLUMN       =  36.0
-CAPS         = 152.0
-HEADER       = 226.0
+COLUMN       =  50.0
+CAPS         = 160.0
+HEADER       = 236.0
 HEADER_TOP   = 192.5
 TOP          = 212.0
+REGULATOR    = -92.0
 
 # x is last, because its TopMetal2 pad is wider than the trunk pitch allows
-TRUNK_ORDER  = ["vbias", "gnd", "iref", "pd", "line", "sc", "vcca", "hc", "rc", "oc", "mc", "x"]
-TRUNK_WIDTHS = {"gnd": 1.5, "vcca": 1.5}
+TRUNK_ORDER  = ["vbias", "gnd", "iref", "pd", "line", "sc", "vcca", "vcc", "rc", "oc", "mc", "xc",
+                "rx", "n1s", "ra", "rt", "tl", "su", "pdb", "hg", "x"]
+TRUNK_WIDTHS = {"vbias": 1.0, "gnd": 1.5, "vcca": 1.5}
 
 # smallest square pad that a via stack up to these levels needs
 TOP_PAD      = {"TopMetal1": 1.3, "TopMetal2": 2.0}
+
+# Metal2 stubs of the VBIAS source and bleed, for their 1.25 mA
+WIDE_STUB    =   1.0
+
+# tap levels of devices side by side in one row
+LEVEL_BELOW  =   1.3
+LEVEL_ABOVE  =   0.65
 
 
 class Trunks:
@@ -924,12 +997,14 @@ class Trunks:
             x += width + pitch
         self.spans = {net: [] for net in order}
 
-    def tap(self, net, x, y):
-        """Metal2 stub at y from x west to the net's trunk."""
-        self.spans[net].append(y)
+    def tap(self, net, x, y, width=0.4):
+        """Metal2 stub at y from x west to the net's trunk; returns its Via2 cuts."""
         trunk = self.x[net]
-        draw(self.cell, "Metal2", trunk - 0.2, y - 0.2, x, y + 0.2)
-        via_array(self.cell, 1, db.DBox(trunk - 0.2, y - 0.2, trunk + 0.2, y + 0.2))
+        half = width / 2
+        self.spans[net] += [y - half + 0.2, y + half - 0.2]
+        draw(self.cell, "Metal2", trunk - half, y - half, x, y + half)
+        reach = max(half, min(width, self.width[net]) / 2)
+        return via_array(self.cell, 1, db.DBox(trunk - reach, y - half, trunk + reach, y + half))
 
     def reach(self, net, y):
         self.spans[net].append(y)
@@ -975,42 +1050,84 @@ def gate_bar(cell, device, below=False):
     return metal
 
 
-def mos_taps(cell, trunks, device):
-    """Source and drain vias below the active, gate bar above, stubs west; returns the active."""
-    active = device.extent("Activ")
-    for terminal, y in (("s", active.bottom - 0.5), ("d", active.bottom - 1.15)):
-        centres = []
-        for _, stripe in device.terminals[terminal]:
-            centre = stripe.center().x
-            draw(cell, "Metal1", centre - 0.08, y - 0.145, centre + 0.08, stripe.top)
-            via_pad(cell, centre, y, "Metal1", "Metal2")
-            centres.append(centre)
-        draw(cell, "Metal2", centres[0], y - 0.2, centres[-1], y + 0.2)
-        trunks.tap(device.net(terminal), centres[0], y)
-    bar = gate_bar(cell, device)
-    via_pad(cell, bar.left + 0.2, bar.center().y, "Metal1", "Metal2")
-    trunks.tap(device.net("g"), bar.left + 0.2, bar.center().y)
-    return active
+def mos_row(cell, trunks, devices):
+    """Taps of MOS devices placed side by side on one bottom line: source and
+    drain vias below the actives and gates above, each device a level further
+    out than the one west of it, so that its stubs pass the others."""
+    bars = [gate_bar(cell, device) for device in devices]
+    gate_y = max(bar.center().y for bar in bars)
+    for level, (device, bar) in enumerate(zip(devices, bars)):
+        active = device.extent("Activ")
+        drop = level * LEVEL_BELOW
+        for terminal, y in (("s", active.bottom - 0.5 - drop), ("d", active.bottom - 1.15 - drop)):
+            centres = []
+            for _, stripe in device.terminals[terminal]:
+                centre = stripe.center().x
+                draw(cell, "Metal1", centre - 0.08, y - 0.145, centre + 0.08, stripe.top)
+                via_pad(cell, centre, y, "Metal1", "Metal2")
+                centres.append(centre)
+            draw(cell, "Metal2", centres[0], y - 0.2, centres[-1], y + 0.2)
+            trunks.tap(device.net(terminal), centres[0], y)
+        x = bar.left + 0.2
+        y = gate_y + level * LEVEL_ABOVE
+        draw(cell, "Metal1", x - 0.145, bar.bottom, x + 0.145, y + 0.145)
+        via_pad(cell, x, y, "Metal1", "Metal2")
+        trunks.tap(device.net("g"), x, y)
+    return max(bar.top for bar in bars) + (len(devices) - 1) * LEVEL_ABOVE
 
 
-def resistor_taps(cell, trunks, device):
+def row_depth(count):
+    """Depth of the taps of a row of count devices below its actives."""
+    return 1.15 + 0.2 + (count - 1) * LEVEL_BELOW
+
+
+def resistor_taps(cell, trunks, device, width=None):
     """Stubs from a horizontal resistor: west end at its centre line, east
-    end on a Metal1 riser so that the two stubs do not meet."""
+    end on a Metal1 riser so that the two stubs do not meet. With a width,
+    pads, riser and stubs are that wide for a high current; returns the
+    fewest Via1 cuts of the two ends."""
     west, east = sorted(("a", "b"), key=lambda end: device.box(end).center().x)
     west_box, east_box = device.box(west), device.box(east)
-    via_pad(cell, west_box.center().x, west_box.center().y, "Metal1", "Metal2")
-    trunks.tap(device.net(west), west_box.center().x, west_box.center().y)
-    x = east_box.center().x
-    rise = device.bbox.top + 0.45
-    wire(cell, "Metal1", [(x, east_box.center().y), (x, rise)], 0.26)
-    via_pad(cell, x, rise, "Metal1", "Metal2")
-    trunks.tap(device.net(east), x, rise)
+    if width is None:
+        x = east_box.center().x
+        via_pad(cell, west_box.center().x, west_box.center().y, "Metal1", "Metal2")
+        trunks.tap(device.net(west), west_box.center().x, west_box.center().y)
+        rise = device.bbox.top + 0.45
+        wire(cell, "Metal1", [(x, east_box.center().y), (x, rise)], 0.26)
+        via_pad(cell, x, rise, "Metal1", "Metal2")
+        trunks.tap(device.net(east), x, rise)
+        return 1
+    # The end bars are as long as the resistor is wide, and the pads take
+    # the current across their whole length.
+    west_pad = draw(cell, "Metal1", west_box.left - 1.2, west_box.bottom, west_box.right, west_box.top)
+    west_cuts = via_array(cell, 0, dbox(west_pad.left, west_pad.bottom, west_box.left, west_pad.top))
+    draw(cell, "Metal2", west_pad.left, west_pad.bottom, west_box.left, west_pad.top)
+    trunks.tap(device.net(west), west_pad.left + 0.5, west_box.center().y, width)
+    # Metal1 is rated at half the current density of Metal2
+    riser = 1.6 * width
+    rise = device.bbox.top + 0.6 + width / 2
+    draw(cell, "Metal1", east_box.left, east_box.bottom, east_box.left + riser, east_box.top)
+    draw(cell, "Metal1", east_box.left, east_box.bottom, east_box.left + riser, rise + width / 2)
+    landing = dbox(east_box.left, rise - width / 2, east_box.left + riser, rise + width / 2)
+    east_cuts = via_array(cell, 0, landing)
+    rect(cell, "Metal2", landing)
+    trunks.tap(device.net(east), landing.left, rise, width)
+    return min(west_cuts, east_cuts)
+
+
+def place_across(cell, device, x, y, west_net):
+    """Place a two-ended device lying east to west with its west_net end on the west."""
+    placed = place(cell, device, x, y, 90)
+    if placed.on(west_net).center().x > placed.bbox.center().x:
+        placed.instance.delete()
+        placed = place(cell, device, x, y, 270)
+    return placed
 
 
 def draw_header(cell, dev, names, x, top):
     """Header PMOS row in one NWell, fingers upright and NWell ties between
     the devices. Bands across the fingers alternate between a VCCA rail on
-    the left and a VCC rail on the right; gates go to a PD trunk."""
+    the left and a VCC rail on the right; gates go to a Metal2 gate trunk."""
     if any(dev[name].nets != dev[names[0]].nets for name in names):
         raise RuntimeError("header devices differ in their nets")
     y = top - 1.2 - dev_size(cell.layout(), dev[names[0]])[1]
@@ -1040,6 +1157,7 @@ def draw_header(cell, dev, names, x, top):
     length = active.top - 0.3 - low
     count = max(2, 2 * round((length + BAND_GAP) / (2 * (BAND + BAND_GAP))))
     height = (length - (count - 1) * BAND_GAP) / count
+    figures = {"drain_cuts": 0, "drain_band": 0.0}
     for number in range(count):
         y1 = snap(low + number * (height + BAND_GAP))
         y2 = snap(low + number * (height + BAND_GAP) + height)
@@ -1048,7 +1166,9 @@ def draw_header(cell, dev, names, x, top):
             for _, stripe in device.terminals["s" if source else "d"]:
                 centre = stripe.center().x
                 draw(cell, "Metal1", centre - 0.105, y1, centre + 0.105, y2)
-                via_array(cell, 0, db.DBox(centre - 0.145, y1, centre + 0.145, y2))
+                cut_count = via_array(cell, 0, db.DBox(centre - 0.145, y1, centre + 0.145, y2))
+                if not source:
+                    figures["drain_cuts"] += cut_count
         if source:
             for tie_box in ties:
                 reach = (max(y1, tie_box.bottom), min(y2, tie_box.top))
@@ -1060,8 +1180,13 @@ def draw_header(cell, dev, names, x, top):
             draw(cell, "TopMetal1", band.left, y1, vcc_rail.right, y2)
         else:
             draw(cell, "TopMetal1", vcca_rail.left, y1, band.right, y2)
+            figures["drain_band"] += y2 - y1
+    # The Metal1 of a drain finger brings into its band at most the current
+    # of a gap and half a source band
+    figures["finger"] = (BAND_GAP + height / 2) / length
+    figures["drains"] = sum(len(device.terminals["d"]) for device in placed)
 
-    # Gate bars to the PD trunk
+    # Gate bars to the gate trunk
     bars = [gate_bar(cell, device) for device in placed]
     draw(cell, "Metal1", trunk.left, bars[0].bottom, bars[-1].right, bars[0].top)
     via_array(cell, 0, db.DBox(trunk.left, bars[0].bottom - 0.05, trunk.right, bars[0].top + 0.05))
@@ -1069,37 +1194,49 @@ def draw_header(cell, dev, names, x, top):
     draw(cell, "NWell", x, first.bbox.bottom, last.bbox.right, first.bbox.top)
     rect(cell, "TopMetal1", vcca_rail)
     rect(cell, "TopMetal1", vcc_rail)
-    return {"vcca": vcca_rail, "vcc": vcc_rail, "pd": trunk}
+    return {"vcca": vcca_rail, "vcc": vcc_rail, "gate": trunk, "figures": figures}
 
 
 def draw_source(cell, trunks, device):
-    """A single tall PMOS in its own well: source and drain taps above the
-    active, gate contacted below it onto the x line in TopMetal2, and an
-    NWell tie along its east side."""
+    """A wide PMOS in its own well: source and drain bars above the active,
+    WIDE_STUB wide for the VBIAS current, gate contacted below it onto the x
+    line in TopMetal2, and an NWell tie along its east side; returns the
+    gate bar and the tap figures."""
     active = device.extent("Activ")
-    for terminal, y in (("s", active.top + 0.5), ("d", active.top + 1.15)):
+    figures = {}
+    for terminal, y in (("s", active.top + 0.75), ("d", active.top + 2.15)):
         centres = []
         for _, stripe in device.terminals[terminal]:
             centre = stripe.center().x
             draw(cell, "Metal1", centre - 0.08, stripe.top - 0.1, centre + 0.08, y + 0.145)
             via_pad(cell, centre, y, "Metal1", "Metal2")
             centres.append(centre)
-        draw(cell, "Metal2", centres[0], y - 0.2, centres[-1], y + 0.2)
-        trunks.tap(device.net(terminal), centres[0], y)
+        draw(cell, "Metal2", centres[0], y - WIDE_STUB / 2, centres[-1], y + WIDE_STUB / 2)
+        figures[terminal] = (len(centres), trunks.tap(device.net(terminal), centres[0], y, WIDE_STUB))
     bar = gate_bar(cell, device, below=True)
-    side = tie(cell, "ntap1", device.bbox.right + 1.0, active.bottom + 1.0, 1.0, round(active.height() - 2.0, 2))
-    x_tap = side.box("tap").center().x
-    via_pad(cell, x_tap, active.top - 1.5, "Metal1", "Metal2")
-    trunks.tap("vcca", x_tap, active.top - 1.5)
-    draw(cell, "NWell", device.bbox.left - 0.5, active.bottom - 1.5, side.bbox.right + 0.5, active.top + 1.5)
-    return bar
+    # NWell ties on both sides, since the fingers span more than the
+    # latch-up distance; each rises onto the source bar
+    source_y = active.top + 0.75
+    sides = []
+    for x in (device.bbox.left - 2.0, device.bbox.right + 1.0):
+        side = tie(cell, "ntap1", x, active.bottom + 1.0, 1.0, round(active.height() - 2.0, 2))
+        tap = side.box("tap")
+        draw(cell, "Metal1", tap.left, tap.top - 1.0, tap.right, source_y + 0.5)
+        via_array(cell, 0, dbox(tap.left, source_y - 0.5, tap.right, source_y + 0.5))
+        draw(cell, "Metal2", tap.left, source_y - WIDE_STUB / 2, tap.right, source_y + WIDE_STUB / 2)
+        sides.append(side)
+    draw(cell, "Metal2", sides[0].box("tap").right, source_y - WIDE_STUB / 2,
+         sides[1].box("tap").left, source_y + WIDE_STUB / 2)
+    draw(cell, "NWell", sides[0].bbox.left - 0.5, active.bottom - 1.5, sides[1].bbox.right + 0.5, active.top + 1.5)
+    return bar, figures
 
 
 def draw_bias(layout):
-    """Draw cell sorfeed_bias from circuits/sorfeed_bias.sp; return the cell."""
+    """Draw cell sorfeed_bias from circuits/sorfeed_bias.sp; return the cell and its figures."""
     dev = read_subckt(ROOT / "circuits" / "sorfeed_bias.sp", "sorfeed_bias").devices
     cell = layout.create_cell("sorfeed_bias")
     trunks = Trunks(cell, TRUNK_ORDER, EDGE_CLEARANCE + 1.0, 0.9, TRUNK_WIDTHS)
+    figures = {}
 
     def tie_to(net, model, x, y, width, height):
         placed = tie(cell, model, x, y, width, height)
@@ -1108,28 +1245,89 @@ def draw_bias(layout):
         trunks.tap(net, tap.left + 0.3, tap.center().y)
         return placed
 
+    def row(names, y, x=COLUMN):
+        placed = []
+        for name in names:
+            placed.append(place(cell, dev[name], x, y + row_depth(len(names))))
+            x = placed[-1].bbox.right + 1.5
+        return mos_row(cell, trunks, placed), placed
+
+    # ---- Supply regulator, under the servo ---------------------------------
+    y = tie_to("gnd", "ptap1", COLUMN, REGULATOR + 1.0, 60.0, 1.0).bbox.top + 2.0
+    device = place_across(cell, dev["xrt"], COLUMN, y, dev["xrt"].nets[0])
+    resistor_taps(cell, trunks, device)
+    y = device.bbox.top + 1.6
+
+    # Rx: five rsil strips one a row, joined at alternate ends
+    strips = sorted(name for name in dev if re.fullmatch(r"xrx\d+", name))
+    chain = []
+    for index, name in enumerate(strips):
+        chain.append(place_across(cell, dev[name], COLUMN, y, dev[name].nets[index % 2]))
+        y = chain[-1].bbox.top + 1.6
+    for lower, upper in zip(chain[:-1], chain[1:]):
+        joint_net = lower.device.nets[1]
+        low, high = lower.on(joint_net), upper.on(joint_net)
+        draw(cell, "Metal1", low.left, low.bottom, low.right, high.top)
+    start = chain[0].on(chain[0].device.nets[0])
+    via_pad(cell, start.center().x, start.center().y, "Metal1", "Metal2")
+    trunks.tap(chain[0].device.nets[0], start.center().x, start.center().y)
+    end = chain[-1].on(chain[-1].device.nets[1])
+    rise = chain[-1].bbox.top + 0.45
+    wire(cell, "Metal1", [(end.center().x, end.center().y), (end.center().x, rise)], 0.26)
+    via_pad(cell, end.center().x, rise, "Metal1", "Metal2")
+    trunks.tap(chain[-1].device.nets[1], end.center().x, rise)
+
+    # NMOS of the regulator and the beta helper in one row, the matched pair
+    # xmna and xmnb side by side in the same orientation
+    y = tie_to("gnd", "ptap1", COLUMN, y + 0.4, 60.0, 1.0).bbox.top + 1.0
+    top, _ = row(["xmcx", "xmh", "xmsw", "xmna", "xmnb", "xmsu", "xmdt", "xmin"], y)
+    y = tie_to("gnd", "ptap1", COLUMN, top + 1.0, 60.0, 1.0).bbox.top + 2.0
+
+    # PMOS on VCC in one well: the mirror pair side by side, PD pull-up,
+    # inverter and keepers
+    well_bottom = y
+    y = tie_to("vcc", "ntap1", COLUMN + 2.0, well_bottom + 1.0, 44.0, 1.0).bbox.top + 1.0
+    top, pmos = row(["xmpa", "xmpb", "xmpu", "xmip"], y)
+    well_right = max(device.bbox.right for device in pmos)
+    y = top + 2.3
+    for name in ["xmsp", "xmku"]:
+        device = place(cell, dev[name], COLUMN + 2.0, y)
+        top = mos_row(cell, trunks, [device])
+        well_right = max(well_right, device.bbox.right)
+        y = top + 2.3
+    last_tie = tie_to("vcc", "ntap1", COLUMN + 2.0, y - 1.0, 44.0, 1.0)
+    draw(cell, "NWell", COLUMN + 1.0, well_bottom, max(well_right, last_tie.bbox.right) + 0.5,
+         last_tie.bbox.top)
+    if last_tie.bbox.top > -1.0:
+        raise RuntimeError("the regulator reaches the servo rows")
+
     # ---- Substrate ties ----------------------------------------------------
     for y in (1.0, 39.5, 63.5, 143.5):
         tie_to("gnd", "ptap1", COLUMN, y, 60.0, 1.0)
 
     # ---- Resistors and clamps, one a row -----------------------------------
     y = 4.0
-    for name in ["xrh", "xrcl", "xrch", "xrdn", "xrs"]:
+    for name in ["xrh", "xrs"]:
         device = place(cell, dev[name], COLUMN, y, 90)
         resistor_taps(cell, trunks, device)
         y = device.bbox.top + 1.6
+    bleed = place(cell, dev["xrdn"], COLUMN, y, 90)
+    figures["bleed_cuts"] = resistor_taps(cell, trunks, bleed, WIDE_STUB)
+    y = bleed.bbox.top + 2.2 + WIDE_STUB
+    if y > 38.5:
+        raise RuntimeError("the resistor rows reach the clamps")
 
     y = 42.5
     for name in ["xcla", "xclb", "xcli"]:
         device = place(cell, dev[name], COLUMN, y)
-        mos_taps(cell, trunks, device)
+        mos_row(cell, trunks, [device])
         y = device.bbox.top + 2.2
 
     # ---- Rref strips, Kelvin return from the last --------------------------
     strips = []
     x = COLUMN
     for index in range(6, 0, -1):
-        strips.append(place(cell, dev["xrref%d" % index], x, 78.5))
+        strips.append(place(cell, dev["xrref%d" % index], x, 76.0))
         x = strips[-1].bbox.right + 0.8
     # the chain alternates between the low and the high ends
     for index, (left, right) in enumerate(zip(strips[:-1], strips[1:])):
@@ -1137,78 +1335,61 @@ def draw_bias(layout):
         joint = left.box(end)
         draw(cell, "Metal1", joint.left, joint.bottom, right.box(end).right, joint.top)
     kelvin_pin = strips[0].box("b")
-    kelvin = dbox(kelvin_pin.right - 4.0, kelvin_pin.bottom, kelvin_pin.right, kelvin_pin.top + 6.2)
+    kelvin_bottom, kelvin_top = rail_span("gnd_kelvin")
+    kelvin = dbox(kelvin_pin.right - 4.0, kelvin_pin.bottom, kelvin_pin.right, kelvin_bottom + 2.0)
     draw(cell, "Metal1", kelvin_pin.left, kelvin_pin.bottom, kelvin_pin.right, kelvin.top)
     via_stack(cell, kelvin, "Metal1", "TopMetal1")
-    kelvin_bottom, kelvin_top = rail_span("gnd_kelvin")
     draw(cell, "TopMetal1", 0.0, kelvin_bottom, kelvin.right, kelvin_top)
     ref_pin = strips[-1].box("b")
 
     # ---- HBT row, bases on the line bus ------------------------------------
-    row = {}
+    row_hbt = {}
     x = COLUMN
-    for name in ["xqh", "xqref", "xqm", "xqout"]:
-        row[name] = place(cell, dev[name], x, 112.5)
-        x = row[name].bbox.right + 1.5
+    for name in ["xqref", "xqm", "xqx", "xqout"]:
+        row_hbt[name] = place(cell, dev[name], x, 112.5)
+        x = row_hbt[name].bbox.right + 1.5
     y_line = 108.8
-    y_iref = 106.6
     collector_y = 121.4
     line_east = COLUMN
-    for device in row.values():
+    for device in row_hbt.values():
         base, collector = device.box("b"), device.box("c")
-        if device.net("b") == "line":
-            xb = base.center().x
-            draw(cell, "Metal1", xb - 0.25, y_line - 0.25, xb + 0.25, base.top)
-            via_pad(cell, xb, y_line, "Metal1", "Metal2")
-            line_east = max(line_east, xb)
-        else:
-            xb = base.left + 0.3
-            draw(cell, "Metal1", xb - 0.2, y_iref - 0.2, xb + 0.2, base.top)
-            via_pad(cell, xb, y_iref, "Metal1", "Metal2")
-            trunks.tap(device.net("b"), xb, y_iref)
+        if device.net("b") != "line":
+            raise RuntimeError("%s has its base off the line" % device.device.name)
+        xb = base.center().x
+        draw(cell, "Metal1", xb - 0.25, y_line - 0.25, xb + 0.25, base.top)
+        via_pad(cell, xb, y_line, "Metal1", "Metal2")
+        line_east = max(line_east, xb)
         xc = collector.center().x
         draw(cell, "Metal1", xc - 0.2, collector.bottom, xc + 0.2, collector_y + 0.2)
         via_pad(cell, xc, collector_y, "Metal1", "Metal2")
         trunks.tap(device.net("c"), xc, collector_y)
         collector_y += 0.8
-
-    # Helper emitter onto the line bus
-    helper = row["xqh"].box("e")
-    xe = helper.center().x
-    via_stack(cell, dbox(xe - 0.3, helper.bottom, xe + 0.3, helper.top), "Metal2", "Metal3")
-    draw(cell, "Metal3", xe - 0.3, y_line - 0.3, xe + 0.3, helper.top)
-    via_pad(cell, xe, y_line, "Metal2", "Metal3", 0.4)
     draw(cell, "Metal2", COLUMN, y_line - 0.2, line_east, y_line + 0.2)
     trunks.tap("line", COLUMN, y_line)
 
-    # ---- Emitter resistors under Qref and Qm, tops on Rref's top -----------
-    # Each sits under its transistor's emitter and climbs to it in Metal3
-    tops = []
-    for name, hbt in (("xrsr", "xqref"), ("xrsm", "xqm")):
+    # ---- Emitter resistors of Qref, Qm and Qx, standing on Rref's top ------
+    # Each stands under its transistor's emitter, above the Rref strips, and
+    # climbs to it in Metal3
+    base = max(strip.bbox.top for strip in strips) + 0.6
+    feet = []
+    for name, hbt in (("xrsr", "xqref"), ("xrsm", "xqm"), ("xrsx", "xqx")):
         resistor, low = dev[name], dev[name].nets[0]
-        emitter = row[hbt].box("e")
+        emitter = row_hbt[hbt].box("e")
         x_centre = emitter.center().x
-        if name == "xrsr":
-            x_centre = ref_pin.right + 1.0 + dev_width(layout, resistor) / 2.0
-        x_centre = min(max(x_centre, emitter.left + 0.6), emitter.right - 0.6)
-        x_left = x_centre - dev_width(layout, resistor) / 2.0
-        placed = place_oriented(cell, resistor, x_left, 0.0, low)
-        shift = ref_pin.bottom - placed.on("ref").bottom
-        placed.instance.delete()
-        placed = place_oriented(cell, resistor, x_left, shift, low)
+        placed = place_oriented(cell, resistor, x_centre - dev_width(layout, resistor) / 2.0, base, "ref")
         foot = placed.on(low)
-        foot_pad = pad(cell, "Metal1", foot, foot.bottom - 1.0, foot.top)
+        foot_pad = pad(cell, "Metal1", foot, foot.bottom, foot.top + 1.0)
         stack = dbox(x_centre - 0.6, foot_pad.bottom, x_centre + 0.6, foot_pad.top)
         via_stack(cell, stack, "Metal1", "Metal3")
         via_stack(cell, dbox(x_centre - 0.6, emitter.bottom, x_centre + 0.6, emitter.top), "Metal2", "Metal3")
         draw(cell, "Metal3", x_centre - 0.3, stack.bottom, x_centre + 0.3, emitter.top)
-        tops.append(placed.on("ref"))
-    draw(cell, "Metal1", ref_pin.left, ref_pin.bottom, max(top.right for top in tops), ref_pin.top)
-    for top in tops:
-        draw(cell, "Metal1", top.left, ref_pin.bottom, top.right, max(top.top, ref_pin.top))
+        feet.append(placed.on("ref"))
+    ref_bar = draw(cell, "Metal1", ref_pin.left, min(foot.bottom for foot in feet),
+                   max(foot.right for foot in feet), max(foot.top for foot in feet))
+    draw(cell, "Metal1", ref_pin.left, ref_pin.bottom, ref_pin.right, ref_bar.top)
 
     # ---- e2 sense: Rse beside Qout, Cse beyond, e2 in Metal4 to the edge ---
-    qout = row["xqout"]
+    qout = row_hbt["xqout"]
     sense = qout.box("e")
     e2_x = qout.bbox.right + 1.0
     rse_placed = place_oriented(cell, dev["xrse"], e2_x + 1.6, 0.0, "e2")
@@ -1238,22 +1419,19 @@ def draw_bias(layout):
     draw(cell, "Metal5", c_pad.left, y_cse - 0.6, cse.box("bottom").left + 1.0, y_cse + 0.6)
     trunks.reach("gnd", y_cse)
 
-    # ---- Cascodes ----------------------------------------------------------
-    y = 127.5
-    for name in ["xmco", "xmcm"]:
-        device = place(cell, dev[name], COLUMN + 4.0, y)
-        mos_taps(cell, trunks, device)
-        y = device.bbox.top + 2.4
+    # ---- Cascodes side by side ---------------------------------------------
+    top, _ = row(["xmco", "xmcm"], 124.4)
+    if top > 142.5:
+        raise RuntimeError("the cascodes reach the substrate tie")
 
-    # ---- PMOS mirror and keeper in one VCCA well ---------------------------
+    # ---- PMOS mirror, side by side, and keeper in one VCCA well ------------
     well_bottom = 148.0
     y = tie_to("vcca", "ntap1", COLUMN + 2.0, well_bottom + 1.0, 44.0, 1.0).bbox.top + 2.0
-    well_right = COLUMN
-    for name in ["xmk", "xmp1", "xmp2"]:
-        device = place(cell, dev[name], COLUMN + 2.0, y)
-        mos_taps(cell, trunks, device)
-        well_right = max(well_right, device.bbox.right)
-        y = device.bbox.top + 2.3
+    keeper = place(cell, dev["xmk"], COLUMN + 2.0, y)
+    top = mos_row(cell, trunks, [keeper])
+    top, mirror = row(["xmp1", "xmp2"], top + 1.0, COLUMN + 2.0)
+    well_right = max(device.bbox.right for device in mirror + [keeper])
+    y = top + 2.3
     last_tie = tie_to("vcca", "ntap1", COLUMN + 2.0, y - 1.0, 8.0, 1.0)
     draw(cell, "NWell", COLUMN + 1.0, well_bottom, max(well_right, last_tie.bbox.right) + 0.5,
          last_tie.bbox.top)
@@ -1285,7 +1463,7 @@ def draw_bias(layout):
 
     # ---- VBIAS source, gate on the x line ------------------------------------
     source = place(cell, dev["xmsrc"], qout.bbox.right + 18.0, x_line.top + 2.2)
-    gate = draw_source(cell, trunks, source)
+    gate, figures["source"] = draw_source(cell, trunks, source)
     gate_pad = dbox(gate.left - 3.0, x_line.bottom, gate.left - 1.0, x_line.top)
     via_stack(cell, gate_pad, "Metal1", "TopMetal2")
     draw(cell, "Metal1", gate_pad.right - 0.4, gate_pad.top - 0.4, gate.left + 0.1, gate.top)
@@ -1303,28 +1481,38 @@ def draw_bias(layout):
     draw(cell, "Metal5", g_pad.left, y_g - 0.6, ground_plate.left + 1.0, y_g + 0.6)
     trunks.reach("gnd", y_g)
 
-    # ---- Header, PD trunk down to the PD pin -------------------------------
+    # ---- Header, gates to the hg trunk in Metal4 ---------------------------
     header = sorted(name for name in dev if name.startswith("xhd"))
     header_x = max(HEADER, servo[-1].bbox.right + 15.0)
     rails = draw_header(cell, dev, header, header_x, HEADER_TOP)
-    pd_trunk = rails["pd"]
-    y_pd = 0.3
-    draw(cell, "Metal2", pd_trunk.left, 1.0, pd_trunk.right, pd_trunk.top)
-    draw(cell, "Metal3", trunks.x["pd"] - 0.3, y_pd - 0.3, pd_trunk.right, y_pd + 0.3)
-    via_pad(cell, pd_trunk.center().x, 1.2, "Metal2", "Metal3", 0.6)
-    draw(cell, "Metal2", pd_trunk.left, 0.9, pd_trunk.right, 1.5)
-    draw(cell, "Metal3", pd_trunk.left, y_pd - 0.3, pd_trunk.right, 1.5)
+    figures["header"] = rails["figures"]
+    gate_trunk = rails["gate"]
+    y_hg = gate_trunk.bottom - 0.5
+    draw(cell, "Metal2", gate_trunk.left, y_hg - 0.3, gate_trunk.right, gate_trunk.bottom + 0.1)
+    via_stack(cell, dbox(gate_trunk.left, y_hg - 0.3, gate_trunk.right, y_hg + 0.3), "Metal2", "Metal4")
+    via_pad(cell, trunks.x["hg"], y_hg, "Metal3", "Metal4", 0.6)
+    draw(cell, "Metal4", trunks.x["hg"] - 0.3, y_hg - 0.3, gate_trunk.right, y_hg + 0.3)
+    trunks.reach("hg", y_hg)
+
+    # ---- PD pin at the foot of the block -----------------------------------
+    bottom = REGULATOR
+    pd_riser = dbox(gate_trunk.left - 1.2, bottom + 0.9, gate_trunk.left - 0.6, bottom + 15.0)
+    y_pd = bottom + 0.3
+    rect(cell, "Metal2", pd_riser)
+    draw(cell, "Metal3", trunks.x["pd"] - 0.3, y_pd - 0.3, pd_riser.right, y_pd + 0.3)
+    via_pad(cell, pd_riser.center().x, bottom + 1.2, "Metal2", "Metal3", 0.6)
+    draw(cell, "Metal3", pd_riser.left, y_pd - 0.3, pd_riser.right, bottom + 1.5)
     trunks.reach("pd", y_pd)
-    label(cell, "pd", "Metal3", dbox(pd_trunk.left - 4.0, y_pd - 0.3, pd_trunk.left - 2.0, y_pd + 0.3))
+    label(cell, "pd", "Metal3", dbox(pd_riser.left - 4.0, y_pd - 0.3, pd_riser.left - 2.0, y_pd + 0.3))
     vcc = rails["vcc"]
     label(cell, "vcc", "TopMetal1", dbox(vcc.left, vcc.top - 10.0, vcc.right, vcc.top))
 
-    # ---- ESD diodes of PD and IREF under the header ------------------------
-    # PD's pair sits by the PD trunk, IREF's beyond it with the IREF pin.
-    # Ground comes in Metal5 from Cpin's bottom plate, IREF in TopMetal1 from
-    # its top plate, VCC in Metal4 from the header's VCC rail.
+    # ---- ESD diodes of PD and IREF at the foot of the block ----------------
+    # PD's pair sits by the PD riser, IREF's beyond it with the IREF pin.
+    # Ground comes down in Metal5 from Cpin's bottom plate, IREF in TopMetal1
+    # from its top plate, VCC in Metal4 from the header's VCC rail.
     pairs = []
-    x = pd_trunk.right + 1.6
+    x = gate_trunk.right + 1.6
     for pin in ("pd", "iref"):
         pair = [d for d in dev.values() if d.model in ESD_MODELS and d.nets[1] == pin]
         pair.sort(key=lambda d: ESD_MODELS.index(d.model))
@@ -1332,14 +1520,14 @@ def draw_bias(layout):
             raise RuntimeError("%s has no diodevdd_2kv and diodevss_2kv pair" % pin)
         placed = []
         for device in pair:
-            diode = place_esd(cell, device, x + 2.12, 1.0)
+            diode = place_esd(cell, device, x + 2.12, bottom + 1.0)
             placed.append(diode)
             x = diode["bbox"].right + DIODE_GAP
         pairs.append(placed)
 
     ground_y = (pairs[0][0]["vss_ring"].top - 1.35, pairs[0][0]["vss_ring"].top + 0.45)
-    vcc_y = (1.0, 3.5)
-    pad_y = {"pd": (13.0, 15.0), "iref": (25.0, 28.5)}
+    vcc_y = (bottom + 1.0, bottom + 3.5)
+    pad_y = {"pd": (bottom + 13.0, bottom + 15.0), "iref": (bottom + 25.0, bottom + 28.5)}
     for pin, (upper, lower) in zip(("pd", "iref"), pairs):
         via_stack(cell, ring_side(upper["vss_ring"], "top"), "Metal1", "Metal5")
         vss = lower["vss"]
@@ -1355,18 +1543,20 @@ def draw_bias(layout):
             strip = diode["pad"]
             via_stack(cell, dbox(strip.left, low, strip.right, high), "Metal2", top_metal)
     last = pairs[-1][-1]
-    draw(cell, "Metal5", ground_plate.right - 1.0, ground_y[0], last["vss"].right, ground_y[1])
+    draw(cell, "Metal5", ground_plate.right - 3.0, ground_y[0], ground_plate.right, ground_plate.bottom + 1.0)
+    draw(cell, "Metal5", ground_plate.right - 3.0, ground_y[0], last["vss"].right, ground_y[1])
     draw(cell, "Metal4", pairs[0][0]["vdd"].left, vcc_y[0], vcc.right, vcc_y[1])
     draw(cell, "TopMetal1", vcc.left, vcc_y[0], vcc.right, vcc.bottom + 1.0)
     via_stack(cell, dbox(vcc.left, vcc_y[0], vcc.right, vcc_y[1]), "Metal4", "TopMetal1")
     pd_low, pd_high = pad_y["pd"]
-    via_pad(cell, pd_trunk.center().x, (pd_low + pd_high) / 2.0, "Metal2", "Metal3", 0.6)
-    draw(cell, "Metal3", pd_trunk.left, pd_low, pairs[0][1]["pad"].right, pd_high)
+    via_pad(cell, pd_riser.center().x, (pd_low + pd_high) / 2.0, "Metal2", "Metal3", 0.6)
+    draw(cell, "Metal3", pd_riser.left, pd_low, pairs[0][1]["pad"].right, pd_high)
     iref_low, iref_high = pad_y["iref"]
-    draw(cell, "TopMetal1", iref_plate.right - 1.0, iref_low, pairs[1][1]["pad"].right, iref_high)
+    draw(cell, "TopMetal1", iref_plate.right - 3.0, iref_low, iref_plate.right, iref_plate.bottom + 1.0)
+    draw(cell, "TopMetal1", iref_plate.right - 3.0, iref_low, pairs[1][1]["pad"].right, iref_high)
     iref_pad = pairs[1][0]["pad"]
-    draw(cell, "TopMetal1", iref_pad.left, 0.0, iref_pad.right, iref_high)
-    label(cell, "iref", "TopMetal1", dbox(iref_pad.left, 0.0, iref_pad.right, 2.0))
+    draw(cell, "TopMetal1", iref_pad.left, bottom, iref_pad.right, iref_high)
+    label(cell, "iref", "TopMetal1", dbox(iref_pad.left, bottom, iref_pad.right, bottom + 2.0))
 
     # ---- VCCA bar to the common edge, doubled in TopMetal2 -----------------
     vcca_bottom, vcca_top = rail_span("vcca")
@@ -1384,8 +1574,15 @@ def draw_bias(layout):
     via_array(cell, 5, vcca_rail)
     rect(cell, "TopMetal2", vcc)
     via_array(cell, 5, vcc)
-    via_pad(cell, trunks.x["vcca"], EDGE_PINS["vcca"][1], "Metal3", "TopMetal1")
-    trunks.reach("vcca", EDGE_PINS["vcca"][1])
+    # Three TopVia1 cuts along the trunk for the VBIAS source's current
+    y = EDGE_PINS["vcca"][1]
+    half = trunks.width["vcca"] / 2
+    vcca_pad = dbox(trunks.x["vcca"] - half, y - 1.5, trunks.x["vcca"] + half, y + 1.5)
+    via_stack(cell, vcca_pad, "Metal3", "TopMetal1")
+    figures["vcca_cuts"] = via_count(vcca_pad, level=4)
+    trunks.reach("vcca", y)
+    via_pad(cell, trunks.x["vcc"], EDGE_PINS["vcc"][1], "Metal3", "TopMetal1")
+    trunks.reach("vcc", EDGE_PINS["vcc"][1])
 
     # ---- VCC over the VCCA bar to the common edge --------------------------
     vcc_bottom, vcc_top = rail_span("vcc")
@@ -1394,7 +1591,11 @@ def draw_bias(layout):
 
     # ---- Ground bar and signal pins at the common edge ---------------------
     gnd_bottom, gnd_top = rail_span("gnd")
-    g_pad = via_pad(cell, trunks.x["gnd"], EDGE_PINS["gnd"][1], "Metal3", "TopMetal1")
+    y = EDGE_PINS["gnd"][1]
+    half = trunks.width["gnd"] / 2
+    g_pad = dbox(trunks.x["gnd"] - half, y - 1.5, trunks.x["gnd"] + half, y + 1.5)
+    via_stack(cell, g_pad, "Metal3", "TopMetal1")
+    figures["ground_cuts"] = via_count(g_pad, level=4)
     draw(cell, "TopMetal1", 0.0, gnd_bottom, g_pad.right, gnd_top)
     trunks.reach("gnd", EDGE_PINS["gnd"][1])
     # The Kelvin bar joins the ground bar next to the common edge. The kit's
@@ -1403,17 +1604,24 @@ def draw_bias(layout):
     # shares the Kelvin wire in the amplifier, against Re2's ground stack.
     draw(cell, "TopMetal1", EDGE_CLEARANCE, gnd_top - 1.0, EDGE_CLEARANCE + 4.0, kelvin_bottom + 1.0)
 
-    for pin in ("vbias", "pd"):
+    for pin, metal in (("vbias", "Metal4"), ("pd", "Metal4"), ("n1s", "Metal5")):
         low, high = rail_span(pin)
         x_trunk = trunks.x[pin]
-        draw(cell, "Metal4", 0.0, low, x_trunk + 0.3, high)
-        via_pad(cell, x_trunk, EDGE_PINS[pin][1], "Metal3", "Metal4", 0.6)
+        size = trunks.width[pin]
+        draw(cell, metal, 0.0, low, x_trunk + size / 2, high)
+        via_pad(cell, x_trunk, EDGE_PINS[pin][1], "Metal3", metal, size)
         trunks.reach(pin, EDGE_PINS[pin][1])
     for pin in EDGE_PINS:
         edge_pin(cell, pin, 0.0, "right")
 
+    figures["vcca_bar"] = bar.height()
+    figures["vcca_rail"] = vcca_rail.width()
+    figures["vcc_rail"] = vcc.width()
+    figures["vbias_trunk"] = trunks.width["vbias"]
+    figures["vcca_trunk"] = trunks.width["vcca"]
+    figures["ground_trunk"] = trunks.width["gnd"]
     trunks.draw()
-    return cell
+    return cell, figures
 
 # ----------------------------------------------------------------------------
 # Top cell
@@ -1476,72 +1684,122 @@ def area(cell):
     return box.width(), box.height(), box.width() * box.height()
 
 
-# Currents for the ground budget: the top of the servo's Q2b range, Rref's
-# reference current and Qout's sense current
-RE2_CURRENT   = 13e-3
-RREF_CURRENT  = 0.22e-3
-SENSE_CURRENT = 20e-6
+# ----------------------------------------------------------------------------
+# Currents
+# ----------------------------------------------------------------------------
 
-# Currents for the electromigration check, from the operating point at
-# fast_hot and 2.625 V: Q1, Rc1 (Q1 and Rf2) and the output stage at the
-# top of what the servo allows
-Q1_CURRENT    = 11.4e-3
-RC1_CURRENT   = 12e-3
-Q2B_CURRENT   = 14e-3
+# Operating point at fast_hot and 2.625 V, from the scratch op run of the
+# schematic of 2026-12-23. The VBIAS source and its bleed are taken at the
+# bleed's 1.25 mA with VBIAS at 0.62 V (fast_cold), above the source's 0.9 mA.
+SUPPLY_CURRENT = 18.2e-3
+HEADER_CURRENT = 18.2e-3
+Q1_CURRENT     = 3.47e-3
+RC1_CURRENT    = 3.65e-3
+Q2B_CURRENT    = 11.97e-3
+RE2_CURRENT    = 13.4e-3
+VBIAS_CURRENT  = 1.25e-3
+# VCCA trunk of the bias block (the VBIAS source, Rx and the mirror) and
+# the block's own return, which stays below about 2.5 mA
+TRUNK_CURRENT  = 1.4e-3
+BIAS_RETURN    = 2.5e-3
+# Rref's reference current (Qref, Qm and Qx) and Qout's sense current
+RREF_CURRENT   = 0.32e-3
+SENSE_CURRENT  = 20e-6
 
-# Kit current-density limits (process specification, current density rules)
-VIA1_LIMIT    = 0.4e-3
-METAL1_LIMIT  = 1e-3
-METAL2_LIMIT  = 2e-3
+# Kit current-density limits (process specification, current density rules).
+# Beyond Via1, Metal1, Metal2 and TopMetal1 the figures are those of
+# $PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf, rev. 1.2,
+# section 2.15, at 105 C for 11 years.
+METAL_LIMITS = {"Metal1": 1e-3, "Metal2": 2e-3, "Metal3": 2e-3, "Metal4": 2e-3, "Metal5": 2e-3,
+                "TopMetal1": 15e-3, "TopMetal2": 16e-3}
+CUT_LIMITS   = {"Via1": 0.4e-3, "Via2": 0.4e-3, "Via3": 0.4e-3, "Via4": 0.4e-3,
+                "TopVia1": 1.4e-3, "TopVia2": 10e-3}
+# Metal1 lines of 0.16 to 0.36 um are rated by the line, not by the width
+NARROW_METAL1 = 0.36
+NARROW_LIMIT  = 0.36e-3
 
 WIRES = [
     # figure        printed as
     ("in_wire",     "IN, pin to Q1 base"),
     ("b2_wire",     "b2, Rf1 to R2a"),
     ("out_wire",    "OUT, Q2b collector to pin"),
-    ("rf2_wire",    "OUT, Rf2 to Q2b collector"),
+    ("rf2_wire",    "OUT, Rf2 to the OUT line"),
     ("e2_strap",    "e2, Q2b emitter to Re2"),
     ("e2_wire",     "e2 sense, Re2 top to edge pin"),
     ("kelvin_wire", "Kelvin ground, Re2 ground to pin"),
     ("n1_wire",     "n1, Q1d to Q2a base"),
+    ("n1s_wire",    "n1s, Rsn to edge pin"),
     ("pd_wire",     "PD, edge pin to the n1 clamp"),
 ]
 
 
-def current_checks(figures):
-    """(strap, current, Via1 cuts or None, {metal: width}) of every high-current strap."""
-    q1_cuts = figures["q1_collector_cuts"]
-    n1_metal1, n1_metal2 = figures["n1_strap"]
+def stack_cuts(box, top="TopMetal1"):
+    """Via1 and topmost cuts of a via stack from Metal1 over a box."""
+    level = METALS.index(top) - 1
+    return {"Via1": via_count(box), VIAS[level][0]: via_count(box, level)}
+
+
+def current_checks(amp, bias):
+    """(strap, current, {cut: count}, {metal: width}) of every high-current
+    strap of both blocks; a width under NARROW_METAL1 of Metal1 is one line."""
+    n1_metal1, n1_metal2 = amp["n1_strap"]
+    header = bias["header"]
+    finger = HEADER_CURRENT / header["drains"] * header["finger"]
+    source_fingers, source_cuts = bias["source"]["d"]
     return [
-        ("Q1 collector to Q1d",   Q1_CURRENT,  q1_cuts, {"Metal2": figures["q1_collector_strap"]}),
-        ("Q1 emitter to Re1",     Q1_CURRENT,  figures["q1_emitter_cuts"], {}),
-        ("n1, Rc1 to Q1d",        RC1_CURRENT, None, {"Metal1": n1_metal1, "Metal2": n1_metal2}),
-        ("Rc1 to VCCA",           RC1_CURRENT, figures["rc1_riser_cuts"], {}),
-        ("Q2b emitter to Re2",    Q2B_CURRENT, figures["e2_pad_cuts"], {"Metal2": figures["e2_strap"][1]}),
-        ("Re2 to the ground rail", Q2B_CURRENT, figures["re2_ground_cuts"], {}),
-        ("Q2b collector to Rcc",  Q2B_CURRENT, figures["out_pad_cuts"], {"Metal1": figures["out_pad"]}),
-        ("Rcc to VCCA",           Q2B_CURRENT, figures["rcc_riser_cuts"], {}),
+        ("Q1 collector to Q1d",    Q1_CURRENT,  {"Via1": amp["q1_collector_cuts"]},
+         {"Metal2": amp["q1_collector_strap"]}),
+        ("Q1 emitter to Re1",      Q1_CURRENT,  {"Via1": amp["q1_emitter_cuts"]}, {}),
+        ("n1, Rc1 to Q1d",         RC1_CURRENT, {}, {"Metal1": n1_metal1, "Metal2": n1_metal2}),
+        ("Rc1 to VCCA",            RC1_CURRENT, stack_cuts(amp["rc1_riser"]),
+         {"TopMetal1": amp["rc1_riser"].width()}),
+        ("Q2b emitter to Re2",     RE2_CURRENT, {"Via1": amp["e2_pad_cuts"]}, {"Metal2": amp["e2_strap"][1]}),
+        ("Re2 to the ground rail", RE2_CURRENT, stack_cuts(amp["re2_ground"]), {}),
+        ("Q2b collector to Rcc",   Q2B_CURRENT, {"Via1": amp["out_pad_cuts"]}, {"Metal1": amp["out_pad"]}),
+        ("Rcc to VCCA",            Q2B_CURRENT, stack_cuts(amp["rcc_riser"]),
+         {"TopMetal1": amp["rcc_riser"].width()}),
+        ("VCCA rail, amplifier",   SUPPLY_CURRENT, {}, {"TopMetal1": amp["vcca_rail"]}),
+        ("Ground rail, amplifier", SUPPLY_CURRENT, {}, {"TopMetal1": amp["ground_rail"]}),
+        ("VCCA bar, bias block",   SUPPLY_CURRENT, {}, {"TopMetal1": bias["vcca_bar"]}),
+        ("Header VCC rail",        HEADER_CURRENT, {}, {"TopMetal1": bias["vcc_rail"]}),
+        ("Header VCCA rail",       HEADER_CURRENT, {}, {"TopMetal1": bias["vcca_rail"]}),
+        ("Header drain bands",     HEADER_CURRENT, {"Via1": header["drain_cuts"]},
+         {"TopMetal1": header["drain_band"]}),
+        ("Header drain finger",    finger,      {}, {"Metal1": 0.16}),
+        ("VBIAS source finger",    VBIAS_CURRENT / source_fingers, {"Via1": 1}, {"Metal1": 0.16}),
+        ("VBIAS source bars",      VBIAS_CURRENT, {"Via2": source_cuts},
+         {"Metal2": WIDE_STUB, "Metal3": bias["vbias_trunk"]}),
+        ("VBIAS bleed taps",       VBIAS_CURRENT, {"Via1": bias["bleed_cuts"]}, {"Metal2": WIDE_STUB}),
+        ("VCCA trunk, bias block", TRUNK_CURRENT, {"TopVia1": bias["vcca_cuts"]},
+         {"Metal3": bias["vcca_trunk"]}),
+        ("Ground trunk, bias block", BIAS_RETURN, {"TopVia1": bias["ground_cuts"]},
+         {"Metal3": bias["ground_trunk"]}),
     ]
 
 
-def check_currents(figures):
-    """Print the current a cut and a micrometre of each strap; raise where one is over the kit's limit."""
-    limits = {"Metal1": METAL1_LIMIT, "Metal2": METAL2_LIMIT}
+def check_currents(amp, bias):
+    """Print the current a cut and a micrometre of each strap beside the
+    kit's limit; raise where one is over."""
     over = []
-    for name, amperes, count, widths in current_checks(figures):
+    for name, amperes, counts, widths in current_checks(amp, bias):
         parts = []
-        if count is not None:
-            parts.append("%d Via1 cuts, %.2f mA a cut" % (count, amperes / count * 1e3))
-            if amperes / count > VIA1_LIMIT:
+        for via, count in counts.items():
+            parts.append("%s %d, %.3f mA a cut (%g)" % (via, count, amperes / count * 1e3, CUT_LIMITS[via] * 1e3))
+            if amperes / count > CUT_LIMITS[via]:
                 over.append(name)
         for metal, width in widths.items():
-            parts.append("%s %.1f um, %.2f mA/um" % (metal, width, amperes / width * 1e3))
-            if amperes / width > limits[metal]:
+            if metal == "Metal1" and width <= NARROW_METAL1:
+                parts.append("%s %.2f um line, %.3f mA (%g)" % (metal, width, amperes * 1e3, NARROW_LIMIT * 1e3))
+                if amperes > NARROW_LIMIT:
+                    over.append(name)
+                continue
+            parts.append("%s %.1f um, %.2f mA/um (%g)" % (metal, width, amperes / width * 1e3,
+                                                           METAL_LIMITS[metal] * 1e3))
+            if amperes / width > METAL_LIMITS[metal]:
                 over.append(name)
-        report_line("%-34s %4.1f mA: %s" % (name, amperes * 1e3, "; ".join(parts)))
+        report_line("%-26s %6.3f mA: %s" % (name, amperes * 1e3, "; ".join(parts)))
     if over:
         raise RuntimeError("over the kit's current density: %s" % ", ".join(over))
-
 
 def main():
     """Draw both blocks and the top cell into GDS_DIR and print the drawn figures."""
@@ -1561,14 +1819,18 @@ def main():
         report_line("%-34s %6.1f mohm, %.3f mV at %g mA" % (text, ohms * 1e3, ohms * amperes * 1e3, amperes * 1e3))
     report_line("%-34s %.2f x %.2f um MIM, top plate %.2f x %.2f um"
                 % (("Cpk",) + figures["cpk_mim"] + figures["cpk"]))
-    check_currents(figures)
+    # The decoupling carries no DC, so its straps are judged by resistance
+    for name, strap_ohms, ground_ohms, cut_count in figures["plates"]:
+        report_line("%-34s %4.1f mohm to VCCA, %4.1f mohm to ground on %d TopVia1 cuts"
+                    % (name + " straps", strap_ohms * 1e3, ground_ohms * 1e3, cut_count))
 
-    bias = draw_bias(layout)
+    bias, bias_figures = draw_bias(layout)
     write_gds(layout, bias, GDS_DIR / "sorfeed_bias.gds")
     report_line("%-34s %.1f x %.1f um, %.0f um2" % (("sorfeed_bias",) + area(bias)))
     top = draw_top(layout, amp, bias, figures["edge_x"])
     write_gds(layout, top, GDS_DIR / "sorfeed.gds")
     report_line("%-34s %.1f x %.1f um, %.0f um2" % (("sorfeed",) + area(top)))
+    check_currents(figures, bias_figures)
 
 
 if __name__ == "__main__":
