@@ -317,12 +317,14 @@ Figures of the fix are from ``signoff run signoff/sorfeed.toml`` of
        S11 there is -10.7 dB.
      - row overload_recovery; rows s21_1ghz and s11_max.
    * - C3
-     - The header loop of the next step cannot regulate at 2.375 V unless
-       it keeps 0.15 V across the header.
+     - The header loop cannot regulate at 2.375 V unless it keeps 0.15 V
+       across the header.
      - serious
-     - Belongs to the regulated analog supply, not built here.
-     - none yet; the rows q1_current and supply_rejection are not yet
-       written.
+     - The header holds VCCA at n1 plus IREF/2 x Rx, at most 2.21 V at
+       slow_cold, so 0.16 V is left across it at 2.375 V. Q1 runs at
+       3.40 to 3.55 mA at every corner and supply.
+     - rows q1_current and supply_rejection; op bench prints header_drop_v
+       at both supply ends.
    * - C4
      - Option B's current source as one PMOS would put 190 to 405 fF on IN.
      - serious
@@ -332,5 +334,86 @@ Figures of the fix are from ``signoff run signoff/sorfeed.toml`` of
      - The power budget of the next step left out option B's Rf1 current.
      - moderate
      - Option A adds no supply current to Rf1; the VBIAS drive takes 0.2 to
-       2 mA. Power is 55.6 mW at tt.
-     - row power; op bench at every corner.
+       2 mA. With the regulated supply the power is
+       45.7 mW at tt and 47.8 mW at fast_hot and 2.625 V.
+     - rows power, power_budget_typical (47 mW) and power_budget_fast_hot
+       (50 mW); op bench at every corner.
+
+The drawn amplifier was then read in its package and against the
+discriminator that follows it. Cases P1 to P7 come from that reading of
+the extraction of the DC-coupled amplifier, and P8 from its bench. The
+figures of the fix are from schematic runs of 2026-12-23 unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With 0.5 nH in VCC and 0.25 nH in GND the least mu was 0.19 (tt)
+       and 0.08 (fast_cold), with 0.25 and 0.1 nH -0.27; the chip had no
+       decoupling.
+     - serious
+     - 20 pF of cap_cmim on VCCA in four plates beside the Rc1 and Rcc
+       risers, the regulator designed with it as its load. The figures
+       were made on a bench whose GND lead carried no current (P8). With
+       the ground really on its lead, OUT's 50 ohm load on board ground
+       makes the amplifier oscillate near 15 to 22 GHz; with the load on
+       the chip's ground, as in the channel, the least mu is 1.35 or more.
+     - package bench, rows mu_package (pending, analysis in the design
+       faults, entry 42) and mu_package_channel.
+   * - P2
+     - Q2b's Vce was 1.57 V through the 200 uA pulse and 1.84 V through
+       the 2 mA pulse, Q2a 1.94 V, at fast_cold and 2.625 V; the locked
+       row sees rest only.
+     - serious
+     - VCCA regulated and Rcc re-centred: OUT sits 0.34 V or more above
+       Q2b's Vbe, and the largest Vce through the 200 uA pulse is 1.37 V.
+       Through the 2 mA pulse Q2b still reaches 1.56 to 1.65 V.
+     - rows vce_pulse and out_level; overload bench prints vce_2ma_v;
+       open item channel:vce_through_2ma_pulse.
+   * - P3
+     - Supply power was 55.6 mW at tt and 71.9 mW at fast_hot and
+       2.625 V, because Q1 followed the voltage left across Rc1.
+     - moderate
+     - Q1 at a fixed 3.46 mA, Rf2 raised to 3 kohm.
+     - rows power_budget_typical and power_budget_fast_hot.
+   * - P4
+     - With the photodiode at IN, VCC ripple reached OUT at -14.1 dB
+       (fast_cold) to -18.0 dB (slow_hot), worst at 1 MHz.
+     - serious
+     - The regulator holds VCCA against VCC below its 1.2 to 5 MHz
+       crossing, and the header is a current source above it.
+     - supply bench, row supply_rejection (-22 dB or better).
+   * - P5
+     - vbc_max at 0.59 V: the helper, the sense pair, Q2a and Q1d.
+     - moderate
+     - NMOS helper from VCC, wider cascodes gated from VCCA, a W/L 16
+       mirror, a 24-finger VBIAS source and Rd2a of 50 ohm bring every
+       HBT but Q1d to -0.1 V or below; Q1d is a diode and sits at 0 V.
+     - row vbc_max (pending, out of reach for Q1d by construction).
+   * - P6
+     - startup_vce at 1.73 V through the supply ramp.
+     - moderate
+     - The regulated VCCA lowers it to about 1.6 V. Q2b carries little
+       current while VCCA passes two Vbe, so any slow ramp crosses 1.5 V.
+     - row startup_vce (pending, design faults entry 43).
+   * - P7
+     - The VBIAS source carried about 12 mA/um in one finger of Metal1.
+     - moderate
+     - 24 fingers on 1 um Metal2 taps, and the layout script fails its run
+       when a strap exceeds the kit's current densities.
+     - layout script's current table at the fast_hot operating point.
+   * - P8
+     - ngspice takes a node named gnd as the global ground, also as a
+       subcircuit's pin, so a package bench that joins the DUT's gnd to a
+       chip ground behind a bond wire moves no ground.
+     - serious
+     - The package bench renames gnd in its copy of the netlist and fails
+       unless the GND lead returns the supply current within 1 %.
+     - package bench; its tests run the two-resistor deck that shows the
+       trap.
