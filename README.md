@@ -8,8 +8,11 @@ drives a resistive-Darlington output stage with local shunt feedback (Rf2)
 and series feedback (Re2), and a global shunt-series loop through Rf1 and Re2,
 DC-coupled from the base of Q2b, sets the input match. A servo in the bias
 block holds the output-stage current at IREF x Rref / Re2 over every
-corner. Both blocks are drawn by one klayout.db script and signed off on
-their extraction.
+corner. The PD header is the pass device of a supply regulator that holds
+VCCA at n1 plus IREF/2 x Rx, so Q1 runs at a fixed current, OUT sits at a
+fixed level and VCC ripple is kept off OUT; 20 pF on VCCA is its load.
+Both blocks are drawn by one klayout.db script and signed off on their
+extraction.
 
 ## 1. Block diagram
 
@@ -17,17 +20,17 @@ The top level holds two blocks that abut on a common edge. Names in
 capitals are ports.
 
 ```
- VCC --[PD header]-- VCCA --+-------------+--------------+
-                            |             |              |
-                           Rc1          Rd2a            Rcc
-                            |             |              |
-                 n1 --------+------- Q2a(b,c)           OUT
-                  |  \                Q2a(e) = b2 --R2a-- e2
-                 Q1d  +--Rf2-------------------------+   |
-                  |                   Q2b(b) = b2    |   |
-   IN --+---- Q1(b) Q1(c)             Q2b(c) = OUT --+---+
-        |     Q1(e) = e1              Q2b(e) = e2 --Re2-- GND
-        |     Re1 || Cpk
+ VCC --[header]-- VCCA --+------------+-----------------+-----+
+         ^ hg            |            |                 |     = 20 pF
+         |              Rc1         Rd2a               Rcc    |
+  error amp, holds       |            |                 |    GND
+  VCCA - n1 at IREF/2    n1 ------- Q2a(b,c)           OUT
+  x Rx <-- n1s (Rsn)     |  \        Q2a(e) = b2 --R2a-- e2
+                        Q1d  +--Rf2-------------------+   |
+                         |           Q2b(b) = b2      |   |
+   IN --+----------- Q1(b) Q1(c)     Q2b(c) = OUT ----+---+
+        |            Q1(e) = e1      Q2b(e) = e2 --Re2-- GND
+        |            Re1 || Cpk
         +--Rf1-- b2                   (global shunt-series loop, DC-coupled)
         +--RB-- VBIAS <-- servo (senses e2 against IREF x Rref) <-- IREF, PD
         +--ESD diodes to VCC and GND (also on IREF and PD)
