@@ -793,8 +793,10 @@ def draw_amp(layout, netlist=None, edge=None):
     e2_bottom, e2_top = rail_span("e2")
     e2_y = EDGE_PINS["e2"][1]
     e2_width = e2_top - e2_bottom
-    e2_points = [(e2_pad.right - e2_width / 2.0, e2_pad.center().y), (e2_pad.right + 4.0, e2_pad.center().y),
-                 (e2_pad.right + 4.0, e2_y), (inner, e2_y)]
+    # e2 rises clear of the wider Q2b
+    e2_jog = max(e2_pad.right + 4.0, q2b.bbox.right + 2.0)
+    e2_points = [(e2_pad.right - e2_width / 2.0, e2_pad.center().y), (e2_jog, e2_pad.center().y),
+                 (e2_jog, e2_y), (inner, e2_y)]
     wire(cell, "Metal4", e2_points, e2_width)
     figures["e2_wire"] = (wire_length(e2_points, e2_width), e2_width, "Metal4")
 
@@ -805,8 +807,11 @@ def draw_amp(layout, netlist=None, edge=None):
                          out_pad.top - 0.4, "out")
     pad(cell, "Metal1", rcc.on("out"), out_pad.bottom, rcc.on("out").top)
     figures["rcc_riser"] = vcca_riser(cell, rcc.on("vcca"), vcca_bottom, blocked)
-    figures["out_stack"] = via_stack(cell, out_pad, "Metal1", "TopMetal2")
-    figures["out_pad_cuts"] = via_count(out_pad)
+    # The stack up to the OUT line spans Rcc's end, not the whole collector
+    # pad: over the pad of the 12-emitter Q2b it put 3.7 fF more on OUT.
+    out_foot = dbox(rcc.on("out").left, out_pad.bottom, rcc.on("out").right, out_pad.top)
+    figures["out_stack"] = via_stack(cell, out_foot, "Metal1", "TopMetal2")
+    figures["out_pad_cuts"] = via_count(out_foot)
     out_x = out_pad.center().x - OUT_WIDTH / 2.0
     out_stack = dbox(out_x, out_pad.bottom, out_x + OUT_WIDTH, out_pad.top)
     top_y = vcc_top + 2.0
@@ -860,17 +865,16 @@ def draw_amp(layout, netlist=None, edge=None):
     via_stack(cell, link, "Metal1", "Metal3")
     sense_end = rsn.on("n1s")
     sense_stack = pad(cell, "Metal1", sense_end, sense_end.top - 1.0, sense_end.top)
-    # n1s passes under b2 in Metal4 and over VBIAS in Metal5
-    via_stack(cell, sense_stack, "Metal1", "Metal4")
+    # Rsn ends above the b2, PD and VBIAS lines, so n1s climbs straight to Metal5
+    if sense_stack.bottom < rail_span("vbias")[1] + 1.0:
+        raise RuntimeError("Rsn ends under the VBIAS line")
+    via_stack(cell, sense_stack, "Metal1", "Metal5")
     n1s_y = EDGE_PINS["n1s"][1]
     n1s_width = EDGE_PINS["n1s"][3]
     x_sense = sense_stack.center().x
-    hop = via_pad(cell, x_sense, B2_Y + 3.0, "Metal4", "Metal5", n1s_width)
-    wire(cell, "Metal4", [(x_sense, sense_stack.bottom + n1s_width / 2.0), (x_sense, hop.center().y)], n1s_width)
-    n1s_points = [(x_sense, hop.center().y), (x_sense, n1s_y), (inner, n1s_y)]
+    n1s_points = [(x_sense, sense_stack.center().y), (x_sense, n1s_y), (inner, n1s_y)]
     wire(cell, "Metal5", n1s_points, n1s_width)
-    figures["n1s_wire"] = (wire_length(n1s_points, n1s_width) + hop.center().y - sense_stack.bottom,
-                           n1s_width, "Metal4 and Metal5")
+    figures["n1s_wire"] = (wire_length(n1s_points, n1s_width), n1s_width, "Metal5")
 
     # ---- n1 clamp under Q2a, gate from PD ----------------------------------
     clamp = place(cell, dev["xcln"], q2a_x + 0.5, band + 1.5)
@@ -914,7 +918,7 @@ def draw_amp(layout, netlist=None, edge=None):
     figures["b2_wire"] = (wire_length(b2_points, 2.0) + B2_Y - b2_landing.bottom, 2.0, "Metal5 and Metal4")
 
     # ---- Decoupling beside the Rcc riser, over the Kelvin line -------------
-    x = max(tap.right, e2_pad.right + 4.0 + e2_width / 2.0) + PLATE_GAP
+    x = max(tap.right, e2_jog + e2_width / 2.0) + PLATE_GAP
     for name in near_rcc:
         plate = decoupling(cell, dev[name], x, kelvin_top + 2.0, rail_stack, vcca_bottom, figures)
         x = plate.bbox.right + PLATE_GAP
@@ -965,6 +969,8 @@ HEADER       = 236.0
 HEADER_TOP   = 192.5
 TOP          = 212.0
 REGULATOR    = -92.0
+HBT_ROW      = 112.5
+LINE_BUS     = 108.8
 
 # x is last, because its TopMetal2 pad is wider than the trunk pitch allows
 TRUNK_ORDER  = ["vbias", "gnd", "iref", "pd", "line", "sc", "vcca", "vcc", "rc", "oc", "mc", "xc",
@@ -1301,6 +1307,24 @@ def draw_bias(layout):
     if last_tie.bbox.top > -1.0:
         raise RuntimeError("the regulator reaches the servo rows")
 
+    # ---- n1s filter beside the error amplifier -----------------------------
+    # Csn stands east of the 60 um substrate ties, above the Rx strips and
+    # beside the error amplifier; its top plate goes to the n1s trunk, its
+    # bottom plate to the ground trunk.
+    csn = place(cell, dev["xcsn"], COLUMN + 62.0, chain[-1].bbox.top + 3.0)
+    if csn.bbox.top > 0.0:
+        raise RuntimeError("Csn reaches the resistor rows")
+    plate = csn.box("top")
+    y_n1s = plate.center().y
+    n1s_pad = via_pad(cell, trunks.x["n1s"], y_n1s, "Metal3", "TopMetal1")
+    draw(cell, "TopMetal1", n1s_pad.left, y_n1s - 1.0, plate.left + 1.0, y_n1s + 1.0)
+    trunks.reach("n1s", y_n1s)
+    ground_plate = csn.box("bottom")
+    y_ground = ground_plate.bottom + 3.0
+    ground_pad = via_pad(cell, trunks.x["gnd"], y_ground, "Metal3", "Metal5", 0.6)
+    draw(cell, "Metal5", ground_pad.left, y_ground - 0.6, ground_plate.left + 1.0, y_ground + 0.6)
+    trunks.reach("gnd", y_ground)
+
     # ---- Substrate ties ----------------------------------------------------
     for y in (1.0, 39.5, 63.5, 143.5):
         tie_to("gnd", "ptap1", COLUMN, y, 60.0, 1.0)
@@ -1324,10 +1348,16 @@ def draw_bias(layout):
         y = device.bbox.top + 2.2
 
     # ---- Rref strips, Kelvin return from the last --------------------------
+    # The strips hang so that the tallest emitter resistor standing on them
+    # ends 2.5 um under the line bus.
+    tallest = max(dev_size(layout, dev[name])[1] for name in ("xrsr", "xrsm", "xrsx"))
+    strip_y = LINE_BUS - 2.5 - tallest - 0.6 - dev_size(layout, dev["xrref1"])[1]
+    if strip_y < 65.5:
+        raise RuntimeError("the Rref strips reach the substrate tie")
     strips = []
     x = COLUMN
     for index in range(6, 0, -1):
-        strips.append(place(cell, dev["xrref%d" % index], x, 76.0))
+        strips.append(place(cell, dev["xrref%d" % index], x, strip_y))
         x = strips[-1].bbox.right + 0.8
     # the chain alternates between the low and the high ends
     for index, (left, right) in enumerate(zip(strips[:-1], strips[1:])):
@@ -1346,9 +1376,9 @@ def draw_bias(layout):
     row_hbt = {}
     x = COLUMN
     for name in ["xqref", "xqm", "xqx", "xqout"]:
-        row_hbt[name] = place(cell, dev[name], x, 112.5)
+        row_hbt[name] = place(cell, dev[name], x, HBT_ROW)
         x = row_hbt[name].bbox.right + 1.5
-    y_line = 108.8
+    y_line = LINE_BUS
     collector_y = 121.4
     line_east = COLUMN
     for device in row_hbt.values():
