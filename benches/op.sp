@@ -54,19 +54,29 @@ cppd   pd    0     30f
 + v(xa.xamp.q1c) v(ina) v(xa.xamp.e1) @q.xa.xamp.xq1.qnpn13g2[ie] v(xa.xamp.n1)
 + @q.xa.xamp.xq1d.qnpn13g2[ie] v(xa.xamp.q2ac) v(xa.xamp.b2) @q.xa.xamp.xq2a.qnpn13g2[ie] v(outa)
 + v(xa.e2) @q.xa.xamp.xq2b.qnpn13g2[ie] v(xa.xbias.rc) v(xa.xbias.line) v(xa.xbias.sr)
-+ @q.xa.xbias.xqref.qnpn13g2[ie] v(xa.xbias.oc) v(xa.xbias.se) @q.xa.xbias.xqout.qnpn13g2[ie]
-+ v(xa.xbias.mc) v(xa.xbias.sm) @q.xa.xbias.xqm.qnpn13g2[ie] v(xa.xbias.xc) v(xa.xbias.sx)
-+ @q.xa.xbias.xqx.qnpn13g2[ie] v(xb.xamp.q1c) v(inb) v(xb.xamp.e1) @q.xb.xamp.xq1.qnpn13g2[ie]
-+ v(xb.xamp.n1) @q.xb.xamp.xq1d.qnpn13g2[ie] v(xb.xamp.q2ac) v(xb.xamp.b2)
-+ @q.xb.xamp.xq2a.qnpn13g2[ie] v(outb) v(xb.e2) @q.xb.xamp.xq2b.qnpn13g2[ie] v(xb.xbias.rc)
-+ v(xb.xbias.line) v(xb.xbias.sr) @q.xb.xbias.xqref.qnpn13g2[ie] v(xb.xbias.oc) v(xb.xbias.se)
-+ @q.xb.xbias.xqout.qnpn13g2[ie] v(xb.xbias.mc) v(xb.xbias.sm) @q.xb.xbias.xqm.qnpn13g2[ie]
-+ v(xb.xbias.xc) v(xb.xbias.sx) @q.xb.xbias.xqx.qnpn13g2[ie] v(xc.xamp.q1c) v(inc) v(xc.xamp.e1)
-+ @q.xc.xamp.xq1.qnpn13g2[ie] v(xc.xamp.n1) @q.xc.xamp.xq1d.qnpn13g2[ie] v(xc.xamp.q2ac)
-+ v(xc.xamp.b2) @q.xc.xamp.xq2a.qnpn13g2[ie] v(outc) v(xc.e2) @q.xc.xamp.xq2b.qnpn13g2[ie]
-+ v(xc.xbias.rc) v(xc.xbias.line) v(xc.xbias.sr) @q.xc.xbias.xqref.qnpn13g2[ie] v(xc.xbias.oc)
-+ v(xc.xbias.se) @q.xc.xbias.xqout.qnpn13g2[ie] v(xc.xbias.mc) v(xc.xbias.sm)
-+ @q.xc.xbias.xqm.qnpn13g2[ie] v(xc.xbias.xc) v(xc.xbias.sx) @q.xc.xbias.xqx.qnpn13g2[ie]
++ @q.xa.xbias.xqref.qnpn13g2[ie] v(xa.xbias.oc) v(xa.xbias.se) @q.xa.xbias.xqout1.qnpn13g2[ie]
++ @q.xa.xbias.xqout2.qnpn13g2[ie] @q.xa.xbias.xqout3.qnpn13g2[ie] @q.xa.xbias.xqout4.qnpn13g2[ie]
++ v(xa.xbias.mc) v(xa.xbias.sm) @q.xa.xbias.xqm1.qnpn13g2[ie] @q.xa.xbias.xqm2.qnpn13g2[ie]
++ @q.xa.xbias.xqm3.qnpn13g2[ie] @q.xa.xbias.xqm4.qnpn13g2[ie] v(xa.xbias.xc) v(xa.xbias.sx)
++ @q.xa.xbias.xqx1.qnpn13g2[ie] @q.xa.xbias.xqx2.qnpn13g2[ie] @q.xa.xbias.xqx3.qnpn13g2[ie]
++ @q.xa.xbias.xqx4.qnpn13g2[ie] @q.xa.xbias.xqx5.qnpn13g2[ie] v(xb.xamp.q1c) v(inb) v(xb.xamp.e1)
++ @q.xb.xamp.xq1.qnpn13g2[ie] v(xb.xamp.n1) @q.xb.xamp.xq1d.qnpn13g2[ie] v(xb.xamp.q2ac)
++ v(xb.xamp.b2) @q.xb.xamp.xq2a.qnpn13g2[ie] v(outb) v(xb.e2) @q.xb.xamp.xq2b.qnpn13g2[ie]
++ v(xb.xbias.rc) v(xb.xbias.line) v(xb.xbias.sr) @q.xb.xbias.xqref.qnpn13g2[ie] v(xb.xbias.oc)
++ v(xb.xbias.se) @q.xb.xbias.xqout1.qnpn13g2[ie] @q.xb.xbias.xqout2.qnpn13g2[ie]
++ @q.xb.xbias.xqout3.qnpn13g2[ie] @q.xb.xbias.xqout4.qnpn13g2[ie] v(xb.xbias.mc) v(xb.xbias.sm)
++ @q.xb.xbias.xqm1.qnpn13g2[ie] @q.xb.xbias.xqm2.qnpn13g2[ie] @q.xb.xbias.xqm3.qnpn13g2[ie]
++ @q.xb.xbias.xqm4.qnpn13g2[ie] v(xb.xbias.xc) v(xb.xbias.sx) @q.xb.xbias.xqx1.qnpn13g2[ie]
++ @q.xb.xbias.xqx2.qnpn13g2[ie] @q.xb.xbias.xqx3.qnpn13g2[ie] @q.xb.xbias.xqx4.qnpn13g2[ie]
++ @q.xb.xbias.xqx5.qnpn13g2[ie] v(xc.xamp.q1c) v(inc) v(xc.xamp.e1) @q.xc.xamp.xq1.qnpn13g2[ie]
++ v(xc.xamp.n1) @q.xc.xamp.xq1d.qnpn13g2[ie] v(xc.xamp.q2ac) v(xc.xamp.b2)
++ @q.xc.xamp.xq2a.qnpn13g2[ie] v(outc) v(xc.e2) @q.xc.xamp.xq2b.qnpn13g2[ie] v(xc.xbias.rc)
++ v(xc.xbias.line) v(xc.xbias.sr) @q.xc.xbias.xqref.qnpn13g2[ie] v(xc.xbias.oc) v(xc.xbias.se)
++ @q.xc.xbias.xqout1.qnpn13g2[ie] @q.xc.xbias.xqout2.qnpn13g2[ie] @q.xc.xbias.xqout3.qnpn13g2[ie]
++ @q.xc.xbias.xqout4.qnpn13g2[ie] v(xc.xbias.mc) v(xc.xbias.sm) @q.xc.xbias.xqm1.qnpn13g2[ie]
++ @q.xc.xbias.xqm2.qnpn13g2[ie] @q.xc.xbias.xqm3.qnpn13g2[ie] @q.xc.xbias.xqm4.qnpn13g2[ie]
++ v(xc.xbias.xc) v(xc.xbias.sx) @q.xc.xbias.xqx1.qnpn13g2[ie] @q.xc.xbias.xqx2.qnpn13g2[ie]
++ @q.xc.xbias.xqx3.qnpn13g2[ie] @q.xc.xbias.xqx4.qnpn13g2[ie] @q.xc.xbias.xqx5.qnpn13g2[ie]
 + @q.xa.xamp.xq1.qnpn13g2[ic]
 
 .control

@@ -31,8 +31,12 @@ cppd   pd    0     30f
 + v(xa.xamp.q1c) v(xa.xamp.e1) @q.xa.xamp.xq1.qnpn13g2[ie] v(xa.xamp.n1)
 + @q.xa.xamp.xq1d.qnpn13g2[ie] v(xa.xamp.q2ac) v(xa.xamp.b2) @q.xa.xamp.xq2a.qnpn13g2[ie] v(outa)
 + v(xa.e2) @q.xa.xamp.xq2b.qnpn13g2[ie] v(xa.xbias.rc) v(xa.xbias.sr) @q.xa.xbias.xqref.qnpn13g2[ie]
-+ v(xa.xbias.oc) v(xa.xbias.se) @q.xa.xbias.xqout.qnpn13g2[ie] v(xa.xbias.mc) v(xa.xbias.sm)
-+ @q.xa.xbias.xqm.qnpn13g2[ie] v(xa.xbias.xc) v(xa.xbias.sx) @q.xa.xbias.xqx.qnpn13g2[ie]
++ v(xa.xbias.oc) v(xa.xbias.se) @q.xa.xbias.xqout1.qnpn13g2[ie] @q.xa.xbias.xqout2.qnpn13g2[ie]
++ @q.xa.xbias.xqout3.qnpn13g2[ie] @q.xa.xbias.xqout4.qnpn13g2[ie] v(xa.xbias.mc) v(xa.xbias.sm)
++ @q.xa.xbias.xqm1.qnpn13g2[ie] @q.xa.xbias.xqm2.qnpn13g2[ie] @q.xa.xbias.xqm3.qnpn13g2[ie]
++ @q.xa.xbias.xqm4.qnpn13g2[ie] v(xa.xbias.xc) v(xa.xbias.sx) @q.xa.xbias.xqx1.qnpn13g2[ie]
++ @q.xa.xbias.xqx2.qnpn13g2[ie] @q.xa.xbias.xqx3.qnpn13g2[ie] @q.xa.xbias.xqx4.qnpn13g2[ie]
++ @q.xa.xbias.xqx5.qnpn13g2[ie]
 
 .control
 set num_threads=1

@@ -21,10 +21,6 @@ xcpk  e1   gnd  cap_cmim  w=45u  l=45u
 * coefficient: 0.22 V at fast_cold to 0.40 V at slow_hot, which keeps the
 * first stage's gain (drop over kT/q) nearly flat over temperature
 xrc1  vcca n1   gnd  rsil      w=4u   l=44.4u
-* Cn1, 20 fF, brings n1 to about 50 fF with its wiring. The local loop's
-* pole at n1 damps the bond-wire peak at the fast corners; below 40 fF
-* Vout/Ipd peaks by 1.6 dB at fast_cold, above 80 fF the pulse overshoots.
-xcn1  n1   gnd  cap_cmim  w=3.6u  l=3.6u
 * n1 sense of the supply regulator, 40 kohm into 5 pF at the error
 * amplifier. The 200 ns filter keeps n1's 0.6 V dip during an overload out
 * of the regulator, which without it held VCCA 2.5 mV low for 50 ns.
@@ -43,10 +39,9 @@ xr2a  b2   e2   gnd  rppd      w=2u   l=5u
 * recovery from an overload, which cuts it off and cools it: with Nx 8 the
 * output stayed 10 % of a 20 uA peak off its baseline for 4.7 ns.
 xq2b  out  b2   e2   gnd  npn13G2  Nx=12
-* 6.0 ohm in rsil, the material of the servo reference, so the output stage
-* current does not follow rsil's 3100 ppm/K. 80 mV at 13 mA leaves more of
-* the regulated headroom to Rc1 than the 0.1 V of a 7.4 ohm Re2.
-xre2  e2   gnd  gnd  rsil      w=20u  l=15.86u
+* 7.0 ohm in rsil, the material of the servo reference, so the output stage
+* current does not follow rsil's 3100 ppm/K; 93 mV at 13 mA
+xre2  e2   gnd  gnd  rsil      w=20u  l=18.71u
 
 * ---- Decoupling ------------------------------------------------------------
 * 20 pF on VCCA, the load of the supply regulator, in four plates beside the
@@ -57,12 +52,12 @@ xcd3  vcca gnd  cap_cmim  w=58u  l=58u
 xcd4  vcca gnd  cap_cmim  w=58u  l=58u
 
 * ---- Local and global feedback ---------------------------------------------
-* 3 kohm, local shunt feedback. It is DC-coupled, because a coupling
+* 1.5 kohm, local shunt feedback. It is DC-coupled, because a coupling
 * capacitor here stored the charge of an overload and held the output off
-* its baseline for 8 ns. Its 0.18 mA from n1 to OUT comes out of Rc1's
-* regulated current, and 700 ohm took 0.9 mA of it, with 1.6 dB of S21 at
-* slow_hot.
-xrf2  out  n1   gnd  rppd      w=2u   l=22.8u
+* its baseline for 8 ns. Its 0.4 mA from n1 to OUT comes out of Rc1's
+* regulated current. 3 kohm gave more gain and 11 % of pulse overshoot at
+* slow_hot on the extraction, 700 ohm took 0.9 mA and 1.6 dB of S21.
+xrf2  out  n1   gnd  rppd      w=2u   l=11.27u
 * 71 ohm collector load. OUT sits at VCCA less Rcc x 12 mA, 1.24 to 1.30 V
 * at every corner and supply, at least 0.34 V above Q2b's Vbe and with
 * Vce(Q2b) at most 1.39 V through the 200 uA pulse; w 12u for 13 mA

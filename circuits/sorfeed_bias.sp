@@ -14,15 +14,15 @@ xrs    iref  rc    gnd   rppd          w=1u    l=11.27u
 * a tenth of the sense pair's, so all three drop 0.1 V.
 xqref  rc    line  sr    gnd  npn13G2  Nx=10
 xrsr   sr    ref   gnd   rppd          w=10u   l=19u
-* Rref, 243 ohm in six equal rsil strips, so that Rref/Re2 holds over
+* Rref, 277 ohm in six equal rsil strips, so that Rref/Re2 holds over
 * process and temperature; 320 uA (Qref, Qm and Qx) puts 13 mA in Re2, of
 * which R2a brings 1.2 mA
-xrref1 ref   rr1   gnd   rsil          w=2u    l=10.3u
-xrref2 rr1   rr2   gnd   rsil          w=2u    l=10.3u
-xrref3 rr2   rr3   gnd   rsil          w=2u    l=10.3u
-xrref4 rr3   rr4   gnd   rsil          w=2u    l=10.3u
-xrref5 rr4   rr5   gnd   rsil          w=2u    l=10.3u
-xrref6 rr5   gnd   gnd   rsil          w=2u    l=10.3u
+xrref1 ref   rr1   gnd   rsil          w=2u    l=11.9u
+xrref2 rr1   rr2   gnd   rsil          w=2u    l=11.9u
+xrref3 rr2   rr3   gnd   rsil          w=2u    l=11.9u
+xrref4 rr3   rr4   gnd   rsil          w=2u    l=11.9u
+xrref5 rr4   rr5   gnd   rsil          w=2u    l=11.9u
+xrref6 rr5   gnd   gnd   rsil          w=2u    l=11.9u
 
 * ---- Beta helper -----------------------------------------------------------
 * An NMOS follower from VCC, so that the line comes up with IREF before
@@ -35,22 +35,32 @@ xrh    line  gnd   gnd   rppd          w=0.5u  l=105u
 xcpin  iref  gnd   cap_cmim            w=36.5u l=36.5u
 
 * ---- e2 sense and error node -----------------------------------------------
-* 20 uA, matched to Qm; its emitter sees e2 and compares it with ref. The
+* Qout and Qm each as four instances, which average the Vbe mismatch that
+* the kit draws once an instance whatever its emitter count; with one each,
+* Q2b spread with a sigma of 0.6 mA in the mismatch samples. Each side
+* carries about 27 uA. Qout's emitter sees e2 and compares it with ref. The
 * 5 kohm in each emitter and the filter on e2's side keep the 90 mV dip of e2
 * during an overload from pumping charge into the compensation, which left
 * a 2 mV output offset for microseconds with bare emitters.
-xqout  oc    line  se    gnd  npn13G2  Nx=1
+xqout1 oc    line  se    gnd  npn13G2  Nx=1
+xqout2 oc    line  se    gnd  npn13G2  Nx=1
+xqout3 oc    line  se    gnd  npn13G2  Nx=1
+xqout4 oc    line  se    gnd  npn13G2  Nx=1
 xrse   se    e2    gnd   rppd          w=1u    l=19u
 xcse   se    gnd   cap_cmim            w=36.5u l=36.5u
-xqm    mc    line  sm    gnd  npn13G2  Nx=1
+xqm1   mc    line  sm    gnd  npn13G2  Nx=1
+xqm2   mc    line  sm    gnd  npn13G2  Nx=1
+xqm3   mc    line  sm    gnd  npn13G2  Nx=1
+xqm4   mc    line  sm    gnd  npn13G2  Nx=1
 xrsm   sm    ref   gnd   rppd          w=1u    l=19u
 * Cascodes gated from VCCA; 40 um keeps their Vgs low enough that Qout and
 * Qm sit at Vbc of -0.19 V or lower
 xmco   sc    vcca  oc    gnd  sg13_hv_nmos  w=40u  l=0.5u  ng=4  as=6.8p  ad=6.8p  ps=47.36u pd=47.36u
 xmcm   x     vcca  mc    gnd  sg13_hv_nmos  w=40u  l=0.5u  ng=4  as=6.8p  ad=6.8p  ps=47.36u pd=47.36u
-* W/L 16 keeps Vsg low at 20 uA, so that sc stays above the mirror line
-xmp1   sc    sc    vcca  vcca  sg13_hv_pmos  w=16u  l=1u    ng=2  as=2.72p ad=5.44p ps=17.36u pd=34.72u
-xmp2   x     sc    vcca  vcca  sg13_hv_pmos  w=16u  l=1u    ng=2  as=2.72p ad=5.44p ps=17.36u pd=34.72u
+* W/L 16 keeps Vsg low, so that sc stays above the mirror line; 2 um long
+* for matching
+xmp1   sc    sc    vcca  vcca  sg13_hv_pmos  w=32u  l=2u    ng=2  as=5.44p ad=10.88p ps=33.36u pd=66.72u
+xmp2   x     sc    vcca  vcca  sg13_hv_pmos  w=32u  l=2u    ng=2  as=5.44p ad=10.88p ps=33.36u pd=66.72u
 * Keeper, 0.4 to 0.8 uA. It parks x at VCCA, and so turns the VBIAS source
 * off, when IREF is missing; 2 to 4 % of the Qm current costs about 1 mV at e2.
 xmk    x     gnd   vcca  vcca  sg13_hv_pmos  w=0.5u l=40u   ng=1  as=0.17p ad=0.17p ps=1.68u  pd=1.68u
@@ -72,9 +82,14 @@ xrdn   vbias gnd   gnd   rppd          w=4u    l=7.42u
 
 * ---- Supply regulator ------------------------------------------------------
 * The header holds VCCA at n1 plus IREF/2 x Rx, so Rc1 carries IREF/2 x
-* Rx/Rc1 at every corner. Qx copies the line at Qm's density, 100 uA, and
-* returns to ref like Qm. Rx is rsil like Rc1, 3.0 kohm in five strips.
-xqx    xc    line  sx    gnd  npn13G2  Nx=5
+* Rx/Rc1 at every corner. Qx copies the line at Qref's density, 100 uA in
+* five instances, and returns to ref like Qm. Rx is rsil like Rc1, 3.0 kohm
+* in five strips.
+xqx1   xc    line  sx    gnd  npn13G2  Nx=1
+xqx2   xc    line  sx    gnd  npn13G2  Nx=1
+xqx3   xc    line  sx    gnd  npn13G2  Nx=1
+xqx4   xc    line  sx    gnd  npn13G2  Nx=1
+xqx5   xc    line  sx    gnd  npn13G2  Nx=1
 xrsx   sx    ref   gnd   rppd          w=1u    l=3.58u
 xmcx   rx    vcca  xc    gnd  sg13_hv_nmos  w=100u l=0.5u  ng=10 as=20.4p ad=17p   ps=122.04u pd=101.7u
 xrx1   vcca  rx1   gnd   rsil          w=1u    l=84u

@@ -27,8 +27,9 @@ def test_every_hbt_of_the_blocks_is_listed():
 
 def test_sense_pair_has_its_own_emitter_nets():
     table = {name: row for name, *row in hbts.DEVICES}
-    assert table["qout"][:3] == ["xbias.oc", "xbias.line", "xbias.se"]
-    assert table["qm"][2] == "xbias.sm"
+    for k in range(1, 5):
+        assert table[f"qout{k}"][:3] == ["xbias.oc", "xbias.line", "xbias.se"]
+        assert table[f"qm{k}"][2] == "xbias.sm"
     assert table["qref"][2] == "xbias.sr"
     assert table["q1"][1] == "{in}"
     assert table["q2b"][:3] == ["{out}", "xamp.b2", "e2"]
