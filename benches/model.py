@@ -62,7 +62,6 @@ NODE_DEVICES = [
     # node     model            nets on the pins, in order     pin on the node
     ("C_in",  "diodevdd_2kv",  ("vcc", "in", "gnd"),           "in"),
     ("C_in",  "diodevss_2kv",  ("vcc", "in", "gnd"),           "in"),
-    ("C_n1",  "cap_cmim",      ("n1", "gnd"),                  "n1"),
     ("C_n1",  "sg13_hv_nmos",  ("n1", "pd", "gnd", "gnd"),     "n1"),
 ]
 
