@@ -158,21 +158,35 @@ def lead_currents(path):
 
 # ---- Runs ------------------------------------------------------------------
 
+# With the default tolerances an HBT stalled some lead transients at their
+# first time point ('timestep too small'), and each tolerance set below
+# stalls a different corner, so a stalled run is repeated with the next.
+TOLERANCES = [
+    ".option reltol=1e-4 abstol=1e-10",
+    ".option reltol=5e-4",
+    ".option reltol=1e-3",
+    ".option reltol=2e-4",
+]
+
+
 def simulate(folder, name, netlist, board, bench):
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([
-        f"* package {name}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        # With the default tolerances Q1 stalled some lead transients in their
-        # first femtoseconds ('timestep too small')
-        ".option reltol=1e-4 abstol=1e-10",
-        netlist,
-        board,
-        bench,
-        ".end",
-        "",
-    ]))
-    ngspice(deck)
+    for tolerance in TOLERANCES:
+        deck.write_text("\n".join([
+            f"* package {name}",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            tolerance,
+            netlist,
+            board,
+            bench,
+            ".end",
+            "",
+        ]))
+        ngspice(deck)
+        if "simulation(s) aborted" not in deck.with_suffix(".log").read_text():
+            return
+        print(f"package: {name} stalled with '{tolerance}', repeated", file=sys.stderr)
+    raise MeasurementError(f"{name} stalled with every tolerance set; see {deck.with_suffix('.log')}")
 
 
 def measure(folder, netlist, variant, vcc_lead, gnd_lead, load):
