@@ -466,7 +466,7 @@ DIODE_Y      =  82.0
 DIODE_GAP    =   2.5
 OUT_WIDTH    =   4.0
 IN_WIDTH     =   2.0
-N1_WIDTH     =   1.0
+N1_WIDTH     =   0.5
 N1_STRAP     =  16.0
 B2_Y         = 162.0
 VCC_WIDTH    =   8.0
@@ -744,17 +744,10 @@ def draw_amp(layout, netlist=None, edge=None):
         x = plate.bbox.right + PLATE_GAP
     last_plate = plate
 
-    # ---- Cn1 beside the plates, bottom plates joined in Metal5 -------------
-    cn1 = place(cell, dev["xcn1"], last_plate.bbox.right + 2.0, n1_y - dev_size(layout, dev["xcn1"])[1] / 2.0)
-    cn1_bottom, cn1_top = cn1.box("bottom"), cn1.box("top")
-    plate_bottom = last_plate.box("bottom")
-    draw(cell, "Metal5", plate_bottom.right - 1.0, cn1_bottom.bottom, cn1_bottom.left + 1.0, cn1_bottom.top)
-    cn1_stack = dbox(cn1.bbox.right + 0.6, n1_y - 0.9, cn1.bbox.right + 2.4, n1_y + 0.9)
-    via_stack(cell, cn1_stack, "Metal3", "TopMetal1")
-    draw(cell, "TopMetal1", cn1_top.left + 0.5, n1_y - 0.9, cn1_stack.right, n1_y + 0.9)
-
-    # ---- Column positions right of Cn1 -------------------------------------
-    rf2_x = cn1_stack.right + 1.5
+    # ---- Column positions right of the plates ------------------------------
+    # Rf2, Rsn and Q2a stand close to the last plate, because every micrometre
+    # of the n1 line adds to n1's capacitance
+    rf2_x = last_plate.bbox.right + 2.0
     rsn_x = rf2_x + dev_width(layout, dev["xrf2"]) + 1.2
     q2a_x = rsn_x + dev_width(layout, dev["xrsn"]) + 3.0
     r2a_x = q2a_x + dev_width(layout, dev["xq2a"]) + 2.0
@@ -899,7 +892,7 @@ def draw_amp(layout, netlist=None, edge=None):
     figures["pd_wire"] = (wire_length(pd_points, pd_width), pd_width, "Metal4")
 
     # ---- n1 line along the column --------------------------------------------
-    # It runs under Cpk and the plates beside Rc1; N1_WIDTH is 1 um to keep
+    # It runs under Cpk and the plates beside Rc1; N1_WIDTH is 0.5 um to keep
     # their capacitance off n1.
     draw(cell, "Metal3", n1_stack.left, n1_y - N1_WIDTH / 2.0, n1_link.right, n1_y + N1_WIDTH / 2.0)
     figures["n1_wire"] = (n1_link.right - n1_stack.left, N1_WIDTH, "Metal3")
@@ -963,14 +956,19 @@ BAND         =   9.0
 BAND_GAP     =   1.7
 RAIL_WIDTH   =   8.0
 
-COLUMN       =  50.0
-CAPS         = 160.0
-HEADER       = 236.0
-HEADER_TOP   = 192.5
-TOP          = 212.0
-REGULATOR    = -92.0
-HBT_ROW      = 112.5
-LINE_BUS     = 108.8
+COLUMN          =   50.0
+CAPS            =  160.0
+CAPS_GAP        =    8.0
+HEADER          =  236.0
+HEADER_TOP      =  192.5
+TOP             =  212.0
+REGULATOR       =  -92.0
+HBT_ROW         =  112.5
+HBT_GAP         =    0.5
+LINE_BUS        =  108.8
+COLLECTOR_Y     =  121.4
+COLLECTOR_STEP  =    0.8
+EMITTER_STRAP   =    1.9
 
 # x is last, because its TopMetal2 pad is wider than the trunk pitch allows
 TRUNK_ORDER  = ["vbias", "gnd", "iref", "pd", "line", "sc", "vcca", "vcc", "rc", "oc", "mc", "xc",
@@ -1128,6 +1126,22 @@ def place_across(cell, device, x, y, west_net):
         placed.instance.delete()
         placed = place(cell, device, x, y, 270)
     return placed
+
+
+def instance_number(name):
+    """Trailing number of an instance name such as xqm3."""
+    return int(re.search(r"(\d+)$", name).group(1))
+
+
+def common_centroid(first, second):
+    """Two equal groups of names in the order A B B A, pair by pair, so that
+    both have their centroid at the middle of the row."""
+    if len(first) != len(second) or len(first) % 2:
+        raise ValueError("no common-centroid order for %d and %d instances" % (len(first), len(second)))
+    order = []
+    for index in range(0, len(first), 2):
+        order += [first[index], second[index], second[index + 1], first[index + 1]]
+    return order
 
 
 def draw_header(cell, dev, names, x, top):
@@ -1373,15 +1387,24 @@ def draw_bias(layout):
     ref_pin = strips[-1].box("b")
 
     # ---- HBT row, bases on the line bus ------------------------------------
-    row_hbt = {}
+    # Qref, the Qx instances, then Qout and Qm interleaved about one centre,
+    # all in one orientation
+    qx = sorted((name for name in dev if re.fullmatch(r"xqx\d+", name)), key=instance_number)
+    qout = sorted((name for name in dev if re.fullmatch(r"xqout\d+", name)), key=instance_number)
+    qm = sorted((name for name in dev if re.fullmatch(r"xqm\d+", name)), key=instance_number)
+    row_hbt = []
     x = COLUMN
-    for name in ["xqref", "xqm", "xqx", "xqout"]:
-        row_hbt[name] = place(cell, dev[name], x, HBT_ROW)
-        x = row_hbt[name].bbox.right + 1.5
+    for name in ["xqref"] + qx + common_centroid(qout, qm):
+        row_hbt.append(place(cell, dev[name], x, HBT_ROW))
+        x = row_hbt[-1].bbox.right + HBT_GAP
     y_line = LINE_BUS
-    collector_y = 121.4
+    # one collector line a net, each on its own level
+    levels = {}
+    for device in row_hbt:
+        levels.setdefault(device.net("c"), COLLECTOR_Y + len(levels) * COLLECTOR_STEP)
+    collectors = {}
     line_east = COLUMN
-    for device in row_hbt.values():
+    for device in row_hbt:
         base, collector = device.box("b"), device.box("c")
         if device.net("b") != "line":
             raise RuntimeError("%s has its base off the line" % device.device.name)
@@ -1390,38 +1413,85 @@ def draw_bias(layout):
         via_pad(cell, xb, y_line, "Metal1", "Metal2")
         line_east = max(line_east, xb)
         xc = collector.center().x
-        draw(cell, "Metal1", xc - 0.2, collector.bottom, xc + 0.2, collector_y + 0.2)
-        via_pad(cell, xc, collector_y, "Metal1", "Metal2")
-        trunks.tap(device.net("c"), xc, collector_y)
-        collector_y += 0.8
+        level = levels[device.net("c")]
+        draw(cell, "Metal1", xc - 0.2, collector.bottom, xc + 0.2, level + 0.2)
+        via_pad(cell, xc, level, "Metal1", "Metal2")
+        collectors.setdefault(device.net("c"), []).append(xc)
+    for net, xs in collectors.items():
+        draw(cell, "Metal2", min(xs), levels[net] - 0.2, max(xs), levels[net] + 0.2)
+        trunks.tap(net, max(xs), levels[net])
     draw(cell, "Metal2", COLUMN, y_line - 0.2, line_east, y_line + 0.2)
     trunks.tap("line", COLUMN, y_line)
 
+    # ---- Emitters of the repeated instances joined ---------------------------
+    # A group without another device between its ends joins in Metal2 at the
+    # emitters. Qout's emitters join in Metal3 over the Qm instances between
+    # them, and Qm's in Metal2 under the row, above the line bus.
+    groups = {}
+    for device in row_hbt:
+        groups.setdefault(device.net("e"), []).append(device)
+    sense_net = dev[qout[0]].nets[2]
+    low_strap = {}
+    for net, members in groups.items():
+        emitters = [device.box("e") for device in members]
+        y = emitters[0].center().y
+        first, last = row_hbt.index(members[0]), row_hbt.index(members[-1])
+        if last - first + 1 == len(members):
+            if len(members) > 1:
+                draw(cell, "Metal2", emitters[0].center().x, y - 0.3, emitters[-1].center().x, y + 0.3)
+        elif net == sense_net:
+            for emitter in emitters:
+                x_centre = emitter.center().x
+                via_stack(cell, dbox(x_centre - 0.6, emitter.bottom, x_centre + 0.6, emitter.top),
+                          "Metal2", "Metal3")
+            draw(cell, "Metal3", emitters[0].center().x, y - 0.3, emitters[-1].center().x, y + 0.3)
+        elif not low_strap:
+            y_low = HBT_ROW - EMITTER_STRAP
+            for emitter in emitters:
+                x_centre = emitter.center().x
+                draw(cell, "Metal2", x_centre - 0.3, y_low - 0.2, x_centre + 0.3, emitter.bottom + 0.1)
+            draw(cell, "Metal2", emitters[0].center().x - 0.3, y_low - 0.2,
+                 emitters[-1].center().x + 0.3, y_low + 0.2)
+            low_strap = {"net": net, "y": y_low}
+        else:
+            raise RuntimeError("more than one interleaved emitter group under the HBT row")
+
     # ---- Emitter resistors of Qref, Qm and Qx, standing on Rref's top ------
-    # Each stands under its transistor's emitter, above the Rref strips, and
-    # climbs to it in Metal3
+    # Each stands under the instance of its group nearest the group's centre,
+    # above the Rref strips, and climbs to its emitter, or to Qm's strap under
+    # the row, in Metal3
     base = max(strip.bbox.top for strip in strips) + 0.6
     feet = []
-    for name, hbt in (("xrsr", "xqref"), ("xrsm", "xqm"), ("xrsx", "xqx")):
+    for name in ("xrsr", "xrsm", "xrsx"):
         resistor, low = dev[name], dev[name].nets[0]
-        emitter = row_hbt[hbt].box("e")
+        members = groups[low]
+        middle = sum(device.box("e").center().x for device in members) / len(members)
+        anchor = min(members, key=lambda device: abs(device.box("e").center().x - middle))
+        emitter = anchor.box("e")
         x_centre = emitter.center().x
         placed = place_oriented(cell, resistor, x_centre - dev_width(layout, resistor) / 2.0, base, "ref")
         foot = placed.on(low)
         foot_pad = pad(cell, "Metal1", foot, foot.bottom, foot.top + 1.0)
         stack = dbox(x_centre - 0.6, foot_pad.bottom, x_centre + 0.6, foot_pad.top)
         via_stack(cell, stack, "Metal1", "Metal3")
-        via_stack(cell, dbox(x_centre - 0.6, emitter.bottom, x_centre + 0.6, emitter.top), "Metal2", "Metal3")
-        draw(cell, "Metal3", x_centre - 0.3, stack.bottom, x_centre + 0.3, emitter.top)
+        if low_strap.get("net") == low:
+            y_low = low_strap["y"]
+            via_stack(cell, dbox(x_centre - 0.6, y_low - 0.3, x_centre + 0.6, y_low + 0.3), "Metal2", "Metal3")
+            draw(cell, "Metal3", x_centre - 0.3, stack.bottom, x_centre + 0.3, y_low + 0.3)
+        else:
+            via_stack(cell, dbox(x_centre - 0.6, emitter.bottom, x_centre + 0.6, emitter.top), "Metal2", "Metal3")
+            draw(cell, "Metal3", x_centre - 0.3, stack.bottom, x_centre + 0.3, emitter.top)
         feet.append(placed.on("ref"))
     ref_bar = draw(cell, "Metal1", ref_pin.left, min(foot.bottom for foot in feet),
                    max(foot.right for foot in feet), max(foot.top for foot in feet))
     draw(cell, "Metal1", ref_pin.left, ref_pin.bottom, ref_pin.right, ref_bar.top)
 
     # ---- e2 sense: Rse beside Qout, Cse beyond, e2 in Metal4 to the edge ---
-    qout = row_hbt["xqout"]
-    sense = qout.box("e")
-    e2_x = qout.bbox.right + 1.0
+    east = row_hbt[-1]
+    if east.net("e") != sense_net:
+        raise RuntimeError("the HBT row ends on %s, not on a Qout instance" % east.device.name)
+    sense = east.box("e")
+    e2_x = east.bbox.right + 1.0
     rse_placed = place_oriented(cell, dev["xrse"], e2_x + 1.6, 0.0, "e2")
     shift = sense.center().y - rse_placed.on("se").bottom
     rse_placed.instance.delete()
@@ -1467,11 +1537,14 @@ def draw_bias(layout):
          last_tie.bbox.top)
 
     # ---- Servo capacitors on a shared VCCA plate ---------------------------
-    cpin = place(cell, dev["xcpin"], CAPS, 20.0)
+    # The column moves east of the VBIAS source and Cse when the HBT row grows
+    source_x = east.bbox.right + 18.0
+    caps_x = max(CAPS, source_x + dev_width(layout, dev["xmsrc"]) + CAPS_GAP, cse.bbox.right + CAPS_GAP)
+    cpin = place(cell, dev["xcpin"], caps_x, 20.0)
     servo = []
     y = cpin.bbox.top + 3.0
     for name in sorted(name for name in dev if name.startswith("xcz")):
-        servo.append(place(cell, dev[name], CAPS, y))
+        servo.append(place(cell, dev[name], caps_x, y))
         y = servo[-1].bbox.top + 3.0
     if servo[-1].bbox.top > TOP - 16.0:
         raise RuntimeError("the capacitor column reaches the VCCA bar")
@@ -1492,7 +1565,7 @@ def draw_bias(layout):
     trunks.reach("x", y_x)
 
     # ---- VBIAS source, gate on the x line ------------------------------------
-    source = place(cell, dev["xmsrc"], qout.bbox.right + 18.0, x_line.top + 2.2)
+    source = place(cell, dev["xmsrc"], source_x, x_line.top + 2.2)
     gate, figures["source"] = draw_source(cell, trunks, source)
     gate_pad = dbox(gate.left - 3.0, x_line.bottom, gate.left - 1.0, x_line.top)
     via_stack(cell, gate_pad, "Metal1", "TopMetal2")
@@ -1718,23 +1791,27 @@ def area(cell):
 # Currents
 # ----------------------------------------------------------------------------
 
-# Operating point at fast_hot and 2.625 V, from the scratch op run of the
-# schematic of 2026-12-23. The VBIAS source and its bleed are taken at the
-# bleed's 1.25 mA with VBIAS at 0.62 V (fast_cold), above the source's 0.9 mA.
-SUPPLY_CURRENT = 18.2e-3
-HEADER_CURRENT = 18.2e-3
-Q1_CURRENT     = 3.47e-3
-RC1_CURRENT    = 3.65e-3
-Q2B_CURRENT    = 11.97e-3
+# Operating point at fast_hot and 2.625 V, from the op bench on the
+# schematic (signoff sim --schematic). Rc1 carries Q1's current, Rf2's and
+# Q2a's base current; Rf2's is its 0.45 V over 1.34 kohm at fast_hot. The
+# VBIAS source and its bleed are taken at the bleed's 1.25 mA with VBIAS at
+# 0.62 V (fast_cold), above the source's 0.9 mA.
+SUPPLY_CURRENT = 17.63e-3
+HEADER_CURRENT = 17.63e-3
+Q1_CURRENT     = 3.32e-3
+RF2_CURRENT    = 0.34e-3
+RC1_CURRENT    = 3.67e-3
+Q2B_CURRENT    = 11.85e-3
 RE2_CURRENT    = 13.4e-3
 VBIAS_CURRENT  = 1.25e-3
 # VCCA trunk of the bias block (the VBIAS source, Rx and the mirror) and
 # the block's own return, which stays below about 2.5 mA
 TRUNK_CURRENT  = 1.4e-3
 BIAS_RETURN    = 2.5e-3
-# Rref's reference current (Qref, Qm and Qx) and Qout's sense current
-RREF_CURRENT   = 0.32e-3
-SENSE_CURRENT  = 20e-6
+# Rref's reference current (Qref, Qm and Qx) and the sense current of the
+# four Qout instances together
+RREF_CURRENT   = 0.33e-3
+SENSE_CURRENT  = 27.5e-6
 
 # Kit current-density limits (process specification, current density rules).
 # Beyond Via1, Metal1, Metal2 and TopMetal1 the figures are those of
@@ -1781,6 +1858,7 @@ def current_checks(amp, bias):
          {"Metal2": amp["q1_collector_strap"]}),
         ("Q1 emitter to Re1",      Q1_CURRENT,  {"Via1": amp["q1_emitter_cuts"]}, {}),
         ("n1, Rc1 to Q1d",         RC1_CURRENT, {}, {"Metal1": n1_metal1, "Metal2": n1_metal2}),
+        ("n1 line, Q1d to Rf2",    RF2_CURRENT, {}, {"Metal3": amp["n1_wire"][1]}),
         ("Rc1 to VCCA",            RC1_CURRENT, stack_cuts(amp["rc1_riser"]),
          {"TopMetal1": amp["rc1_riser"].width()}),
         ("Q2b emitter to Re2",     RE2_CURRENT, {"Via1": amp["e2_pad_cuts"]}, {"Metal2": amp["e2_strap"][1]}),
