@@ -123,9 +123,54 @@ def deck_diodes(cell, folder):
 
 # ---- Netlists ---------------------------------------------------------------
 
+def circuit_hbts(cell):
+    """{(collector, base, emitter, substrate, emitters): [instance names]} of
+    the cell's npn13G2, from its circuit file."""
+    groups = {}
+    for line in joined_lines((ROOT / "circuits" / (cell + ".sp")).read_text()):
+        words = line.split()
+        if len(words) > 5 and words[0].lower().startswith("x") and words[5].lower() == "npn13g2":
+            emitters = next((w.split("=")[1] for w in words[6:] if w.lower().startswith("nx=")), "1")
+            key = tuple(w.lower() for w in words[1:5]) + (emitters,)
+            groups.setdefault(key, []).append(words[0])
+    return groups
+
+
+def named_hbts(cell, lines):
+    """The lines with each unnamed npn13G2 given its circuit name.
+
+    Magic's match keeps the name of an HBT that its nets single out, but
+    repeated instances on the same nets come out numbered. They are
+    interchangeable, so they take the circuit's names in order, and the
+    benches can probe each of them.
+    """
+    groups = circuit_hbts(cell)
+    if not groups:
+        return lines
+    taken = {line.split()[0].lower() for line in lines if line.strip()}
+    for names in groups.values():
+        names[:] = [name for name in names if name.lower() not in taken]
+    out = []
+    for line in lines:
+        words = line.split()
+        if len(words) > 5 and re.fullmatch(r"X\d+", words[0]) and words[5].lower() == "npn13g2":
+            emitters = next((w.split("=")[1] for w in words[6:] if w.lower().startswith("nx=")), "1")
+            names = groups.get(tuple(w.lower() for w in words[1:5]) + (emitters,), [])
+            if not names:
+                fail("%s: %s on %s matches no unnamed npn13G2 of the circuit" % (cell, words[0], " ".join(words[1:5])))
+            words[0] = names.pop(0)
+            line = " ".join(words)
+        out.append(line)
+    left = [name for names in groups.values() for name in names]
+    if left:
+        fail("%s: the extraction has no npn13G2 for %s" % (cell, ", ".join(left)))
+    return out
+
+
 def own_netlist(cell, magic, diodes, ports):
-    """Magic's netlist of a cell with the diode instances added."""
-    lines = magic.read_text().splitlines()
+    """Magic's netlist of a cell with the diode instances added and its
+    repeated HBTs named."""
+    lines = named_hbts(cell, magic.read_text().splitlines())
     end = next(n for n, line in enumerate(lines) if line.lower().startswith(".ends"))
     added = []
     for number, (model, nets) in enumerate(diodes, 1):
