@@ -626,13 +626,13 @@ fast_hot     17.1         29.5, 0.54     13.4         27.2, 0.79     2.8 %
 The model's two-pole form peaks by at most 0.29 dB (fast_cold) against its
 own 1 dB row, while the transistors' S21 never rises above its 1 GHz value,
 because the zeros at omega_b2 and omega_k that flatten the full response
-are folded into the pair. The planted fault fault_model writes Rf2 1.127 um
-long instead of 11.27 um, a shifted decimal point that the layout script
-draws. The build compiles the model from the patched circuit, whose
-bandwidth it then misses by 15.8 to 18.6 % on the schematic (runs on a
-scratch copy, 2026-12-23), so the model_bandwidth row catches it. Rf1
-written 4 um wide, the earlier fault, raised the model's peaking to only
-0.29 to 0.91 dB in the regulated circuit, below the model_peaking row.
+are folded into the pair. The planted fault fault_model writes Rf1 4 um wide
+instead of 2 um, which halves it. The layout script draws the wider strip,
+the build compiles the model, and the model_peaking row catches it: on the
+extraction of the patched layout the model peaks by 0.74 to 1.16 dB, above
+1 dB at tt, slow_hot and fast_hot (``signoff sim signoff/sorfeed.toml
+model`` on a scratch copy, 2026-12-24). A shifted decimal point in Rf2,
+tried in its place, left the layout's Rf2 strap open.
 
 .. figure:: img/model.png
 

@@ -212,7 +212,7 @@ L1 to L5 come from the reading of the layout and sign-off plan.
      - The circuit fault is a value slip that the layout script carries,
        and its build is ``make layout`` followed by ``signoff extract``.
      - faults fault_sparam, caught by the s11_max row, and fault_model,
-       whose build also compiles the model, caught by the model_bandwidth
+       whose build also compiles the model, caught by the model_peaking
        row.
    * - L5
      - Removing the wire-load estimates from the top leaves schematic-only
