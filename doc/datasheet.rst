@@ -89,36 +89,40 @@ PD      input      static, 0 or VCC                     high powers the amplifie
 
 The figures below hold at the five corners (tt at 2.5 V and 27 C, slow and
 fast process with wcs or bcs passives and HBTs, at 2.375 or 2.625 V and -20
-or 85 C), on the extracted blocks. The limits are those of the
-specification, and the last five rows are the project's own.
+or 85 C), on the extracted blocks, from ``signoff run
+signoff/sorfeed.toml`` of 2026-12-24. The limits are those of the
+specification, and the rows below the group delay and noise figure are the
+project's own.
 
 ==========================================  ===============  ========  ======================
 Figure                                      Limit            tt        Worst corner
 ==========================================  ===============  ========  ======================
-S21 at 1 GHz                                at least 15 dB   20.1 dB   17.2 dB, slow_hot
--3 dB bandwidth above 1 GHz                 at least 10 GHz  22.5 GHz  18.2 GHz, slow_hot
-Largest S11, 0.1 to 6 GHz                   at most -10 dB   -14.8 dB  -10.7 dB, slow_cold
-Largest S22, 0.1 to 6 GHz                   at most -10 dB   -14.5 dB  -12.2 dB, slow_hot
-Least mu, 10 MHz to 50 GHz                  above 1          1.43      1.34, fast_cold
-Group-delay variation, 0.5 to 8 GHz         at most 15 ps    2.0 ps    2.9 ps, fast_cold
-Noise figure at 2 GHz                       at most 6 dB     4.1 dB    5.0 dB, slow_hot
-Pulse overshoot                             at most 10 %     0.4 %     1.7 %, fast_cold
-Pulse rise time, 10 to 90 %                 at most 50 ps    29.1 ps   40.1 ps, slow_hot
-Supply power, IREF included                 at most 80 mW    55.6 mW
-Least loop phase margin                     at least 45 deg  84.0 deg  83.5 deg, fast_hot
-Model bandwidth against the transistors     at most 15 %     6.5 %     7.6 %, fast_hot
-S11 at 100 MHz                              at most -11 dB   -17.3 dB  -11.7 dB, slow_cold
-Vout/Ipd peaking above 1 GHz                at most 1 dB     1.95 dB   3.19 dB, fast_hot (missed)
-Vout/Ipd at 1 GHz                                            581 ohm   480 to 694 ohm
-Model bandwidth error, own target           at most 7 %      6.5 %     7.6 %, fast_hot (missed)
-Model S21 peaking                           at most 1 dB     0.10 dB   0.29 dB, fast_cold
+S21 at 1 GHz                                at least 15 dB   17.9 dB   16.9 dB, slow_hot
+-3 dB bandwidth above 1 GHz                 at least 10 GHz  23.0 GHz  19.6 GHz, slow_hot
+Largest S11, 0.1 to 6 GHz                   at most -10 dB   -14.1 dB  -13.4 dB, fast_cold
+Largest S22, 0.1 to 6 GHz                   at most -10 dB   -15.6 dB  -10.8 dB, fast_cold
+Least mu, 10 MHz to 50 GHz                  above 1          1.46      1.37, fast_cold
+Group-delay variation, 0.5 to 8 GHz         at most 15 ps    15.7 ps   16.8 ps, fast_cold (missed)
+Noise figure at 2 GHz                       at most 6 dB     5.0 dB    5.4 dB, slow_cold
+Pulse overshoot                             at most 10 %     3.8 %     5.9 %, fast_hot
+Pulse rise time, 10 to 90 %                 at most 50 ps    25.1 ps   27.6 ps, slow_cold
+Supply power, IREF included                 at most 80 mW    44.6 mW
+Least loop phase margin                     at least 45 deg  75.7 deg  74.5 deg, fast_cold
+Model bandwidth against the transistors     at most 15 %     10.7 %    12.9 %, fast_cold
+S11 at 100 MHz                              at most -11 dB   -14.1 dB  -13.4 dB, fast_cold
+Vout/Ipd peaking above 1 GHz                at most 1 dB     2.26 dB   2.73 dB, fast_cold (missed)
+Vout/Ipd at 1 GHz                                            414 ohm
+Model bandwidth error, own target           at most 7 %      10.7 %    12.9 %, fast_cold (missed)
+Model S21 peaking                           at most 1 dB     0.17 dB   0.25 dB, slow_hot
 ==========================================  ===============  ========  ======================
 
-The group delay and the noise figure are stretch goals. In 20 fixed-seed
-mismatch samples at tt, S21 at 1 GHz lies between 19.4 and 20.6 dB and the
-supply power between 54.7 and 57.0 mW. The two missed rows stand in
-signoff/pending with their reasons. Figure 1 shows the S-parameters and figure
-2 the pulse at every corner (``make plots`` after the sign-off run).
+The group delay and the noise figure are stretch goals; the group delay
+misses its 15 ps because of the gain shelf below 300 MHz (section 3.2). In
+20 fixed-seed mismatch samples at tt, S21 at 1 GHz lies between 17.3 and
+18.3 dB and the supply power between 42.5 and 46.1 mW. The missed rows
+stand in signoff/pending with their reasons. Figure 1 shows the
+S-parameters and figure 2 the pulse at every corner (``make plots`` after
+the sign-off run).
 
 .. figure:: img/sparam.png
 
@@ -145,24 +149,29 @@ project's own.
 ==============================================  =============  ========  ======================
 Figure                                          Limit          tt        Worst corner
 ==============================================  =============  ========  ======================
-Largest Vout/Ipd, 1 MHz to 1 GHz, over 1 GHz    at most 1 dB   0.02 dB   0.04 dB, slow_cold
-Tail, 1 to 50 ns after the 200 uA pulse         at most 2 %    0.27 %    0.42 %, fast_cold
-Recovery after 2 mA for 200 ps                  at most 5 ns   2.02 ns   2.67 ns, fast_cold
-Peak of a lone 20 uA pulse                                     11.7 mV   9.7 to 14.1 mV
-Residual under a 20 uA echo 3 ns later                         0.93 mV   1.36 mV, fast_cold
-1 dB compression of the pulse peak                             513 uA    416 uA, fast_cold
+Largest Vout/Ipd, 1 MHz to 1 GHz, over 1 GHz    at most 1 dB   0.01 dB   0.04 dB, slow_hot
+Tail, 1 to 50 ns after the 200 uA pulse         at most 2 %    0.22 %    0.28 %, fast_cold
+Recovery after 2 mA for 200 ps                  at most 5 ns   2.98 ns   3.45 ns, fast_cold
+Vce of every HBT through the 200 uA pulse       at most 1.5 V            1.38 V, fast_cold
+Vce of every HBT through the 2 mA pulse                        1.63 V    1.66 V, slow_cold
+Peak of a lone 20 uA pulse                                     8.5 mV    7.6 to 9.3 mV
+Residual under a 20 uA echo 3 ns later                         0.90 mV   1.19 mV, fast_cold
+1 dB compression of the pulse peak                             716 uA    624 uA, fast_cold
 ==============================================  =============  ========  ======================
 
+The Vce rows are judged at 2.625 V, the 2 mA figure is printed and has no
+row. Q2b is the device at the largest Vce in both.
 The recovery is the time from the end of the 2 mA pulse's falling edge
 until the output stays within 10 % of the same corner's lone 20 uA peak of
 its baseline, watched for 300 ns. Halving the bench's 40 ps maximum step
 moves it by less than 10 % (the bench's comment gives the run). Figure 3
-shows the 2 mA pulse and a 20 uA echo 3 ns later at every corner. After the
-overload the output undershoots by up to 90 mV for about 0.1 ns at
-fast_cold, and the echo keeps its shape on a residual of at most 1.4 mV. From
-about 10 ns on, the output sits below its baseline by up to 0.75 mV after
-the 2 mA pulse and 0.2 mV after the 200 uA pulse (fast_cold) and returns
-over more than 60 ns, inside the recovery band.
+shows the 2 mA pulse and a 20 uA echo 3 ns later at every corner. The
+recovery is set by Q2b's self-heating: the overload cuts Q2b off and cools
+it, and it comes back with a higher Vbe and a lower current for a few
+nanoseconds. With self-heating off in the amplifier's HBTs the recovery at
+fast_cold is 0.5 ns (wired schematic, scratch run, 2026-12-24). Twelve
+emitters in Q2b and 7 ohm of Re2 keep it at 3.45 ns at fast_cold, against
+the 2 ns design target.
 
 .. figure:: img/overload.png
 
@@ -171,13 +180,65 @@ over more than 60 ns, inside the recovery band.
 
 IN, IREF and PD each carry the kit's diodevdd_2kv to VCC and diodevss_2kv
 to GND, placed beside the pin in the block that owns it. The diodes put
-about 45 fF on IN at its bias, and their wiring another 32 fF on the
-extraction. The rail clamp between VCC and GND belongs to the chip's pad
-ring, from the kit's I/O library, and is not part of sorfeed. OUT stays on
-chip and has no diodes. The diodes raise the Vout/Ipd peak near 25 GHz to
-3.19 dB at fast_hot, which misses the project's own 1 dB row while the
-pulse overshoots by at most 1.7 %. The attempts to damp it are recorded in
+about 45 fF on IN at its bias, and the extraction another 38 fF of wiring
+on IN. The rail clamp between VCC and GND belongs to the chip's pad ring,
+from the kit's I/O library, and is not part of sorfeed. OUT stays on chip
+and has no diodes. The Vout/Ipd peak near 25 GHz reaches 2.73 dB at
+fast_cold, which misses the project's own 1 dB row while the pulse
+overshoots by at most 5.9 %. The attempts to damp it are recorded in
 doc/failures.rst (entry 36), and the row stays in signoff/pending.
+
+3.2 Supply, decoupling and package
+----------------------------------
+
+VCCA carries 20 pF of cap_cmim to GND in four 58 um plates, two beside the
+Rc1 riser and two beside the Rcc riser, with their bottom plates on the
+ground rail. The regulator (section 1.1) holds VCCA against VCC below its
+crossing, and above it the header is a current source, so VCC ripple is
+kept off OUT at every frequency below 1 GHz. The figures below come from
+the supply and package benches of the same run, with the dark photodiode
+and bond wire at IN and 50 ohm at OUT.
+
+==============================================  =============  ========  ======================
+Figure                                          Limit          tt        Worst corner
+==============================================  =============  ========  ======================
+Largest Vout/Vvcc, 1 MHz to 1 GHz               at most -10 dB -21.2 dB  -19.7 dB, slow_cold
+VCCA at rest                                                   2.12 V    2.01 to 2.21 V
+Across the header at 2.375 V                                   0.38 V    0.17 V, slow_cold
+Q1 current, both supply ends                    3.0 to 3.6 mA  3.30 mA   3.21 to 3.39 mA
+OUT less Q2b's Vbe, both supply ends            at least 0.3 V 0.44 V    0.40 V, slow_cold
+Least mu, channel load, both lead variants      above 1        1.46      1.37, fast_cold
+Least mu, load on board ground, both variants   above 1        -0.45     -0.63, fast_cold (missed)
+Supply power at 2.625 V                         at most 50 mW            48.0 mW, fast_cold
+==============================================  =============  ========  ======================
+
+The design target for the supply rejection is -20 dB, met within 0.3 dB
+at slow_cold. The power limit of 50 mW is the project's budget at
+fast_hot, where it is 46.8 mW, and 44.6 mW at tt against 47 mW.
+
+The package variants put 0.5 nH in series with VCC and 0.25 nH with GND,
+or 0.25 nH and 0.1 nH. With bond wires of about 1 nH each, the first
+assumes two VCC bonds and four GND bonds in parallel, and the second four
+VCC bonds and a down-bonded ground paddle. The
+photodiode, the input port and the bench sources return to board ground,
+and PD, a static pin, is strapped to the chip's ground. With OUT's 50 ohm
+load on board ground its current returns through the GND lead, whose
+impedance times the amplifier's gain feeds back more than the input, and
+the amplifier oscillates near 4 to 16 GHz (design faults, entry 42). In
+the channel OUT is loaded by the discriminator on the same chip, and with
+the load on the chip's ground the least mu is 1.37 or more on both
+variants. The photodiode's return through the GND lead then adds to the
+input loop's inductance, and the 200 uA pulse overshoots by 5.2 to 12.6 %
+with 0.5 and 0.25 nH (9.7 % at tt) and 3.0 to 8.9 % with 0.25 and 0.1 nH,
+against 2.2 to 5.9 % with ideal leads. The Vout/Ipd peaking is 2.5 to
+3.4 dB. Both are printed by the package bench and have no row.
+
+The header's current source and the 20 pF leave VCCA partly undecoupled
+between the regulator's crossing (2.1 to 8.8 MHz) and about 300 MHz, so
+the output's signal current moves VCCA there. S21 is about 2 dB lower at
+10 MHz than at 1 GHz (wired schematic, tt) and the group-delay variation
+reaches 16.8 ps on the extraction. An
+ideal 1 uF on VCCA removes the shelf (design faults, entry 44).
 
 4. Operating point
 ==================
