@@ -417,24 +417,19 @@ nets for runs that stay on the schematic.
 
 The published amplifier runs from 5 V with HBTs that stand it. npn13G2 has a
 BVCEO of 1.6 V typical and 1.4 V minimum, on a 2.5 V supply. The Darlington
-pins n1 at Vbe2a + Vbe2b + Ve2 (1.73 to 1.96 V), so Rc1 is left with 0.40 to
-0.87 V and Q1 takes up that swing while the servo holds the output stage.
-A collector resistor on Q1 would leave Vce above 1.5 V at the low supply, so
-Q1d, a diode-connected npn13G2, is its collector drop and holds Vce(Q1) near
-Vbe + Ve2 - Ve1 (1.0 V). Rcc is sized so that Vce(Q2b) stays at 1.36 V at
-fast_cold and 2.625 V, where OUT sits highest. Rd2a takes the rest of the
-supply above Q2a. Rf1 cannot return to e2 at DC, because IN sits near
-0.9 V and e2 near 0.1 V. An earlier revision blocked it with Cf1, and
-Rf2 with Cf2, but both stored the charge of an overload for hundreds of
-nanoseconds (section 3.1). Rf1 now runs from b2, which sits 50 to 170 mV
-above IN over the corners, so it carries 0.2 to 0.6 mA into IN, which RB
-(900 ohm) takes to a 400 ohm bleed at VBIAS. Taken from b2, the loop
-samples Q2b's current through Re2 + 1/g_m, about 1.5 times Re2, so Rf1 is
-350 ohm for the same match. This was chosen over a return to e2 with about
-400 ohm from VCCA into IN and a trimming source (about 9 mW more), because
-that resistor would also pass VCCA's ripple into IN at about +5 dB to OUT.
-Rf2 (700 ohm) is DC-coupled and takes 1 to 2 mA of Rc1's current from n1 to
-OUT, so Q1 runs at 2.4 to 2.9 mA at slow_cold.
+pins n1 at Vbe2a + Vbe2b + Ve2, and the regulator holds VCCA at n1 plus a
+drop of 0.22 to 0.40 V (section 1.1), so every collector sits within a
+Vbe-referred window instead of following the supply. Q1d, a
+diode-connected npn13G2, is Q1's collector drop and holds Vce(Q1) near
+Vbe + Ve2 - Ve1 (1.0 V). Rd2a drops 85 mV, so Q2a's collector stays above
+n1. Rcc sets OUT 0.40 to 0.46 V above Q2b's Vbe, so Vce(Q2b) is at most
+1.26 V at rest and 1.38 V through the 200 uA pulse. Rf1 cannot return to e2
+at DC, because IN sits near 0.85 V and e2 near 0.09 V; it runs from b2,
+which sits about 0.1 V above IN, so it carries about 0.4 mA into IN, which
+RB (900 ohm) takes to a 500 ohm bleed at VBIAS. Taken from b2, the loop
+samples Q2b's current through Re2 + 1/g_m, so Rf1 is 250 ohm for the
+match. Rf2 (1.5 kohm) is DC-coupled and takes about 0.4 mA of Rc1's
+current from n1 to OUT.
 
 7.2 rsil against rppd
 ---------------------
@@ -447,21 +442,24 @@ each resistor is given below.
 Resistor   Value at tt  Material  Reason
 =========  ===========  ========  ==========================================
 Re1        1.7 ohm      rsil      too low for rppd
-Re2        7.4 ohm      rsil      its ratio to Rref sets the output current
-Rref       431 ohm      rsil      tracks Re2 at 3100 ppm/K
-Rc1        80 ohm       rppd      12 um wide for 14 mA at 1.2 mA/um
-Rcc        110 ohm      rppd      12 um wide for 14 mA
-Rf1        350 ohm      rppd      feedback, 170 ppm/K
-Rf2        700 ohm      rppd      feedback, 170 ppm/K
+Re2        7.0 ohm      rsil      its ratio to Rref sets the output current
+Rref       277 ohm      rsil      tracks Re2 at 3100 ppm/K
+Rc1        80 ohm       rsil      matched to Rx, so Q1's current is a ratio
+Rx         3.0 kohm     rsil      the regulator's drop, IREF/2 through it
+Rcc        71 ohm       rppd      12 um wide for 13 mA
+Rf1        250 ohm      rppd      feedback, 170 ppm/K
+Rf2        1.5 kohm     rppd      feedback, 170 ppm/K
 R2a        685 ohm      rppd      bias of Q2a
-Rd2a       490 ohm      rppd      start-up current limit of Q2a
+Rd2a       50 ohm       rppd      Q2a's collector drop inside the regulated VCCA
 RB         900 ohm      rppd      carries Rf1's DC out of IN
+Rsn        40 kohm      rppd      n1 sense, with 5 pF a 200 ns filter
 Rs         3 kohm       rppd      keeps Vce of the reference HBT low
-Rch, Rcl   11.7, 15.6k  rppd      hold the helper collector at 0.57 VCCA
 Rh         54.7 kohm    rppd      helper current, about 15 uA
 Rse, Rsm   5 kohm       rppd      sense emitters, with 2 pF on Qout's side
 Rsr        500 ohm      rppd      Qref's emitter, a tenth of Rse
-Rdn        400 ohm      rppd      VBIAS bleed, sinks Rf1's DC
+Rsx        1 kohm       rppd      Qx's emitter, at Qref's density
+Rt         41.6 kohm    rppd      error amplifier's tail, about 25 uA
+Rdn        500 ohm      rppd      VBIAS bleed, sinks Rf1's DC
 =========  ===========  ========  ==========================================
 
 7.3 Peaking capacitor
@@ -469,17 +467,17 @@ Rdn        400 ohm      rppd      VBIAS bleed, sinks Rf1's DC
 
 In the published design the peaking capacitor corrects a loop that the
 slow HBTs leave over-damped. At this fT the closed-loop poles sit far above
-the band, and the pulse overshoots by at most 0.8 % on the extraction, so
+the band, and the pulse overshoots by at most 5.9 % on the extraction, so
 Cpk only lifts the edge of the slow corners. Re1 is 1.7 ohm, so Cpk must be
 large to act at all: 3.0 pF puts the emitter zero near 30 GHz. It is drawn
-as one cap_cmim of 45 x 45 um (top plate 44.1 x 44.1 um). Its bottom plate
-(Metal5) is drawn onto the ground rail and its top plate is wired to e1, as
-in the netlist. The plate's substrate capacitance therefore loads no signal
-node, and the 18 fF that the extraction puts from e1 to ground has no
-effect at a node of 1.7 ohm. On the schematic, in single what-if pulse
-runs at the ff_wcs_hot crossing on 2026-12-23 (before the layout), a Cpk
-of 2.0 or 1.3 pF changed the transimpedance peaking by less than 0.7 dB,
-so the damping is set by Rf1 instead.
+as one cap_cmim of 45 x 45 um. Its bottom plate (Metal5) is drawn onto the
+ground rail and its top plate is wired to e1, as in the netlist, so the
+plate's substrate capacitance loads no signal node. On the extraction of
+the regulated circuit before Rf2 and Re2 took their present values
+(extraction what-if runs on a scratch copy, 2026-12-24), 1.5 and 0.75 pF in
+place of 3.0 pF raised the overshoot at slow_hot from 8.9 to 9.2 and 9.4 %
+and changed S21 by less than 0.01 dB, so the damping is set by Rf2, Re2
+and Rf1 instead (design faults, entry 45).
 
 7.4 Whether the Darlington still pays off
 -----------------------------------------

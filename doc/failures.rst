@@ -546,3 +546,46 @@ The header is a current source above the regulator's crossing (1.5 to
 S21 is 16.8 dB at 10 MHz against 18.9 dB at 1 GHz, S11 at 100 MHz is
 -15 dB instead of -32 dB, and the group-delay variation rose from 2 to
 14 ps (wired schematic, tt). An ideal 1 uF on VCCA removes the shelf.
+
+45. Pulse overshoot on the extraction of the regulated circuit
+==============================================================
+
+The first extraction of the regulated circuit (Rf2 3 kohm, Re2 6 ohm, Q2b
+Nx 12, Cn1 20 fF) overshot by 11.2 % at slow_hot against the 10 % row,
+where the wired schematic had given 3.9 %: the drawn n1 carries 44 fF of
+wiring besides Cn1, and e2 and b2 more than their estimates. The attempts,
+on the extracted netlist with the circuit edited to match, as the
+overshoot at slow_hot and S22 at fast_cold:
+
+=====  ================================================  =====================
+Try    Change                                            Overshoot, S22
+=====  ================================================  =====================
+1      Cn1 removed                                       8.9 %, -10.5 dB
+2      Rf1 270 ohm                                       10.2 %, -10.2 dB
+3      Rf2 2 kohm                                        9.9 %, -10.2 dB
+4      1 with Cpk 1.5 or 0.75 pF                         9.2, 9.4 %
+5      1 with Rf2 1.5 kohm                               6.4 %, -10.0 dB
+6      1 with Re2 7 ohm                                  8.7 %, -11.4 dB
+7      1 with Rf2 1.5 kohm and Re2 7 ohm (built)         6.3 %, -10.7 dB
+=====  ================================================  =====================
+
+Stronger local feedback damps the output stage, and a larger Re2 raises
+the output impedance that the stronger feedback lowers. The sign-off run
+of the built circuit gives 5.9 % at fast_hot and S22 of -10.8 dB at
+fast_cold.
+
+46. Q2b's spread under mismatch
+===============================
+
+After the regulator, Q2b spread from 11.1 to 13.35 mA over the 20 mismatch
+samples (sigma 0.6 mA), out of its 11 to 13 mA row. Runs with each device
+class's mismatch alone (schematic, tt, 12 samples) gave sigma of 0.57 mA
+from the HBTs, 0.15 mA from the MOS and 0.08 mA from the resistors, and
+sample 8 put Qout's emitter 10 mV above Qm's. Qout and Qm of four emitters
+instead of one changed nothing, because the kit draws one mismatch a
+device whatever its emitter count. Four repeated instances each, Qx as
+five instances and a PMOS mirror of four times the area brought sigma to
+0.38 mA (schematic) and the extracted samples to 11.21 to 12.38 mA.
+Magic's match leaves repeated HBTs on the same nets unnamed, so the
+project's own extraction gives them their circuit names for the benches'
+probes.
