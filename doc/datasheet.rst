@@ -243,72 +243,74 @@ ideal 1 uF on VCCA removes the shelf (design faults, entry 44).
 4. Operating point
 ==================
 
-The servo holds Q2b between 11.72 and 12.05 mA over every corner and both
+The servo holds Q2b between 11.85 and 12.48 mA over every corner and both
 supply ends, and 20 uA of DC photocurrent into IN moves it by at most
-0.07 %. Every emitter carries at most 2.33 mA. Under mismatch Q2b spreads
-from 11.15 to 12.75 mA over 20 samples at tt. Rf1 brings 0.2 to 0.6 mA of
-DC into IN, which leaves through RB, so VBIAS sits 0.05 to 0.55 V below IN
-(0.33 V at slow_hot). The operating point is summarised below.
+0.48 %. The regulator holds Q1 between 3.21 and 3.39 mA. Every emitter
+carries at most 1.05 mA. Under mismatch Q2b spreads from 11.21 to
+12.38 mA over 20 samples at tt. Rf1 brings about 0.4 mA of DC into IN,
+which leaves through RB, so VBIAS sits 0.25 to 0.42 V below IN. With the
+IREF pin open the header stays off and the whole amplifier is off. The
+operating point is summarised below (same run as section 3).
 
 ==================================================  ==================  ======================
 Figure                                              Limit               Worst case
 ==================================================  ==================  ======================
-Vce of every HBT at 2.625 V                         at most 1.5 V       1.40 V, fast_cold
-Vce of every HBT at 2.375 V                         at most 1.4 V       1.21 V, fast_cold
-Vbc of every HBT, active                            at most -0.1 V      +0.59 V, slow_cold (missed)
-Current per emitter, active                         at most 2.5 mA      2.33 mA, fast_hot
-Q2b current                                         11 to 13 mA         11.72 to 12.05 mA
-Shift of Q2b with 20 uA photocurrent                at most 5 %         0.07 %, slow_hot
-Supply current with PD high                         at most 10 uA       0.08 uA, fast_hot
-Current per emitter with IREF open                  at most 3.5 mA      3.03 mA, fast_cold
-Vce with IREF open                                  at most 1.5 V       1.48 V, fast_cold
-Supply power at 2.625 V                                                 71.9 mW, fast_hot
+Vce of every HBT at 2.625 V                         at most 1.5 V       1.26 V, fast_cold
+Vce of every HBT at 2.375 V                         at most 1.4 V       1.26 V, fast_cold
+Vbc of every HBT, active                            at most -0.1 V      0 V, Q1d (missed)
+Current per emitter, active                         at most 2.5 mA      1.05 mA, slow_hot
+Q2b current                                         11 to 13 mA         11.85 to 12.48 mA
+Q1 current                                          3.0 to 3.6 mA       3.21 to 3.39 mA
+Shift of Q2b with 20 uA photocurrent                at most 5 %         0.48 %, slow_hot
+Supply current with PD high                         at most 10 uA       0.09 uA, fast_hot
+Current per emitter with IREF open                  at most 3.5 mA      0 mA
+Vce with IREF open                                  at most 1.5 V       0.43 V, fast_hot
+Supply power at 2.625 V                             at most 50 mW       48.0 mW, fast_cold
 ==================================================  ==================  ======================
 
-The Vbc row is missed in four places. The beta helper Qh and the sense
-pair sit below their cascodes with Vbc up to +0.59 V at 20 uA. Q2a runs in
-soft saturation at the slow corners (+0.50 V), because Rd2a (490 ohm, kept
-for start-up) drops more than VCCA - n1 leaves. The diode-connected Q1d has
-Vbc of 0 V by construction. OUT follows VCCA less Rcc x 12 mA, lifted by
-Rf2's current, over a span wider than the window between Vbc of Q2b at
--0.1 V and Vce at 1.4 V. The regulated analog supply that is planned next
-takes these up.
+The Vbc row is missed by the diode-connected Q1d alone, whose base and
+collector are one node. Every other HBT sits at -0.1 V or below, with Q1
+nearest at about -0.09 V at fast_cold (schematic). The power limit of
+50 mW is the project's budget at fast_hot (46.8 mW there); fast_cold at
+2.625 V is listed because it is the largest.
 
 5. Loops, start-up and power-down
 =================================
 
-Each loop is cut at the pin of one device, found by the nets on its pins
-so that the cut holds on the extraction, and measured by double injection.
+Each loop is cut at the pins of the devices found by the nets on them, so
+that the cut holds on the extraction, and measured by double injection.
 The beta-helper loop is measured with self-heating off in the reference
 HBT, because the self-heating model gives that device a negative output
 conductance in AC below about 30 MHz, which reads as a false
-right-half-plane pole. The bench fails on a loop whose gain exceeds 1 at
-1 kHz with a phase more than 90 degrees from 0. The least margins are
-listed below.
+right-half-plane pole. The regulator's loop is cut at the gates of the
+eight header instances, where its two sense paths (Rx into rx, and Rc1
+with n1 into n1s) meet. The least margins are listed below.
 
 ================  ============  ===============  ================  ==============
 Loop              Gain, 1 kHz   Crossing         Least margin      Gain margin
 ================  ============  ===============  ================  ==============
-global (Rf1)      below 0.03    4.0 to 28.8 GHz  88 deg, fast_cold 18.5 dB
-local (Rf2)       below 0.01    none             no crossing       36.8 dB
-bias servo        52 to 143     0.35 to 0.87 MHz 90 deg, fast_hot  47.8 dB
-beta helper       3688 to 6278  45 to 82 MHz     84 deg, fast_hot
+global (Rf1)      below 0.04    5.6 to 28 GHz    84 deg, slow_hot
+local (Rf2)       below 0.01    none             no crossing
+bias servo        29 to 190     0.30 to 1.07 MHz 78 deg, fast_cold
+beta helper       3376 to 4195  36 to 66 MHz     75 deg, fast_cold
+supply regulator  123 to 372    2.1 to 8.8 MHz   90 deg, fast_cold
 ================  ============  ===============  ================  ==============
 
-The servo now has one pole of 5 pF on its error node, so it crosses below
-1 MHz with no mid-band plateau. A step of IREF by plus and minus 10 % moves
-the Q2b current by its 10 % with no overshoot, and it settles within 1 % in
-1.2 us or less (slow_hot). A 50 mV VCC step moves it by 0.20 to 0.35 % with
-an overshoot of at most 5.0 % of the current, within 0.7 us.
+The servo crosses at 1.07 MHz at fast_cold, just above the 1 MHz budgeted.
+A step of IREF by plus and minus 10 % moves the Q2b current by its 10 %,
+and every step settles within 1 % in 0.84 us or less (slow_hot). A 50 mV
+VCC step and 1 mA drawn from VCCA and released move VCCA, and Q1's current
+settles within 1 % in 0.15 us or less.
 
-PD drives the header and every clamp directly, so the n1 clamp is released
-as the header turns on. After the supply ramp and after PD is released
-every bias current settles, within 0.98 to 2.35 us. IN no longer waits for
-a coupling capacitor, so Q1 conducts as soon as its base is fed. The peak
-current per emitter is 3.04 mA (fast_cold). During the 1 us supply ramp,
-before the bias has settled, Q2b reaches 1.73 V collector to emitter at
-slow_cold and 2.625 V, and Qref 1.68 V, which misses the 1.5 V row and is
-listed in signoff/pending.
+PD pulls the header gate to VCC and turns on every clamp, so the n1 clamp
+is released as the header turns on. A detector on n1 pulls the header gate
+down while n1 is below about 0.7 V, so the regulator starts from an empty
+VCCA after the supply ramp and after PD is released. Every bias current
+then settles, Q2b within 1 % in 1.15 to 2.67 us (slow_hot, set by the
+servo). The peak current per emitter is 2.42 mA (fast_cold). During the
+1 us supply ramp, before the bias has settled, Q2b reaches 1.68 V
+collector to emitter at fast_cold and 2.625 V, which misses the 1.5 V row
+and is listed in signoff/pending (design faults, entry 43).
 
 6. Layout
 =========
