@@ -319,17 +319,21 @@ One klayout.db script, layout/sorfeed_layout.py, draws both blocks from the
 kit's PCells and reads every device, its nets and its sizes from the circuit
 files (``make layout``). The amplifier runs left to right from the IN pin,
 with its ESD diodes beside it, to Q2b, with Re1 and Cpk under Q1's emitter,
-RB beside Q1, and the n1 clamp and Cn1 beside Q2a. The bias block abuts it
-on the right. Its five HBTs sit in one row in one orientation and the six Rref
-strips side by side, and the header fingers sit by the VCC pin. The shared
-nets (VCC, VCCA, VBIAS, e2, PD, GND and the Kelvin ground) are pins on the
-common edge, so the top cell adds no wire. Magic extracts no ESD diode, so
-both blocks and the top are signed off on the project's own extraction
-(``make extraction``, layout/esd_extraction.py): Magic's capacitance
-extraction of the circuit without its diodes, with the diodes that the
-kit's KLayout LVS deck finds in the layout added on their nets. ``signoff run signoff/sorfeed_layout.toml``
-of 2026-12-23 ends SIGNOFF PASS, with zero DRC errors, an LVS match of both
-blocks and the top, and S21 at 1 GHz of 17.2 to 22.7 dB on the whole
+RB beside Q1, and two decoupling plates beside the Rc1 riser and two beside
+the Rcc riser on the ground rail. The bias block abuts it on the right. Its
+fourteen HBTs sit in one row in one orientation, Qout's and Qm's four
+instances each interleaved about the centre, and the regulator's rows lie
+below the servo, with the error amplifier's pair side by side and Csn beside
+it. The header fingers sit by the VCC pin. The shared nets (VCC, VCCA,
+VBIAS, e2, n1s, PD, GND and the Kelvin ground) are pins on the common edge,
+so the top cell adds no wire. Magic extracts no ESD diode, so both blocks
+and the top are signed off on the project's own extraction (``make
+extraction``, layout/esd_extraction.py): Magic's capacitance extraction of
+the circuit without its diodes, with the diodes that the kit's KLayout LVS
+deck finds in the layout added on their nets, and the repeated HBTs given
+their circuit names. ``signoff run signoff/sorfeed_layout.toml`` of
+2026-12-24 ends SIGNOFF PASS, with zero DRC errors, an LVS match of both
+blocks and the top, and S21 at 1 GHz of 16.9 dB or more on the whole
 extraction. Figure 4 shows the top cell.
 
 .. figure:: img/layout.png
@@ -342,74 +346,75 @@ The drawn sizes, printed by ``make layout``, are listed below.
 =====================  ========================  ===========
 Cell                   Size                      Area
 =====================  ========================  ===========
-sorfeed_amp            172.0 x 145.0 um          24,940 um2
-sorfeed_bias           312.7 x 223.0 um          69,737 um2
-sorfeed                483.7 x 225.0 um          108,837 um2
+sorfeed_amp            421.0 x 145.0 um          61,045 um2
+sorfeed_bias           381.2 x 315.0 um          120,094 um2
+sorfeed                800.2 x 317.0 um          253,679 um2
 =====================  ========================  ===========
+
+The layout script prints the current of each high-current strap and via
+a cut and a micrometre beside the kit's limits (process specification,
+current density rules) and stops when one is exceeded. The currents are
+those of a schematic operating point at fast_hot and 2.625 V, with the
+VBIAS source at its fast_cold bleed current. The most heavily used are
+listed below.
+
+==============================  =========  ======================================
+Strap                           Current    Use of the limit
+==============================  =========  ======================================
+Rc1 to VCCA, TopVia1            3.67 mA    0.31 mA a cut of 1.4 mA
+Rcc to VCCA, TopVia1            11.85 mA   0.30 mA a cut of 1.4 mA
+Q2b collector to Rcc, Metal1    11.85 mA   0.53 mA/um of 1 mA/um
+Q2b emitter to Re2, Metal2      13.4 mA    0.63 mA/um of 2 mA/um
+VBIAS source bars, Via2         1.25 mA    0.31 mA a cut of 0.4 mA
+VBIAS source finger, Metal1     0.10 mA    0.10 mA a 0.16 um line of 0.36 mA
+Ground trunk of the bias block  2.5 mA     0.83 mA a TopVia1 cut of 1.4 mA
+==============================  =========  ======================================
 
 6.1 Servo ground
 ----------------
 
-The servo forces the voltage across Re2 to the 100 mV across Rref, so every
-millivolt between their grounds moves the output-stage current by 1 %. Rref
-therefore returns on its own wire to a Kelvin pin fed from Re2's ground
-terminal, and Qout senses e2, through its 5 kohm, at Re2's top terminal.
-The Kelvin bar joins the bias block's ground bar next to the common edge,
-because LVS on the kit's deck, which the ESD diodes need, takes each port
-as one piece. The bias block's own return of up to 2.5 mA therefore shares
-the Kelvin path, which adds about 0.1 to 0.23 mV by hand. Re2's own ground stack
-(71 mohm, 0.93 mV at 13 mA) lies outside the comparison. What remains in it
-is listed below, as hand estimates from the drawn geometry and the kit's
-sheet and via resistances of the previous drawing. It was 0.3 mV in all, and
-with the shared return about 0.5 mV, against a budget of 1 mV.
-
-=====================================  ==============  ==============
-Path                                   Resistance      Drop
-=====================================  ==============  ==============
-Kelvin wire and stack, amplifier side  0.88 ohm        0.19 mV at 0.22 mA
-e2 sense wire to Qout                  5.1 ohm         0.10 mV at 20 uA
-Kelvin return in the bias block        about 0.6 ohm   0.13 mV at 0.22 mA
-=====================================  ==============  ==============
-
-The wire between the Rref strips and the reference HBTs (about 1.1 ohm) is
-in series with Rref and raises the output-stage current by about 0.25 %.
+The servo forces the voltage across Re2 to the 93 mV across Rref, so every
+millivolt between their grounds moves the output-stage current by about
+1.1 %. Rref therefore returns on its own wire to a Kelvin pin fed from
+Re2's ground terminal, and Qout senses e2, through its 5 kohm, at Re2's
+top terminal. The Kelvin bar joins the bias block's ground bar next to the
+common edge, because LVS on the kit's deck, which the ESD diodes need,
+takes each port as one piece. Re2's own ground stack (71 mohm, 0.95 mV at
+13.4 mA) lies outside the comparison. The Kelvin wire and stack (0.48 ohm,
+0.16 mV at 0.33 mA) and the e2 sense wire (7.8 ohm, 0.21 mV at 27.5 uA)
+lie inside it, as printed by the layout script from the drawn geometry and
+the kit's sheet and via resistances, about 0.4 mV in all against a budget
+of 1 mV.
 
 6.2 Wire inductance
 -------------------
 
 The extraction carries capacitance only, so no bench includes the
-inductance of the wiring. The partial self-inductance of the main signal
-wires, from their drawn length and width with the formula for a straight
-rectangular bar, is listed below. The bench's double bond wire at IN is
-0.5 nH.
+inductance of the wiring. The main signal wires, as drawn, are listed
+below, with a rough estimate of about 1 nH/mm for a 2 to 4 um wire; none
+was simulated. The bench's double bond wire at IN is 0.5 nH.
 
-===============================  ===============  ===========
-Wire                             Drawn            Inductance
-===============================  ===============  ===========
-IN, pin to Q1 base               44.7 x 2 um M3   43 pH
-b2, Rf1 to R2a                   171 x 2 um M5    170 pH
-OUT, Q2b collector to pin        98.8 x 4 um TM2  76 pH
-e2, Q2b emitter to Re2           5.7 x 14 um M2   1 pH
-===============================  ===============  ===========
+===============================  =====================  ===========
+Wire                             Drawn                  Inductance
+===============================  =====================  ===========
+IN, pin to Q1 base               44.7 x 2 um M3         about 45 pH
+b2, Rf1 to R2a                   313.8 x 2 um M5, M4    about 310 pH
+OUT, Q2b collector to pin        100.1 x 4 um TM2       about 90 pH
+e2, Q2b emitter to Re2           5.7 x 21.4 um M2       about 1 pH
+===============================  =====================  ===========
 
-The inductances of the redrawn IN, b2 and OUT wires are rough estimates
-from the same formula (about 1 nH/mm for a 2 to 4 um wire), not
-simulated. The b2 wire carries Rf1's feedback current, and 170 pH is 6 ohm
-at 6 GHz beside Rf1's 350 ohm.
+The b2 wire carries Rf1's feedback current, and 310 pH is 12 ohm at 6 GHz
+beside Rf1's 250 ohm.
 
 6.3 Extracted capacitance
 -------------------------
 
-On the signal nets of the top the extraction puts 38 fF on IN, 32 fF on
-OUT, 29 fF on e2, 29 fF on n1 and 24 fF on b2, besides the devices
-(``make extraction`` of 2026-12-23). Before this revision, with the Cf1
-and Cf2 plates, it put about 6 fF on IN, 85 fF on OUT, 190 fF on e2 and
-52 fF on n1.
-The first extraction, with five Cf1 and three Cf2 plates, gave S22 of
--9.9 dB at slow_hot and a tt bandwidth of 21 GHz against 31.6 GHz on the
-schematic, which is why Cf1 and Cf2 were cut down (doc/failures.rst, entry
-19). circuits/sorfeed_wired.sp now carries the present figures of the top's
-nets for runs that stay on the schematic.
+On the signal nets of the amplifier block the extraction puts 38 fF on IN,
+33 fF on OUT, 39 fF on n1, 50 fF on b2 and 54 fF on e2, besides the
+devices (``make extraction`` of 2026-12-24, as reported with the drawing).
+circuits/sorfeed_wired.sp carries wire-load estimates of an earlier
+drawing (38 fF on IN, 32 fF on OUT, 29 fF on e2) for runs that stay on the
+schematic.
 
 7. Carrying the design to npn13G2
 =================================
