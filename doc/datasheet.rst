@@ -491,26 +491,31 @@ and Rf1 instead (design faults, entry 45).
 
 The published design uses the Darlington for its transconductance, which at
 fT near 40 GHz is short. npn13G2 has an fT near 400 GHz at 2 mA an emitter,
-so a variant with one output transistor and the same Rf1 and Cf1 was run
-(``make compare`` of 2026-12-23, compare/sorfeed_amp_single.sp with the
-bias block and the top with its wire-load estimates from the extraction,
-schematic). It gives 21.6 to 26.4 dB at 1 GHz, 2.1 to 3.2 dB more than the
-extracted Darlington, because n1 drops by one Vbe and Rc1 gains headroom.
-Its bandwidth is 12.4 to 18.8 GHz against 20.0 to 27.5 GHz, which at
-slow_cold leaves little over the 10 GHz row for its own extraction. Its
-pulse overshoots 4.8 % at tt and 8.4 % at fast_hot against 0.9 % or less.
-Its group-delay variation reaches 17.6 ps at slow_cold. Q2a isolates n1
-from the input capacitance of the 12 mA output device, which keeps the
-second pole of the global loop high. The Darlington therefore still pays
-off, in damping and bandwidth rather than in gain.
+so a variant with one output transistor was run (``make compare`` of
+2026-12-24, compare/sorfeed_amp_single.sp with the bias block and the top
+with its wire-load estimates, schematic). It keeps Rf1, Re2, RB, the
+protection and the decoupling of the core, and the regulator senses a diode
+one Vbe above its n1, so VCCA stays near the main design's. Both are
+compared on the same wired schematic below.
 
-These figures come from the comparison before the loop was DC-coupled.
-The variant now follows the present feedback network (Rf1 of 350 ohm from
-its output transistor's base, RB of 900 ohm and the ESD diodes on IN). It
-was run at tt alone since (``signoff sim compare/single.toml sparam``,
-2026-12-23, schematic): 21.3 dB at 1 GHz and 20.7 GHz of bandwidth, against
-20.1 dB and 22.5 GHz for the extracted Darlington. ``make compare`` at
-every corner has not been rerun.
+===========  =====================  =====================
+Corner       Darlington             One output transistor
+===========  =====================  =====================
+tt           17.9 dB, 26.2 GHz      18.6 dB, 22.4 GHz
+slow_cold    18.2 dB, 23.5 GHz      18.9 dB, 20.4 GHz
+slow_hot     16.9 dB, 23.3 GHz      16.7 dB, 19.8 GHz
+fast_cold    18.8 dB, 29.4 GHz      20.5 dB, 25.6 GHz
+fast_hot     17.0 dB, 29.1 GHz      17.9 dB, 24.8 GHz
+===========  =====================  =====================
+
+The single stage gains up to 1.8 dB at 1 GHz where n1 drops by one Vbe
+and Rc1 gains headroom, and loses 0.2 dB at slow_hot, while the Darlington
+keeps 3.1 to 4.3 GHz more bandwidth, because Q2a isolates n1 from the input
+capacitance of the 12 mA output device and keeps the second pole of the
+global loop high. The Darlington therefore still pays off, in bandwidth at
+the slow corners rather than in gain. The pulse bench could not run on the
+variant, because its Vce probes follow the HBTs of the main core, so its
+overshoot was not compared.
 
 8. Two-pole model
 =================
