@@ -658,43 +658,44 @@ bias node of the open loop lies more than 0.1 mV from the closed loop's.
 ---------------------------------
 
 The table below gives the model bench within ``signoff run
-signoff/sorfeed.toml`` of 2026-12-23, on the extraction. The model's error
-is at most 7.6 % (fast_hot), within the 15 % row but above the model's own
-7 % target there, which stays open. Without the extracted capacitances,
-that is with the pads alone, the same equations predict 27 to 31 % more
-bandwidth than the transistors give, which is why the model reads the
-wiring from the netlist. Figure 5 shows the model against the transistors.
+signoff/sorfeed.toml`` of 2026-12-24, on the extraction. The model's error
+is at most 12.9 % (fast_cold), within the 15 % row but above the model's own
+7 % target at every corner, which stays open. Without the extracted
+capacitances, that is with the pads alone, the same equations predict 29 to
+34 % more bandwidth than the transistors give, which is why the model reads
+the wiring from the netlist. Figure 5 shows the model against the
+transistors.
 
 ===========  ===========  ========  ======  ==============  ===========  ===========  =============
 Corner       Transistors  Model     Error   Model, no wire  Open loop,   Open loop,   Model poles,
              (GHz)        (GHz)                             transistors  model        f0 and Q
 ===========  ===========  ========  ======  ==============  ===========  ===========  =============
-tt           22.54        21.07     6.5 %   28.8            13.72        13.02        19.6, 0.77
-slow_cold    19.14        18.24     4.7 %   24.9            13.07        12.55        17.9, 0.72
-slow_hot     18.17        17.29     4.8 %   23.7            12.33        11.85        17.0, 0.72
-fast_cold    27.57        25.93     6.0 %   35.3            15.02        14.33        22.9, 0.82
-fast_hot     25.62        23.69     7.6 %   32.5            14.16        13.35        21.2, 0.80
+tt           22.97        20.52     10.7 %  29.7            12.98        12.02        18.6, 0.79
+slow_cold    20.76        18.39     11.4 %  26.2            12.36        11.25        17.2, 0.76
+slow_hot     19.57        17.77     9.2 %   26.5            10.86        10.29        15.8, 0.81
+fast_cold    27.00        23.53     12.9 %  33.1            15.82        14.04        22.1, 0.76
+fast_hot     25.18        22.58     10.3 %  33.4            13.91        12.90        20.1, 0.81
 ===========  ===========  ========  ======  ==============  ===========  ===========  =============
 
-The open-loop bandwidths, in GHz, agree within 6 % at every corner. The
+The open-loop bandwidths, in GHz, agree within 11 % at every corner. The
 model's open-loop poles are listed below beside a three-pole fit of the
 open-loop AC run from 1 to 25 GHz. The fit and the model split the same
 roll-off differently, into a low real pole and a pair against a real pole
-near 25 GHz and a low-Q pair, because Cpk's doublet sits in the same band
+near 20 GHz and a low-Q pair, because Cpk's doublet sits in the same band
 and a three-pole fit of it is not unique.
 
 ===========  ===========  =============  ===========  =============  ===========
 Corner       Input pole   Local pair,    Fit, real    Fit, pair,     Fit error
              (GHz)        f0 (GHz), Q    pole (GHz)   f0 (GHz), Q
 ===========  ===========  =============  ===========  =============  ===========
-tt           17.6         27.5, 0.55     12.8         24.9, 0.80     3.6 %
-slow_cold    18.2         25.2, 0.55     12.0         22.5, 0.81     4.8 %
-slow_hot     17.3         23.3, 0.54     10.9         21.3, 0.84     6.1 %
-fast_cold    18.1         32.8, 0.56     14.6         29.1, 0.77     2.0 %
-fast_hot     17.1         29.5, 0.54     13.4         27.2, 0.79     2.8 %
+tt           19.4         25.0, 0.51     12.2         24.2, 0.80     8.1 %
+slow_cold    18.7         23.6, 0.50     11.1         23.0, 0.82     6.5 %
+slow_hot     17.6         19.6, 0.52     9.2          21.0, 0.87     7.7 %
+fast_cold    21.4         32.4, 0.50     17.4         28.0, 0.70     12.2 %
+fast_hot     20.4         26.6, 0.51     13.6         25.6, 0.77     9.2 %
 ===========  ===========  =============  ===========  =============  ===========
 
-The model's two-pole form peaks by at most 0.29 dB (fast_cold) against its
+The model's two-pole form peaks by at most 0.25 dB (slow_hot) against its
 own 1 dB row, while the transistors' S21 never rises above its 1 GHz value,
 because the zeros at omega_b2 and omega_k that flatten the full response
 are folded into the pair. The planted fault fault_model writes Rf1 4 um wide
@@ -714,26 +715,23 @@ tried in its place, left the layout's Rf2 strap open.
 ---------------
 
 The predicted return losses are compared below with the transistors at 1
-and 6 GHz, in dB, from the same run. At 1 GHz they agree within 0.8 dB,
-except S11 at the fast corners, where both lie below -28 dB. At 6 GHz they
-agree within 0.7 dB, except S22 at fast_cold (-4.8 against -17.2 dB), where
-the zeros from -RL land at 2.7 and 3.6 GHz. Below 1 GHz the model holds
-neither the servo nor the HBTs' thermal response, so it does not follow the
-transistors' return loss there (figure 5).
+and 6 GHz, in dB, from the same run. Where both lie below -20 dB they
+differ by up to 14 dB, which is a few hundredths in reflection. At 6 GHz
+they agree within 2.2 dB, except S22 at fast_hot (-15.1 against -19.2 dB).
+Below 1 GHz the model holds neither the servo, the regulator nor the HBTs'
+thermal response, so it does not follow the transistors' return loss there
+(figure 5).
 
-===========  ============  ============  ============  ============
-Corner       S11, 1 GHz    S11, 6 GHz    S22, 1 GHz    S22, 6 GHz
-             model / sim   model / sim   model / sim   model / sim
-===========  ============  ============  ============  ============
-tt           -18.9 / -17.5 -15.1 / -14.8 -15.9 / -16.2 -14.4 / -14.5
-slow_cold    -12.5 / -11.8 -10.9 / -10.7 -14.9 / -15.3 -13.8 / -13.6
-slow_hot     -12.9 / -12.1 -11.0 / -10.9 -13.4 / -13.7 -12.6 / -12.2
-fast_cold    -34.8 / -32.0 -19.3 / -18.9 -18.7 / -20.1  -4.8 / -17.2
-fast_hot     -32.9 / -28.2 -18.8 / -18.1 -17.3 / -17.6 -15.3 / -15.6
-===========  ============  ============  ============  ============
-
-The S21 of the model at 1 GHz lies within 0.07 dB of the transistors at
-every corner.
+===========  =============  =============  =============  =============
+Corner       S11, 1 GHz     S11, 6 GHz     S22, 1 GHz     S22, 6 GHz
+             model / sim    model / sim    model / sim    model / sim
+===========  =============  =============  =============  =============
+tt           -30.8 / -21.8  -22.4 / -20.3  -21.5 / -21.7  -16.1 / -17.0
+slow_cold    -21.8 / -18.2  -18.1 / -16.7  -18.0 / -19.5  -14.6 / -14.9
+slow_hot     -29.4 / -22.6  -20.7 / -19.9  -17.7 / -18.6  -14.6 / -14.7
+fast_cold    -34.0 / -20.4  -21.7 / -19.8  -28.9 / -21.2  -20.0 / -19.7
+fast_hot     -36.6 / -23.5  -24.8 / -23.0  -28.7 / -25.4  -15.1 / -19.2
+===========  =============  =============  =============  =============
 
 9. Crossings
 ============
