@@ -199,18 +199,18 @@ kept off OUT at every frequency below 1 GHz. The figures below come from
 the supply and package benches of the same run, with the dark photodiode
 and bond wire at IN and 50 ohm at OUT.
 
-==============================================  =============  ========  ======================
-Figure                                          Limit          tt        Worst corner
-==============================================  =============  ========  ======================
-Largest Vout/Vvcc, 1 MHz to 1 GHz               at most -10 dB -21.2 dB  -19.7 dB, slow_cold
-VCCA at rest                                                   2.12 V    2.01 to 2.21 V
-Across the header at 2.375 V                                   0.38 V    0.17 V, slow_cold
-Q1 current, both supply ends                    3.0 to 3.6 mA  3.30 mA   3.21 to 3.39 mA
-OUT less Q2b's Vbe, both supply ends            at least 0.3 V 0.44 V    0.40 V, slow_cold
-Least mu, channel load, both lead variants      above 1        1.46      1.37, fast_cold
-Least mu, load on board ground, both variants   above 1        -0.45     -0.63, fast_cold (missed)
-Supply power at 2.625 V                         at most 50 mW            48.0 mW, fast_cold
-==============================================  =============  ========  ======================
+==============================================  ===============  ========  ==========================
+Figure                                          Limit            tt        Worst corner
+==============================================  ===============  ========  ==========================
+Largest Vout/Vvcc, 1 MHz to 1 GHz               at most -10 dB   -21.2 dB  -19.7 dB, slow_cold
+VCCA at rest                                                     2.12 V    2.01 to 2.21 V
+Across the header at 2.375 V                                     0.38 V    0.17 V, slow_cold
+Q1 current, both supply ends                    3.0 to 3.6 mA    3.30 mA   3.21 to 3.39 mA
+OUT less Q2b's Vbe, both supply ends            at least 0.3 V   0.44 V    0.40 V, slow_cold
+Least mu, channel load, both lead variants      above 1          1.46      1.37, fast_cold
+Least mu, load on board ground, both variants   above 1          -0.45     -0.63, fast_cold (missed)
+Supply power at 2.625 V                         at most 50 mW              48.0 mW, fast_cold
+==============================================  ===============  ========  ==========================
 
 The design target for the supply rejection is -20 dB, met within 0.3 dB
 at slow_cold. The power limit of 50 mW is the project's budget at
@@ -286,15 +286,15 @@ right-half-plane pole. The regulator's loop is cut at the gates of the
 eight header instances, where its two sense paths (Rx into rx, and Rc1
 with n1 into n1s) meet. The least margins are listed below.
 
-================  ============  ===============  ================  ==============
-Loop              Gain, 1 kHz   Crossing         Least margin      Gain margin
-================  ============  ===============  ================  ==============
-global (Rf1)      below 0.04    5.6 to 28 GHz    84 deg, slow_hot
-local (Rf2)       below 0.01    none             no crossing
-bias servo        29 to 190     0.30 to 1.07 MHz 78 deg, fast_cold
-beta helper       3376 to 4195  36 to 66 MHz     75 deg, fast_cold
-supply regulator  123 to 372    2.1 to 8.8 MHz   90 deg, fast_cold
-================  ============  ===============  ================  ==============
+================  ============  ================  =================
+Loop              Gain, 1 kHz   Crossing          Least margin
+================  ============  ================  =================
+global (Rf1)      below 0.04    5.6 to 28 GHz     84 deg, slow_hot
+local (Rf2)       below 0.01    none              no crossing
+bias servo        29 to 190     0.30 to 1.07 MHz  78 deg, fast_cold
+beta helper       3376 to 4195  36 to 66 MHz      75 deg, fast_cold
+supply regulator  123 to 372    2.1 to 8.8 MHz    90 deg, fast_cold
+================  ============  ================  =================
 
 The servo crosses at 1.07 MHz at fast_cold, just above the 1 MHz budgeted.
 A step of IREF by plus and minus 10 % moves the Q2b current by its 10 %,
