@@ -52,47 +52,56 @@ The files of the design are listed below.
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/sorfeed.toml` of
-2026-12-23. Every figure comes from the capacitance-only extraction of the
+2026-12-24. Every figure comes from the capacitance-only extraction of the
 drawn blocks with 30 fF pad estimates. The corners are tt, slow_cold,
 slow_hot, fast_cold and fast_hot.
 
 | Figure | Specification | tt | Worst corner |
 |--------|---------------|----|--------------|
-| S21 at 1 GHz | at least 15 dB | 20.1 dB | 17.2 dB, slow_hot |
-| -3 dB bandwidth | at least 10 GHz | 22.5 GHz | 18.2 GHz, slow_hot |
-| S11, 0.1 to 6 GHz | at most -10 dB | -14.8 dB | -10.7 dB, slow_cold |
-| S22, 0.1 to 6 GHz | at most -10 dB | -14.5 dB | -12.2 dB, slow_hot |
-| mu, 10 MHz to 50 GHz | above 1 | 1.43 | 1.34, fast_cold |
-| Pulse overshoot | at most 10 % | 0.4 % | 1.7 %, fast_cold |
-| Pulse rise time, 10 to 90 % | at most 50 ps | 29.1 ps | 40.1 ps, slow_hot |
-| Vce of every HBT at 2.625 V | at most 1.5 V | 1.18 V | 1.40 V, fast_cold |
-| Supply power | at most 80 mW | 55.6 mW | |
-| Loop phase margin | at least 45 deg | 84.0 deg | 83.5 deg, fast_hot |
-| Model bandwidth against the transistors | at most 15 % | 6.5 % | 7.6 %, fast_hot |
-| Group-delay variation, 0.5 to 8 GHz (stretch) | at most 15 ps | 2.0 ps | 2.9 ps, fast_cold |
-| Noise figure at 2 GHz (stretch) | at most 6 dB | 4.1 dB | 5.0 dB, slow_hot |
+| S21 at 1 GHz | at least 15 dB | 17.9 dB | 16.9 dB, slow_hot |
+| -3 dB bandwidth | at least 10 GHz | 23.0 GHz | 19.6 GHz, slow_hot |
+| S11, 0.1 to 6 GHz | at most -10 dB | -14.1 dB | -13.4 dB, fast_cold |
+| S22, 0.1 to 6 GHz | at most -10 dB | -15.6 dB | -10.8 dB, fast_cold |
+| mu, 10 MHz to 50 GHz | above 1 | 1.46 | 1.37, fast_cold |
+| Pulse overshoot | at most 10 % | 3.8 % | 5.9 %, fast_hot |
+| Pulse rise time, 10 to 90 % | at most 50 ps | 25.1 ps | 27.6 ps, slow_cold |
+| Vce of every HBT at 2.625 V | at most 1.5 V | | 1.26 V, fast_cold |
+| Supply power | at most 80 mW | 44.6 mW | |
+| Loop phase margin | at least 45 deg | 75.7 deg | 74.5 deg, fast_cold |
+| Model bandwidth against the transistors | at most 15 % | 10.7 % | 12.9 %, fast_cold |
+| Group-delay variation, 0.5 to 8 GHz (stretch) | at most 15 ps | 15.7 ps | 16.8 ps, fast_cold (missed) |
+| Noise figure at 2 GHz (stretch) | at most 6 dB | 5.0 dB | 5.4 dB, slow_cold |
 
-The project's own rows for the amplifier in its LIDAR channel, from the
-same run, are listed below.
+The project's own rows for the amplifier in its LIDAR channel and on its
+regulated supply, from the same run, are listed below.
 
 | Figure | Own limit | tt | Worst corner |
 |--------|-----------|----|--------------|
-| Largest Vout/Ipd, 1 MHz to 1 GHz, over its 1 GHz value | at most 1 dB | 0.02 dB | 0.04 dB, slow_cold |
-| Tail, 1 to 50 ns after the 200 uA pulse | at most 2 % | 0.27 % | 0.42 %, fast_cold |
-| Recovery after a 2 mA, 200 ps pulse | at most 5 ns | 2.02 ns | 2.67 ns, fast_cold |
-| Vout/Ipd peaking above 1 GHz | at most 1 dB | 1.95 dB | 3.19 dB, fast_hot (missed) |
-| 1 dB compression of the pulse peak (printed) | | 513 uA | 416 uA, fast_cold |
+| Largest Vout/Ipd, 1 MHz to 1 GHz, over its 1 GHz value | at most 1 dB | 0.01 dB | 0.04 dB, slow_hot |
+| Tail, 1 to 50 ns after the 200 uA pulse | at most 2 % | 0.22 % | 0.28 %, fast_cold |
+| Recovery after a 2 mA, 200 ps pulse | at most 5 ns | 2.98 ns | 3.45 ns, fast_cold |
+| Vout/Ipd peaking above 1 GHz | at most 1 dB | 2.26 dB | 2.73 dB, fast_cold (missed) |
+| Q1 current, both supply ends | 3.3 mA within 10 % | 3.30 mA | 3.21 mA, fast_cold |
+| Largest Vce through the 200 uA pulse, 2.625 V | at most 1.5 V | | 1.38 V, fast_cold |
+| OUT less Q2b's Vbe, both supply ends | at least 0.3 V | 0.44 V | 0.40 V, slow_cold |
+| Least mu with bond wires, OUT loaded on board ground | above 1 | -0.45 | -0.63, fast_cold (missed) |
+| Least mu with bond wires, OUT loaded on chip ground | above 1 | 1.46 | 1.37, fast_cold |
+| Largest Vout/Vvcc, 1 MHz to 1 GHz, photodiode at IN | at most -10 dB | -21.2 dB | -19.7 dB, slow_cold |
+| Supply power, tt / fast_hot at 2.625 V | at most 47 / 50 mW | 44.6 mW | 46.8 mW, fast_hot |
+| Regulator phase margin | at least 60 deg | 89.9 deg | 89.8 deg, fast_cold |
+| Largest Vce through the 2 mA pulse (printed) | | 1.63 V | 1.66 V, slow_cold |
+| 1 dB compression of the pulse peak (printed) | | 716 uA | 624 uA, fast_cold |
 
-In 20 fixed-seed mismatch samples at tt, S21 at 1 GHz lies between 19.4 and
-20.6 dB and the supply power between 54.7 and 57.0 mW.
-`signoff run signoff/sorfeed_layout.toml` of the same day ends SIGNOFF PASS:
-zero DRC errors, an LVS match of both blocks and the top cell, and S21 at
-1 GHz of 17.2 to 22.7 dB on the whole extraction. Both configurations use
-the project's own extraction, which adds the ESD diodes that Magic leaves
-out.
-The top cell measures 483.7 x 225.0 um. The crossings outside the sign-off
-corners are recorded in doc/crossings.rst. The rows still missed, and the
-parts not built yet, are listed in signoff/pending. The datasheet is
+In 20 fixed-seed mismatch samples at tt, S21 at 1 GHz lies between 17.3 and
+18.3 dB, the supply power between 42.5 and 46.1 mW and Q2b between 11.21
+and 12.38 mA. `signoff run signoff/sorfeed_layout.toml` of the same day
+ends SIGNOFF PASS: zero DRC errors, an LVS match of both blocks and the top
+cell, and S21 at 1 GHz of 16.9 dB or more on the whole extraction. Both
+configurations use the project's own extraction, which adds the ESD diodes
+that Magic leaves out and names repeated HBTs after the circuit. The top
+cell measures 800.2 x 317.0 um. The crossings outside the sign-off corners
+are recorded in doc/crossings.rst. The rows still missed, and the parts
+not built yet, are listed in signoff/pending. The datasheet is
 doc/datasheet.rst.
 
 ## 3. Set-up
