@@ -747,46 +747,49 @@ listed in signoff/pending.
 10. Testbenches
 ===============
 
-Each testbench is a plain ngspice deck in benches/, run by the sign-off
-configuration at every corner. The netlist that each one simulates is given
-below.
+Each testbench is a plain ngspice deck in benches/, or a command bench
+that writes its own decks from the configuration's netlist, run by the
+sign-off configuration at every corner. The netlist that each one
+simulates is given below.
 
 =========  ==============================================================  ==========
 Bench      Content                                                         Netlist
 =========  ==============================================================  ==========
 sparam     .sp from 10 MHz to 56 GHz, 50 ohm ports with DC blocks          extracted
-pulse      photodiode pulse, its 50 ns tail, and Vout/Ipd from 100 kHz     extracted
+pulse      photodiode pulse, its 50 ns tail with the Vce of every HBT,     extracted
+           and Vout/Ipd from 100 kHz
 overload   2 mA pulse watched 300 ns, a 20 uA echo, and peak against       extracted
            amplitude for the compression point
 op         three copies (dark, 20 uA photocurrent, IREF open), then PD     extracted
 noise      .noise at 2 GHz, noisy and silent 50 ohm source                 extracted
-loop       double injection at a cut in each of the four loops             extracted
+loop       double injection at a cut in each of the five loops             extracted
 startup    1 us supply ramp and a PD cycle with 200 ns edges               extracted
-step       IREF steps of plus and minus 10 % and a 50 mV VCC step          extracted
+step       IREF steps, a 50 mV VCC step and 1 mA drawn from VCCA           extracted
+supply     VCC to OUT with the photodiode and with a 50 ohm source at IN   extracted
+package    sparam and photodiode pulse with bond wires in VCC and GND,     extracted
+           the net gnd renamed so that the chip's ground moves
 model      lone-device runs, pole script, the model and the transistors    extracted
            with the sparam sweep, and the open-loop AC run
 =========  ==============================================================  ==========
 
-The Darlington comparison (``make compare``) stays on the schematic and
-lists circuits/sorfeed_wired.sp as the cell sorfeed. ``make benches
-CORNER=tt`` runs every bench at one corner, prints every figure and miss,
-and fails only where a simulation could not run.
+ngspice takes a node named gnd as the global ground, also as a
+subcircuit's pin, so the package bench renames the net in its copy of the
+netlist and fails unless the GND lead returns the supply current. The
+Darlington comparison (``make compare``) stays on the schematic and lists
+circuits/sorfeed_wired.sp as the cell sorfeed. ``make benches CORNER=tt``
+runs every bench at one corner, prints every figure and miss, and fails
+only where a simulation could not run.
 
 11. Limitations
 ===============
 
 The extraction carries capacitance only, so the resistance of the wiring,
 the servo ground budget of section 6.1 and the wire inductance of section
-6.2 are hand estimates. Vbc of several HBTs, the peak Vce through
-start-up, the Vout/Ipd peaking and the model's own 7 % target miss their
-rows (sections 3, 4, 5 and 8). The two-pole model is a small-signal form
-above 1 GHz. It holds no servo, no photodiode or bond wire, and no reverse
-transmission (S12 is zero), so it gives neither mu nor the low-frequency
-match, and its S22 at 6 GHz lies 12 dB from the transistors at fast_cold
-(section 8.4). Vce through the pulse, the supply rejection and the
-current of Q1 over supply are not yet benched; they belong to the
-regulated analog supply. A run of the wired schematic at fast_cold and
-2.625 V (2026-12-23) put Vce of Q2b at 1.57 V through the 200 uA pulse and
-1.84 V through the 2 mA pulse, and Q2a at 1.94 V through the 2 mA pulse,
-against 1.40 V at rest, which signoff/pending lists. signoff/pending lists
-every open item.
+6.2 are hand estimates. Vbc of Q1d, the peak Vce through start-up, the
+Vout/Ipd peaking, mu with OUT's load on board ground and the model's own
+7 % target miss their rows (sections 3 to 5 and 8). Q2b reaches 1.63 to
+1.66 V through the 2 mA pulse, above the 1.4 V minimum BVCEO, with no row.
+The two-pole model is a small-signal form above 1 GHz. It holds no servo,
+no regulator, no photodiode or bond wire, and no reverse transmission (S12
+is zero), so it gives neither mu nor the low-frequency match. signoff/pending
+lists every open item.
