@@ -78,9 +78,9 @@ Port    Direction  Level                                Function
 ======  =========  ===================================  ======================================
 VCC     supply     2.375 to 2.625 V                     single supply
 GND     supply     0 V                                  ground and substrate
-IN      input      0.91 V DC at tt, 0 to 20 uA DC in    50 ohm RF input from the photodiode
-OUT     output     1.17 V DC at tt                      50 ohm RF output, AC-coupled load
-IREF    input      200 uA into the pin, 1.4 to 1.7 V    bench reference current
+IN      input      0.86 V DC at tt, 0 to 20 uA DC in    50 ohm RF input from the photodiode
+OUT     output     1.31 V DC at tt                      50 ohm RF output, AC-coupled load
+IREF    input      200 uA into the pin, 1.5 to 1.9 V    bench reference current
 PD      input      static, 0 or VCC                     high powers the amplifier down
 ======  =========  ===================================  ======================================
 
