@@ -25,42 +25,51 @@ slow_cold_high  ss       wcs          wcs         2.625 V    -20 C
 2. Extracted layout
 ===================
 
-The run of 2026-12-23 (``make crossings``) on the project's own extraction
-of the drawn blocks, with the DC-coupled loop and the ESD diodes, gave the
-small-signal and pulse figures below. Every locked row holds at every
-crossing, with the rise at 35.0 ps or less.
+The sparam, pulse and op benches of crossings/crossings.toml were run on
+2026-12-24 at the six crossings in one command (``signoff sim
+crossings/crossings.toml sparam pulse op`` with the six crossings as
+``--corner``, the benches of ``make crossings`` in parallel), on the
+project's own extraction of the drawn blocks with the regulated supply.
+Every locked row holds at every crossing. S21 at 1 GHz falls to 15.03 dB at
+ss_bcs_hot, where the slow HBTs meet the low-resistance passives at 85 C,
+with almost nothing left over the 15 dB row, and the overshoot reaches
+9.3 % at ff_wcs_hot against 10 %.
 
-==============  =======  =======  ========  ========  ====  =======  =========  =======  =====
+==============  =======  =======  ========  ========  ====  =======  =========  =======  ======
 Crossing        S21      BW       S11 max   S22 max   mu    Rise     Overshoot  Peaking  Tail
-==============  =======  =======  ========  ========  ====  =======  =========  =======  =====
-ss_bcs_cold     18.2 dB  21.5 GHz -12.4 dB  -17.1 dB  1.50  34.2 ps  0.3 %      1.29 dB  0.33 %
-ss_bcs_hot      16.6 dB  20.4 GHz -12.6 dB  -15.5 dB  1.56  35.0 ps  0.4 %      1.29 dB  0.24 %
-ff_wcs_cold     23.5 dB  24.8 GHz -18.1 dB  -13.6 dB  1.32  25.5 ps  0.5 %      2.26 dB  0.29 %
-ff_wcs_hot      21.0 dB  23.4 GHz -16.8 dB  -12.3 dB  1.39  26.9 ps  0.5 %      2.48 dB  0.19 %
-fast_hot_low    19.6 dB  25.2 GHz -16.2 dB  -16.0 dB  1.42  26.8 ps  0.5 %      2.91 dB  0.27 %
-slow_cold_high  20.3 dB  20.1 GHz -13.3 dB  -13.1 dB  1.46  32.5 ps  0.3 %      0.68 dB  0.23 %
-==============  =======  =======  ========  ========  ====  =======  =========  =======  =====
+==============  =======  =======  ========  ========  ====  =======  =========  =======  ======
+ss_bcs_cold     16.1 dB  21.8 GHz -13.0 dB  -14.1 dB  1.50  28.3 ps  1.2 %      1.84 dB  0.29 %
+ss_bcs_hot      15.0 dB  20.7 GHz -14.5 dB  -17.2 dB  1.57  26.9 ps  2.3 %      1.84 dB  0.24 %
+ff_wcs_cold     20.6 dB  25.5 GHz -14.2 dB  -14.7 dB  1.34  23.7 ps  5.8 %      2.45 dB  0.22 %
+ff_wcs_hot      18.8 dB  23.6 GHz -16.3 dB  -15.3 dB  1.42  23.4 ps  9.3 %      2.58 dB  0.31 %
+fast_hot_low    17.1 dB  25.2 GHz -15.5 dB  -15.1 dB  1.45  23.7 ps  5.8 %      2.78 dB  0.27 %
+slow_cold_high  18.2 dB  20.6 GHz -12.5 dB  -14.9 dB  1.48  27.6 ps  2.3 %      1.36 dB  0.19 %
+==============  =======  =======  ========  ========  ====  =======  =========  =======  ======
 
 Two own rows miss there, as at the sign-off corners. The peaking of
-Vout/Ipd reaches 2.91 dB at fast_hot_low and exceeds 1 dB at every
-crossing but slow_cold_high, because of the ESD diodes on IN
-(doc/failures.rst, entry 36). Vbc is missed as at the sign-off corners.
-Both are listed in signoff/pending. The flatness stays at or below 0.03 dB.
-The operating point of the same run is given below.
+Vout/Ipd reaches 2.78 dB at fast_hot_low and exceeds 1 dB at every
+crossing, because of the ESD diodes on IN (doc/failures.rst, entry 36).
+Vbc is 0 V at every crossing, set by the diode Q1d. Both are listed in
+signoff/pending. The group-delay variation, a stretch row, reaches 19.4 ps
+at ff_wcs_cold. The operating point of the same run is given below.
 
-==============  =======  =======  =======  ==========  ========  ======  ==============  ==============
-Crossing        Supply   Vce max  Vbc max  Ie max      Q2b       Power   Ie, IREF open   Vce, IREF open
-==============  =======  =======  =======  ==========  ========  ======  ==============  ==============
-ss_bcs_cold     2.375 V  1.23 V   +0.55 V  1.46 mA     11.69 mA  47.9    2.34 mA         1.34 V
-ss_bcs_hot      2.375 V  1.18 V   +0.34 V  1.45 mA     11.63 mA  51.8    2.22 mA         1.34 V
-ff_wcs_cold     2.625 V  1.16 V   +0.42 V  1.52 mA     12.17 mA  59.9    2.53 mA         1.49 V
-ff_wcs_hot      2.625 V  1.11 V   +0.21 V  1.80 mA     11.97 mA  62.6    2.28 mA         1.48 V
-fast_hot_low    2.375 V  1.16 V   +0.29 V  1.55 mA     11.72 mA  54.6    2.44 mA         1.34 V
-slow_cold_high  2.625 V  1.18 V   +0.45 V  1.50 mA     12.02 mA  57.4    2.41 mA         1.48 V
-==============  =======  =======  =======  ==========  ========  ======  ==============  ==============
+==============  =======  =======  ==========  ========  ========  ======  ==============  ===========
+Crossing        Vce max  Vbc max  Ie max      Q2b       Q1        Power   Vce, IREF open  OUT - Vbe
+==============  =======  =======  ==========  ========  ========  ======  ==============  ===========
+ss_bcs_cold     1.33 V   0 V      0.98 mA     11.76 mA  3.22 mA   43.4    0.06 V          0.48 V
+ss_bcs_hot      1.24 V   0 V      0.98 mA     11.81 mA  3.31 mA   42.5    0.07 V          0.49 V
+ff_wcs_cold     1.17 V   0 V      1.00 mA     11.97 mA  3.29 mA   46.8    0.06 V          0.37 V
+ff_wcs_hot      1.11 V   0 V      1.00 mA     11.92 mA  3.40 mA   45.7    0.42 V          0.42 V
+fast_hot_low    1.17 V   0 V      0.99 mA     11.85 mA  3.33 mA   42.4    0.30 V          0.46 V
+slow_cold_high  1.23 V   0 V      0.99 mA     11.90 mA  3.28 mA   46.8    0.05 V          0.40 V
+==============  =======  =======  ==========  ========  ========  ======  ==============  ===========
 
-The figures are at each crossing's own supply. At the other end Vbc
-reaches +0.59 V (slow_cold_high at 2.375 V). Power is in mW.
+The figures are at each crossing's own supply; the other supply end moves
+none of them by more than 2 %, and with the regulator the amplifier's
+current does not follow the supply, so power changes only with it. The
+largest Vce through the 200 uA pulse at 2.625 V is 1.42 V (ss_bcs_cold).
+Power is in mW. With the IREF pin open the amplifier is off, and every
+emitter carries no current.
 
 3. Schematic before the layout
 ==============================
