@@ -35,16 +35,16 @@ ss_bcs_hot, where the slow HBTs meet the low-resistance passives at 85 C,
 with almost nothing left over the 15 dB row, and the overshoot reaches
 9.3 % at ff_wcs_hot against 10 %.
 
-==============  =======  =======  ========  ========  ====  =======  =========  =======  ======
-Crossing        S21      BW       S11 max   S22 max   mu    Rise     Overshoot  Peaking  Tail
-==============  =======  =======  ========  ========  ====  =======  =========  =======  ======
-ss_bcs_cold     16.1 dB  21.8 GHz -13.0 dB  -14.1 dB  1.50  28.3 ps  1.2 %      1.84 dB  0.29 %
-ss_bcs_hot      15.0 dB  20.7 GHz -14.5 dB  -17.2 dB  1.57  26.9 ps  2.3 %      1.84 dB  0.24 %
-ff_wcs_cold     20.6 dB  25.5 GHz -14.2 dB  -14.7 dB  1.34  23.7 ps  5.8 %      2.45 dB  0.22 %
-ff_wcs_hot      18.8 dB  23.6 GHz -16.3 dB  -15.3 dB  1.42  23.4 ps  9.3 %      2.58 dB  0.31 %
-fast_hot_low    17.1 dB  25.2 GHz -15.5 dB  -15.1 dB  1.45  23.7 ps  5.8 %      2.78 dB  0.27 %
-slow_cold_high  18.2 dB  20.6 GHz -12.5 dB  -14.9 dB  1.48  27.6 ps  2.3 %      1.36 dB  0.19 %
-==============  =======  =======  ========  ========  ====  =======  =========  =======  ======
+==============  =======  ========  ========  ========  ====  =======  =========  =======  ======
+Crossing        S21      BW        S11 max   S22 max   mu    Rise     Overshoot  Peaking  Tail
+==============  =======  ========  ========  ========  ====  =======  =========  =======  ======
+ss_bcs_cold     16.1 dB  21.8 GHz  -13.0 dB  -14.1 dB  1.50  28.3 ps  1.2 %      1.84 dB  0.29 %
+ss_bcs_hot      15.0 dB  20.7 GHz  -14.5 dB  -17.2 dB  1.57  26.9 ps  2.3 %      1.84 dB  0.24 %
+ff_wcs_cold     20.6 dB  25.5 GHz  -14.2 dB  -14.7 dB  1.34  23.7 ps  5.8 %      2.45 dB  0.22 %
+ff_wcs_hot      18.8 dB  23.6 GHz  -16.3 dB  -15.3 dB  1.42  23.4 ps  9.3 %      2.58 dB  0.31 %
+fast_hot_low    17.1 dB  25.2 GHz  -15.5 dB  -15.1 dB  1.45  23.7 ps  5.8 %      2.78 dB  0.27 %
+slow_cold_high  18.2 dB  20.6 GHz  -12.5 dB  -14.9 dB  1.48  27.6 ps  2.3 %      1.36 dB  0.19 %
+==============  =======  ========  ========  ========  ====  =======  =========  =======  ======
 
 Two own rows miss there, as at the sign-off corners. The peaking of
 Vout/Ipd reaches 2.78 dB at fast_hot_low and exceeds 1 dB at every
