@@ -81,13 +81,13 @@ less, but the overshoot reached 6.7 % and the peaking 4.15 dB at
 ff_wcs_hot, which led to the larger Rf1 of the drawn design. The figures
 are listed below.
 
-==============  =======  =======  ========  ========  ====  =======  =========  =======
-Crossing        S21      BW       S11 max   S22 max   mu    Rise     Overshoot  Peaking
-==============  =======  =======  ========  ========  ====  =======  =========  =======
-ss_bcs_cold     19.9 dB  28.3 GHz -14.7 dB  -21.3 dB  1.55  29.5 ps  0.6 %      0.53 dB
-ss_bcs_hot      17.9 dB  27.4 GHz -16.9 dB  -18.8 dB  1.63  27.0 ps  0.5 %      0.80 dB
-ff_wcs_cold     23.9 dB  36.2 GHz -19.4 dB  -15.9 dB  1.29  22.4 ps  4.4 %      4.10 dB
-ff_wcs_hot      21.2 dB  35.1 GHz -19.4 dB  -14.0 dB  1.34  21.9 ps  6.7 %      4.15 dB
-fast_hot_low    20.3 dB  36.2 GHz -20.6 dB  -19.1 dB  1.42  23.0 ps  2.8 %      3.54 dB
-slow_cold_high  21.4 dB  27.3 GHz -16.9 dB  -15.8 dB  1.48  26.9 ps  0.4 %      0.65 dB
-==============  =======  =======  ========  ========  ====  =======  =========  =======
+==============  =======  ========  ========  ========  ====  =======  =========  =======
+Crossing        S21      BW        S11 max   S22 max   mu    Rise     Overshoot  Peaking
+==============  =======  ========  ========  ========  ====  =======  =========  =======
+ss_bcs_cold     19.9 dB  28.3 GHz  -14.7 dB  -21.3 dB  1.55  29.5 ps  0.6 %      0.53 dB
+ss_bcs_hot      17.9 dB  27.4 GHz  -16.9 dB  -18.8 dB  1.63  27.0 ps  0.5 %      0.80 dB
+ff_wcs_cold     23.9 dB  36.2 GHz  -19.4 dB  -15.9 dB  1.29  22.4 ps  4.4 %      4.10 dB
+ff_wcs_hot      21.2 dB  35.1 GHz  -19.4 dB  -14.0 dB  1.34  21.9 ps  6.7 %      4.15 dB
+fast_hot_low    20.3 dB  36.2 GHz  -20.6 dB  -19.1 dB  1.42  23.0 ps  2.8 %      3.54 dB
+slow_cold_high  21.4 dB  27.3 GHz  -16.9 dB  -15.8 dB  1.48  26.9 ps  0.4 %      0.65 dB
+==============  =======  ========  ========  ========  ====  =======  =========  =======
