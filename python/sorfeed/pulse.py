@@ -167,17 +167,21 @@ def peaking_db(freq, h, reference=None):
     return float(max(np.max(magnitude[freq >= reference], initial=base), base) - base)
 
 
-def flatness_db(freq, h, low, high):
-    """Largest |h| from low to high in dB over its value at high."""
-    freq, h = _response(freq, h)
+def _band(freq, low, high):
+    """(low, high, mask of the samples strictly inside) of a band within the sweep."""
     low, high = float(low), float(high)
     if not (math.isfinite(low) and math.isfinite(high)) or not low < high:
         raise MeasurementError(f"band {low:g} to {high:g} Hz is empty or not finite")
     if not freq[0] <= low or not high <= freq[-1]:
         raise MeasurementError(
             f"band {low:g} to {high:g} Hz reaches outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return low, high, (freq > low) & (freq < high)
 
-    inside = (freq > low) & (freq < high)
+
+def flatness_db(freq, h, low, high):
+    """Largest |h| from low to high in dB over its value at high."""
+    freq, h = _response(freq, h)
+    low, high, inside = _band(freq, low, high)
     with np.errstate(divide="ignore"):
         magnitude = 20 * np.log10(np.abs(h[inside]))
     edges = [magnitude_at(freq, h, at) for at in (low, high)]
@@ -190,14 +194,7 @@ def flatness_db(freq, h, low, high):
 def largest_db(freq, h, low, high):
     """(frequency, dB) of the largest |h| from low to high, band edges included."""
     freq, h = _response(freq, h)
-    low, high = float(low), float(high)
-    if not (math.isfinite(low) and math.isfinite(high)) or not low < high:
-        raise MeasurementError(f"band {low:g} to {high:g} Hz is empty or not finite")
-    if not freq[0] <= low or not high <= freq[-1]:
-        raise MeasurementError(
-            f"band {low:g} to {high:g} Hz reaches outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
-
-    inside = (freq > low) & (freq < high)
+    low, high, inside = _band(freq, low, high)
     where = np.concatenate([[low], freq[inside], [high]])
     magnitude = np.array([magnitude_at(freq, h, at) for at in where])
     if not np.all(magnitude > 0):
