@@ -537,6 +537,15 @@ passes two Vbe. n1 settles at 1.71 to 1.96 V over the corners while an HV
 NMOS threshold moves by about 0.15 V, so no fixed threshold both lets go at
 fast_hot and holds through the window at slow_cold.
 
+On the extraction (sign-off run, 2026-12-24) the worst is 1.68 V at
+fast_cold, 0.5 us after PD is released: the detector turns the header fully
+on, VCCA rises toward VCC before the error amplifier has slewed the header's
+gate back, and OUT follows it while the servo settles Q2b's current. A
+fourth attempt weakened the start-up pull-down (1 x 4 um and 0.5 x 10 um in
+place of 4 x 0.5 um, schematic): VCCA then passed the window more slowly,
+and the peak rose to 1.70 V at slow_cold and 1.68 V at fast_cold, so the
+4 um device stays.
+
 44. Gain shelf below 300 MHz
 ============================
 
