@@ -307,10 +307,12 @@ is released as the header turns on. A detector on n1 pulls the header gate
 down while n1 is below about 0.7 V, so the regulator starts from an empty
 VCCA after the supply ramp and after PD is released. Every bias current
 then settles, Q2b within 1 % in 1.15 to 2.67 us (slow_hot, set by the
-servo). The peak current per emitter is 2.42 mA (fast_cold). During the
-1 us supply ramp, before the bias has settled, Q2b reaches 1.68 V
-collector to emitter at fast_cold and 2.625 V, which misses the 1.5 V row
-and is listed in signoff/pending (design faults, entry 43).
+servo). The peak current per emitter is 2.42 mA (fast_cold). Before the
+bias has settled, Q2b reaches 1.68 V collector to emitter at fast_cold and
+2.625 V, 0.5 us after PD is released, where VCCA overshoots before the
+error amplifier has slewed the header's gate back, and 1.65 V at slow_cold
+during the supply ramp. Both miss the 1.5 V row, which is listed in
+signoff/pending (design faults, entry 43).
 
 6. Layout
 =========
