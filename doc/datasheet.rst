@@ -212,7 +212,21 @@ Least mu, load on board ground, both variants   above 1          -0.45     -0.63
 Supply power at 2.625 V                         at most 50 mW              48.0 mW, fast_cold
 ==============================================  ===============  ========  ==========================
 
-The design target for the supply rejection is -20 dB, met within 0.3 dB
+The supply rejection, mu on the package and the supply power at each
+corner are listed below (same run; mu with OUT's load on the chip's ground,
+the lesser of the two lead variants).
+
+===========  ==============  ==========  ===============  ===============
+Corner       Vout/Vvcc       mu, leads   Power, 2.375 V   Power, 2.625 V
+===========  ==============  ==========  ===============  ===============
+tt           -21.2 dB        1.46        42.4 mW          46.8 mW
+slow_cold    -19.7 dB        1.48        42.3 mW          46.8 mW
+slow_hot     -23.4 dB        1.55        42.7 mW          46.9 mW
+fast_cold    -20.2 dB        1.37        43.5 mW          48.0 mW
+fast_hot     -22.6 dB        1.45        42.4 mW          46.8 mW
+===========  ==============  ==========  ===============  ===============
+
+At 2.5 V the power is 44.6 mW at tt. The design target for the supply rejection is -20 dB, met within 0.3 dB
 at slow_cold. The power limit of 50 mW is the project's budget at
 fast_hot, where it is 46.8 mW, and 44.6 mW at tt against 47 mW.
 
