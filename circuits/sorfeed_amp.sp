@@ -7,7 +7,7 @@
 .subckt sorfeed_amp vcc vcca in out e2 gnd vbias pd n1s
 
 * ---- Input stage -----------------------------------------------------------
-* Nx 5, 0.7 mA an emitter at the regulated 3.5 mA
+* Nx 5, 0.66 mA an emitter at the regulated 3.3 mA
 xq1   q1c  in   e1   gnd  npn13G2  Nx=5
 * Collector drop of Q1. A diode holds Vce(Q1) near Vbe + Ve2 - Ve1 at any
 * current, where a resistor would pass the supply step on to Q1.
@@ -16,9 +16,9 @@ xq1d  n1   n1   q1c  gnd  npn13G2  Nx=5
 xre1  e1   gnd  gnd  rsil      w=10u  l=1.2u
 * 3.0 pF puts the emitter zero near 30 GHz and lifts the slow corners' edge
 xcpk  e1   gnd  cap_cmim  w=45u  l=45u
-* 80 ohm in rsil, matched to the regulator's Rx, so Q1 runs at 3.4 to
-* 3.5 mA at every corner while the drop follows rsil's temperature
-* coefficient: 0.22 V at fast_cold to 0.40 V at slow_hot, which keeps the
+* 80 ohm in rsil, matched to the regulator's Rx, so Q1 runs at 3.2 to
+* 3.4 mA at every corner while the drop follows rsil's temperature
+* coefficient: 0.21 V at fast_cold to 0.40 V at slow_hot, which keeps the
 * first stage's gain (drop over kT/q) nearly flat over temperature
 xrc1  vcca n1   gnd  rsil      w=4u   l=44.4u
 * n1 sense of the supply regulator, 40 kohm into 5 pF at the error
@@ -58,9 +58,9 @@ xcd4  vcca gnd  cap_cmim  w=58u  l=58u
 * regulated current. 3 kohm gave more gain and 11 % of pulse overshoot at
 * slow_hot on the extraction, 700 ohm took 0.9 mA and 1.6 dB of S21.
 xrf2  out  n1   gnd  rppd      w=2u   l=11.27u
-* 71 ohm collector load. OUT sits at VCCA less Rcc x 12 mA, 1.24 to 1.30 V
-* at every corner and supply, at least 0.34 V above Q2b's Vbe and with
-* Vce(Q2b) at most 1.39 V through the 200 uA pulse; w 12u for 13 mA
+* 71 ohm collector load. OUT sits at VCCA less Rcc x 12 mA, 1.27 to 1.33 V
+* at every corner and supply, at least 0.40 V above Q2b's Vbe and with
+* Vce(Q2b) at most 1.38 V through the 200 uA pulse; w 12u for 13 mA
 xrcc  vcca out  gnd  rppd      w=12u  l=3.0u
 * 250 ohm, global shunt-series loop, DC-coupled from the base of Q2b, which
 * sits about 0.1 V above IN. The loop samples Q2b's current through

@@ -36,33 +36,33 @@ The PD header between VCC and VCCA is the pass device of a loop. The
 Darlington pins n1 at Vbe2a + Vbe2b + Ve2, and an error amplifier in the
 bias block drives the header's gate so that VCCA sits at n1 plus the drop
 of IREF/2 across Rx. Rx is rsil like Rc1, so Rc1 carries IREF/2 x Rx/Rc1
-and Q1 runs at a fixed current near 3.46 mA at every corner and supply.
-The drop follows rsil's temperature coefficient, from about 0.22 V at
+and Q1 runs at a fixed current near 3.3 mA at every corner and supply.
+The drop follows rsil's temperature coefficient, from about 0.21 V at
 fast_cold to 0.40 V at slow_hot, which keeps the first stage's gain (the
 drop over kT/q) nearly flat over temperature. VCCA no longer follows VCC,
 and neither do OUT and the supply power.
 
 The loop must regulate at 2.375 V, because a header at dropout passes VCC
 to VCCA at 0 dB. n1 is highest at slow_cold (1.93 V), where VCCA settles
-at 2.21 V and leaves 0.16 V across the header at 2.375 V, with the gate
-0.99 V below VCC. The choice of drop, Rc1 and Vbe stack follows from that
-headroom and the gain at slow_hot, where kT/q is largest.
+at 2.21 V and leaves 0.17 V across the header at 2.375 V. The choice of
+drop, Rc1 and Vbe stack follows from that headroom and the gain at
+slow_hot, where kT/q is largest.
 
 =====================  ===================================================
 Choice                 Reason
 =====================  ===================================================
 Rc1 and Rx in rsil     fixed Q1 current, drop growing with temperature
-Re2 5.0 ohm            65 mV at e2 leaves 35 mV more of n1 to the drop
-Rf2 3 kohm             takes 0.18 mA of Rc1's current where 700 ohm took 0.9
+Re2 7.0 ohm            93 mV at e2, a little less than 7.4 ohm took from n1
+Rf2 1.5 kohm           damps the output stage; 700 ohm took 0.9 mA of Rc1
 Rf1 250 ohm            matches IN at the regulated Q1 current
-Rcc 71 ohm             OUT at 1.24 to 1.30 V, at least 0.3 V above one Vbe
+Rcc 71 ohm             OUT at 1.27 to 1.33 V, 0.40 V or more above one Vbe
 Rd2a 50 ohm            Q2a's collector above n1 inside the regulated drop
 =====================  ===================================================
 
 The error amplifier is an HV NMOS pair with a PMOS mirror from VCC and a
 25 uA tail. The header's 16 pF of gate capacitance is the loop's dominant
 pole and the 20 pF of decoupling on VCCA (section 3.2) the second, so the
-loop crosses at 1.5 to 5.4 MHz. A detector holds the header gate low while
+loop crosses at 2.21 V and leaves 0.17 V across the header at 2.375 V.1 to 8.8 MHz. A detector holds the header gate low while
 n1 is below about 0.7 V, so the regulator starts from an empty VCCA. The
 tail and that pull-down return through a switch gated from the mirror
 line, and PD pulls the gate to VCC, so the header stays off with PD high
@@ -87,8 +87,8 @@ PD      input      static, 0 or VCC                     high powers the amplifie
 3. Electrical characteristics
 =============================
 
-The figures below hold at the five corners (tt at 2.5 V and 27 C, slow and
-fast process with wcs or bcs passives and HBTs, at 2.375 or 2.625 V and -20
+The figures below hold at the five corners (tt at 2.21 V and leaves 0.17 V across the header at 2.375 V.5 V and 27 C, slow and
+fast process with wcs or bcs passives and HBTs, at 2.21 V and leaves 0.17 V across the header at 2.375 V.375 or 2.625 V and -20
 or 85 C), on the extracted blocks, from ``signoff run
 signoff/sorfeed.toml`` of 2026-12-24. The limits are those of the
 specification, and the rows below the group delay and noise figure are the
@@ -159,7 +159,7 @@ Residual under a 20 uA echo 3 ns later                         0.90 mV   1.19 mV
 1 dB compression of the pulse peak                             716 uA    624 uA, fast_cold
 ==============================================  =============  ========  ======================
 
-The Vce rows are judged at 2.625 V, the 2 mA figure is printed and has no
+The Vce rows are judged at 2.21 V and leaves 0.17 V across the header at 2.375 V.625 V, the 2 mA figure is printed and has no
 row. Q2b is the device at the largest Vce in both.
 The recovery is the time from the end of the 2 mA pulse's falling edge
 until the output stays within 10 % of the same corner's lone 20 uA peak of
@@ -204,12 +204,12 @@ Figure                                          Limit            tt        Worst
 ==============================================  ===============  ========  ==========================
 Largest Vout/Vvcc, 1 MHz to 1 GHz               at most -10 dB   -21.2 dB  -19.7 dB, slow_cold
 VCCA at rest                                                     2.12 V    2.01 to 2.21 V
-Across the header at 2.375 V                                     0.38 V    0.17 V, slow_cold
+Across the header at 2.21 V and leaves 0.17 V across the header at 2.375 V.375 V                                     0.38 V    0.17 V, slow_cold
 Q1 current, both supply ends                    3.0 to 3.6 mA    3.30 mA   3.21 to 3.39 mA
 OUT less Q2b's Vbe, both supply ends            at least 0.3 V   0.44 V    0.40 V, slow_cold
 Least mu, channel load, both lead variants      above 1          1.46      1.37, fast_cold
 Least mu, load on board ground, both variants   above 1          -0.45     -0.63, fast_cold (missed)
-Supply power at 2.625 V                         at most 50 mW              48.0 mW, fast_cold
+Supply power at 2.21 V and leaves 0.17 V across the header at 2.375 V.625 V                         at most 50 mW              48.0 mW, fast_cold
 ==============================================  ===============  ========  ==========================
 
 The supply rejection, mu on the package and the supply power at each
@@ -269,8 +269,8 @@ operating point is summarised below (same run as section 3).
 ==================================================  ==================  ======================
 Figure                                              Limit               Worst case
 ==================================================  ==================  ======================
-Vce of every HBT at 2.625 V                         at most 1.5 V       1.26 V, fast_cold
-Vce of every HBT at 2.375 V                         at most 1.4 V       1.26 V, fast_cold
+Vce of every HBT at 2.21 V and leaves 0.17 V across the header at 2.375 V.625 V                         at most 1.5 V       1.26 V, fast_cold
+Vce of every HBT at 2.21 V and leaves 0.17 V across the header at 2.375 V.375 V                         at most 1.4 V       1.26 V, fast_cold
 Vbc of every HBT, active                            at most -0.1 V      0 V, Q1d (missed)
 Current per emitter, active                         at most 2.5 mA      1.05 mA, slow_hot
 Q2b current                                         11 to 13 mA         11.85 to 12.48 mA
@@ -279,7 +279,7 @@ Shift of Q2b with 20 uA photocurrent                at most 5 %         0.48 %, 
 Supply current with PD high                         at most 10 uA       0.09 uA, fast_hot
 Current per emitter with IREF open                  at most 3.5 mA      0 mA
 Vce with IREF open                                  at most 1.5 V       0.43 V, fast_hot
-Supply power at 2.625 V                             at most 50 mW       48.0 mW, fast_cold
+Supply power at 2.21 V and leaves 0.17 V across the header at 2.375 V.625 V                             at most 50 mW       48.0 mW, fast_cold
 ==================================================  ==================  ======================
 
 The Vbc row is missed by the diode-connected Q1d alone, whose base and

@@ -321,8 +321,8 @@ Figures of the fix are from ``signoff run signoff/sorfeed.toml`` of
        across the header.
      - serious
      - The header holds VCCA at n1 plus IREF/2 x Rx, at most 2.21 V at
-       slow_cold, so 0.16 V is left across it at 2.375 V. Q1 runs at
-       3.40 to 3.55 mA at every corner and supply.
+       slow_cold, so 0.17 V is left across it at 2.375 V. Q1 runs at
+       3.21 to 3.39 mA at every corner and supply (extracted).
      - rows q1_current and supply_rejection; op bench prints header_drop_v
        at both supply ends.
    * - C4
@@ -371,7 +371,7 @@ figures of the fix are from schematic runs of 2026-12-23 unless named.
        the 2 mA pulse, Q2a 1.94 V, at fast_cold and 2.625 V; the locked
        row sees rest only.
      - serious
-     - VCCA regulated and Rcc re-centred: OUT sits 0.34 V or more above
+     - VCCA regulated and Rcc re-centred: OUT sits 0.40 V or more above
        Q2b's Vbe, and the largest Vce through the 200 uA pulse is 1.37 V.
        Through the 2 mA pulse Q2b still reaches 1.56 to 1.65 V.
      - rows vce_pulse and out_level; overload bench prints vce_2ma_v;
@@ -380,7 +380,7 @@ figures of the fix are from schematic runs of 2026-12-23 unless named.
      - Supply power was 55.6 mW at tt and 71.9 mW at fast_hot and
        2.625 V, because Q1 followed the voltage left across Rc1.
      - moderate
-     - Q1 at a fixed 3.46 mA, Rf2 raised to 3 kohm.
+     - Q1 at a fixed 3.3 mA, Rf2 raised to 1.5 kohm.
      - rows power_budget_typical and power_budget_fast_hot.
    * - P4
      - With the photodiode at IN, VCC ripple reached OUT at -14.1 dB
