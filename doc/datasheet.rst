@@ -40,7 +40,7 @@ and Q1 runs at a fixed current near 3.3 mA at every corner and supply.
 The drop follows rsil's temperature coefficient, from about 0.21 V at
 fast_cold to 0.40 V at slow_hot, which keeps the first stage's gain (the
 drop over kT/q) nearly flat over temperature. VCCA no longer follows VCC,
-and neither do OUT and the supply power.
+and neither do OUT and the supply current.
 
 The loop must regulate at 2.375 V, because a header at dropout passes VCC
 to VCCA at 0 dB. n1 is highest at slow_cold (1.93 V), where VCCA settles
