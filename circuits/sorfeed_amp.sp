@@ -23,7 +23,7 @@ xcpk  e1   gnd  cap_cmim  w=45u  l=45u
 xrc1  vcca n1   gnd  rsil      w=4u   l=44.4u
 * n1 sense of the supply regulator, 40 kohm into 5 pF at the error
 * amplifier. The 200 ns filter keeps n1's 0.6 V dip during an overload out
-* of the regulator, which without it held VCCA 2.5 mV low for 50 ns.
+* of the regulator, which would otherwise hold VCCA low for tens of ns.
 xrsn  n1   n1s  gnd  rppd      w=0.5u l=76.7u
 
 * ---- Resistive Darlington ------------------------------------------------
@@ -31,13 +31,13 @@ xrsn  n1   n1s  gnd  rppd      w=0.5u l=76.7u
 * PD release
 xq2a  q2ac n1   b2   gnd  npn13G2  Nx=2
 * 50 ohm, 85 mV at 1.7 mA, so that Q2a's collector stays 0.13 to 0.30 V
-* above n1 inside the 0.22 to 0.40 V left by the regulator
+* above n1 inside the 0.21 to 0.40 V left by the regulator
 xrd2a vcca q2ac gnd  rppd      w=6u   l=0.88u
 * 685 ohm, Q2a at about 1.7 mA with Rf1's DC
 xr2a  b2   e2   gnd  rppd      w=2u   l=5u
-* Nx 12, 12 mA from the servo, 1 mA an emitter. Its self-heating sets the
-* recovery from an overload, which cuts it off and cools it: with Nx 8 the
-* output stayed 10 % of a 20 uA peak off its baseline for 4.7 ns.
+* Nx 12, 12 mA from the servo, 1 mA an emitter. An overload cuts it off and
+* cools it, and its self-heating then sets the recovery; twelve emitters
+* spread the heat.
 xq2b  out  b2   e2   gnd  npn13G2  Nx=12
 * 7.0 ohm in rsil, the material of the servo reference, so the output stage
 * current does not follow rsil's 3100 ppm/K; 93 mV at 13 mA
@@ -55,8 +55,8 @@ xcd4  vcca gnd  cap_cmim  w=58u  l=58u
 * 1.5 kohm, local shunt feedback. It is DC-coupled, because a coupling
 * capacitor here stored the charge of an overload and held the output off
 * its baseline for 8 ns. Its 0.4 mA from n1 to OUT comes out of Rc1's
-* regulated current. 3 kohm gave more gain and 11 % of pulse overshoot at
-* slow_hot on the extraction, 700 ohm took 0.9 mA and 1.6 dB of S21.
+* regulated current. It damps the output stage, which a weaker local loop
+* leaves overshooting at slow_hot.
 xrf2  out  n1   gnd  rppd      w=2u   l=11.27u
 * 71 ohm collector load. OUT sits at VCCA less Rcc x 12 mA, 1.27 to 1.33 V
 * at every corner and supply, at least 0.40 V above Q2b's Vbe and with
@@ -64,8 +64,7 @@ xrf2  out  n1   gnd  rppd      w=2u   l=11.27u
 xrcc  vcca out  gnd  rppd      w=12u  l=3.0u
 * 250 ohm, global shunt-series loop, DC-coupled from the base of Q2b, which
 * sits about 0.1 V above IN. The loop samples Q2b's current through
-* Re2 + 1/gm. 250 ohm matches IN at the regulated Q1 current; 350 ohm left
-* S11 at -9 dB.
+* Re2 + 1/gm. 250 ohm matches IN at the regulated Q1 current.
 xrf1  in   b2   gnd  rppd      w=2u   l=1.65u
 
 * ---- Base feed -------------------------------------------------------------

@@ -11,11 +11,12 @@
 xrs    iref  rc    gnd   rppd          w=1u    l=11.27u
 * Nx 10, 20 uA an emitter; the sense and copy devices run at the same
 * density so that e2 settles at the reference drop. Its emitter resistor is
-* a tenth of the sense pair's, so all three drop 0.1 V.
+* a tenth of the sense resistors', which carry four instances of Qm or
+* Qout at about 26 uA a side.
 xqref  rc    line  sr    gnd  npn13G2  Nx=10
 xrsr   sr    ref   gnd   rppd          w=10u   l=19u
 * Rref, 277 ohm in six equal rsil strips, so that Rref/Re2 holds over
-* process and temperature; 320 uA (Qref, Qm and Qx) puts 13 mA in Re2, of
+* process and temperature; about 330 uA (Qref, Qm and Qx) puts 13 mA in Re2, of
 * which R2a brings 1.2 mA
 xrref1 ref   rr1   gnd   rsil          w=2u    l=11.9u
 xrref2 rr1   rr2   gnd   rsil          w=2u    l=11.9u
@@ -27,7 +28,7 @@ xrref6 rr5   gnd   gnd   rsil          w=2u    l=11.9u
 * ---- Beta helper -----------------------------------------------------------
 * An NMOS follower from VCC, so that the line comes up with IREF before
 * VCCA does and no helper HBT sits at Vbc above zero; the pin stays at or
-* below 1.93 V, VCC - 0.45 V at slow_cold
+* below 1.96 V, 0.41 V under VCC at slow_cold and 2.375 V
 xmh    vcc   iref  line  gnd  sg13_hv_nmos  w=20u  l=0.5u  ng=2  as=3.4p  ad=6.8p  ps=21.36u pd=41.36u
 * 54.7 kohm, about 15 uA in the helper, keeps the line pole above 500 MHz
 xrh    line  gnd   gnd   rppd          w=0.5u  l=105u
@@ -38,7 +39,7 @@ xcpin  iref  gnd   cap_cmim            w=36.5u l=36.5u
 * Qout and Qm each as four instances, which average the Vbe mismatch that
 * the kit draws once an instance whatever its emitter count; with one each,
 * Q2b spread with a sigma of 0.6 mA in the mismatch samples. Each side
-* carries about 27 uA. Qout's emitter sees e2 and compares it with ref. The
+* carries about 26 uA. Qout's emitter sees e2 and compares it with ref. The
 * 5 kohm in each emitter and the filter on e2's side keep the 90 mV dip of e2
 * during an overload from pumping charge into the compensation, which left
 * a 2 mV output offset for microseconds with bare emitters.
@@ -54,7 +55,7 @@ xqm3   mc    line  sm    gnd  npn13G2  Nx=1
 xqm4   mc    line  sm    gnd  npn13G2  Nx=1
 xrsm   sm    ref   gnd   rppd          w=1u    l=19u
 * Cascodes gated from VCCA; 40 um keeps their Vgs low enough that Qout and
-* Qm sit at Vbc of -0.19 V or lower
+* Qm sit at Vbc of -0.13 V or lower
 xmco   sc    vcca  oc    gnd  sg13_hv_nmos  w=40u  l=0.5u  ng=4  as=6.8p  ad=6.8p  ps=47.36u pd=47.36u
 xmcm   x     vcca  mc    gnd  sg13_hv_nmos  w=40u  l=0.5u  ng=4  as=6.8p  ad=6.8p  ps=47.36u pd=47.36u
 * W/L 16 keeps Vsg low, so that sc stays above the mirror line; 2 um long
@@ -62,7 +63,8 @@ xmcm   x     vcca  mc    gnd  sg13_hv_nmos  w=40u  l=0.5u  ng=4  as=6.8p  ad=6.8
 xmp1   sc    sc    vcca  vcca  sg13_hv_pmos  w=32u  l=2u    ng=2  as=5.44p ad=10.88p ps=33.36u pd=66.72u
 xmp2   x     sc    vcca  vcca  sg13_hv_pmos  w=32u  l=2u    ng=2  as=5.44p ad=10.88p ps=33.36u pd=66.72u
 * Keeper, 0.4 to 0.8 uA. It parks x at VCCA, and so turns the VBIAS source
-* off, when IREF is missing; 2 to 4 % of the Qm current costs about 1 mV at e2.
+* off, when IREF is missing; 1.5 to 3 % of the Qm current costs under 1 mV
+* at e2.
 xmk    x     gnd   vcca  vcca  sg13_hv_pmos  w=0.5u l=40u   ng=1  as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 
 * ---- Servo compensation ----------------------------------------------------
@@ -124,7 +126,7 @@ xmpu   hg    pdb   vcc   vcc  sg13_hv_pmos  w=10u  l=0.45u ng=1  as=3.4p  ad=3.4
 
 * ---- Header and power-down ------------------------------------------------
 * Header, 7.2 mm in eight instances of six 150 um fingers, with Vsg of
-* 0.99 V or less at 17 mA and 0.16 V across it at slow_cold and 2.375 V.
+* 0.99 V or less at 17 mA and 0.17 V across it at slow_cold and 2.375 V.
 * Few fingers keep the extracted netlist small for the transient benches.
 xhd1   vcca  hg    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
 xhd2   vcca  hg    vcc   vcc   sg13_hv_pmos  w=900u l=0.45u ng=6  as=216p  ad=171p  ps=1202.9u pd=902.3u
