@@ -172,6 +172,10 @@ nanoseconds. With self-heating off in the amplifier's HBTs the recovery at
 fast_cold is 0.5 ns (wired schematic, scratch run, 2026-12-24). Twelve
 emitters in Q2b and 7 ohm of Re2 keep it at 3.45 ns at fast_cold, against
 the 2 ns design target.
+At fast_cold the output sits 3.0 mV above its baseline 1 ns after the
+2 mA pulse and 0.57 mV at 5 ns, then below it by up to 0.59 mV from 10 to
+100 ns, and returns to within 0.2 mV by 300 ns as the servo settles. After
+the 200 uA pulse it stays within 0.17 mV of its baseline from 1 to 50 ns.
 
 .. figure:: img/overload.png
 
