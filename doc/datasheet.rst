@@ -62,7 +62,7 @@ Rd2a 50 ohm            Q2a's collector above n1 inside the regulated drop
 The error amplifier is an HV NMOS pair with a PMOS mirror from VCC and a
 25 uA tail. The header's 16 pF of gate capacitance is the loop's dominant
 pole and the 20 pF of decoupling on VCCA (section 3.2) the second, so the
-loop crosses at 2.21 V and leaves 0.17 V across the header at 2.375 V.1 to 8.8 MHz. A detector holds the header gate low while
+loop crosses at 2.1 to 8.8 MHz. A detector holds the header gate low while
 n1 is below about 0.7 V, so the regulator starts from an empty VCCA. The
 tail and that pull-down return through a switch gated from the mirror
 line, and PD pulls the gate to VCC, so the header stays off with PD high
@@ -87,34 +87,35 @@ PD      input      static, 0 or VCC                     high powers the amplifie
 3. Electrical characteristics
 =============================
 
-The figures below hold at the five corners (tt at 2.21 V and leaves 0.17 V across the header at 2.375 V.5 V and 27 C, slow and
-fast process with wcs or bcs passives and HBTs, at 2.21 V and leaves 0.17 V across the header at 2.375 V.375 or 2.625 V and -20
+The figures below hold at the five corners (tt at 2.5 V and 27 C, slow and
+fast process with wcs or bcs passives and HBTs, at 2.375 or 2.625 V and -20
 or 85 C), on the extracted blocks, from ``signoff run
 signoff/sorfeed.toml`` of 2026-12-24. The limits are those of the
 specification, and the rows below the group delay and noise figure are the
 project's own.
 
-==========================================  ===============  ========  ======================
-Figure                                      Limit            tt        Worst corner
-==========================================  ===============  ========  ======================
-S21 at 1 GHz                                at least 15 dB   17.9 dB   16.9 dB, slow_hot
--3 dB bandwidth above 1 GHz                 at least 10 GHz  23.0 GHz  19.6 GHz, slow_hot
-Largest S11, 0.1 to 6 GHz                   at most -10 dB   -14.1 dB  -13.4 dB, fast_cold
-Largest S22, 0.1 to 6 GHz                   at most -10 dB   -15.6 dB  -10.8 dB, fast_cold
-Least mu, 10 MHz to 50 GHz                  above 1          1.46      1.37, fast_cold
-Group-delay variation, 0.5 to 8 GHz         at most 15 ps    15.7 ps   16.8 ps, fast_cold (missed)
-Noise figure at 2 GHz                       at most 6 dB     5.0 dB    5.4 dB, slow_cold
-Pulse overshoot                             at most 10 %     3.8 %     5.9 %, fast_hot
-Pulse rise time, 10 to 90 %                 at most 50 ps    25.1 ps   27.6 ps, slow_cold
-Supply power, IREF included                 at most 80 mW    44.6 mW
-Least loop phase margin                     at least 45 deg  75.7 deg  74.5 deg, fast_cold
-Model bandwidth against the transistors     at most 15 %     10.7 %    12.9 %, fast_cold
-S11 at 100 MHz                              at most -11 dB   -14.1 dB  -13.4 dB, fast_cold
-Vout/Ipd peaking above 1 GHz                at most 1 dB     2.26 dB   2.73 dB, fast_cold (missed)
-Vout/Ipd at 1 GHz                                            414 ohm
-Model bandwidth error, own target           at most 7 %      10.7 %    12.9 %, fast_cold (missed)
-Model S21 peaking                           at most 1 dB     0.17 dB   0.25 dB, slow_hot
-==========================================  ===============  ========  ======================
+======================================================  ===============  ========  ======================
+Figure                                                  Limit            tt        Worst corner
+======================================================  ===============  ========  ======================
+S21 at 1 GHz                                            at least 15 dB   17.9 dB   16.9 dB, slow_hot
+-3 dB bandwidth above 1 GHz                             at least 10 GHz  23.0 GHz  19.6 GHz, slow_hot
+Largest S11, 0.1 to 6 GHz                               at most -10 dB   -14.1 dB  -13.4 dB, fast_cold
+Largest S22, 0.1 to 6 GHz                               at most -10 dB   -15.6 dB  -10.8 dB, fast_cold
+Least mu, 10 MHz to 50 GHz                              above 1          1.46      1.37, fast_cold
+Group-delay variation, 0.5 to 8 GHz                     at most 15 ps    15.7 ps   16.8 ps, fast_cold (missed)
+Noise figure at 2 GHz                                   at most 6 dB     5.0 dB    5.4 dB, slow_cold
+Pulse overshoot                                         at most 10 %     3.8 %     5.9 %, fast_hot
+Pulse rise time, 10 to 90 %                             at most 50 ps    25.1 ps   27.6 ps, slow_cold
+Supply power, IREF included                             at most 80 mW    44.6 mW
+Least loop phase margin, photodiode, bond wire at IN    at least 45 deg  75.7 deg  74.5 deg, fast_cold;
+                                                                                   a 50 ohm source at IN lowers the servo's margin
+Model bandwidth against the transistors                 at most 15 %     10.7 %    12.9 %, fast_cold
+S11 at 100 MHz                                          at most -11 dB   -14.1 dB  -13.4 dB, fast_cold
+Vout/Ipd peaking above 1 GHz                            at most 1 dB     2.26 dB   2.73 dB, fast_cold (missed)
+Vout/Ipd at 1 GHz                                                        414 ohm
+Model bandwidth error, own target                       at most 7 %      10.7 %    12.9 %, fast_cold (missed)
+Model S21 peaking                                       at most 1 dB     0.17 dB   0.25 dB, slow_hot
+======================================================  ===============  ========  ======================
 
 The group delay and the noise figure are stretch goals; the group delay
 misses its 15 ps because of the gain shelf below 300 MHz (section 3.2). In
@@ -159,7 +160,7 @@ Residual under a 20 uA echo 3 ns later                         0.90 mV   1.19 mV
 1 dB compression of the pulse peak                             716 uA    624 uA, fast_cold
 ==============================================  =============  ========  ======================
 
-The Vce rows are judged at 2.21 V and leaves 0.17 V across the header at 2.375 V.625 V, the 2 mA figure is printed and has no
+The Vce rows are judged at 2.625 V, the 2 mA figure is printed and has no
 row. Q2b is the device at the largest Vce in both.
 The recovery is the time from the end of the 2 mA pulse's falling edge
 until the output stays within 10 % of the same corner's lone 20 uA peak of
@@ -208,12 +209,12 @@ Figure                                          Limit            tt        Worst
 ==============================================  ===============  ========  ==========================
 Largest Vout/Vvcc, 1 MHz to 1 GHz               at most -10 dB   -21.2 dB  -19.7 dB, slow_cold
 VCCA at rest                                                     2.12 V    2.01 to 2.21 V
-Across the header at 2.21 V and leaves 0.17 V across the header at 2.375 V.375 V                                     0.38 V    0.17 V, slow_cold
+Across the header at 2.375 V                                     0.38 V    0.17 V, slow_cold
 Q1 current, both supply ends                    3.0 to 3.6 mA    3.30 mA   3.21 to 3.39 mA
 OUT less Q2b's Vbe, both supply ends            at least 0.3 V   0.44 V    0.40 V, slow_cold
 Least mu, channel load, both lead variants      above 1          1.46      1.37, fast_cold
 Least mu, load on board ground, both variants   above 1          -0.45     -0.63, fast_cold (missed)
-Supply power at 2.21 V and leaves 0.17 V across the header at 2.375 V.625 V                         at most 50 mW              48.0 mW, fast_cold
+Supply power at 2.625 V                         at most 50 mW              48.0 mW, fast_cold
 ==============================================  ===============  ========  ==========================
 
 The supply rejection, mu on the package and the supply power at each
@@ -273,8 +274,8 @@ operating point is summarised below (same run as section 3).
 ==================================================  ==================  ======================
 Figure                                              Limit               Worst case
 ==================================================  ==================  ======================
-Vce of every HBT at 2.21 V and leaves 0.17 V across the header at 2.375 V.625 V                         at most 1.5 V       1.26 V, fast_cold
-Vce of every HBT at 2.21 V and leaves 0.17 V across the header at 2.375 V.375 V                         at most 1.4 V       1.26 V, fast_cold
+Vce of every HBT at 2.625 V                         at most 1.5 V       1.26 V, fast_cold
+Vce of every HBT at 2.375 V                         at most 1.4 V       1.26 V, fast_cold
 Vbc of every HBT, active                            at most -0.1 V      0 V, Q1d (missed)
 Current per emitter, active                         at most 2.5 mA      1.05 mA, slow_hot
 Q2b current                                         11 to 13 mA         11.85 to 12.48 mA
@@ -283,7 +284,7 @@ Shift of Q2b with 20 uA photocurrent                at most 5 %         0.48 %, 
 Supply current with PD high                         at most 10 uA       0.09 uA, fast_hot
 Current per emitter with IREF open                  at most 3.5 mA      0 mA
 Vce with IREF open                                  at most 1.5 V       0.43 V, fast_hot
-Supply power at 2.21 V and leaves 0.17 V across the header at 2.375 V.625 V                             at most 50 mW       48.0 mW, fast_cold
+Supply power at 2.625 V                             at most 50 mW       48.0 mW, fast_cold
 ==================================================  ==================  ======================
 
 The Vbc row is missed by the diode-connected Q1d alone, whose base and
@@ -302,7 +303,9 @@ HBT, because the self-heating model gives that device a negative output
 conductance in AC below about 30 MHz, which reads as a false
 right-half-plane pole. The regulator's loop is cut at the gates of the
 eight header instances, where its two sense paths (Rx into rx, and Rc1
-with n1 into n1s) meet. The least margins are listed below.
+with n1 into n1s) meet. The least margins below are with the dark
+photodiode and its double bond wire at IN, as on the loop bench; a 50 ohm
+source at IN, as on the S-parameter bench, lowers the bias servo's margin.
 
 ================  ============  ================  =================
 Loop              Gain, 1 kHz   Crossing          Least margin
@@ -759,10 +762,12 @@ fast_hot     -36.6 / -23.5  -24.8 / -23.0  -28.7 / -25.4  -15.1 / -19.2
 ``make crossings`` runs the sparam, pulse and op benches at the crossings
 outside the five sign-off corners (passives against transistors, and each
 process at its other supply end), on the extraction. doc/crossings.rst
-records every figure. Every locked row holds there, with the worst rise at
-35.0 ps (ss_bcs_hot) and the worst overshoot at 0.5 %. The peaking of
-Vout/Ipd reaches 2.91 dB at fast_hot_low, over its own 1 dB row, and is
-listed in signoff/pending.
+records every figure, from its run of 2026-12-24 on the extraction. Every
+locked row holds there, with little margin: S21 at 1 GHz falls to 15.03 dB
+at ss_bcs_hot against the 15 dB row, the worst overshoot is 9.3 %
+(ff_wcs_hot) against 10 %, and the worst rise is 28.3 ps (ss_bcs_cold).
+The peaking of Vout/Ipd reaches 2.78 dB at fast_hot_low, over its own 1 dB
+row, and is listed in signoff/pending.
 
 10. Testbenches
 ===============

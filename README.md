@@ -67,7 +67,7 @@ slow_hot, fast_cold and fast_hot.
 | Pulse rise time, 10 to 90 % | at most 50 ps | 25.1 ps | 27.6 ps, slow_cold |
 | Vce of every HBT at 2.625 V | at most 1.5 V | | 1.26 V, fast_cold |
 | Supply power | at most 80 mW | 44.6 mW | |
-| Loop phase margin | at least 45 deg | 75.7 deg | 74.5 deg, fast_cold |
+| Least loop phase margin, photodiode and bond wire at IN | at least 45 deg | 75.7 deg | 74.5 deg, fast_cold; a 50 ohm source at IN lowers the servo's margin |
 | Model bandwidth against the transistors | at most 15 % | 10.7 % | 12.9 %, fast_cold |
 | Group-delay variation, 0.5 to 8 GHz (stretch) | at most 15 ps | 15.7 ps | 16.8 ps, fast_cold (missed) |
 | Noise figure at 2 GHz (stretch) | at most 6 dB | 5.0 dB | 5.4 dB, slow_cold |
