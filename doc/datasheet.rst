@@ -303,9 +303,10 @@ HBT, because the self-heating model gives that device a negative output
 conductance in AC below about 30 MHz, which reads as a false
 right-half-plane pole. The regulator's loop is cut at the gates of the
 eight header instances, where its two sense paths (Rx into rx, and Rc1
-with n1 into n1s) meet. The least margins below are with the dark
-photodiode and its double bond wire at IN, as on the loop bench; a 50 ohm
-source at IN, as on the S-parameter bench, lowers the bias servo's margin.
+with n1 into n1s) meet. The least margins below come from the loop bench
+of the sign-off run of section 3, on the extraction, with the dark
+photodiode and its double bond wire at IN; a 50 ohm source at IN, as on
+the S-parameter bench, lowers the bias servo's margin.
 
 ================  ============  ================  =================
 Loop              Gain, 1 kHz   Crossing          Least margin

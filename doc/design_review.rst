@@ -53,7 +53,8 @@ L1 to L5 come from the reading of the layout and sign-off plan.
      - serious
      - Compensation in the bias block, and every loop shown by a probe.
      - loop bench (double injection in the global, local, servo and
-       beta-helper loops), locked row loop_phase_margin.
+       beta-helper loops, with the dark photodiode and bond wire at IN),
+       locked row loop_phase_margin.
    * - R6
      - The report's pole equations omit Rc1 from the load of Q1 and keep
        only Cpi, and miss the bandwidth by a factor of three.
