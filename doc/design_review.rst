@@ -153,8 +153,8 @@ L1 to L5 come from the reading of the layout and sign-off plan.
        degrees.
      - serious
      - The helper is measured with self-heating off in Qref. A loop with
-       |T| above 1 at 1 kHz and a phase more than 90 degrees from 0 fails
-       the bench. The least |1 + T| and the gain margin are printed beside
+       ``|T|`` above 1 at 1 kHz and a phase more than 90 degrees from 0 fails
+       the bench. The least ``|1 + T|`` and the gain margin are printed beside
        each margin, and a loop with no crossing is reported as such. Each
        loop is cut by the nets on its device's pins, so the cuts hold on
        the extraction.

@@ -390,22 +390,22 @@ S11 and the rise at the slow corners:
 =====  ===============================================  ================================
 Try    Change                                           Result
 =====  ===============================================  ================================
-1      Rf1 250 to 350 ohm, Cpk 1 to 3 pF                 1.3 to 3.7 dB; at 350 ohm S11
-                                                         -11.3 dB and rise 39.7 ps at
-                                                         slow_hot. Cpk moved it 0.2 dB
+1      Rf1 250 to 350 ohm, Cpk 1 to 3 pF                1.3 to 3.7 dB; at 350 ohm S11
+                                                        -11.3 dB and rise 39.7 ps at
+                                                        slow_hot. Cpk moved it 0.2 dB
 2      8 to 15 ohm in series between IN and Q1's base   0.5 to 1.8 dB, but S11 -9.5 dB
-                                                         and S21 14.9 dB at slow_hot
+                                                        and S21 14.9 dB at slow_hot
 3      40 to 80 ohm with 100 to 200 fF from IN to       2.4 to 3.8 dB, bandwidth down to
        ground                                           11 to 21 GHz
 4      Q1 and Q1d Nx 6 to 5                             0.6 dB less at the same Rf1
 5      Re2 7.4 to 5 ohm with Rref scaled                1.8 dB more gain, but Q2b at
-                                                         13.4 to 14.6 mA at the slow
-                                                         corners; dropped
+                                                        13.4 to 14.6 mA at the slow
+                                                        corners; dropped
 6      Rf2 555 to 700 ohm with Rf1 350 ohm              0.87 dB, S11 -10.9 dB at
-                                                         slow_cold
+                                                        slow_cold
 7      50 to 100 fF from OUT to ground, after the       0.9 to 2.1 dB at fast_hot; at
        extraction                                       100 fF S22 -10.3 dB and rise
-                                                         43 ps at slow_hot
+                                                        43 ps at slow_hot
 =====  ===============================================  ================================
 
 Moving the n1 clamp next to Q2a removes 18 fF of n1's wiring, and with
