@@ -53,8 +53,8 @@ xcd4  vcca gnd  cap_cmim  w=58u  l=58u
 
 * ---- Local and global feedback ---------------------------------------------
 * 1.5 kohm, local shunt feedback. It is DC-coupled, because a coupling
-* capacitor here stored the charge of an overload and held the output off
-* its baseline for 8 ns. Its 0.4 mA from n1 to OUT comes out of Rc1's
+* capacitor here would store an overload's charge and hold the output off
+* its baseline for several ns. Its 0.4 mA from n1 to OUT comes out of Rc1's
 * regulated current. It damps the output stage, which a weaker local loop
 * leaves overshooting at slow_hot.
 xrf2  out  n1   gnd  rppd      w=2u   l=11.27u

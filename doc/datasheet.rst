@@ -39,7 +39,7 @@ of IREF/2 across Rx. Rx is rsil like Rc1, so Rc1 carries IREF/2 x Rx/Rc1
 and Q1 runs at a fixed current near 3.3 mA at every corner and supply.
 The drop follows rsil's temperature coefficient, from about 0.21 V at
 fast_cold to 0.40 V at slow_hot, which keeps the first stage's gain (the
-drop over kT/q) nearly flat over temperature. VCCA no longer follows VCC,
+drop over kT/q) nearly flat over temperature. VCCA does not follow VCC,
 and neither do OUT and the supply current.
 
 The loop must regulate at 2.375 V, because a header at dropout passes VCC
@@ -52,8 +52,8 @@ slow_hot, where kT/q is largest.
 Choice                 Reason
 =====================  ===================================================
 Rc1 and Rx in rsil     fixed Q1 current, drop growing with temperature
-Re2 7.0 ohm            93 mV at e2, a little less than 7.4 ohm took from n1
-Rf2 1.5 kohm           damps the output stage; 700 ohm took 0.9 mA of Rc1
+Re2 7.0 ohm            93 mV at e2 keeps n1 inside the header's headroom
+Rf2 1.5 kohm           damps the output stage's local loop
 Rf1 250 ohm            matches IN at the regulated Q1 current
 Rcc 71 ohm             OUT at 1.27 to 1.33 V, 0.40 V or more above one Vbe
 Rd2a 50 ohm            Q2a's collector above n1 inside the regulated drop
